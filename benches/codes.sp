@@ -26,10 +26,10 @@ rload out 0 50
 cload out 0 0.3p
 
 .control
-save trig_src out
+save trig_src out vdd
 tran 1p 96n 0 5p
 set wr_singlescale
 set wr_vecnames
-wrdata codes.txt v(trig_src) v(out)
+wrdata codes.txt v(trig_src) v(out) v(vdd)
 .endc
 .end

@@ -1,0 +1,31 @@
+KAZDEL channel, impulse shape at codes 0 and 15
+.include $ROOT/cells/kazdel_channel.spice
+
+* SUPPLY
+vdd vdd 0 {vdd}
+
+* TRIGGER
+vtrig trig_src 0 pulse(0 {vdd} 3n 187.5p 187.5p 1.3125n 6n)
+rtrig trig_src trig 50
+
+* CODE PINS
+* code 0 in the first window, code 15 in the second
+vcode code_src 0 pwl(0 0 6.3n 0 6.4n {vdd})
+rb0 code_src b0 1k
+rb1 code_src b1 1k
+rb2 code_src b2 1k
+rb3 code_src b3 1k
+
+* CHANNEL AND ANTENNA FEED
+xdut trig out b0 b1 b2 b3 vdd 0 kazdel_channel
+rload out 0 50
+cload out 0 0.3p
+
+.control
+save trig_src out vdd
+tran 1p 12n 0 2p
+set wr_singlescale
+set wr_vecnames
+wrdata impulse.txt v(trig_src) v(out) v(vdd)
+.endc
+.end

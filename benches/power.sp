@@ -1,0 +1,31 @@
+KAZDEL channel, supply power at a 100 MHz trigger rate
+.include $ROOT/cells/kazdel_channel.spice
+
+* SUPPLY
+vdd vdd 0 {vdd}
+
+* TRIGGER
+vtrig trig_src 0 pulse(0 {vdd} 1n 187.5p 187.5p 4.8125n 10n)
+rtrig trig_src trig 50
+
+* CODE PINS
+* code 0 for five periods, then code 15 for five, switched while the trigger is low
+vcode code_src 0 pwl(0 0 47n 0 47.1n {vdd})
+rb0 code_src b0 1k
+rb1 code_src b1 1k
+rb2 code_src b2 1k
+rb3 code_src b3 1k
+
+* CHANNEL AND ANTENNA FEED
+xdut trig out b0 b1 b2 b3 vdd 0 kazdel_channel
+rload out 0 50
+cload out 0 0.3p
+
+.control
+save trig_src vdd vdd#branch
+tran 1p 100n 0 5p
+set wr_singlescale
+set wr_vecnames
+wrdata power.txt v(trig_src) v(vdd) i(vdd)
+.endc
+.end

@@ -1,0 +1,258 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import netlist, noise
+from .waveform import MeasurementError, crossings, read_table, slope_at
+
+# LEADING-EDGE PATH
+# Output net of each stage from the bench top, in order from the trigger.
+STAGES = [
+    ("receiver_1", "xdut.xreceiver.mid"),
+    ("receiver_2", "xdut.rx"),
+    ("line", "xdut.line"),
+    ("inv2", "xdut.dly"),
+    ("former_a", "xdut.xformer.a"),
+    ("nor", "xdut.pulse"),
+    ("driver_1", "xdut.xdriver.d1"),
+    ("driver_2", "xdut.xdriver.d2"),
+    ("driver_3", "xdut.xdriver.d3"),
+    ("driver_4", "out"),
+]
+INPUT = "trig"
+
+# Each block is biased through its own input, so the gain ahead of a stage is never more than its block's.
+# The receiver's input is the trigger itself; the others are cut from the block ahead and fed by vbias.
+BLOCKS = [
+    (None, 0),
+    ("xdelay", 2),
+    ("xformer", 4),
+    ("xdriver", 6),
+]
+
+# The NOR sees a and its complement at DC, so b is held low to reach its threshold, as on the leading edge.
+HOLDS = [("kazdel_former", "b", 0)]
+
+BAND = (1e6, 20e9)
+ZOOM_POINTS = 200
+ZOOM_LEVELS = 4
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
+                   r"unable to open|too (few|many) parameters|undefined parameter|singular matrix", re.I | re.M)
+
+BENCH = """\
+vdd vdd 0 {{vdd}}
+vtrig trig_src 0 {trigger} ac 1
+vbias bias_in 0 dc 0 ac 1
+rtrig trig_src trig 50
+vcode code 0 {{vdd}}
+rb0 code b0 1k
+rb1 code b1 1k
+rb2 code b2 1k
+rb3 code b3 1k
+xdut trig out b0 b1 b2 b3 vdd 0 bias_in kazdel_channel
+rload out 0 50
+cload out 0 0.3p
+"""
+
+
+def ngspice(folder, name, circuit, control):
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"jitter bench, {name}\n{circuit}\n.control\n{control}\n.endc\n.end\n")
+    log = folder / f"{name}.log"
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or ERROR.search(result.stdout + result.stderr):
+        found = ERROR.search(result.stdout + result.stderr)
+        raise MeasurementError(f"ngspice failed in {name} ({found[0] if found else 'exit ' + str(result.returncode)}); see {log}")
+    return result.stdout
+
+
+def rewire(channel, instance):
+    """The channel with one more port, bias_in, which feeds the named block's input instead of the block ahead."""
+    lines = netlist.logical_lines(channel)
+    out, moved = [], False
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1].lower() == "kazdel_channel":
+            line += " bias_in"
+        elif instance and words[0].lower() == instance:
+            words[1] = "bias_in"
+            line, moved = " ".join(words), True
+        out.append(line)
+    if instance and not moved:
+        raise MeasurementError(f"the channel has no instance {instance}")
+    return "\n".join(out) + "\n"
+
+
+def circuit_text(header, cells, channel, trigger):
+    return f".include {header}\n{cells}\n{channel}\n.options sparse\n" + BENCH.format(trigger=trigger)
+
+
+def transient(folder, circuit):
+    nets = " ".join(f"v({net})" for _, net in STAGES)
+    ngspice(folder, "transient", circuit, "\n".join([
+        f"save trig_src {' '.join(net for _, net in STAGES)}",
+        "tran 1p 6n 0 1p",
+        "set wr_singlescale", "set wr_vecnames",
+        f"wrdata transient.txt v(trig_src) {nets}"]))
+    return read_table(folder / "transient.txt")
+
+
+def sweep(folder, circuit, name, source, ranges):
+    """One .dc of the bias source for each range, every stage net written."""
+    nets = " ".join(f"v({net})" for net in [INPUT, *(net for _, net in STAGES)])
+    lines = ["set wr_singlescale", "set wr_vecnames"]
+    for index, (low, high) in enumerate(ranges):
+        step = (high - low) / ZOOM_POINTS
+        lines += [f"dc {source} {low:.15g} {high:.15g} {step:.15g}", f"wrdata {name}_{index}.txt {nets}"]
+    ngspice(folder, name, circuit, "\n".join(lines))
+    return [read_table(folder / f"{name}_{index}.txt") for index in range(len(ranges))]
+
+
+def bracket(x, error):
+    """The grid interval in which error changes sign, the first one."""
+    sign = np.sign(error)
+    changes = np.nonzero(sign[:-1] * sign[1:] <= 0)[0]
+    if changes.size == 0:
+        return None
+    index = changes[0]
+    return x[index], x[index + 1]
+
+
+def stage_error(table, index, last_level):
+    out = table[f"v({STAGES[index][1]})"]
+    target = table[f"v({STAGES[index + 1][1]})"] if index + 1 < len(STAGES) else last_level
+    return out - target
+
+
+def bias_points(folder, circuit, source, stages, vdd, last_level):
+    """Bias source level that puts each stage's output at the next stage's switching level."""
+    x_name = "v-sweep"
+    levels = [sweep(folder, circuit, f"{source}_0", source, [(0.0, vdd)]) * len(stages)]
+    for level in range(1, ZOOM_LEVELS):
+        ranges = []
+        for table, index in zip(levels[-1], stages):
+            found = bracket(table[x_name], stage_error(table, index, last_level))
+            if found is None:
+                raise MeasurementError(f"stage {STAGES[index][0]} never reaches the next stage's switching level")
+            ranges.append(found)
+        levels.append(sweep(folder, circuit, f"{source}_{level}", source, ranges))
+    points = []
+    for table, index in zip(levels[-1], stages):
+        x = table[x_name]
+        error = stage_error(table, index, last_level)
+        if bracket(x, error) is None:
+            raise MeasurementError(f"stage {STAGES[index][0]} lost its switching level at the finest sweep")
+        bias = float(np.interp(0.0, *_increasing(x, error)))
+        points.append((bias, float(np.interp(bias, x, table[f"v({STAGES[index][1]})"]))))
+    return points
+
+
+def _increasing(x, error):
+    order = np.argsort(error)
+    return error[order], x[order]
+
+
+def noise_summaries(folder, circuit, source, stages, points, first_input):
+    """Stage gain at 1 kHz and ngspice's noise summary, at each stage's bias."""
+    lines = []
+    for index, (bias, _) in zip(stages, points):
+        net = STAGES[index][1]
+        ahead = STAGES[index - 1][1] if index != stages[0] else first_input
+        lines += [f"alter {source} dc = {bias:.15g}", "ac lin 1 1e3 1e3",
+                  f"let gain = real(v({net}) / v({ahead}))", f"echo @stage {index} gain $&gain",
+                  f"noise v({net}) {source} dec 20 {BAND[0]:g} {BAND[1]:g} 1", "print all"]
+    text = ngspice(folder, f"noise_{source}", circuit, "\n".join(lines))
+    parts = re.split(r"(?m)^@stage (\d+) gain (\S+)\s*$", text)
+    found = {int(parts[i]): (parts[i + 1], parts[i + 2].split("\n")) for i in range(1, len(parts) - 2, 3)}
+    if sorted(found) != list(stages):
+        raise MeasurementError(f"noise summaries for stages {sorted(found)} only, not {list(stages)}")
+    results = []
+    for index in stages:
+        gain, lines = found[index]
+        try:
+            gain = float(gain)
+        except ValueError as error:
+            raise MeasurementError(f"unreadable gain of stage {STAGES[index][0]}: {gain}") from error
+        results.append((gain, *noise.read_summary(lines)))
+    return results
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    channel = Path("cells/kazdel_channel.spice").read_text()
+
+    # TRANSIENT AT CODE 15
+    pulse = "pulse(0 {vdd} 3n 187.5p 187.5p 1.5n 10n)"
+    wave = transient(folder, circuit_text(header, cells, rewire(channel, None), pulse))
+    time, source = wave["time"], wave["v(trig_src)"]
+    start = crossings(time, source, vdd / 2, rising=True)
+    if len(start) != 1:
+        raise MeasurementError("the transient holds no single rising trigger edge")
+    output = wave[f"v({STAGES[-1][1]})"]
+    last_level = float(output[time > start[0]].max()) / 2
+
+    # BIAS AT THRESHOLD, NOISE OF EACH STAGE
+    held = cells
+    for cell, net, level in HOLDS:
+        held = netlist.hold_net(held, cell, net, level)
+    points, summaries, upstream = [], [], []
+    ends = [first for _, first in BLOCKS[1:]] + [len(STAGES)]
+    for (instance, first), end in zip(BLOCKS, ends):
+        stages = list(range(first, end))
+        source, first_input = ("vtrig", INPUT) if instance is None else ("vbias", "bias_in")
+        rewired = rewire(channel, instance)
+        circuit = circuit_text(header, held, rewired, "dc 0")
+        block_points = bias_points(folder, circuit, source, stages, vdd, last_level)
+        points += block_points
+        summaries += noise_summaries(folder, circuit, source, stages, block_points, first_input)
+        devices = netlist.flatten(netlist.parse(held + rewired + BENCH.format(trigger="dc 0")))
+        boundary = {"0"} | {net for path, model, nets in devices if model == "v" for net in nets}
+        find = netlist.channel_groups(devices, boundary)
+        for index in stages:
+            ahead = [first_input] + [STAGES[other][1] for other in range(first, index)]
+            upstream.append((devices, netlist.devices_on(devices, find, ahead, boundary)))
+
+    stage_jitter = []
+    gains = [gain for gain, _, _ in summaries]
+    for index, ((name, net), (bias, level), (gain, total, leaves)) in enumerate(zip(STAGES, points, summaries)):
+        if abs(gain) < 1:
+            raise MeasurementError(f"stage {name} is not in its transition region at its bias (gain {gain:.2f})")
+        own = noise.own_noise(total, noise.by_device(leaves), upstream[index][1])
+        direction = _direction(gains, index)
+        edges = crossings(time, wave[f"v({net})"], level, rising=direction)
+        edges = edges[edges > start[0]]
+        if edges.size == 0:
+            raise MeasurementError(f"stage {name} never crosses {level:.4f} V after the trigger")
+        slew = abs(slope_at(time, wave[f"v({net})"], edges[0]))
+        value = noise.jitter(own, slew)
+        stage_jitter.append(value)
+        print(f"jitter_{name}_fs = {value * 1e15:.2f}")
+        print(f"noise_{name}_uv = {own * 1e6:.2f}")
+        print(f"slew_{name}_v_per_ns = {slew * 1e-9:.3f}")
+        print(f"gain_{name} = {gain:.2f}")
+        print(f"bias_{name}_v = {level:.4f}")
+    print(f"jitter_fs = {noise.root_sum_square(stage_jitter) * 1e15:.2f}")
+
+
+def _direction(gains, index):
+    """Rising when the stage output rises with the trigger, from the signs of the stage gains so far."""
+    sign = 1
+    for gain in gains[: index + 1]:
+        sign *= 1 if gain > 0 else -1
+    return sign > 0
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasurementError, KeyError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"jitter bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

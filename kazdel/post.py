@@ -1,0 +1,98 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import delay, impulse, power
+from .limits import band
+from .waveform import MeasurementError, column, read_table
+
+IMPULSE_FLOOR = 0.1  # share of vdd an output must reach to count as an impulse
+
+
+def _signals(path):
+    table = read_table(path)
+    time = column(table, "time")
+    supply = column(table, "v(vdd)")
+    vdd = float(np.median(supply))
+    return table, time, vdd
+
+
+def codes(folder):
+    table, time, vdd = _signals(folder / "codes.txt")
+    source, output = column(table, "v(trig_src)"), column(table, "v(out)")
+    windows = delay.trigger_windows(time, source, vdd, 16)
+    delays, counts = delay.code_delays(time, source, output, windows, vdd, IMPULSE_FLOOR * vdd)
+    for code, (value, count) in enumerate(zip(delays, counts)):
+        print(f"impulses_code_{code:02d} = {count}")
+        if np.isfinite(value):
+            print(f"delay_code_{code:02d}_ps = {value * 1e12:.3f}")
+    print(f"good_codes = {delay.good_codes(delays, counts)}")
+    if not np.all(np.isfinite(delays)):
+        missing = [code for code, value in enumerate(delays) if not np.isfinite(value)]
+        return f"codes {missing} gave no impulse, so the linearity figures are not measured"
+    print(f"full_scale_ps = {delay.full_scale(delays) * 1e12:.3f}")
+    print(f"lsb_ps = {delay.full_scale(delays) * 1e12 / 15:.3f}")
+    print(f"nonpositive_steps = {delay.nonpositive_steps(delays)}")
+    try:
+        print(f"dnl_lsb = {delay.dnl(delays):.4f}")
+    except MeasurementError as error:
+        return str(error)
+    return None
+
+def impulse_shape(folder):
+    table, time, vdd = _signals(folder / "impulse.txt")
+    source, output = column(table, "v(trig_src)"), column(table, "v(out)")
+    peaks, widths = [], []
+    for code, (start, stop) in zip((0, 15), delay.trigger_windows(time, source, vdd, 2)):
+        t_trigger = delay.trigger_time(time, source, start, stop, vdd)
+        peak, width = impulse.shape(time, output, t_trigger, stop)
+        print(f"peak_code_{code:02d}_v = {peak:.4f}")
+        print(f"width_code_{code:02d}_ps = {width * 1e12:.2f}")
+        peaks.append(peak)
+        widths.append(width * 1e12)
+    print(f"peak_v = {min(peaks):.4f}")
+    print(f"width_ps = {impulse.worst_in_band(widths, *band('impulse_width')):.2f}")
+
+
+def supply_power(folder):
+    table, time, vdd = _signals(folder / "power.txt")
+    source = column(table, "v(trig_src)")
+    current = -column(table, "i(vdd)")
+    rises = delay.crossings(time, source, vdd / 2, rising=True)
+    if len(rises) != 10:
+        raise MeasurementError(f"expected 10 rising trigger edges, found {len(rises)}")
+    period = float(np.median(np.diff(rises)))
+    figures = {}
+    for code, first in ((0, 2), (15, 7)):
+        figures[code] = power.average_power(time, current, vdd, rises[first], period, 2)
+        print(f"power_code_{code:02d}_mw = {figures[code] * 1e3:.4f}")
+    print(f"trigger_rate_mhz = {1e-6 / period:.2f}")
+    print(f"power_mw = {max(figures.values()) * 1e3:.4f}")
+
+
+BENCHES = {"codes": codes, "impulse": impulse_shape, "power": supply_power}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m kazdel.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        unmeasured = BENCHES[argv[1]](Path(folder))
+    except MeasurementError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        return 1
+    if unmeasured:
+        # The figures printed so far stand; the rows of the missing ones fail as not measured.
+        print(f"not measured: {unmeasured}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
