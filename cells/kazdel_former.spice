@@ -1,16 +1,32 @@
-* first cut, replaced by the former design
 .subckt kazdel_former in out vdd vss
-xpa a in vdd vdd sg13_lv_pmos w=2u l=0.13u
-xna a in vss vss sg13_lv_nmos w=1u l=0.13u
-xp1 d1 a vdd vdd sg13_lv_pmos w=1u l=0.13u
-xn1 d1 a vss vss sg13_lv_nmos w=0.5u l=0.13u
-xp2 d2 d1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xn2 d2 d1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xp3 b d2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xn3 b d2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xc3 d2 vss cap_cmim w=3u l=3u
-xpn1 nx a vdd vdd sg13_lv_pmos w=4u l=0.13u
-xpn2 out b nx vdd sg13_lv_pmos w=4u l=0.13u
-xnn1 out a vss vss sg13_lv_nmos w=1u l=0.13u
-xnn2 out b vss vss sg13_lv_nmos w=1u l=0.13u
+
+* INPUT INVERTER
+xpa a in vdd vdd sg13_lv_pmos w=2u l=0.13u $ falling dly edge only, a must rise before b falls
+xna a in vss vss sg13_lv_nmos w=5u l=0.13u ng=2 $ fast fall of a into the NOR and the chain
+
+* RC STAGE
+* The pull-up runs through rppd into the cmim, so the rise of d1 sets the trailing edge and spreads with R and C.
+xp1 top a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ on-resistance under 15 percent of the rppd at every corner
+xr1 top d1 vss rppd w=0.5u l=6.5u b=0 $ 3.4 kohm with the cmim centres the width near 140 ps at tt
+xc1 d1 vss cap_cmim w=4u l=4u $ 25 fF, most of the load on d1
+xn1 d1 a vss vss sg13_lv_nmos w=1u l=0.13u $ resets d1 on the falling dly edge
+
+* BUFFER STAGES
+xp2 d2 d1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ reset only, weak so the trip on the slow d1 rise stays low
+xn2 d2 d1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ switches early on the slow d1 rise
+xp3 b d2 vdd vdd sg13_lv_pmos w=4u l=0.13u $ sharp rise of b into the NOR
+xn3 b d2 vss vss sg13_lv_nmos w=1u l=0.13u
+
+* NOR
+* The b device sits at vdd so that nx is already charged when a falls.
+xpb nx b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ series stack sets the leading edge
+xpa2 out a nx vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ series stack sets the leading edge
+xnb out b vss vss sg13_lv_nmos w=4u l=0.13u $ trailing edge into the driver input
+xna2 out a vss vss sg13_lv_nmos w=2u l=0.13u $ holds out low while a is high
+
+* ESTIMATED WIRE LOADS
+xwa a vss cparasitic c=3f
+xwd1 d1 vss cparasitic c=1f
+xwd2 d2 vss cparasitic c=1f
+xwb b vss cparasitic c=2f
 .ends kazdel_former

@@ -239,6 +239,7 @@ def main():
         print(f"slew_{name}_v_per_ns = {slew * 1e-9:.3f}")
         print(f"gain_{name} = {gain:.2f}")
         print(f"bias_{name}_v = {level:.4f}")
+    print(f"min_stage_gain = {min(abs(gain) for gain in gains):.2f}")
     print(f"jitter_fs = {noise.root_sum_square(stage_jitter) * 1e15:.2f}")
 
 

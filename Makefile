@@ -1,0 +1,28 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CODES_RUN := build/signoff/kazdel.sim.codes/spec/codes/tt
+
+.PHONY: all build channel test unit signoff clean
+
+all: build channel
+
+# Nothing is compiled yet: the cells and benches are read as they are.
+build:
+	@echo "build: no generated views yet"
+
+# DELAY AT EACH CODE, TYPICAL CORNER
+channel:
+	$(SIGNOFF) sim signoff/kazdel.toml codes --corner tt --samples 0
+	SIGNOFF_DIR=$(CODES_RUN) $(PYTHON) -m kazdel.post codes
+
+test: build unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for config in $(CONFIGS); do echo "== $$config"; $(SIGNOFF) run $$config; done
+
+clean:
+	rm -rf build

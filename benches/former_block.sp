@@ -1,0 +1,71 @@
+KAZDEL former, impulse width behind the delay element and the driver
+
+* SUPPLY
+vdd vdd 0 {vdd}
+
+* TRIGGER
+* two triggers, the first at code 0 and the second at code 15
+vtrig trig_src 0 pwl(0 0 1n 0 1.1875n {vdd} 3n {vdd} 3.1875n 0 7n 0 7.1875n {vdd} 9n {vdd} 9.1875n 0)
+rtrig trig_src trig 50
+
+* CODE PINS
+* all four bits rise together at 5 ns, while the trigger is low
+vcode code_src 0 pwl(0 0 5n 0 5.1n {vdd})
+rb0 code_src b0 1k
+rb1 code_src b1 1k
+rb2 code_src b2 1k
+rb3 code_src b3 1k
+
+* PATH
+xreceiver trig rx vdd 0 kazdel_receiver
+xdelay rx dly line b0 b1 b2 b3 vdd 0 kazdel_delay
+xformer dly pulse vdd 0 kazdel_former
+xdriver pulse out vdd 0 kazdel_driver
+
+* ESTIMATED WIRE LOADS
+xwrx rx 0 cparasitic c=5f
+xwdly dly 0 cparasitic c=3f
+xwpulse pulse 0 cparasitic c=5f
+xwout out 0 cparasitic c=20f
+
+* ANTENNA FEED
+rload out 0 50
+cload out 0 0.3p
+
+.control
+save vdd trig_src dly pulse out xformer.a xformer.b
+tran 0.5p 11n 0 2p
+set wr_singlescale
+set wr_vecnames
+wrdata former_block.txt v(trig_src) v(dly) v(xformer.a) v(xformer.b) v(pulse) v(out)
+
+* IMPULSE AT EACH CODE
+* A failed measure keeps its old value, so each one is cleared first and a miss shows as a wild width.
+let half_vdd = v(vdd)[0] / 2
+foreach t0 1n 7n
+  let t1 = $t0 + 2n
+  let t2 = $t0 + 4n
+  let peak = 0
+  let lead = 0
+  let trail = 0
+  let pulse_lead = 0
+  let pulse_trail = 0
+  let stray = 0
+  meas tran peak max v(out) from=$t0 to=$&t1
+  let half = peak / 2
+  meas tran lead when v(out)=$&half rise=1 from=$t0 to=$&t1
+  meas tran trail when v(out)=$&half fall=1 from=$t0 to=$&t1
+  meas tran pulse_lead when v(pulse)=$&half_vdd rise=1 from=$t0 to=$&t1
+  meas tran pulse_trail when v(pulse)=$&half_vdd fall=1 from=$t0 to=$&t1
+  meas tran stray max v(out) from=$&t1 to=$&t2
+  let width = (trail - lead) / 1p
+  let former_width = (pulse_trail - pulse_lead) / 1p
+  let delay = (lead - $t0 - 93.75p) / 1p
+  echo "width_ps = $&width"
+  echo "peak_v = $&peak"
+  echo "stray_v = $&stray"
+  echo "former_width_ps = $&former_width"
+  echo "delay_ps = $&delay"
+end
+.endc
+.end
