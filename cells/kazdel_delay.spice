@@ -1,13 +1,49 @@
-* first cut, replaced by the delay element design
+.subckt kazdel_delay_slice line bit bitn vdd vss
+xn line bit plate vss sg13_lv_nmos w=0.6u l=0.13u $ carries the unit once the line is below about 0.45 V
+xp line bitn plate vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ carries the unit in the upper part of the swing, where the NMOS is off
+xkeep plate bit vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ holds an idle plate at vdd
+xc plate vss cap_cmim w=6u l=6u $ 55 fF unit, four times the first size to bring line jitter down
+.ends kazdel_delay_slice
+
 .subckt kazdel_delay in out line b0 b1 b2 b3 vdd vss
-xp1 line in vdd vdd sg13_lv_pmos w=4u l=0.13u
-xn1 line in src vss sg13_lv_nmos w=6u l=0.13u
-xr1 src vss vss rppd w=1u l=4u b=0
-xc0 line vss cap_cmim w=6u l=6u
-xp2 out line vdd vdd sg13_lv_pmos w=4u l=0.13u
-xn2 out line vss vss sg13_lv_nmos w=1u l=0.13u
-rb0 b0 vss 1meg
-rb1 b1 vss 1meg
-rb2 b2 vss 1meg
-rb3 b3 vss 1meg
+* INV1
+xp1 line in vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 $ recharges the line to 0.1 % in the 2 ns low time at ss_cold
+xn1 line in source vss sg13_lv_nmos w=80u l=0.13u ng=32 $ keeps its on-resistance a small part of the pull-down
+xr1 source vss vss rppd w=16u l=8u b=0 $ about 135 ohm, sets the falling line edge with the bank
+
+* LINE
+xwire line vss cparasitic c=20f $ wiring across the bank
+
+* BANK
+xs0 line b0 bn0 vdd vss kazdel_delay_slice
+xs1 line b1 bn1 vdd vss kazdel_delay_slice
+xs2 line b1 bn1 vdd vss kazdel_delay_slice
+xs3 line b2 bn2 vdd vss kazdel_delay_slice
+xs4 line b2 bn2 vdd vss kazdel_delay_slice
+xs5 line b2 bn2 vdd vss kazdel_delay_slice
+xs6 line b2 bn2 vdd vss kazdel_delay_slice
+xs7 line b3 bn3 vdd vss kazdel_delay_slice
+xs8 line b3 bn3 vdd vss kazdel_delay_slice
+xs9 line b3 bn3 vdd vss kazdel_delay_slice
+xs10 line b3 bn3 vdd vss kazdel_delay_slice
+xs11 line b3 bn3 vdd vss kazdel_delay_slice
+xs12 line b3 bn3 vdd vss kazdel_delay_slice
+xs13 line b3 bn3 vdd vss kazdel_delay_slice
+xs14 line b3 bn3 vdd vss kazdel_delay_slice
+
+* INV2
+xp2 out line vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ wide so that out rises early on the slow line edge
+xn2 out line stack1 vss sg13_lv_nmos w=0.15u l=0.13u $ weak stack lifts the trip point to 0.6 vdd at ss_cold
+xn3 stack1 line stack2 vss sg13_lv_nmos w=0.15u l=0.13u
+xn4 stack2 line vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* BIT COMPLEMENTS
+xpb0 bn0 b0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 $ widths follow the slice count, so every gate sees the same drive
+xnb0 bn0 b0 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xpb1 bn1 b1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=8
+xnb1 bn1 b1 vss vss sg13_lv_nmos w=4u l=0.13u ng=4
+xpb2 bn2 b2 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=16
+xnb2 bn2 b2 vss vss sg13_lv_nmos w=8u l=0.13u ng=8
+xpb3 bn3 b3 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=32
+xnb3 bn3 b3 vss vss sg13_lv_nmos w=16u l=0.13u ng=16
 .ends kazdel_delay

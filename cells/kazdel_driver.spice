@@ -1,11 +1,19 @@
-* first cut, replaced by the driver design
 .subckt kazdel_driver in out vdd vss
-xp1 d1 in vdd vdd sg13_lv_pmos w=4u l=0.13u
-xn1 d1 in vss vss sg13_lv_nmos w=2u l=0.13u
-xp2 d2 d1 vdd vdd sg13_lv_pmos w=14u l=0.13u
-xn2 d2 d1 vss vss sg13_lv_nmos w=7u l=0.13u
-xp3 d3 d2 vdd vdd sg13_lv_pmos w=50u l=0.13u ng=10
-xn3 d3 d2 vss vss sg13_lv_nmos w=25u l=0.13u ng=5
-xp4 out d3 vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32
-xn4 out d3 vss vss sg13_lv_nmos w=60u l=0.13u ng=12
+
+* INPUT STAGE
+xn1 mid1 in vss vss sg13_lv_nmos w=1.5u l=0.13u $ small gate on the NOR output
+xp1 mid1 in vdd vdd sg13_lv_pmos w=2u l=0.13u $ small gate on the NOR output
+
+* TAPER
+* Stages 1 and 3 are N-heavy. Their early leading edges make up for the output crossing half
+* its peak late, so the impulse leaves about as wide as it came in.
+xn2 mid2 mid1 vss vss sg13_lv_nmos w=4u l=0.13u $ taper 3.4
+xp2 mid2 mid1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ taper 3.4
+xn3 mid3 mid2 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 $ turns the output PMOS on
+xp3 mid3 mid2 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 $ turns the output PMOS off
+
+* OUTPUT STAGE
+* The pull-up is sized for its current at the impulse peak, not for small-signal resistance.
+xp4 out mid3 vdd vdd sg13_lv_pmos w=104u l=0.13u ng=26 $ 10 mA at Vsd 0.59 V at ss_hot
+xn4 out mid3 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ the 50 ohm load sets the trailing edge, this only helps it
 .ends kazdel_driver

@@ -1,7 +1,17 @@
-* first cut, replaced by the receiver design
 .subckt kazdel_receiver in out vdd vss
-xn1 mid in vss vss sg13_lv_nmos w=1u l=0.13u
-xp1 mid in vdd vdd sg13_lv_pmos w=2u l=0.13u
-xn2 out mid vss vss sg13_lv_nmos w=4u l=0.13u
-xp2 out mid vdd vdd sg13_lv_pmos w=8u l=0.13u
+
+* INPUT STAGE
+xn1 mid1 in vss vss sg13_lv_nmos w=2u l=0.13u $ N-heavy, trips early on the slow trigger ramp
+xp1 mid1 in vdd vdd sg13_lv_pmos w=2u l=0.13u $ keeps the input charge near 8 fF, under the 10 fF limit
+
+* TAPER
+xn2 mid2 mid1 vss vss sg13_lv_nmos w=4u l=0.13u $ taper about 3 from the input stage
+xp2 mid2 mid1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=3 $ P-heavy for the active rising edge
+xn3 mid3 mid2 vss vss sg13_lv_nmos w=18u l=0.13u ng=5 $ N-heavy, fast fall into the output PMOS
+xp3 mid3 mid2 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=3 $ falling trigger edge only
+
+* OUTPUT STAGE
+* Fingers stay at 4 um or less. A single wide finger is several times slower in the kit model.
+xn4 out mid3 vss vss sg13_lv_nmos w=12u l=0.13u ng=3 $ falling edge only resets the line
+xp4 out mid3 vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10 $ rising edge into INV1 under 45 ps at ss up to 80 fF
 .ends kazdel_receiver

@@ -12,15 +12,17 @@ from .waveform import MeasurementError, crossings, read_table, slope_at
 # LEADING-EDGE PATH
 # Output net of each stage from the bench top, in order from the trigger.
 STAGES = [
-    ("receiver_1", "xdut.xreceiver.mid"),
-    ("receiver_2", "xdut.rx"),
+    ("receiver_1", "xdut.xreceiver.mid1"),
+    ("receiver_2", "xdut.xreceiver.mid2"),
+    ("receiver_3", "xdut.xreceiver.mid3"),
+    ("receiver_4", "xdut.rx"),
     ("line", "xdut.line"),
     ("inv2", "xdut.dly"),
     ("former_a", "xdut.xformer.a"),
     ("nor", "xdut.pulse"),
-    ("driver_1", "xdut.xdriver.d1"),
-    ("driver_2", "xdut.xdriver.d2"),
-    ("driver_3", "xdut.xdriver.d3"),
+    ("driver_1", "xdut.xdriver.mid1"),
+    ("driver_2", "xdut.xdriver.mid2"),
+    ("driver_3", "xdut.xdriver.mid3"),
     ("driver_4", "out"),
 ]
 INPUT = "trig"
@@ -29,9 +31,9 @@ INPUT = "trig"
 # The receiver's input is the trigger itself; the others are cut from the block ahead and fed by vbias.
 BLOCKS = [
     (None, 0),
-    ("xdelay", 2),
-    ("xformer", 4),
-    ("xdriver", 6),
+    ("xdelay", 4),
+    ("xformer", 6),
+    ("xdriver", 8),
 ]
 
 # The NOR sees a and its complement at DC, so b is held low to reach its threshold, as on the leading edge.

@@ -1,0 +1,63 @@
+KAZDEL delay element with its receiver and former, delay at each of the 16 codes
+
+* SUPPLY
+vdd vdd 0 {vdd}
+
+* TRIGGER
+* 5 ns a code: rising edge at 2.5 ns, 1.5 ns high, at least 2.7 ns low before the next one
+vtrig trig_src 0 pulse(0 {vdd} 2.5n 187.5p 187.5p 1.3125n 5n)
+rtrig trig_src trig 50
+
+* CODE PINS
+* b0 counts up at the start of each window, 2.2 ns before its rising edge
+vb0 b0_src 0 pulse(0 {vdd} 5.2n 100p 100p 4.9n 10n)
+vb1 b1_src 0 pulse(0 {vdd} 10.2n 100p 100p 9.9n 20n)
+vb2 b2_src 0 pulse(0 {vdd} 20.2n 100p 100p 19.9n 40n)
+vb3 b3_src 0 pulse(0 {vdd} 40.2n 100p 100p 39.9n 80n)
+rb0 b0_src b0 1k
+rb1 b1_src b1 1k
+rb2 b2_src b2 1k
+rb3 b3_src b3 1k
+
+* BLOCK AND NEIGHBOURS
+xreceiver trig rx vdd 0 kazdel_receiver
+xdelay rx dly line b0 b1 b2 b3 vdd 0 kazdel_delay
+xformer dly pulse vdd 0 kazdel_former
+xdriver pulse out vdd 0 kazdel_driver
+xwrx rx 0 cparasitic c=5f
+xwdly dly 0 cparasitic c=3f
+xwpulse pulse 0 cparasitic c=5f
+xwout out 0 cparasitic c=20f
+rload out 0 50
+cload out 0 0.3p
+
+.control
+save vdd trig_src dly
+tran 1p 80n 0 5p
+let half = v(vdd)[0] / 2
+let delay = vector(16)
+foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  meas tran code_delay trig v(trig_src) val=$&half rise=$n targ v(dly) val=$&half rise=$n
+  let delay[$n - 1] = code_delay
+end
+let lsb = (delay[15] - delay[0]) / 15
+let dnl = 0
+let k = 1
+while k < 16
+  let err = abs((delay[k] - delay[k-1]) / lsb - 1)
+  if err > dnl
+    let dnl = err
+  end
+  let k = k + 1
+end
+let full_scale = (delay[15] - delay[0]) * 1e12
+let first_step = (delay[1] - delay[0]) * 1e12
+let lsb_ps = lsb * 1e12
+let d0 = delay[0] * 1e12
+echo "code0_delay_ps = $&d0"
+echo "full_scale_ps = $&full_scale"
+echo "first_step_ps = $&first_step"
+echo "lsb_ps = $&lsb_ps"
+echo "dnl_lsb = $&dnl"
+.endc
+.end
