@@ -30,6 +30,7 @@ save trig_src out vdd
 tran 1p 96n 0 5p
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 wrdata codes.txt v(trig_src) v(out) v(vdd)
 .endc
 .end

@@ -23,9 +23,10 @@ cload out 0 0.3p
 
 .control
 save trig_src out vdd
-tran 1p 12n 0 2p
+tran 1p 14.5n 0 2p
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 wrdata impulse.txt v(trig_src) v(out) v(vdd)
 .endc
 .end

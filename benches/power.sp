@@ -26,6 +26,7 @@ save trig_src vdd vdd#branch
 tran 1p 100n 0 5p
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 wrdata power.txt v(trig_src) v(vdd) i(vdd)
 .endc
 .end

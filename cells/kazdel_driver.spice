@@ -1,14 +1,14 @@
 .subckt kazdel_driver in out vdd vss
 
 * INPUT STAGE
-xn1 mid1 in vss vss sg13_lv_nmos w=1.5u l=0.13u $ small gate on the NOR output
-xp1 mid1 in vdd vdd sg13_lv_pmos w=2u l=0.13u $ small gate on the NOR output
+xn1 mid1 in vss vss sg13_lv_nmos w=3u l=0.13u $ twice the first cut, its noise at threshold was the largest after the line
+xp1 mid1 in vdd vdd sg13_lv_pmos w=4u l=0.13u $ twice the first cut, with the NMOS
 
 * TAPER
 * Stages 1 and 3 are N-heavy. Their early leading edges make up for the output crossing half
 * its peak late, so the impulse leaves about as wide as it came in.
-xn2 mid2 mid1 vss vss sg13_lv_nmos w=4u l=0.13u $ taper 3.4
-xp2 mid2 mid1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ taper 3.4
+xn2 mid2 mid1 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ taper 2.4 from the larger input stage
+xp2 mid2 mid1 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ taper 2.4 from the larger input stage
 xn3 mid3 mid2 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 $ turns the output PMOS on
 xp3 mid3 mid2 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 $ turns the output PMOS off
 

@@ -3,10 +3,82 @@ Design notes
 
 Each design failure met so far, with its cause and fix, and the plan's budgets that simulation replaced. Figures are from the schematic (kit devices with the kit's junction estimates and cparasitic wire loads), run with ``signoff sim signoff/kazdel.toml BENCH --corner C`` unless a note says otherwise. The crossings named below were run once, outside CI, from a copy of the bench's run deck with its corner lines edited.
 
+Delay element
+-------------
+
+The element was first sized at the plan's scale (14 fF units, about 1.2 kohm of pull-down) and then scaled by four. Its figures come from ``delay_block``, run with first-cut stand-ins of the receiver and the former unless a note says otherwise.
+
+Failures and fixes:
+
+- INV2's transient crossing sat far below its DC trip point. A 12u/0.3u PMOS over three 0.3u NMOS had a DC trip of 0.61 vdd, but out crossed when the line was at 0.26 to 0.42 vdd, which added 100 to 180 ps and gave 278 ps of full scale at tt. The PMOS was too weak at small Vsg and loaded by its own drain. A minimum-length 16u PMOS over three 0.15u NMOS fixed it. Its DC trip is 0.600 vdd at ss_cold, with no margin, 0.68 at tt, 0.667 at ss_hot and 0.697 at ff_cold.
+- The unit's lag made the steps convex. With a 0.6u gate PMOS the plate lagged the line by 105 ps at tt and the first step was 13.7 ps against an 18.6 ps LSB. Widening the gate PMOS (8u at the final scale) brought the block's DNL to 0.035 LSB at tt. The lag at ss_cold is still 70 ps (code 1) to 104 ps (code 15), against a 12 ps budget, because a rising output crosses below vdd - abs(Vtp), where the gate's PMOS is off (0.51 V at ss_cold). Every unit lags alike, so the DNL still passes. Widening the gate's NMOS from 0.15u to 0.6u changed the lag by 3 ps only.
+- Steps jumped at bit boundaries (7 to 8 was 22.4 ps against 18.6 ps at tt). The jump went away when the pull-down changed, and at the same time a bit-inverter edit had landed in the wrong subcircuit, so its cause was not confirmed. The final cell has bit inverters scaled with their slice count and shows no jump.
+- The line stage was far over its jitter budget, 314 fs at ss_hot at the plan's scale, because INV1 biased at its threshold is a high-gain stage (gamma A0 around 55 with flicker noise, most of it from INV1's PMOS). Scaling the line by four (55 fF units, about 135 ohm of rppd, INV1 and the gates with them) brought it to 163 fs at ss_hot and raised the element's energy about four times.
+
+Budgets replaced (schematic, ``delay_block`` with stand-in neighbours):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Plan
+     - Simulated
+   * - Full scale, tt / ss_hot / ss_cold / ff_cold
+     - 140 / 180 / - / 105 ps
+     - 144 / 189 / 196 / 107 ps
+   * - Full scale at the crossings (ss with bcs, ff with wcs, ff at 1.08 V 85 C)
+     - -
+     - 146 / 143 / 115 ps
+   * - Systematic DNL, worst corner
+     - 0.3 LSB with mismatch
+     - 0.056 LSB
+   * - Unit capacitor
+     - 14 fF
+     - 55 fF (6 um square)
+   * - Pull-down resistor
+     - 1.2 kohm
+     - about 135 ohm, because INV2 crosses at 0.23 to 0.5 vdd in the transient and not at 0.6
+   * - Unit lag at ss_cold
+     - 12 ps
+     - 70 to 104 ps
+   * - Line recovery at ss_cold, code 15, 2 ns
+     - 0.1 percent
+     - 0.055 percent
+   * - INV1 gate width, input charge
+     - about 50 um
+     - 96 um, 159 fF (charge over vdd at tt)
+   * - gamma A0 at threshold, ss_hot
+     - about 10
+     - INV1 about 30, INV2 about 16
+   * - Jitter at ss_hot, line stage / INV2
+     - 100 / 60 fs
+     - 163 / 114 fs
+   * - Energy a trigger at code 15, tt, block alone
+     - -
+     - 2.21 pJ
+
+Not measured yet: the off-state line load of the slices, the NMOS on-resistance as a share of the rppd, and DNL with mismatch at the block level.
+
+Receiver and driver
+-------------------
+
+Failures and fixes:
+
+- The receiver's edge slowed as its last stage grew (a 60u PMOS in one finger gave 70 to 77 ps at ss_cold). In the kit's model a single wide finger is several times slower than the same width in fingers (96 ps against 14 ps in one case), so every device now uses fingers of 4 um or less.
+- A receiver tapered by 2.8 to 3.4 a stage gave 92 to 120 ps at ss_cold, because the first stage's edge follows the 150 ps trigger ramp. The taper after it is now gentle (2.75, 2, 1.8) and the last stage is larger than its load alone calls for.
+- The driver first stretched the impulse by 46 ps at tt, because its trailing transitions lagged at every stage. Making every stage P-heavy shrank it by 55 ps instead, because the output crosses half its peak only when the last PMOS gate is well below mid-supply. Stages 1 and 3 are now slightly N-heavy, and the output width is within -6 to +8 ps of the input width at every corner.
+- A bench measure at exactly the peak value found no crossing. The supply for rout is now averaged over the top 2 percent of the impulse.
+
+Budgets replaced:
+
+- The last driver stage (104u PMOS in 26 fingers) sources 10.28 mA at Vsd 0.59 V at ss_hot against the 9.8 mA target (``.dc`` of the stage alone, scratch deck). rout_ohm is 52.2 ohm at ss_hot and 44.9 ohm at ss_cold (``driver_block``).
+- Sizing for 0.5 V at ss_hot gives about 0.77 V at tt and 1.0 V at ff_cold, so the driver takes about 0.36 mW at tt against the plan's 0.2 mW for the load.
+- The receiver's input charge is 7.8 to 8.7 fF over the corners, under the 10 fF limit.
+
 Former
 ------
 
-The former was designed against first-cut stand-ins of the receiver, delay element and driver. Its figures below come from ``former_block`` with those stand-ins and must be taken again with the real neighbours.
+The former was designed against first-cut stand-ins of the receiver, delay element and driver. The figures in the failures below come from ``former_block`` with those stand-ins.
 
 Failures and fixes:
 
@@ -21,3 +93,11 @@ Budgets replaced:
 - The plan had the whole width set by the rppd and cmim. The RC covers about 103 of the 172 ps at the former's own output at tt. That part spreads 1.53 times over the corners, the whole former output 2.08 times (126 to 263 ps), which still fits the 3 to 1 window once centred.
 - With the stand-in driver the width at the antenna feed was 136 ps (tt), 169 ps (ss_hot), 188 ps (ss_cold) and 108 ps (ff_cold). The crossings gave 105 to 145 ps. No stray output came after the falling trigger edge (11 mV at most).
 - The NOR's trip point on a with b low is 0.637 V at tt with a DC gain of 17.6.
+- With the real driver in place the width at tt was 172 ps and 244 ps at ss_cold, because the stand-in driver had narrowed the impulse by 36 to 74 ps and the real one passes it through. The former's rppd was shortened from 6.5 um to 4.4 um, which gave 137 ps (tt), 179 ps (ss_hot), 191 ps (ss_cold) and 107 ps (ff_cold) in ``impulse`` with the first-cut delay element stand-in.
+
+Tool traps met
+--------------
+
+- ngspice's per-device noise total of an OSDI device (PSP MOS, r3_cmc rppd) is not the sum of its parts and can exceed the whole output noise. The jitter bench sums the device's component entries instead, and fails when they do not add up to onoise_total within 1 percent.
+- Biasing a deep inverter chain from the trigger alone needs sub-nanovolt resolution at the input, below what the operating point resolves. The jitter bench biases each block through its own input instead.
+- The stand-ins used while the blocks were designed in parallel hid interactions (driver narrowing, INV1's input charge), so every block figure is taken again with the real neighbours before it is quoted.

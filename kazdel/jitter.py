@@ -131,10 +131,10 @@ def stage_error(table, index, last_level):
     return out - target
 
 
-def bias_points(folder, circuit, source, stages, vdd, last_level):
+def bias_points(folder, circuit, label, source, stages, vdd, last_level):
     """Bias source level that puts each stage's output at the next stage's switching level."""
     x_name = "v-sweep"
-    levels = [sweep(folder, circuit, f"{source}_0", source, [(0.0, vdd)]) * len(stages)]
+    levels = [sweep(folder, circuit, f"{label}_dc0", source, [(0.0, vdd)]) * len(stages)]
     for level in range(1, ZOOM_LEVELS):
         ranges = []
         for table, index in zip(levels[-1], stages):
@@ -142,7 +142,7 @@ def bias_points(folder, circuit, source, stages, vdd, last_level):
             if found is None:
                 raise MeasurementError(f"stage {STAGES[index][0]} never reaches the next stage's switching level")
             ranges.append(found)
-        levels.append(sweep(folder, circuit, f"{source}_{level}", source, ranges))
+        levels.append(sweep(folder, circuit, f"{label}_dc{level}", source, ranges))
     points = []
     for table, index in zip(levels[-1], stages):
         x = table[x_name]
@@ -159,7 +159,7 @@ def _increasing(x, error):
     return error[order], x[order]
 
 
-def noise_summaries(folder, circuit, source, stages, points, first_input):
+def noise_summaries(folder, circuit, label, source, stages, points, first_input):
     """Stage gain at 1 kHz and ngspice's noise summary, at each stage's bias."""
     lines = []
     for index, (bias, _) in zip(stages, points):
@@ -168,7 +168,7 @@ def noise_summaries(folder, circuit, source, stages, points, first_input):
         lines += [f"alter {source} dc = {bias:.15g}", "ac lin 1 1e3 1e3",
                   f"let gain = real(v({net}) / v({ahead}))", f"echo @stage {index} gain $&gain",
                   f"noise v({net}) {source} dec 20 {BAND[0]:g} {BAND[1]:g} 1", "print all"]
-    text = ngspice(folder, f"noise_{source}", circuit, "\n".join(lines))
+    text = ngspice(folder, f"{label}_noise", circuit, "\n".join(lines))
     parts = re.split(r"(?m)^@stage (\d+) gain (\S+)\s*$", text)
     found = {int(parts[i]): (parts[i + 1], parts[i + 2].split("\n")) for i in range(1, len(parts) - 2, 3)}
     if sorted(found) != list(stages):
@@ -212,9 +212,10 @@ def main():
         source, first_input = ("vtrig", INPUT) if instance is None else ("vbias", "bias_in")
         rewired = rewire(channel, instance)
         circuit = circuit_text(header, held, rewired, "dc 0")
-        block_points = bias_points(folder, circuit, source, stages, vdd, last_level)
+        label = instance or "xreceiver"
+        block_points = bias_points(folder, circuit, label, source, stages, vdd, last_level)
         points += block_points
-        summaries += noise_summaries(folder, circuit, source, stages, block_points, first_input)
+        summaries += noise_summaries(folder, circuit, label, source, stages, block_points, first_input)
         devices = netlist.flatten(netlist.parse(held + rewired + BENCH.format(trigger="dc 0")))
         boundary = {"0"} | {net for path, model, nets in devices if model == "v" for net in nets}
         find = netlist.channel_groups(devices, boundary)
