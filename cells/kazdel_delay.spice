@@ -32,7 +32,7 @@ xs13 line b3 bn3 vdd vss kazdel_delay_slice
 xs14 line b3 bn3 vdd vss kazdel_delay_slice
 
 * INV2
-xp2 out line vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ wide so that out rises early on the slow line edge
+xp2 out line vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 $ wide so that out rises early on the slow line edge, and for its jitter at threshold
 xn2 out line stack1 vss sg13_lv_nmos w=0.15u l=0.13u $ weak stack lifts the trip point to 0.6 vdd at ss_cold
 xn3 stack1 line stack2 vss sg13_lv_nmos w=0.15u l=0.13u
 xn4 stack2 line vss vss sg13_lv_nmos w=0.15u l=0.13u

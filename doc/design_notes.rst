@@ -95,9 +95,107 @@ Budgets replaced:
 - The NOR's trip point on a with b low is 0.637 V at tt with a DC gain of 17.6.
 - With the real driver in place the width at tt was 172 ps and 244 ps at ss_cold, because the stand-in driver had narrowed the impulse by 36 to 74 ps and the real one passes it through. The former's rppd was shortened from 6.5 um to 4.4 um, which gave 137 ps (tt), 179 ps (ss_hot), 191 ps (ss_cold) and 107 ps (ff_cold) in ``impulse`` with the first-cut delay element stand-in.
 
+Channel jitter
+--------------
+
+The jitter bench biases every leading-edge stage at its switching threshold through its own block's input, with b held low in the former (see the review table). With the blocks as first designed the channel gave 265.5 fs at ss_hot against the 250 fs limit, and 171 to 180 fs at the other corners. The largest shares at ss_hot were the line stage (151 fs), the driver's first stage (115 fs), INV2 (98 fs), the NOR (89 fs) and the receiver's first stage (86 fs). The attempts, all at ss_hot on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Channel jitter
+     - Kept
+   * - Driver stages 1 and 2 doubled (3u/4u, 8u/16u)
+     - 249.0 fs (driver_1 76 fs, NOR 97 fs)
+     - yes
+   * - INV1 PMOS 22u at 0.18 um, for less flicker noise at the same drive
+     - 246.5 fs (line 147 fs)
+     - no, 5 fs for 40 percent more gate on the receiver
+   * - INV1 PMOS 32u at 0.26 um
+     - 246.0 fs (line 144 fs)
+     - no, same reason
+   * - Driver stage 1 at 4u/6u
+     - 247.8 fs (driver_1 67 fs, NOR 100 fs)
+     - no, the NOR loses what the driver gains
+   * - INV2 PMOS 24u, then 32u
+     - 246.0 fs, then 244.4 fs (INV2 81 fs)
+     - 32u
+   * - Bias of the stage ahead of the output stage moved to the output stage's own point (a bench fix, see below)
+     - 249.3 fs before the INV2 change
+     - yes
+
+The row is met at every corner, with little margin at ss_hot. The line stage stays above its 100 fs budget and is on the pending list with these attempts. A wider NOR would help the next most, but the former's helper runs showed 28 to 46 ps more impulse width for a 12u stack, and ss_cold is already at 200 ps.
+
+The first bench biased the third driver stage where its output equalled the output stage's input-equals-output point. With the 50 ohm load the output stage's threshold is its output at half the impulse peak, so the stage ahead of it is now biased at that same point.
+
+Crossings
+---------
+
+Each bench of the finished channel (codes, impulse, jitter, delay_block, driver_block, receiver_block) was run once outside CI at the crossings that the specification's ranges allow, from a scratch configuration that holds the same cells and benches with these corners. Every figure is from the schematic. No block stopped working and no limit was missed, so no crossing row was added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Good codes
+     - Full scale (ps)
+     - DNL (LSB)
+     - Width (ps)
+     - Peak (V)
+     - Jitter (fs)
+     - rout (ohm)
+     - Receiver edge (ps)
+   * - ss, bcs passives, 1.08 V, -40 C
+     - 16
+     - 143.3
+     - 0.127
+     - 163.4
+     - 0.572
+     - 156.1
+     - 44.4
+     - 34.7
+   * - ss, bcs passives, 1.08 V, 85 C
+     - 16
+     - 137.4
+     - 0.172
+     - 155.8
+     - 0.530
+     - 217.7
+     - 51.9
+     - 37.5
+   * - ff, wcs passives, 1.32 V, -40 C
+     - 16
+     - 144.3
+     - 0.143
+     - 132.3
+     - 1.008
+     - 132.6
+     - 15.4
+     - 17.4
+   * - ff, bcs passives, 1.08 V, 85 C
+     - 16
+     - 113.9
+     - 0.162
+     - 123.4
+     - 0.711
+     - 178.6
+     - 25.9
+     - 25.9
+   * - ff, wcs passives, 1.08 V, 85 C
+     - 16
+     - 152.4
+     - 0.171
+     - 149.8
+     - 0.714
+     - 203.4
+     - 25.7
+     - 25.8
+
 Tool traps met
 --------------
 
 - ngspice's per-device noise total of an OSDI device (PSP MOS, r3_cmc rppd) is not the sum of its parts and can exceed the whole output noise. The jitter bench sums the device's component entries instead, and fails when they do not add up to onoise_total within 1 percent.
 - Biasing a deep inverter chain from the trigger alone needs sub-nanovolt resolution at the input, below what the operating point resolves. The jitter bench biases each block through its own input instead.
+- At ss_hot the codes transient crawled at 21 ns with "timestep too small" on vdd#branch, and with a smaller step it finished but wrote repeated time stamps at ten digits. Every run now has rshunt=1e12 (a 1 pA load at 1 V), and the decks write their data with 15 digits. The data reader still fails on a time scale that does not rise.
 - The stand-ins used while the blocks were designed in parallel hid interactions (driver narrowing, INV1's input charge), so every block figure is taken again with the real neighbours before it is quoted.

@@ -81,10 +81,10 @@ Second review
    * - S1
      - Biased at its switching threshold, INV1's saturated NMOS isolates the resistor from the line, so the line noise is gamma A0 kT/C and not kT/C. With gamma A0 of 10 the line stage alone reaches about 260 fs at ss_hot.
      - serious
-     - See the design notes for the measured gamma A0 and the scaling chosen.
-     - ``jitter`` at every corner, figure ``jitter_line_fs``.
+     - The case held. INV1's gamma A0 at threshold measured about 30 at ss_hot (mostly its PMOS, flicker included), and the line stage gave 314 fs at the plan's scale. The line was scaled by four (55 fF units, about 135 ohm of rppd, INV1 and the gates with them), which gives 154 fs at ss_hot. The channel meets 250 fs at every corner, and the line stage's own 100 fs budget is still missed and listed.
+     - ``jitter`` at every corner, project row ``jitter_line_stage`` (on the pending list).
    * - S2
      - At DC the NOR sees a and its complement, so its output stays low at every level of the former's input and .noise reports almost nothing for it.
      - serious
      - The jitter bench holds b low (its drivers cut from it) and biases a at the NOR's threshold, as on the leading edge. The bench fails when any stage's small-signal gain at its bias is below 1, that is when a stage is not in its transition region.
-     - ``jitter`` at every corner, figures ``gain_nor`` and ``jitter_nor_fs``. Test ``test_hold_cuts_drivers_not_gates``.
+     - ``jitter`` at every corner, figures ``gain_nor`` and ``jitter_nor_fs``, project row ``jitter_stages_at_threshold``. Test ``test_hold_cuts_drivers_not_gates``.

@@ -126,9 +126,14 @@ def bracket(x, error):
 
 
 def stage_error(table, index, last_level):
-    out = table[f"v({STAGES[index][1]})"]
-    target = table[f"v({STAGES[index + 1][1]})"] if index + 1 < len(STAGES) else last_level
-    return out - target
+    """Distance from the bias: an inverter's output at the next stage's input-equals-output point.
+
+    The last stage drives the antenna feed, so its threshold is its output at half the impulse
+    peak, and the stage ahead of it is biased at that same point.
+    """
+    if index >= len(STAGES) - 2:
+        return table[f"v({STAGES[-1][1]})"] - last_level
+    return table[f"v({STAGES[index][1]})"] - table[f"v({STAGES[index + 1][1]})"]
 
 
 def bias_points(folder, circuit, label, source, stages, vdd, last_level):
