@@ -10,7 +10,7 @@ The element was first sized at the plan's scale (14 fF units, about 1.2 kohm of 
 
 Failures and fixes:
 
-- INV2's transient crossing sat far below its DC trip point. A 12u/0.3u PMOS over three 0.3u NMOS had a DC trip of 0.61 vdd, but out crossed when the line was at 0.26 to 0.42 vdd, which added 100 to 180 ps and gave 278 ps of full scale at tt. The PMOS was too weak at small Vsg and loaded by its own drain. A minimum-length 16u PMOS over three 0.15u NMOS fixed it. Its DC trip is 0.600 vdd at ss_cold, with no margin, 0.68 at tt, 0.667 at ss_hot and 0.697 at ff_cold.
+- INV2's transient crossing sat far below its DC trip point. A 12u/0.3u PMOS over three 0.3u NMOS had a DC trip of 0.61 vdd, but out crossed when the line was at 0.26 to 0.42 vdd, which added 100 to 180 ps and gave 278 ps of full scale at tt. The PMOS was too weak at small Vsg and loaded by its own drain. A minimum-length 16u PMOS over three 0.15u NMOS fixed it, and the PMOS was later widened to 32u for INV2's jitter (see Channel jitter). Its DC trip is 0.600 vdd at ss_cold, with no margin, 0.68 at tt, 0.667 at ss_hot and 0.697 at ff_cold.
 - The unit's lag made the steps convex. With a 0.6u gate PMOS the plate lagged the line by 105 ps at tt and the first step was 13.7 ps against an 18.6 ps LSB. Widening the gate PMOS (8u at the final scale) brought the block's DNL to 0.035 LSB at tt. The lag at ss_cold is still 70 ps (code 1) to 104 ps (code 15), against a 12 ps budget, because a rising output crosses below vdd - abs(Vtp), where the gate's PMOS is off (0.51 V at ss_cold). Every unit lags alike, so the DNL still passes. Widening the gate's NMOS from 0.15u to 0.6u changed the lag by 3 ps only.
 - Steps jumped at bit boundaries (7 to 8 was 22.4 ps against 18.6 ps at tt). The jump went away when the pull-down changed, and at the same time a bit-inverter edit had landed in the wrong subcircuit, so its cause was not confirmed. The final cell has bit inverters scaled with their slice count and shows no jump.
 - The line stage was far over its jitter budget, 314 fs at ss_hot at the plan's scale, because INV1 biased at its threshold is a high-gain stage (gamma A0 around 55 with flicker noise, most of it from INV1's PMOS). Scaling the line by four (55 fF units, about 135 ohm of rppd, INV1 and the gates with them) brought it to 163 fs at ss_hot and raised the element's energy about four times.
@@ -125,7 +125,7 @@ The jitter bench biases every leading-edge stage at its switching threshold thro
      - 249.3 fs before the INV2 change
      - yes
 
-The row is met at every corner, with little margin at ss_hot. The line stage stays above its 100 fs budget and is on the pending list with these attempts. A wider NOR would help the next most, but the former's helper runs showed 28 to 46 ps more impulse width for a 12u stack, and ss_cold is already at 200 ps.
+The row is met at every corner, with little margin at ss_hot. The line stage stays above its 100 fs budget and is on the pending list with these attempts. A wider NOR would help the next most, but the former's design runs showed 28 to 46 ps more impulse width for a 12u stack, and ss_cold is already at 200 ps.
 
 The first bench biased the third driver stage where its output equalled the output stage's input-equals-output point. With the 50 ohm load the output stage's threshold is its output at half the impulse peak, so the stage ahead of it is now biased at that same point.
 
