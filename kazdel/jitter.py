@@ -99,7 +99,7 @@ def transient(folder, circuit):
     ngspice(folder, "transient", circuit, "\n".join([
         f"save trig_src {' '.join(net for _, net in STAGES)}",
         "tran 1p 6n 0 1p",
-        "set wr_singlescale", "set wr_vecnames",
+        "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
         f"wrdata transient.txt v(trig_src) {nets}"]))
     return read_table(folder / "transient.txt")
 
@@ -107,7 +107,7 @@ def transient(folder, circuit):
 def sweep(folder, circuit, name, source, ranges):
     """One .dc of the bias source for each range, every stage net written."""
     nets = " ".join(f"v({net})" for net in [INPUT, *(net for _, net in STAGES)])
-    lines = ["set wr_singlescale", "set wr_vecnames"]
+    lines = ["set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
     for index, (low, high) in enumerate(ranges):
         step = (high - low) / ZOOM_POINTS
         lines += [f"dc {source} {low:.15g} {high:.15g} {step:.15g}", f"wrdata {name}_{index}.txt {nets}"]
@@ -226,14 +226,14 @@ def main():
         find = netlist.channel_groups(devices, boundary)
         for index in stages:
             ahead = [first_input] + [STAGES[other][1] for other in range(first, index)]
-            upstream.append((devices, netlist.devices_on(devices, find, ahead, boundary)))
+            upstream.append(netlist.devices_on(devices, find, ahead, boundary))
 
     stage_jitter = []
     gains = [gain for gain, _, _ in summaries]
     for index, ((name, net), (bias, level), (gain, total, leaves)) in enumerate(zip(STAGES, points, summaries)):
         if abs(gain) < 1:
             raise MeasurementError(f"stage {name} is not in its transition region at its bias (gain {gain:.2f})")
-        own = noise.own_noise(total, noise.by_device(leaves), upstream[index][1])
+        own = noise.own_noise(total, noise.by_device(leaves), upstream[index])
         direction = _direction(gains, index)
         edges = crossings(time, wave[f"v({net})"], level, rising=direction)
         edges = edges[edges > start[0]]
