@@ -1,4 +1,5 @@
 KAZDEL delay element with its receiver and former, delay at each of the 16 codes
+.include $ROOT/cells/kazdel_channel.spice
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -19,25 +20,19 @@ rb1 b1_src b1 1k
 rb2 b2_src b2 1k
 rb3 b3_src b3 1k
 
-* BLOCK AND NEIGHBOURS
-xreceiver trig rx vdd 0 kazdel_receiver
-xdelay rx dly line b0 b1 b2 b3 vdd 0 kazdel_delay
-xformer dly pulse vdd 0 kazdel_former
-xdriver pulse out vdd 0 kazdel_driver
-xwrx rx 0 cparasitic c=5f
-xwdly dly 0 cparasitic c=3f
-xwpulse pulse 0 cparasitic c=5f
-xwout out 0 cparasitic c=20f
+* CHANNEL AND ANTENNA FEED
+* The channel file carries the neighbours and the estimated wire loads.
+xdut trig out b0 b1 b2 b3 vdd 0 kazdel_channel
 rload out 0 50
 cload out 0 0.3p
 
 .control
-save vdd trig_src dly
+save vdd trig_src xdut.dly
 tran 1p 80n 0 5p
 let half = v(vdd)[0] / 2
 let delay = vector(16)
 foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  meas tran code_delay trig v(trig_src) val=$&half rise=$n targ v(dly) val=$&half rise=$n
+  meas tran code_delay trig v(trig_src) val=$&half rise=$n targ v(xdut.dly) val=$&half rise=$n
   let delay[$n - 1] = code_delay
 end
 let lsb = (delay[15] - delay[0]) / 15

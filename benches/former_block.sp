@@ -1,4 +1,5 @@
 KAZDEL former, impulse width behind the delay element and the driver
+.include $ROOT/cells/kazdel_channel.spice
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -16,28 +17,17 @@ rb1 code_src b1 1k
 rb2 code_src b2 1k
 rb3 code_src b3 1k
 
-* PATH
-xreceiver trig rx vdd 0 kazdel_receiver
-xdelay rx dly line b0 b1 b2 b3 vdd 0 kazdel_delay
-xformer dly pulse vdd 0 kazdel_former
-xdriver pulse out vdd 0 kazdel_driver
-
-* ESTIMATED WIRE LOADS
-xwrx rx 0 cparasitic c=5f
-xwdly dly 0 cparasitic c=3f
-xwpulse pulse 0 cparasitic c=5f
-xwout out 0 cparasitic c=20f
+* CHANNEL
+* The channel file carries the neighbours and the estimated wire loads.
+xdut trig out b0 b1 b2 b3 vdd 0 kazdel_channel
 
 * ANTENNA FEED
 rload out 0 50
 cload out 0 0.3p
 
 .control
-save vdd trig_src dly pulse out xformer.a xformer.b
+save vdd trig_src xdut.pulse out
 tran 0.5p 11n 0 2p
-set wr_singlescale
-set wr_vecnames
-wrdata former_block.txt v(trig_src) v(dly) v(xformer.a) v(xformer.b) v(pulse) v(out)
 
 * IMPULSE AT EACH CODE
 * A failed measure keeps its old value, so each one is cleared first and a miss shows as a wild width.
@@ -55,8 +45,8 @@ foreach t0 1n 7n
   let half = peak / 2
   meas tran lead when v(out)=$&half rise=1 from=$t0 to=$&t1
   meas tran trail when v(out)=$&half fall=1 from=$t0 to=$&t1
-  meas tran pulse_lead when v(pulse)=$&half_vdd rise=1 from=$t0 to=$&t1
-  meas tran pulse_trail when v(pulse)=$&half_vdd fall=1 from=$t0 to=$&t1
+  meas tran pulse_lead when v(xdut.pulse)=$&half_vdd rise=1 from=$t0 to=$&t1
+  meas tran pulse_trail when v(xdut.pulse)=$&half_vdd fall=1 from=$t0 to=$&t1
   meas tran stray max v(out) from=$&t1 to=$&t2
   let width = (trail - lead) / 1p
   let former_width = (pulse_trail - pulse_lead) / 1p

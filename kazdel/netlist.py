@@ -82,6 +82,17 @@ def flatten(circuits, top=""):
     return found
 
 
+def channel_ends(path, model, nets):
+    """The nets a device's channel current flows between; none for capacitors and sources."""
+    if model in CHANNEL:
+        return [nets[index] for index in CHANNEL[model]]
+    if model == "r":
+        return nets
+    if model in PASSIVE or model in ("c", "v", "i", "l"):
+        return []
+    raise MeasurementError(f"device {path} of kind {model} is unknown to the noise bookkeeping")
+
+
 def channel_groups(devices, boundary):
     """Channel-connected groups: each net mapped to a group, with supplies and driven nets as borders."""
     parent = {}
@@ -94,14 +105,7 @@ def channel_groups(devices, boundary):
         return net
 
     for path, model, nets in devices:
-        if model in CHANNEL:
-            ends = [nets[index] for index in CHANNEL[model]]
-        elif model == "r":
-            ends = nets
-        elif model in PASSIVE or model in ("c", "v", "i", "l"):
-            continue
-        else:
-            raise MeasurementError(f"device {path} of kind {model} is unknown to the noise bookkeeping")
+        ends = channel_ends(path, model, nets)
         inner = [net for net in ends if net not in boundary]
         for net in inner:
             find(net)
@@ -115,12 +119,7 @@ def devices_on(devices, find, nets, boundary):
     groups = {find(net) for net in nets}
     chosen = set()
     for path, model, terminals in devices:
-        if model in CHANNEL:
-            ends = [terminals[index] for index in CHANNEL[model]]
-        elif model == "r":
-            ends = terminals
-        else:
-            continue
+        ends = channel_ends(path, model, terminals)
         if any(net not in boundary and find(net) in groups for net in ends):
             chosen.add(path)
     return chosen
