@@ -7,7 +7,8 @@ xc plate vss cap_cmim w=6u l=6u $ 55 fF unit, four times the first size to bring
 
 .subckt kazdel_delay in out line b0 b1 b2 b3 vdd vss
 * INV1
-xp1 line in vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 $ recharges the line to 0.1 % in the 2 ns low time at ss_cold
+xr2 vdd pullup vss rppd w=16u l=8u b=0 $ degenerates the pull-up, first cut
+xp1 line in pullup vdd sg13_lv_pmos w=24u l=0.13u ng=6 $ first cut, widened for the series resistor
 xn1 line in source vss sg13_lv_nmos w=80u l=0.13u ng=32 $ keeps its on-resistance a small part of the pull-down
 xr1 source vss vss rppd w=16u l=8u b=0 $ about 135 ohm, sets the falling line edge with the bank
 
@@ -36,6 +37,12 @@ xp2 out line vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 $ wide so that out rises ea
 xn2 out line stack1 vss sg13_lv_nmos w=0.15u l=0.13u $ weak stack lifts the trip point to 0.6 vdd at ss_cold
 xn3 stack1 line stack2 vss sg13_lv_nmos w=0.15u l=0.13u
 xn4 stack2 line vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* DLY RESET
+* While in is low, inb holds out low, so the weak INV2 stack does not set the reset time.
+xpi inb in vdd vdd sg13_lv_pmos w=1u l=0.13u $ first cut
+xni inb in vss vss sg13_lv_nmos w=0.5u l=0.13u $ first cut
+xnr out inb vss vss sg13_lv_nmos w=1u l=0.13u $ first cut
 
 * BIT COMPLEMENTS
 xpb0 bn0 b0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 $ widths follow the slice count, so every gate sees the same drive
