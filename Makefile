@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODES_RUN := build/signoff/kazdel.sim.codes/spec/codes/tt
 
-.PHONY: all build channel test unit signoff clean
+.PHONY: all build channel test unit signoff mismatch clean
 
 all: build channel
 
@@ -15,6 +15,14 @@ build:
 channel:
 	$(SIGNOFF) sim signoff/kazdel.toml codes --corner tt --samples 0
 	SIGNOFF_DIR=$(CODES_RUN) $(PYTHON) -m kazdel.post codes
+
+# MISMATCH SWEEP, OUTSIDE CI
+# A sample that misses a row still counts, so the summary runs whatever the sweep's verdict.
+mismatch:
+	@mkdir -p build; for corner in tt ss_cold; do \
+	  $(SIGNOFF) sim signoff/kazdel.toml codes --corner $$corner --samples 100 --out build/mismatch/$$corner \
+	    > build/mismatch-$$corner.log 2>&1; echo "== $$corner, sweep exit $$?"; \
+	  $(PYTHON) -m kazdel.mismatch build/mismatch/$$corner/spec/values.csv || exit 1; done
 
 test: build unit signoff
 

@@ -60,6 +60,16 @@ def dnl(delays):
     return float(np.max(np.abs(step / lsb - 1)))
 
 
+def inl(delays):
+    """Largest INL magnitude against the endpoint line, in endpoint LSB."""
+    delays = np.asarray(delays, dtype=float)
+    lsb = full_scale(delays) / (delays.size - 1)
+    if lsb <= 0:
+        raise MeasurementError(f"the endpoint LSB is {lsb:g}, so INL has no meaning")
+    line = delays[0] + lsb * np.arange(delays.size)
+    return float(np.max(np.abs((delays - line) / lsb)))
+
+
 def nonpositive_steps(delays):
     return int(np.count_nonzero(steps(delays) <= 0))
 

@@ -37,6 +37,7 @@ def codes(folder):
     print(f"nonpositive_steps = {delay.nonpositive_steps(delays)}")
     try:
         print(f"dnl_lsb = {delay.dnl(delays):.4f}")
+        print(f"inl_lsb = {delay.inl(delays):.4f}")
     except MeasurementError as error:
         return str(error)
     return None

@@ -96,3 +96,26 @@ def test_windows_need_the_expected_edge_count():
     assert len(delay.trigger_windows(time, source, VDD, 1)) == 1
     with pytest.raises(MeasurementError):
         delay.trigger_windows(time, source, VDD, 2)
+
+
+def test_inl_of_a_bow():
+    # Steps growing from 8 to 12 ps bow the middle codes below the endpoint line.
+    steps = np.linspace(8e-12, 12e-12, 15)
+    delays = np.concatenate([[200e-12], 200e-12 + np.cumsum(steps)])
+    lsb = (delays[-1] - delays[0]) / 15
+    expected = np.max(np.abs(delays - (delays[0] + lsb * np.arange(16)))) / lsb
+    assert delay.inl(delays) == pytest.approx(expected)
+    assert 0.5 < delay.inl(delays) < 1.5
+    shrinking = np.concatenate([[200e-12], 200e-12 + np.cumsum(steps[::-1])])
+    assert delay.inl(shrinking) == pytest.approx(expected)
+
+
+def test_inl_of_a_line_is_zero():
+    assert delay.inl(100e-12 + 10e-12 * np.arange(16)) == pytest.approx(0, abs=1e-9)
+
+
+def test_inl_needs_finite_ends():
+    delays = 100e-12 + 10e-12 * np.arange(16)
+    delays[-1] = np.nan
+    with pytest.raises(MeasurementError):
+        delay.inl(delays)
