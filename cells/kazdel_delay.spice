@@ -40,9 +40,10 @@ xn4 stack2 line vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * DLY RESET
 * While in is low, inb holds out low, so the weak INV2 stack does not set the reset time.
-xpi inb in vdd vdd sg13_lv_pmos w=1u l=0.13u $ first cut
-xni inb in vss vss sg13_lv_nmos w=0.5u l=0.13u $ first cut
-xnr out inb vss vss sg13_lv_nmos w=1u l=0.13u $ first cut
+* The inverter is N-heavy so that inb falls early on the rising edge and xnr is off before INV2's PMOS turns on.
+xpi inb in vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ the reset has the whole low time to act
+xni inb in vss vss sg13_lv_nmos w=1u l=0.13u
+xnr out inb vss vss sg13_lv_nmos w=1u l=0.13u $ out within 2 mV of ground after 2 ns low at ss, against INV2's PMOS on a line still short of vdd
 
 * BIT COMPLEMENTS
 xpb0 bn0 b0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 $ widths follow the slice count, so every gate sees the same drive

@@ -37,7 +37,9 @@ BLOCKS = [
 ]
 
 # The NOR sees a and its complement at DC, so b is held low to reach its threshold, as on the leading edge.
-HOLDS = [("kazdel_former", "b", 0)]
+# The dly reset is driven from in, which sits near INV1's threshold at every bias, so its gate inb is held
+# low as well. On the leading edge inb has fallen before INV2's PMOS turns on.
+HOLDS = [("kazdel_former", "b", 0), ("kazdel_delay", "inb", 0)]
 
 BAND = (1e6, 20e9)
 ZOOM_POINTS = 200

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import delay, impulse, power
+from . import delay, impulse, power, timing
 from .limits import band
 from .waveform import MeasurementError, column, read_table
 
@@ -72,7 +72,37 @@ def supply_power(folder):
     print(f"power_mw = {max(figures.values()) * 1e3:.4f}")
 
 
-BENCHES = {"codes": codes, "impulse": impulse_shape, "power": supply_power}
+def trigger_timing(folder):
+    good, strays, shifts, unmeasured = 0, [], [], []
+    for run in ("duty20", "duty80"):
+        table, time, vdd = _signals(folder / f"timing_{run}.txt")
+        source, output = column(table, "v(trig_src)"), column(table, "v(out)")
+        delays, counts, windows = timing.edge_delays(time, source, output, vdd, IMPULSE_FLOOR * vdd)
+        for edge, (value, count) in enumerate(zip(delays, counts)):
+            print(f"{run}_impulses_edge_{edge} = {count}")
+            if np.isfinite(value):
+                print(f"{run}_delay_edge_{edge}_ps = {value * 1e12:.3f}")
+        good += int(np.count_nonzero(counts == 1))
+        strays.append(timing.stray(time, output, timing.impulse_spans(time, output, windows, counts)))
+        print(f"{run}_stray_mv = {strays[-1] * 1e3:.2f}")
+        try:
+            run_shifts, lsb = timing.history_shifts(delays)
+        except MeasurementError as error:
+            unmeasured.append(f"{run}: {error}")
+            continue
+        print(f"{run}_lsb_ps = {lsb * 1e12:.3f}")
+        print(f"{run}_shift_lsb = {timing.worst(run_shifts):.4f}")
+        shifts.extend(run_shifts)
+    print(f"edges = {2 * len(timing.CODES)}")
+    print(f"good_edges = {good}")
+    print(f"stray_mv = {max(strays) * 1e3:.2f}")
+    if unmeasured:
+        return "; ".join(unmeasured) + ", so the history shift is not measured"
+    print(f"shift_lsb = {abs(timing.worst(shifts)):.4f}")
+    return None
+
+
+BENCHES = {"codes": codes, "impulse": impulse_shape, "power": supply_power, "timing": trigger_timing}
 
 
 def main(argv):
