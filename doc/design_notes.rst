@@ -199,3 +199,105 @@ Tool traps met
 - Biasing a deep inverter chain from the trigger alone needs sub-nanovolt resolution at the input, below what the operating point resolves. The jitter bench biases each block through its own input instead.
 - At ss_hot the codes transient crawled at 21 ns with "timestep too small" on vdd#branch, and with a smaller step it finished but wrote repeated time stamps at ten digits. Every run now has rshunt=1e12 (a 1 pA load at 1 V), and the decks write their data with 15 digits. The data reader still fails on a time scale that does not rise.
 - The stand-ins used while the blocks were designed in parallel hid interactions (driver narrowing, INV1's input charge), so every block figure is taken again with the real neighbours before it is quoted.
+
+Trigger timing and reset
+------------------------
+
+INV2 pulls dly down through three 0.15u NMOS in series, which keeps its trip point high but makes it too slow to reset dly in the trigger's low time. A reset NMOS (xnr, 1u) now pulls dly low while the trigger is low. Its gate inb is made from the delay element's own input by a small N-heavy inverter (0.5u PMOS, 1u NMOS), so inb falls early on the rising edge and the reset is off before the line falls far enough to turn INV2's PMOS on. On the falling edge the reset fights INV2's PMOS until the line has risen, and dly falls as the line passes about 0.7 V.
+
+In a scratch copy of the bench at ss_cold and ss_hot, inb is below 0.1 vdd while the line is still at 0.99 V or higher, and dly starts to rise 59 ps (code 0) to 250 ps (code 15) later. After a falling edge dly is below 0.1 vdd within 0.66 to 0.98 ns.
+
+The ``timing`` bench runs the whole channel at 100 MHz, once at 20 percent duty (2 ns high, 300 ps edges from 40 ohm) and once at 80 percent (8 ns high, 150 ps edges from 50 ohm). Each run fires code 0 from the operating point and code 15 after 20 ns low as the long-low references, then six edges at 100 MHz with codes 15, 15, 0, 15, 0, 15, changing the code 100 ps after each falling edge. The LSB is the endpoint LSB of the two references. The stray figure is the highest output outside the impulses, where each impulse is taken from one width before its half-peak rise to one width after its half-peak fall.
+
+Failures and fixes:
+
+- With INV2's stack alone, ss_cold and ss_hot gave an impulse on the first edge only. In a scratch run without xnr (80 percent duty) dly was still at 1.06 V (ss_cold) and 0.98 V (ss_hot) at the next rising edge, and edges 2 and 3 gave no impulse. With the reset path dly is 1.5 mV and 1.7 mV from ground at that point, and every edge gives one impulse at every corner.
+- The first-cut inverter (1u PMOS, 0.5u NMOS) tripped at 0.55 to 0.69 V of in, so at ss_hot and code 0 the line was below 0.9 vdd 3 ps before inb crossed half supply. The inverter is now N-heavy and trips at 0.49 to 0.59 V. The reset path adds about 1.2 ps to every code (its load on rx and its drain on dly) and moves the full scale by less than 0.2 ps.
+- The jitter bench biases the delay element through its input, which sits near INV1's threshold, and there the reset was fully on (inb at 1.06 V at ss_hot). INV2 then reached its threshold with the line at 0.52 V instead of 0.74 V, and the bench gave INV2 132 fs and the line stage 110 fs. On the leading edge inb has fallen before dly moves, so the bench now holds inb low, as it already holds the former's b. At ss_hot this gives INV2 81 fs, the line stage 140 fs and 235.5 fs for the channel.
+- The history row is missed at tt, ss_hot and ss_cold (table below). INV1's pull-up now runs through an rppd (w=16u, l=8u) for the line stage's jitter. At ss_cold, code 15, 80 percent duty, the line rises to 0.66 V in 0.4 ns after the falling edge, stays near 0.7 V while the plates recharge, and is still 63 mV short of vdd when the next edge comes (plates 68 mV short). The code-15 delay is then 22.4 ps (1.72 LSB) early. The reset plays no part in this, since dly is within 2 mV of ground. The pull-up belongs to INV1, which is not changed here. The attempts below were run on scratch copies of the cell.
+
+Pull-up attempts for the history row (schematic, 80 percent duty, code 15 after code 15, worst shift of the run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - INV1 pull-up resistor
+     - ss_cold
+     - ss_hot
+     - Channel jitter, ss_hot
+   * - rppd w=16u l=8u (this commit)
+     - -1.72 LSB
+     - -1.78 LSB
+     - 235.5 fs (line 140.1 fs)
+   * - rppd w=32u l=8u
+     - -0.29 LSB
+     - not run
+     - not run
+   * - rppd w=48u l=8u
+     - -0.11 LSB
+     - not run
+     - not run
+   * - rppd w=64u l=8u
+     - -0.058 LSB (whole bench)
+     - -0.102 LSB (whole bench)
+     - 240.3 fs (line 146.9 fs)
+   * - rppd w=32u l=2u
+     - -0.021 LSB (whole bench)
+     - -0.044 LSB (whole bench)
+     - 240.5 fs (line 148.1 fs)
+   * - none, 24u PMOS alone
+     - -0.004 LSB
+     - not run
+     - not run
+
+Widening INV1's PMOS to 48u with the present resistor gave -0.47 LSB at ss_cold. Widening the gates' NMOS to 2.4u made the shift worse with the present pull-up (-1.93 LSB at ss_cold) and with rppd w=64u l=8u (-0.122 LSB at ss_hot), and rppd w=128u l=8u with that NMOS gave -0.050 LSB at ss_hot. Rows marked "whole bench" are the ``timing`` bench's worst shift, and the others are edge 2 of its 80 percent run (code 15 after code 15), from a shortened scratch copy. With rppd w=32u l=2u (the squares of w=128u l=8u) the whole bench gives -0.001 LSB at tt, so the history row would be met at every corner for 5 fs more channel jitter at ss_hot. We propose that change to INV1 and have not made it here.
+
+At ss_cold and ss_hot the channel's transient could stop with "timestep too small" on vdd#branch. The impulse bench with its trigger from 40 ohm with 375 ps ramps at 100 MHz and 50 percent duty, codes 0, 15, 15, 0 and ``tran 1p 40n 0 2p``, stopped at 18.0 ns at both slow corners on this commit and the one before it. The cause is in the simulator's time base, not in a node of the channel:
+
+- With a separate ideal supply for each block, the run stopped with the same step, naming whichever block's supply was an ideal source. The receiver alone into 200 fF stopped the same way.
+- With the supply as a 10 mohm Norton source the run went through, but its step still fell to 1.15e-21 s at 18.0 ns. The same trigger into 40 ohm and 8 fF showed the same 1.15e-21 s step at 18.0, 23.0 and 28.0 ns.
+- The last time point before 18 ns was 17.99999999999885 ns. Long runs of 2 ps maximum steps accumulate rounding, so the corner of the pulse source is left a 1.15e-21 s sliver ahead, which ngspice steps onto because it is wider than its minimum step. On that step the capacitance on vdd acts as a conductance of about 1e8 S, so rounding in the node voltages moves the supply current by nanoamperes, and the current never meets its 1 pA tolerance at the slow corners.
+
+The ``timing`` bench therefore drives the trigger and the code pins with tanh-shaped edges of the same 10 to 90 percent times, which have no corners and set no breakpoints. That reproduction with such a trigger ran through at both slow corners with no step below 1e-14 s. The 20 percent duty run keeps the 300 ps edges from 40 ohm. The codes, impulse and power benches still use pulse sources and could meet the same sliver on a later change.
+
+``timing`` bench figures (schematic, ``signoff sim signoff/kazdel.toml timing --corner C`` on this commit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Edges with one impulse
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+   * - Stray output (mV)
+     - 50
+     - 0.02
+     - 0.01
+     - 0.01
+     - 0.03
+   * - History shift, 20 percent duty (LSB)
+     - 0.1
+     - -0.001
+     - 0.000
+     - 0.000
+     - 0.002
+   * - History shift, 80 percent duty (LSB)
+     - 0.1
+     - -0.209
+     - -1.783
+     - -1.722
+     - -0.016
+   * - Long-low LSB (ps)
+     - -
+     - 9.58
+     - 12.47
+     - 12.99
+     - 7.18

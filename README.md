@@ -21,7 +21,7 @@ trig --50R--> receiver --rx--> delay element --dly--> former --pulse--> driver -
 | kazdel_driver | in out vdd vss | cells/kazdel_driver.spice |
 | kazdel_channel | trig out b0 b1 b2 b3 vdd vss | cells/kazdel_channel.spice (wiring and estimated wire loads only) |
 
-The code pins must change only while trig is low. trig must stay low for at least 2 ns before each rising edge and high for at least 1 ns.
+The code pins must change only while trig is low. In the timing bench on the schematic, at 100 MHz with trig 2 ns high and 8 ns low or 8 ns high and 2 ns low, every rising edge gives exactly one impulse and the output stays below 50 mV between impulses at every corner, with code changes 100 ps after a falling edge. After 8 ns low a code's delay is within 0.01 LSB of its delay after a long low, but after 2 ns low it comes up to 1.8 LSB early at the slow corners (0.21 LSB at tt), against the 0.1 LSB that the channel must hold.
 
 ## Results
 
