@@ -258,7 +258,7 @@ At ss_cold and ss_hot the channel's transient could stop with "timestep too smal
 - With the supply as a 10 mohm Norton source the run went through, but its step still fell to 1.15e-21 s at 18.0 ns. The same trigger into 40 ohm and 8 fF showed the same 1.15e-21 s step at 18.0, 23.0 and 28.0 ns.
 - The last time point before 18 ns was 17.99999999999885 ns. Long runs of 2 ps maximum steps accumulate rounding, so the corner of the pulse source is left a 1.15e-21 s sliver ahead, which ngspice steps onto because it is wider than its minimum step. On that step the capacitance on vdd acts as a conductance of about 1e8 S, so rounding in the node voltages moves the supply current by nanoamperes, and the current never meets its 1 pA tolerance at the slow corners.
 
-The ``timing`` bench therefore drives the trigger and the code pins with tanh-shaped edges of the same 10 to 90 percent times, which have no corners and set no breakpoints. That reproduction with such a trigger ran through at both slow corners with no step below 1e-14 s. The 20 percent duty run keeps the 300 ps edges from 40 ohm. The codes, impulse and power benches still use pulse sources and could meet the same sliver on a later change.
+The ``timing`` bench therefore drives the trigger and the code pins with tanh-shaped edges of the same 10 to 90 percent times, which have no corners and set no breakpoints. That reproduction with such a trigger ran through at both slow corners with no step below 1e-14 s. The 20 percent duty run keeps the 300 ps edges from 40 ohm. The codes, impulse and power benches still use pulse sources and could meet the same sliver on a later change. The codes bench already does when it is run with 20 mismatch samples at ss_hot (``signoff sim`` with its default samples, a combination that no row signs off). Four of the 20 samples stopped at 21.0 ns, where a trigger ramp starts, with the same message.
 
 ``timing`` bench figures (schematic, ``signoff sim signoff/kazdel.toml timing --corner C`` on this commit):
 
