@@ -27,7 +27,7 @@ rload out 0 50
 cload out 0 0.3p
 
 .control
-save vdd trig_src xdut.dly
+save vdd trig_src xdut.dly xdut.line xdut.xdelay.xs14.plate
 tran 1p 80n 0 5p
 let half = v(vdd)[0] / 2
 let delay = vector(16)
@@ -54,5 +54,18 @@ echo "full_scale_ps = $&full_scale"
 echo "first_step_ps = $&first_step"
 echo "lsb_ps = $&lsb_ps"
 echo "dnl_lsb = $&dnl"
+
+* PLATE GAP AT CODE 15
+* The gap is taken on a b3 slice in the last window, when dly crosses mid-supply.
+meas tran dly_cross when v(xdut.dly)=$&half rise=16
+meas tran line_cross find v(xdut.line) at=$&dly_cross
+meas tran plate_cross find v(xdut.xdelay.xs14.plate) at=$&dly_cross
+let plate_gap = plate_cross - line_cross
+echo "plate_gap_v = $&plate_gap"
+let lag_level = 0.6 * v(vdd)[0]
+meas tran line_fall when v(xdut.line)=$&lag_level fall=16
+meas tran plate_fall when v(xdut.xdelay.xs14.plate)=$&lag_level fall=1 from=$&line_fall
+let plate_lag = (plate_fall - line_fall) * 1e12
+echo "plate_lag_ps = $&plate_lag"
 .endc
 .end

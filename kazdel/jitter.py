@@ -37,7 +37,8 @@ BLOCKS = [
 ]
 
 # The NOR sees a and its complement at DC, so b is held low to reach its threshold, as on the leading edge.
-HOLDS = [("kazdel_former", "b", 0)]
+# The dly reset inverter would sit at its own threshold beside INV1's, so inb is held low, as when the line falls.
+HOLDS = [("kazdel_former", "b", 0), ("kazdel_delay", "inb", 0)]
 
 BAND = (1e6, 20e9)
 ZOOM_POINTS = 200
