@@ -1,5 +1,5 @@
 .subckt kazdel_delay_slice line bit bitn vdd vss
-xn line bit plate vss sg13_lv_nmos w=0.6u l=0.13u $ carries the unit once the line is below about 0.45 V
+xn line bit plate vss sg13_lv_nmos w=2.4u l=0.13u $ scaled with the 55 fF unit, carries it once the line is below about 0.45 V
 xp line bitn plate vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ carries the unit in the upper part of the swing, where the NMOS is off
 xkeep plate bit vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ holds an idle plate at vdd
 xc plate vss cap_cmim w=6u l=6u $ 55 fF unit, four times the first size to bring line jitter down
@@ -7,8 +7,8 @@ xc plate vss cap_cmim w=6u l=6u $ 55 fF unit, four times the first size to bring
 
 .subckt kazdel_delay in out line b0 b1 b2 b3 vdd vss
 * INV1
-xr2 vdd pullup vss rppd w=16u l=8u b=0 $ degenerates the pull-up, first cut
-xp1 line in pullup vdd sg13_lv_pmos w=24u l=0.13u ng=6 $ first cut, widened for the series resistor
+xr2 vdd pullup vss rppd w=16u l=4u b=0 $ about 70 ohm, as much degeneration as the 2 ns line recovery allows at ss_cold
+xp1 line in pullup vdd sg13_lv_pmos w=48u l=0.13u ng=12 $ wide enough that the resistor sets most of the pull-up
 xn1 line in source vss sg13_lv_nmos w=80u l=0.13u ng=32 $ keeps its on-resistance a small part of the pull-down
 xr1 source vss vss rppd w=16u l=8u b=0 $ about 135 ohm, sets the falling line edge with the bank
 
@@ -33,7 +33,7 @@ xs13 line b3 bn3 vdd vss kazdel_delay_slice
 xs14 line b3 bn3 vdd vss kazdel_delay_slice
 
 * INV2
-xp2 out line vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 $ wide so that out rises early on the slow line edge, and for its jitter at threshold
+xp2 out line vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10 $ wide so that out rises early on the slow line edge, and for its jitter at threshold
 xn2 out line stack1 vss sg13_lv_nmos w=0.15u l=0.13u $ weak stack lifts the trip point to 0.6 vdd at ss_cold
 xn3 stack1 line stack2 vss sg13_lv_nmos w=0.15u l=0.13u
 xn4 stack2 line vss vss sg13_lv_nmos w=0.15u l=0.13u

@@ -1,8 +1,8 @@
 .subckt kazdel_driver in out vdd vss
 
 * INPUT STAGE
-xn1 mid1 in vss vss sg13_lv_nmos w=3u l=0.13u $ twice the first cut, its noise at threshold was the largest after the line
-xp1 mid1 in vdd vdd sg13_lv_pmos w=4u l=0.13u $ twice the first cut, with the NMOS
+xn1 mid1 in vss vss sg13_lv_nmos w=4u l=0.13u $ widened with the NOR stack that drives it, for jitter
+xp1 mid1 in vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ widened with the NMOS
 
 * TAPER
 * Stages 1 and 3 are N-heavy. Their early leading edges make up for the output crossing half

@@ -13,5 +13,5 @@ xp3 mid3 mid2 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=3 $ falling trigger edge onl
 * OUTPUT STAGE
 * Fingers stay at 4 um or less. A single wide finger is several times slower in the kit model.
 xn4 out mid3 vss vss sg13_lv_nmos w=12u l=0.13u ng=3 $ falling edge only resets the line
-xp4 out mid3 vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10 $ rising edge into INV1 under 45 ps at ss up to 80 fF
+xp4 out mid3 vdd vdd sg13_lv_pmos w=52u l=0.13u ng=13 $ rising edge into INV1 under 45 ps at ss, widened with INV1's pull-up
 .ends kazdel_receiver
