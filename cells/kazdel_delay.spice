@@ -10,7 +10,7 @@ xc plate vss cap_cmim w=6u l=6u $ 55 fF unit, four times the first size to bring
 xr2 vdd pullup vss rppd w=16u l=4u b=0 $ about 70 ohm, as much degeneration as the 2 ns line recovery allows at ss_cold
 xp1 line in pullup vdd sg13_lv_pmos w=48u l=0.13u ng=12 $ wide enough that the resistor sets most of the pull-up
 xn1 line in source vss sg13_lv_nmos w=80u l=0.13u ng=32 $ keeps its on-resistance a small part of the pull-down
-xr1 source vss vss rppd w=16u l=8u b=0 $ about 135 ohm, sets the falling line edge with the bank
+xr1 source vss vss rppd w=16u l=7.6u b=0 $ about 130 ohm, sets the falling line edge with the bank, re-centred after the gate NMOS grew
 
 * LINE
 xwire line vss cparasitic c=20f $ wiring across the bank

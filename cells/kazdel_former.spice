@@ -7,7 +7,7 @@ xna a in vss vss sg13_lv_nmos w=5u l=0.13u ng=2 $ fast fall of a into the NOR an
 * RC STAGE
 * The pull-up runs through rppd into the cmim, so the rise of d1 sets the trailing edge and spreads with R and C.
 xp1 top a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ on-resistance under 15 percent of the rppd at every corner
-xr1 top d1 vss rppd w=0.5u l=3.3u b=0 $ about 1.7 kohm, re-centred for the wider NOR stack
+xr1 top d1 vss rppd w=0.5u l=3.3u b=0 $ about 1.8 kohm, re-centred for the wider NOR stack
 xc1 d1 vss cap_cmim w=4u l=4u $ 25 fF, most of the load on d1
 xn1 d1 a vss vss sg13_lv_nmos w=1u l=0.13u $ resets d1 on the falling dly edge
 

@@ -7,11 +7,11 @@ xp1 mid1 in vdd vdd sg13_lv_pmos w=2u l=0.13u $ keeps the input charge near 8 fF
 * TAPER
 xn2 mid2 mid1 vss vss sg13_lv_nmos w=4u l=0.13u $ taper about 3 from the input stage
 xp2 mid2 mid1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=3 $ P-heavy for the active rising edge
-xn3 mid3 mid2 vss vss sg13_lv_nmos w=18u l=0.13u ng=5 $ N-heavy, fast fall into the output PMOS
+xn3 mid3 mid2 vss vss sg13_lv_nmos w=24u l=0.13u ng=6 $ N-heavy, fast fall into the wider output PMOS
 xp3 mid3 mid2 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=3 $ falling trigger edge only
 
 * OUTPUT STAGE
 * Fingers stay at 4 um or less. A single wide finger is several times slower in the kit model.
 xn4 out mid3 vss vss sg13_lv_nmos w=12u l=0.13u ng=3 $ falling edge only resets the line
-xp4 out mid3 vdd vdd sg13_lv_pmos w=52u l=0.13u ng=13 $ rising edge into INV1 under 45 ps at ss, widened with INV1's pull-up
+xp4 out mid3 vdd vdd sg13_lv_pmos w=60u l=0.13u ng=15 $ rising edge into INV1 under 45 ps at ss, widened with INV1's 48u pull-up
 .ends kazdel_receiver
