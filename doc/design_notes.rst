@@ -199,3 +199,402 @@ Tool traps met
 - Biasing a deep inverter chain from the trigger alone needs sub-nanovolt resolution at the input, below what the operating point resolves. The jitter bench biases each block through its own input instead.
 - At ss_hot the codes transient crawled at 21 ns with "timestep too small" on vdd#branch, and with a smaller step it finished but wrote repeated time stamps at ten digits. Every run now has rshunt=1e12 (a 1 pA load at 1 V), and the decks write their data with 15 digits. The data reader still fails on a time scale that does not rise.
 - The stand-ins used while the blocks were designed in parallel hid interactions (driver narrowing, INV1's input charge), so every block figure is taken again with the real neighbours before it is quoted.
+
+Line stage, plate lag and jitter
+--------------------------------
+
+This pass scaled the gate's NMOS with its unit, degenerated INV1's pull-up, and bought jitter margin in the former and the driver. Every figure in this section is from the schematic, run one bench and one corner at a time with ``signoff sim signoff/kazdel.toml BENCH --corner C -j 1 --samples 0``, unless it is named as a scratch run. "Before" is the first landing of the channel, run with the same benches.
+
+The delay element keeps its topology. No device was added or removed in this pass, and the pull-up resistor xr2 and the dly reset path were already in the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Device
+     - Before
+     - After
+   * - Delay element, each slice
+     - gate NMOS (xn)
+     - 0.6u
+     - 2.4u, scaled with the 55 fF unit
+   * - Delay element, INV1
+     - pull-up PMOS (xp1) and its rppd (xr2)
+     - 16u, no resistor
+     - 48u over 69 ohm (16u by 4u)
+   * - Delay element, INV1
+     - pull-down rppd (xr1)
+     - 16u by 8u, 135 ohm
+     - 16u by 7.6u, 128 ohm
+   * - Delay element, INV2
+     - PMOS (xp2)
+     - 32u
+     - 40u
+   * - Former, NOR
+     - series PMOS (xpb, xpa2)
+     - 8u each
+     - 16u each
+   * - Former
+     - NOR NMOS on b (xnb), b's pull-up (xp3)
+     - 4u, 4u
+     - 6u, 6u
+   * - Former
+     - RC rppd (xr1)
+     - 0.5u by 4.4u, 2.4 kohm
+     - 0.5u by 3.3u, 1.8 kohm
+   * - Driver
+     - input stage (xn1, xp1)
+     - 3u, 4u
+     - 4u, 6u
+   * - Receiver
+     - xn3, output PMOS (xp4)
+     - 18u, 40u
+     - 24u, 60u
+
+Resistances are at tt, from a ``.op`` of the resistor alone.
+
+Failures and fixes:
+
+- The jitter bench biased the dly reset inverter at its own threshold. With the element's input held at INV1's trip point, inb sat near mid-rail and xnr was half on. That pulled INV2's DC trip from 0.735 V to 0.517 V at ss_hot and added 1.7 mV of the reset inverter's noise on dly, so the bench showed 110 fs for the line stage and 132 fs for INV2. The leading edge never sees this state, because inb is low long before the line falls. The bench now holds inb low, as it holds b low in the former.
+- The first-cut pull-up (24u over 135 ohm) left the line 6.4 percent short of vdd 2 ns after the falling trigger at ss_cold, code 15. Note that the receiver's falling edge uses about 0.36 ns of those 2 ns at ss_cold. A 48u PMOS over 69 ohm leaves it 0.21 percent short. Measured the same way, the first landing's pull-up (16u, no resistor) was 0.60 percent short, more than the 0.055 percent in the budget table above. This measure starts at the trigger's 50 percent point and so includes the receiver's falling delay.
+- Scaling the gate's NMOS from 0.6u to 2.4u moved the plate gap at ss_cold only from 0.36 V to 0.33 V (see below).
+- A 12u NOR stack alone widened the impulse from 200 to 239 ps at ss_cold, because the stronger stack loads b and fights xnb on the trailing edge. With xnb and xp3 at 6u a 16u stack gave 217 ps, and the former's rppd was then shortened from 4.4u to 3.3u to centre the width.
+- INV1's 48u pull-up raised the receiver's edge to 43.5 ps at ss_cold against the 45 ps limit. The receiver's output PMOS went to 60u and the NMOS ahead of it to 24u, which gives 36.9 ps at worst.
+
+Plate gap
+~~~~~~~~~
+
+``delay_block`` prints plate_gap_v, the voltage of one b3 slice's plate less the line's when dly crosses mid-supply at code 15, and plate_lag_ps, the time from the line's fall through 0.6 vdd to the plate's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gap before (V)
+     - Gap after (V)
+     - Gap after (vdd)
+     - Line at dly crossing (V)
+     - Lag before (ps)
+     - Lag after (ps)
+   * - tt
+     - 0.186
+     - 0.171
+     - 0.142
+     - 0.545
+     - 48.3
+     - 49.3
+   * - ss_hot
+     - 0.277
+     - 0.254
+     - 0.235
+     - 0.407
+     - 100.9
+     - 98.3
+   * - ss_cold
+     - 0.358
+     - 0.332
+     - 0.307
+     - 0.347
+     - 138.5
+     - 128.1
+   * - ff_cold
+     - 0.118
+     - 0.112
+     - 0.085
+     - 0.679
+     - 26.2
+     - 27.0
+
+The 0.1 vdd target is reached at ff_cold only. When dly crosses, the plates are still at 0.66 to 0.79 V. The gate's PMOS, with its body at vdd, runs out of gate drive as the plate nears 0.6 V, and the NMOS gets useful overdrive only once the line is well below 0.45 V. In a scratch run at ss_cold with both gate devices four times wider (9.6u NMOS, 32u PMOS) the gap was still 0.21 V, with the plate held near 0.59 V. About 0.21 V of the 0.33 V gap at ss_cold, two thirds of it, is therefore the gate's dead band and not its size. The NMOS alone at 9.6u gave 0.31 V. A wider PMOS would remove most of the rest, but its off-state load costs full scale and jitter. With 32u the block's full scale at ss_cold went from 196 to 324 ps, and with 16u the line stage went from 144 to 171 fs at ss_hot. The PMOS stays at 8u.
+
+Because the gap stays near 0.3 vdd at ss_cold, the model's per-code capacitance must come from the charge that leaves the line in a transient at each corner, not from a lumped value.
+
+Line recovery
+~~~~~~~~~~~~~
+
+A scratch deck fires the trigger at code 15 with 2 ns high and reads the line 2 ns after the trigger's falling 50 percent point. At ss_cold the line is 0.21 percent short of vdd (0.008 percent at tt), against the 0.5 percent aim. The first cut was 6.4 percent short and the first landing 0.60 percent.
+
+Jitter by stage
+~~~~~~~~~~~~~~~
+
+Figures in fs, from ``jitter`` with inb held low. The before columns are the first landing's cells, run with the bench as it was then (it differs only in the inb hold, which those cells do not need).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - tt before
+     - tt after
+     - ss_hot before
+     - ss_hot after
+     - ss_cold before
+     - ss_cold after
+     - ff_cold before
+     - ff_cold after
+   * - receiver_1
+     - 72.0
+     - 72.5
+     - 85.6
+     - 86.5
+     - 57.9
+     - 57.4
+     - 58.3
+     - 58.5
+   * - receiver_2
+     - 25.1
+     - 26.6
+     - 39.3
+     - 41.1
+     - 25.8
+     - 26.7
+     - 17.0
+     - 17.8
+   * - receiver_3
+     - 12.7
+     - 12.1
+     - 21.2
+     - 20.2
+     - 15.8
+     - 15.1
+     - 8.0
+     - 7.7
+   * - receiver_4
+     - 10.6
+     - 9.4
+     - 18.2
+     - 16.0
+     - 12.5
+     - 10.7
+     - 5.8
+     - 5.2
+   * - line
+     - 105.2
+     - 89.9
+     - 153.7
+     - 137.6
+     - 107.4
+     - 100.7
+     - 70.0
+     - 56.7
+   * - inv2
+     - 61.3
+     - 61.1
+     - 81.4
+     - 85.5
+     - 44.7
+     - 48.7
+     - 40.9
+     - 39.4
+   * - former_a
+     - 27.4
+     - 25.7
+     - 41.4
+     - 39.3
+     - 28.6
+     - 27.5
+     - 19.7
+     - 18.4
+   * - nor
+     - 53.4
+     - 31.6
+     - 97.0
+     - 56.1
+     - 76.8
+     - 41.3
+     - 27.5
+     - 17.2
+   * - driver_1
+     - 45.4
+     - 33.0
+     - 75.4
+     - 56.1
+     - 54.0
+     - 41.1
+     - 27.2
+     - 19.6
+   * - driver_2
+     - 19.4
+     - 18.3
+     - 32.1
+     - 30.3
+     - 21.8
+     - 20.7
+     - 11.4
+     - 10.6
+   * - driver_3
+     - 21.7
+     - 21.3
+     - 42.5
+     - 40.5
+     - 36.1
+     - 35.0
+     - 12.4
+     - 12.3
+   * - driver_4
+     - 6.9
+     - 7.0
+     - 14.6
+     - 14.4
+     - 10.6
+     - 10.6
+     - 3.5
+     - 3.4
+   * - channel (rms sum)
+     - 165.7
+     - 147.0
+     - 244.4
+     - 216.0
+     - 171.8
+     - 150.9
+     - 111.9
+     - 99.4
+
+The channel is at 216.0 fs at ss_hot, inside the 225 fs aim that leaves room for the drawn line. The NOR fell from 97 to 56 fs and driver_1 from 75 to 56 fs at ss_hot, the line stage from 154 to 138 fs. INV2 moved from 81 to 86 fs. The stronger gate NMOS lets the plates discharge into the line while INV2 switches, which slows the line there and dly with it. With the gate NMOS at 0.6u and 1.2u the final cells give INV2 76.7 and 79.9 fs and the channel 210.2 and 212.3 fs, so the NMOS scaling costs about 6 fs of channel jitter at ss_hot for 0.03 V of plate gap at ss_cold (0.346 V at 1.2u). The wider INV2 PMOS took back part of it.
+
+Line stage attempts
+~~~~~~~~~~~~~~~~~~~
+
+The line stage is biased at INV2's DC trip (0.74 V at ss_hot, 0.61 vdd at ss_cold), where every plate still follows the line, so its slew there is only 2.4 V/ns at ss_hot. Its noise at ss_hot is 325 uV, made of INV1's PMOS (228 uV), its NMOS (122 uV), the pull-down rppd (115 uV), the pull-up rppd (79 uV) and the 15 gate PMOS (137 uV together). Degeneration took the PMOS from 299 to 228 uV, but the resistor adds its own noise, and the 2 ns recovery bounds it near 70 ohm. The attempts, all at ss_hot with the jitter bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Line stage
+     - Line short after 2 ns, ss_cold
+     - Kept
+   * - INV1 pull-up 24u over 135 ohm (first cut)
+     - 144.1 fs
+     - 6.4 percent
+     - no, recovery
+   * - 40u over 200 ohm
+     - 137.6 fs
+     - 9.1 percent
+     - no, recovery
+   * - 32u over 35 ohm
+     - 149.0 fs
+     - 0.09 percent
+     - no
+   * - 48u over 69 ohm
+     - 144.0 fs, 137.6 fs with the pull-down re-centred
+     - 0.21 percent
+     - yes
+   * - 64u over 69 ohm
+     - 143.1 fs
+     - 0.07 percent
+     - no, 1 fs for 16u more gate on the receiver
+   * - Gate PMOS 16u instead of 8u
+     - 171.0 fs
+     - not run
+     - no
+   * - Line scaled by 1.5 (82 fF units, INV1 120u and 72u, rppd 85 ohm), scratch
+     - 113.7 fs
+     - not run
+     - no
+   * - Line scaled by 2 (110 fF units, INV1 160u and 96u, rppd 64 ohm), scratch
+     - 99.4 fs
+     - not run
+     - no
+
+The first six rows were run before the pull-down and the receiver were changed. The scaled rows had every other change of this pass. For a fixed R x C the stage's jitter falls only as the square root of the line capacitance, so 100 fs at ss_hot needs the line scaled by two, and that run meets it with no room for the drawn wiring. The receiver was left as it is for these runs. Scaled by two, INV1's input gate doubles to 256u, which the receiver would have to be resized to drive within its edge rows, and the element's switching energy and cmim array double too. We keep the present scale. The jitter_line_stage row is met at tt (89.9 fs) and ff_cold (56.7 fs), and missed at ss_hot (137.6 fs) and ss_cold (100.7 fs), so it stays pending with these attempts.
+
+Rows after this pass
+~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Good codes
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+   * - Full scale (``codes``)
+     - 80 to 240 ps
+     - 142.0 (142.9)
+     - 187.2 (186.0)
+     - 196.4 (194.1)
+     - 105.7 (106.8)
+   * - Non-positive steps
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - DNL
+     - 0.5 LSB
+     - 0.135 (0.186)
+     - 0.159 (0.196)
+     - 0.111 (0.143)
+     - 0.087 (0.137)
+   * - Impulse width
+     - 80 to 240 ps
+     - 135.3 (142.7)
+     - 183.9 (190.5)
+     - 189.7 (199.9)
+     - 103.1 (109.7)
+   * - Impulse peak
+     - 0.4 V
+     - 0.775 (0.773)
+     - 0.535 (0.532)
+     - 0.575 (0.573)
+     - 1.009 (1.008)
+   * - Jitter
+     - 250 fs
+     - 147.0 (165.7)
+     - 216.0 (244.4)
+     - 150.9 (171.7)
+     - 99.4 (111.9)
+   * - Power
+     - 1.5 mW
+     - 0.621 (0.582)
+     -
+     -
+     -
+   * - Element full scale (``delay_block``)
+     - 80 to 240 ps
+     - 134.6
+     - 178.4
+     - 188.4
+     - 99.6
+   * - Receiver edge
+     - 30 ps at tt, 45 ps
+     - 25.4
+     - 36.9
+     - 33.9
+     - 17.8
+   * - Receiver input charge
+     - 10 fF
+     - 8.23
+     - 7.80
+     - 7.83
+     - 8.67
+   * - Driver rout
+     - 85 ohm
+     -
+     - 50.9
+     - 43.8
+     -
+
+Figures in brackets are the first landing's, from its ``signoff run``.
+
+The 20-sample mismatch run at tt (``signoff sim signoff/kazdel.toml codes --corner tt -j 2 --samples 20``) gave every step positive and a worst DNL of 0.146 LSB in the 14 samples that ran. The other 6 stopped at 21 ns with "timestep too small" on vdd#branch, exactly where the code-3 trigger ramp starts, with every node at rest. With the supply split by block the trouble moves to the driver's branch, which carries only about 20 nA of leakage there. The same six seeds run with the first-cut cells of this pass, and with a 2 ps step limit in place of 5 ps, and they also run with the final cells when INV1's pull-up or the gate NMOS is set back. This is the stall at 21 ns already listed under Tool traps met, now at tt. The mismatch rows cannot be judged on these cells until its cause is mended.
+
+Adding 40 fF to the line's wire load in a scratch ``delay_block`` at ss_cold left the full scale at 197.5 ps (197.2 without) and moved code 0 by 15 ps, so the drawn wiring should shift the delays and not the window.
+
+Waveforms at ss_cold
+~~~~~~~~~~~~~~~~~~~~
+
+A scratch copy of ``impulse`` at ss_cold saved the line, one plate of each bit, dly, inb and the former's a, d1, d2 and b. What it showed:
+
+- The line kicks up to 1.26 V as rx rises, through INV1's gate-drain capacitance, before it falls. dly dips to -0.27 V as the line falls, through INV2's 40u PMOS. Both are over within the edge.
+- The plates follow the line to about 0.68 V and then lag. The line flattens near 0.25 V while the plates discharge into it through the NMOS, and the two meet about 0.45 ns after dly has risen.
+- Every node is back at its resting level 2 ns after the falling trigger. The line is 0.2 percent short there, d2 is back at vdd, and a, b and d1 have settled. Every gate conducts in the code-15 window and every keeper holds its plate at vdd in the code-0 window.
+- The code pins switching while the trigger is low pull the line and plates down by 5 percent, and they recover before the next rising edge, 2.6 ns later.
