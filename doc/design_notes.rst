@@ -585,9 +585,60 @@ Rows after this pass
 
 Figures in brackets are the first landing's, from its ``signoff run``.
 
-The 20-sample mismatch run at tt (``signoff sim signoff/kazdel.toml codes --corner tt -j 2 --samples 20``) gave every step positive and a worst DNL of 0.146 LSB in the 14 samples that ran. The other 6 stopped at 21 ns with "timestep too small" on vdd#branch, exactly where the code-3 trigger ramp starts, with every node at rest. With the supply split by block the trouble moves to the driver's branch, which carries only about 20 nA of leakage there. The same six seeds run with the first-cut cells of this pass, and with a 2 ps step limit in place of 5 ps, and they also run with the final cells when INV1's pull-up or the gate NMOS is set back. This is the stall at 21 ns already listed under Tool traps met, now at tt. The mismatch rows cannot be judged on these cells until its cause is mended.
+The 20-sample mismatch run at tt (``signoff sim signoff/kazdel.toml codes --corner tt -j 2 --samples 20``) gave every step positive and a worst DNL of 0.146 LSB in the 14 samples that ran. The other 6 stopped at 21 ns with "timestep too small" on vdd#branch, exactly where the code-3 trigger ramp starts, with every node at rest. With the supply split by block the trouble moves to the driver's branch, which carries only about 20 nA of leakage there. The same six seeds run with the first-cut cells of this pass, and with a 2 ps step limit in place of 5 ps, and they also run with the final cells when INV1's pull-up or the gate NMOS is set back. This is the stall at 21 ns already listed under Tool traps met, now at tt. In the failing cases it goes away with a tighter charge tolerance (chgtol=1e-16) or trtol=1, and not with more Newton iterations (itl4=100), so it comes from the time-step control at the breakpoint and not from a node that fails to converge. Copies of the 20 sample decks with chgtol=1e-16 added all ran, with 16 good codes, every step positive and a worst DNL of 0.152 LSB. The tolerance is a simulator setting for every bench, so it was not changed here, and the mismatch rows cannot be judged on these cells until it or the cause is settled.
 
 Adding 40 fF to the line's wire load in a scratch ``delay_block`` at ss_cold left the full scale at 197.5 ps (197.2 without) and moved code 0 by 15 ps, so the drawn wiring should shift the delays and not the window.
+
+Crossings
+~~~~~~~~~
+
+``codes``, ``impulse`` and ``jitter`` were run once more at the crossings, from copies of their run decks with the corner lines edited. The ff, bcs, 1.08 V, 85 C run of ``codes`` stalled at 21 ns as above and is given with chgtol=1e-16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Good codes
+     - Full scale (ps)
+     - DNL (LSB)
+     - Width (ps)
+     - Peak (V)
+     - Jitter (fs)
+   * - ss, bcs passives, 1.08 V, -40 C
+     - 16
+     - 145.9
+     - 0.128
+     - 160.6
+     - 0.574
+     - 136.0
+   * - ss, bcs passives, 1.08 V, 85 C
+     - 16
+     - 139.4
+     - 0.127
+     - 157.4
+     - 0.533
+     - 192.6
+   * - ff, wcs passives, 1.32 V, -40 C
+     - 16
+     - 141.8
+     - 0.093
+     - 121.5
+     - 1.010
+     - 114.2
+   * - ff, bcs passives, 1.08 V, 85 C
+     - 16
+     - 112.9
+     - 0.106
+     - 121.3
+     - 0.713
+     - 162.1
+   * - ff, wcs passives, 1.08 V, 85 C
+     - 16
+     - 150.2
+     - 0.122
+     - 142.0
+     - 0.715
+     - 182.9
 
 Waveforms at ss_cold
 ~~~~~~~~~~~~~~~~~~~~
