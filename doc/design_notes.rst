@@ -589,8 +589,8 @@ The 20-sample mismatch run at tt (``signoff sim signoff/kazdel.toml codes --corn
 
 Adding 40 fF to the line's wire load in a scratch ``delay_block`` at ss_cold left the full scale at 197.5 ps (197.2 without) and moved code 0 by 15 ps, so the drawn wiring should shift the delays and not the window.
 
-Crossings
-~~~~~~~~~
+Crossing runs
+~~~~~~~~~~~~~
 
 ``codes``, ``impulse`` and ``jitter`` were run once more at the crossings, from copies of their run decks with the corner lines edited. The ff, bcs, 1.08 V, 85 C run of ``codes`` stalled at 21 ns as above and is given with chgtol=1e-16.
 
