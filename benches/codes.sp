@@ -1,20 +1,21 @@
 KAZDEL channel, delay at each of the 16 codes
 .include $ROOT/cells/kazdel_channel.spice
+.include $ROOT/benches/sources.spice
 
 * SUPPLY
 vdd vdd 0 {vdd}
 
 * TRIGGER
 * 6 ns a code: rising edge at 3 ns, 1.5 ns high, 4.5 ns low before the next one
-vtrig trig_src 0 pulse(0 {vdd} 3n 187.5p 187.5p 1.3125n 6n)
+xtrig trig_src 0 smooth_train level={vdd} start=3.09375n high=1.5n period=6n edge=150p
 rtrig trig_src trig 50
 
 * CODE PINS
 * b0 counts up once a window, so window k holds code k
-vb0 b0_src 0 pulse(0 {vdd} 6.3n 100p 100p 5.9n 12n)
-vb1 b1_src 0 pulse(0 {vdd} 12.3n 100p 100p 11.9n 24n)
-vb2 b2_src 0 pulse(0 {vdd} 24.3n 100p 100p 23.9n 48n)
-vb3 b3_src 0 pulse(0 {vdd} 48.3n 100p 100p 47.9n 96n)
+xb0 b0_src 0 smooth_train level={vdd} start=6.35n high=6n period=12n edge=80p
+xb1 b1_src 0 smooth_train level={vdd} start=12.35n high=12n period=24n edge=80p
+xb2 b2_src 0 smooth_train level={vdd} start=24.35n high=24n period=48n edge=80p
+xb3 b3_src 0 smooth_train level={vdd} start=48.35n high=48n period=96n edge=80p
 rb0 b0_src b0 1k
 rb1 b1_src b1 1k
 rb2 b2_src b2 1k

@@ -1,20 +1,21 @@
 KAZDEL delay element with its receiver and former, delay at each of the 16 codes
 .include $ROOT/cells/kazdel_channel.spice
+.include $ROOT/benches/sources.spice
 
 * SUPPLY
 vdd vdd 0 {vdd}
 
 * TRIGGER
 * 5 ns a code: rising edge at 2.5 ns, 1.5 ns high, at least 2.7 ns low before the next one
-vtrig trig_src 0 pulse(0 {vdd} 2.5n 187.5p 187.5p 1.3125n 5n)
+xtrig trig_src 0 smooth_train level={vdd} start=2.59375n high=1.5n period=5n edge=150p
 rtrig trig_src trig 50
 
 * CODE PINS
 * b0 counts up at the start of each window, 2.2 ns before its rising edge
-vb0 b0_src 0 pulse(0 {vdd} 5.2n 100p 100p 4.9n 10n)
-vb1 b1_src 0 pulse(0 {vdd} 10.2n 100p 100p 9.9n 20n)
-vb2 b2_src 0 pulse(0 {vdd} 20.2n 100p 100p 19.9n 40n)
-vb3 b3_src 0 pulse(0 {vdd} 40.2n 100p 100p 39.9n 80n)
+xb0 b0_src 0 smooth_train level={vdd} start=5.25n high=5n period=10n edge=80p
+xb1 b1_src 0 smooth_train level={vdd} start=10.25n high=10n period=20n edge=80p
+xb2 b2_src 0 smooth_train level={vdd} start=20.25n high=20n period=40n edge=80p
+xb3 b3_src 0 smooth_train level={vdd} start=40.25n high=40n period=80n edge=80p
 rb0 b0_src b0 1k
 rb1 b1_src b1 1k
 rb2 b2_src b2 1k

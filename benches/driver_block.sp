@@ -1,9 +1,10 @@
 KAZDEL driver with a real impulse into 50 ohm and 0.3 pF
+.include $ROOT/benches/sources.spice
 vdd vdd 0 {vdd}
 vdriver vdd_driver 0 {vdd}
 
 * TRIGGER
-vtrig trig_src 0 pulse(0 {vdd} 1n 187.5p 187.5p 2n 6n)
+xtrig trig_src 0 smooth_train level={vdd} start=1.09375n high=2.1875n period=6n edge=150p
 rtrig trig_src trig 50
 
 * RECEIVER, FORMER AND DRIVER
@@ -56,12 +57,12 @@ echo "rout_ohm = $&rout_ohm"
 * driver supply energy over one impulse, load current included
 let power = -i(vdriver)*supply
 let energy = integ(power)
-meas tran energy_start find energy at=0.9n
+meas tran energy_start find energy at=0.7n
 meas tran energy_end find energy at=3n
 let energy_pj = (energy_end - energy_start)*1e12
 echo "energy_pj = $&energy_pj"
 let load_energy = integ(v(out)*v(out)/50)
-meas tran load_start find load_energy at=0.9n
+meas tran load_start find load_energy at=0.7n
 meas tran load_end find load_energy at=3n
 let load_energy_pj = (load_end - load_start)*1e12
 echo "load_energy_pj = $&load_energy_pj"

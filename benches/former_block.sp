@@ -1,17 +1,18 @@
 KAZDEL former, impulse width behind the delay element and the driver
 .include $ROOT/cells/kazdel_channel.spice
+.include $ROOT/benches/sources.spice
 
 * SUPPLY
 vdd vdd 0 {vdd}
 
 * TRIGGER
 * two triggers, the first at code 0 and the second at code 15
-vtrig trig_src 0 pwl(0 0 1n 0 1.1875n {vdd} 3n {vdd} 3.1875n 0 7n 0 7.1875n {vdd} 9n {vdd} 9.1875n 0)
+xtrig trig_src 0 smooth_train level={vdd} start=1.09375n high=2n period=6n edge=150p
 rtrig trig_src trig 50
 
 * CODE PINS
 * all four bits rise together at 5 ns, while the trigger is low
-vcode code_src 0 pwl(0 0 5n 0 5.1n {vdd})
+xcode code_src 0 smooth_step level={vdd} at=5.05n edge=80p
 rb0 code_src b0 1k
 rb1 code_src b1 1k
 rb2 code_src b2 1k

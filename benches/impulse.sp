@@ -1,16 +1,17 @@
 KAZDEL channel, impulse shape at codes 0 and 15
 .include $ROOT/cells/kazdel_channel.spice
+.include $ROOT/benches/sources.spice
 
 * SUPPLY
 vdd vdd 0 {vdd}
 
 * TRIGGER
-vtrig trig_src 0 pulse(0 {vdd} 3n 187.5p 187.5p 1.3125n 6n)
+xtrig trig_src 0 smooth_train level={vdd} start=3.09375n high=1.5n period=6n edge=150p
 rtrig trig_src trig 50
 
 * CODE PINS
 * code 0 in the first window, code 15 in the second
-vcode code_src 0 pwl(0 0 6.3n 0 6.4n {vdd})
+xcode code_src 0 smooth_step level={vdd} at=6.35n edge=80p
 rb0 code_src b0 1k
 rb1 code_src b1 1k
 rb2 code_src b2 1k

@@ -1,16 +1,17 @@
 KAZDEL channel, supply power at a 100 MHz trigger rate
 .include $ROOT/cells/kazdel_channel.spice
+.include $ROOT/benches/sources.spice
 
 * SUPPLY
 vdd vdd 0 {vdd}
 
 * TRIGGER
-vtrig trig_src 0 pulse(0 {vdd} 1n 187.5p 187.5p 4.8125n 10n)
+xtrig trig_src 0 smooth_train level={vdd} start=1.09375n high=5n period=10n edge=150p
 rtrig trig_src trig 50
 
 * CODE PINS
 * code 0 for five periods, then code 15 for five, switched while the trigger is low
-vcode code_src 0 pwl(0 0 47n 0 47.1n {vdd})
+xcode code_src 0 smooth_step level={vdd} at=47.05n edge=80p
 rb0 code_src b0 1k
 rb1 code_src b1 1k
 rb2 code_src b2 1k

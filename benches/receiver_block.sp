@@ -1,8 +1,9 @@
 KAZDEL receiver into the delay element
+.include $ROOT/benches/sources.spice
 vdd vdd 0 {vdd}
 
 * TRIGGER
-vtrig trig_src 0 pulse(0 {vdd} 1n 187.5p 187.5p 2n 6n)
+xtrig trig_src 0 smooth_train level={vdd} start=1.09375n high=2.1875n period=6n edge=150p
 rtrig trig_src trig 50
 vin trig trig_in 0
 
@@ -36,7 +37,7 @@ echo "delay_ps = $&delay_ps"
 
 * input charge over the whole rising edge, as an effective gate capacitance
 let charge = integ(i(vin))
-meas tran charge_before find charge at=0.9n
+meas tran charge_before find charge at=0.7n
 meas tran charge_after find charge at=1.6n
 meas tran vdd_level find supply at=0.9n
 let cin_ff = (charge_after - charge_before)/vdd_level*1e15
