@@ -214,7 +214,7 @@ Failures and fixes:
 - With INV2's stack alone, ss_cold and ss_hot gave an impulse on the first edge only. In a scratch run without xnr (80 percent duty) dly was still at 1.06 V (ss_cold) and 0.98 V (ss_hot) at the next rising edge, and edges 2 and 3 gave no impulse. With the reset path dly is 1.5 mV and 1.7 mV from ground at that point, and every edge gives one impulse at every corner.
 - The first-cut inverter (1u PMOS, 0.5u NMOS) tripped at 0.55 to 0.69 V of in, so at ss_hot and code 0 the line was below 0.9 vdd 3 ps before inb crossed half supply. The inverter is now N-heavy and trips at 0.49 to 0.59 V. The reset path adds about 1.2 ps to every code (its load on rx and its drain on dly) and moves the full scale by less than 0.2 ps.
 - The jitter bench biases the delay element through its input, which sits near INV1's threshold, and there the reset was fully on (inb at 1.06 V at ss_hot). INV2 then reached its threshold with the line at 0.52 V instead of 0.74 V, and the bench gave INV2 132 fs and the line stage 110 fs. On the leading edge inb has fallen before dly moves, so the bench now holds inb low, as it already holds the former's b. At ss_hot this gives INV2 81 fs, the line stage 140 fs and 235.5 fs for the channel.
-- The history row is missed at tt, ss_hot and ss_cold (table below). INV1's pull-up now runs through an rppd (w=16u, l=8u) for the line stage's jitter. At ss_cold, code 15, 80 percent duty, the line rises to 0.66 V in 0.4 ns after the falling edge, stays near 0.7 V while the plates recharge, and is still 63 mV short of vdd when the next edge comes (plates 68 mV short). The code-15 delay is then 22.4 ps (1.72 LSB) early. The reset plays no part in this, since dly is within 2 mV of ground. The pull-up belongs to INV1, which is not changed here. The attempts below were run on scratch copies of the cell.
+- The history row was missed at tt, ss_hot and ss_cold with the first-cut pull-up resistor (rppd w=16u, l=8u, 24u PMOS). At ss_cold, code 15, 80 percent duty, the line rose to 0.66 V in 0.4 ns after the falling edge, stayed near 0.7 V while the plates recharged, and was still 63 mV short of vdd when the next edge came (plates 68 mV short). The code-15 delay was then 22.4 ps (1.72 LSB) early. The reset played no part in this, since dly was within 2 mV of ground. The attempts below were run on scratch copies of the cell. The pull-up was then sized together with the line stage's jitter (48u PMOS over an rppd of w=16u, l=4u, about 69 ohm, see the next section), which meets the row at every corner.
 
 Pull-up attempts for the history row (schematic, 80 percent duty, code 15 after code 15, worst shift of the run):
 
@@ -250,7 +250,7 @@ Pull-up attempts for the history row (schematic, 80 percent duty, code 15 after 
      - not run
      - not run
 
-Widening INV1's PMOS to 48u with the present resistor gave -0.47 LSB at ss_cold. Widening the gates' NMOS to 2.4u made the shift worse with the present pull-up (-1.93 LSB at ss_cold) and with rppd w=64u l=8u (-0.122 LSB at ss_hot), and rppd w=128u l=8u with that NMOS gave -0.050 LSB at ss_hot. Rows marked "whole bench" are the ``timing`` bench's worst shift, and the others are edge 2 of its 80 percent run (code 15 after code 15), from a shortened scratch copy. With rppd w=32u l=2u (the squares of w=128u l=8u) the whole bench gives -0.001 LSB at tt, so the history row would be met at every corner for 5 fs more channel jitter at ss_hot. We propose that change to INV1 and have not made it here.
+Widening INV1's PMOS to 48u with the first-cut resistor gave -0.47 LSB at ss_cold. Widening the gates' NMOS to 2.4u made the shift worse with that pull-up (-1.93 LSB at ss_cold) and with rppd w=64u l=8u (-0.122 LSB at ss_hot), and rppd w=128u l=8u with that NMOS gave -0.050 LSB at ss_hot. Rows marked "whole bench" are the ``timing`` bench's worst shift, and the others are edge 2 of its 80 percent run (code 15 after code 15), from a shortened scratch copy.
 
 At ss_cold and ss_hot the channel's transient could stop with "timestep too small" on vdd#branch. The impulse bench with its trigger from 40 ohm with 375 ps ramps at 100 MHz and 50 percent duty, codes 0, 15, 15, 0 and ``tran 1p 40n 0 2p``, stopped at 18.0 ns at both slow corners on this commit and the one before it. The cause is in the simulator's time base, not in a node of the channel:
 
@@ -258,7 +258,9 @@ At ss_cold and ss_hot the channel's transient could stop with "timestep too smal
 - With the supply as a 10 mohm Norton source the run went through, but its step still fell to 1.15e-21 s at 18.0 ns. The same trigger into 40 ohm and 8 fF showed the same 1.15e-21 s step at 18.0, 23.0 and 28.0 ns.
 - The last time point before 18 ns was 17.99999999999885 ns. Long runs of 2 ps maximum steps accumulate rounding, so the corner of the pulse source is left a 1.15e-21 s sliver ahead, which ngspice steps onto because it is wider than its minimum step. On that step the capacitance on vdd acts as a conductance of about 1e8 S, so rounding in the node voltages moves the supply current by nanoamperes, and the current never meets its 1 pA tolerance at the slow corners.
 
-The ``timing`` bench therefore drives the trigger and the code pins with tanh-shaped edges of the same 10 to 90 percent times, which have no corners and set no breakpoints. That reproduction with such a trigger ran through at both slow corners with no step below 1e-14 s. The 20 percent duty run keeps the 300 ps edges from 40 ohm. The codes, impulse and power benches still use pulse sources and could meet the same sliver on a later change. The codes bench already does when it is run with 20 mismatch samples at ss_hot (``signoff sim`` with its default samples, a combination that no row signs off). Four of the 20 samples stopped at 21.0 ns, where a trigger ramp starts, with the same message.
+The ``timing`` bench therefore drives the trigger and the code pins with tanh-shaped edges of the same 10 to 90 percent times, which have no corners and set no breakpoints. That reproduction with such a trigger ran through at both slow corners with no step below 1e-14 s. The 20 percent duty run keeps the 300 ps edges from 40 ohm.
+
+The other benches met the same sliver. After the line-stage resize, 6 of the 20 mismatch samples of ``codes`` at tt stopped at 21 ns, where the code-3 trigger ramp starts, and so did ``codes`` at the ff crossing with bcs passives at 1.08 V and 85 C. Tightening chgtol to 1e-16, trtol to 1 or the step limit to 2 ps each let those runs through, which points at the step control at the breakpoint and not at a node of the channel. Every bench now takes its trigger and code edges from ``benches/sources.spice`` (a smooth pulse train and a smooth step with the same 50 percent points and 10 to 90 percent times as the pulse sources they replace), and the project's simulator options are unchanged. The whole ``signoff run`` then went through at every corner and in all 20 mismatch samples.
 
 ``timing`` bench figures (schematic, ``signoff sim signoff/kazdel.toml timing --corner C`` on this commit):
 
@@ -688,14 +690,14 @@ Rows after this pass
 
 Figures in brackets are the first landing's, from its ``signoff run``.
 
-The 20-sample mismatch run at tt (``signoff sim signoff/kazdel.toml codes --corner tt -j 2 --samples 20``) gave every step positive and a worst DNL of 0.146 LSB in the 14 samples that ran. The other 6 stopped at 21 ns with "timestep too small" on vdd#branch, exactly where the code-3 trigger ramp starts, with every node at rest. With the supply split by block the trouble moves to the driver's branch, which carries only about 20 nA of leakage there. The same six seeds run with the first-cut cells of this pass, and with a 2 ps step limit in place of 5 ps, and they also run with the final cells when INV1's pull-up or the gate NMOS is set back. This is the stall at 21 ns already listed under Tool traps met, now at tt. In the failing cases it goes away with a tighter charge tolerance (chgtol=1e-16) or trtol=1, and not with more Newton iterations (itl4=100), so it comes from the time-step control at the breakpoint and not from a node that fails to converge. Copies of the 20 sample decks with chgtol=1e-16 added all ran, with 16 good codes, every step positive and a worst DNL of 0.152 LSB. The tolerance is a simulator setting for every bench, so it was not changed here, and the mismatch rows cannot be judged on these cells until it or the cause is settled.
+The 20-sample mismatch run at tt (``signoff sim signoff/kazdel.toml codes --corner tt -j 2 --samples 20``) gave every step positive and a worst DNL of 0.146 LSB in the 14 samples that ran. The other 6 stopped at 21 ns with "timestep too small" on vdd#branch, exactly where the code-3 trigger ramp starts, with every node at rest. With the supply split by block the trouble moves to the driver's branch, which carries only about 20 nA of leakage there. The same six seeds run with the first-cut cells of this pass, and with a 2 ps step limit in place of 5 ps, and they also run with the final cells when INV1's pull-up or the gate NMOS is set back. This is the stall at 21 ns already listed under Tool traps met, now at tt. In the failing cases it goes away with a tighter charge tolerance (chgtol=1e-16) or trtol=1, and not with more Newton iterations (itl4=100), so it comes from the time-step control at the breakpoint and not from a node that fails to converge. Copies of the 20 sample decks with chgtol=1e-16 added all ran, with 16 good codes, every step positive and a worst DNL of 0.152 LSB. The tolerance is a simulator setting for every bench, so it was not changed. The cause is the trigger's pulse corner, as in the timing bench, and with every bench on smooth edges the 20 samples run through with the simulator options unchanged (see Trigger timing and reset).
 
 Adding 40 fF to the line's wire load in a scratch ``delay_block`` at ss_cold left the full scale at 197.5 ps (197.2 without) and moved code 0 by 15 ps, so the drawn wiring should shift the delays and not the window.
 
 Crossing runs
 ~~~~~~~~~~~~~
 
-``codes``, ``impulse`` and ``jitter`` were run once more at the crossings, from copies of their run decks with the corner lines edited. The ff, bcs, 1.08 V, 85 C run of ``codes`` stalled at 21 ns as above and is given with chgtol=1e-16.
+``codes``, ``impulse`` and ``jitter`` were run once more at the crossings, from copies of their run decks with the corner lines edited. These runs still used pulse sources. The ff, bcs, 1.08 V, 85 C run of ``codes`` stalled at 21 ns as above and is given with chgtol=1e-16. The crossings of the drawn element, with smooth edges, are in the layout section.
 
 .. list-table::
    :header-rows: 1
