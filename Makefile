@@ -2,14 +2,18 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODES_RUN := build/signoff/kazdel.sim.codes/spec/codes/tt
+PDK_ROOT ?= /opt/pdk
+KLAYOUT ?= klayout
 
 .PHONY: all build channel test unit signoff clean
 
 all: build channel
 
-# Nothing is compiled yet: the cells and benches are read as they are.
-build:
-	@echo "build: no generated views yet"
+# LAYOUT
+build: build/gds/kazdel_delay.gds
+
+build/gds/kazdel_delay.gds: layout/kazdel_delay.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/kazdel_delay.py
 
 # DELAY AT EACH CODE, TYPICAL CORNER
 channel:

@@ -12,9 +12,6 @@ xp1 line in pullup vdd sg13_lv_pmos w=24u l=0.13u ng=6 $ first cut, widened for 
 xn1 line in source vss sg13_lv_nmos w=80u l=0.13u ng=32 $ keeps its on-resistance a small part of the pull-down
 xr1 source vss vss rppd w=16u l=8u b=0 $ about 135 ohm, sets the falling line edge with the bank
 
-* LINE
-xwire line vss cparasitic c=20f $ wiring across the bank
-
 * BANK
 xs0 line b0 bn0 vdd vss kazdel_delay_slice
 xs1 line b1 bn1 vdd vss kazdel_delay_slice
