@@ -116,7 +116,7 @@ def um(value):
 
 
 # DEVICE CELLS
-# A cell holds one device with its taps and straps. Pins are (terminal, x, y, metal) in cell coordinates.
+# A cell holds one device with its straps. Pins are (terminal, x, y, metal) in cell coordinates.
 
 def mos_cell(kind, w, l, ng):
     cell = layout.create_cell(f"{kind}_{w:g}_{l:g}_{ng}".replace(".", "p"))
@@ -134,8 +134,8 @@ def mos_cell(kind, w, l, ng):
     box(cell, "GatPoly", gates[0][0] - 0.085, y_gate - 0.15, gates[-1][1] + 0.085, poly_bottom + 0.01)
     for left, right, _ in gates:
         via(cell, "GatPoly", "Metal1", (left + right) / 2, y_gate)
-    x_gate = x_strip[0] - 0.6
-    box(cell, "Metal1", x_gate - 0.145, y_gate - 0.13, gates[-1][1] + 0.1, y_gate + 0.13)
+    x_gate = x_strip[-1] if ng > 1 else x_strip[0] - 0.6
+    box(cell, "Metal1", min(x_gate - 0.145, gates[0][0] - 0.1), y_gate - 0.13, max(x_gate + 0.145, gates[-1][1] + 0.1), y_gate + 0.13)
 
     # source and drain bars above the active area
     pins = {"g": (x_gate, y_gate, "Metal1")}
@@ -150,24 +150,6 @@ def mos_cell(kind, w, l, ng):
         stretch = 0.22 if len(xs) == 1 else 0.0
         box(cell, "Metal2", xs[0] - 0.145 - stretch * (first == 0), y - 0.15, xs[-1] + 0.145 + stretch * first, y + 0.15)
         pins[side] = (xs[0], y, "Metal2")
-
-    # body tap to the right
-    edge = max(b.right for b in shapes_of(device, "Activ"))
-    if kind == "pmos":
-        # The tap runs the full well height. A shorter one leaves a notch where the
-        # deck's generated buried layer meets the tap's own, which fails NBL.a.
-        well = device.dbbox_per_layer(layer("NWell"))
-        tap = pcell("ntap1", w="1u", l=um(grid(well.height() - 0.48)))
-        x_tap = edge + 0.5
-        place(cell, tap, x_tap, well.bottom + 0.24)
-        well += tap.dbbox_per_layer(layer("NWell")).moved(grid(x_tap), grid(well.bottom + 0.24))
-        box(cell, "NWell", well.left, well.bottom, well.right, well.top)
-        pins["body"] = (x_tap + 0.5, 0.5, "Metal1")
-    else:
-        tap = pcell("ptap1", w="0.78u", l="0.78u")
-        x_tap = edge + 0.6
-        place(cell, tap, x_tap, 0)
-        pins["body"] = (x_tap + 0.39, 0.39, "Metal1")
     return cell, pins
 
 
@@ -199,47 +181,96 @@ def device_cell(kind, size):
 # (name, kind, size, {terminal: net}); MOS even strips take the source, odd strips the drain.
 
 def mos(name, kind, drain, gate, source, size=None):
-    body = "vdd" if kind == "pmos" else "vss"
-    return (name, kind, SIZES[size or name], {"odd": drain, "g": gate, "even": source, "body": body})
+    return (name, kind, SIZES[size or name], {"odd": drain, "g": gate, "even": source})
 
 
 def res(name, a, b):
     return (name, "rppd", SIZES[name], {"a": a, "b": b})
 
 
-row = []
-for bit in (3, 2, 1, 0):
-    row.append(mos(f"xpb{bit}", "pmos", f"bn{bit}", f"b{bit}", "vdd"))
-    row.append(mos(f"xnb{bit}", "nmos", f"bn{bit}", f"b{bit}", "vss"))
-row += [res("xr2", "pullup", "vdd"), res("xr1", "vss", "source"),
-        mos("xp1", "pmos", "line", "in", "pullup"), mos("xn1", "nmos", "line", "in", "source")]
-slice_start = len(row)
-for index, bit in enumerate(SLICE_BITS):
-    plate = f"plate{index}"
-    row += [mos(f"xs{index}.xkeep", "pmos", "vdd", f"b{bit}", plate, "slice.xkeep"),
-            mos(f"xs{index}.xp", "pmos", "line", f"bn{bit}", plate, "slice.xp"),
-            mos(f"xs{index}.xn", "nmos", "line", f"b{bit}", plate, "slice.xn")]
-slice_end = len(row)
-row += [mos("xp2", "pmos", "out", "line", "vdd"), mos("xn2", "nmos", "out", "line", "stack1"),
-        mos("xn3", "nmos", "stack1", "line", "stack2"), mos("xn4", "nmos", "stack2", "line", "vss"),
-        mos("xpi", "pmos", "inb", "in", "vdd"), mos("xni", "nmos", "inb", "in", "vss"),
-        mos("xnr", "nmos", "out", "inb", "vss")]
+TAP = None
+
+
+def bank():
+    def keeper(i):
+        return mos(f"xs{i}.xkeep", "pmos", "vdd", f"b{SLICE_BITS[i]}", f"plate{i}", "slice.xkeep")
+
+    def gate_p(i):
+        return mos(f"xs{i}.xp", "pmos", "line", f"bn{SLICE_BITS[i]}", f"plate{i}", "slice.xp")
+
+    def gate_n(i):
+        return mos(f"xs{i}.xn", "nmos", "line", f"b{SLICE_BITS[i]}", f"plate{i}", "slice.xn")
+
+    # Slices pair up round a shared well tap, and their NMOS pair up round a substrate tap.
+    groups = [[TAP, gate_n(0)]]
+    for a in range(0, len(SLICE_BITS), 2):
+        b = a + 1
+        if b < len(SLICE_BITS):
+            groups.append([keeper(a), gate_p(a), TAP, gate_p(b), keeper(b)])
+            groups.append([gate_n(b), TAP] + ([gate_n(b + 1)] if b + 1 < len(SLICE_BITS) else []))
+        else:
+            groups.append([keeper(a), gate_p(a), TAP])
+    return groups
+
 
 # DEVICE ROW
-# Cells sit side by side on y = 0, so every pin has an x of its own.
+# Groups of one device type share a well and a tap. Cells sit side by side on y = 0,
+# so every pin has an x of its own.
+row = [[mos("xpb3", "pmos", "bn3", "b3", "vdd"), TAP, mos("xpb2", "pmos", "bn2", "b2", "vdd")],
+       [mos("xnb3", "nmos", "bn3", "b3", "vss"), TAP, mos("xnb2", "nmos", "bn2", "b2", "vss")],
+       [mos("xpb1", "pmos", "bn1", "b1", "vdd"), TAP, mos("xpb0", "pmos", "bn0", "b0", "vdd")],
+       [mos("xnb1", "nmos", "bn1", "b1", "vss"), TAP, mos("xnb0", "nmos", "bn0", "b0", "vss")],
+       [res("xr2", "pullup", "vdd")], [res("xr1", "vss", "source")],
+       [mos("xp1", "pmos", "line", "in", "pullup"), TAP], [mos("xn1", "nmos", "line", "in", "source"), TAP]]
+slice_start = len(row)
+row += bank()
+slice_end = len(row)
+row += [[mos("xp2", "pmos", "out", "line", "vdd"), TAP],
+        [mos("xn2", "nmos", "out", "line", "stack1"), mos("xn3", "nmos", "stack1", "line", "stack2"),
+         mos("xn4", "nmos", "stack2", "line", "vss"), TAP],
+        [mos("xpi", "pmos", "inb", "in", "vdd"), TAP],
+        [mos("xni", "nmos", "inb", "in", "vss"), mos("xnr", "nmos", "out", "inb", "vss"), TAP]]
+
 pins = []
 x = 0.0
-for index, (name, kind, size, nets) in enumerate(row):
-    cell, cell_pins = device_cell(kind, size)
-    frame = cell.dbbox()
-    dx, dy = x - frame.left, -frame.bottom
-    place(top, cell, dx, dy)
-    for terminal, net in nets.items():
-        px, py, metal = cell_pins[terminal]
-        pins.append((net, px + dx, py + dy, metal, index))
-    x += frame.width() + GAP
+row_top = 0.0
+for index, group in enumerate(row):
+    kind = next(item[1] for item in group if item)
+    built = [device_cell(item[1], item[2]) if item else None for item in group]
+    frames = [cell.dbbox() for cell, _ in filter(None, built)]
+    floor = min(frame.bottom for frame in frames)
+    well_top = max(frame.top for frame in frames) - floor
+    if kind == "pmos":
+        # The well tap runs the full well height. A shorter one leaves a notch where the
+        # deck's generated buried layer meets the tap's own, which fails NBL.a.
+        well_bottom = -0.31 - floor
+        tap = pcell("ntap1", w="1u", l=um(grid(well_top + 0.31 - well_bottom - 0.48)))
+        tap_y = well_bottom + 0.24
+    else:
+        tap = pcell("ptap1", w="0.78u", l="0.78u")
+        tap_y = 0.3
+    group_left = x
+    for item, entry in zip(group, built):
+        if item is None:
+            frame = tap.dbbox()
+            place(top, tap, x - frame.left, tap_y)
+            active = tap.dbbox_per_layer(layer("Activ"))
+            pins.append(("vdd" if kind == "pmos" else "vss", x - frame.left + active.center().x, tap_y + 0.5 * min(active.height(), 1.0), "Metal1", index))
+        else:
+            cell, cell_pins = entry
+            frame = cell.dbbox()
+            dx, dy = x - frame.left, -floor
+            place(top, cell, dx, dy)
+            for terminal, net in item[3].items():
+                px, py, metal = cell_pins[terminal]
+                pins.append((net, px + dx, py + dy, metal, index))
+            row_top = max(row_top, frame.top + dy)
+        x += frame.width() + 0.3
+    x -= 0.3
+    if kind == "pmos":
+        box(top, "NWell", group_left, well_bottom + 0.0, x, well_top + 0.31 - 0.0)
+    x += GAP
 row_right = x - GAP
-row_top = max(cell.dbbox().height() for cell, _ in cells.values())
 
 # LOWER CHANNEL
 # Each net gets a Metal2 track. Nets whose spans do not overlap share one.
@@ -250,7 +281,8 @@ for net, px, py, metal, _ in pins:
         spans[net] = (min(left, px), max(right, px))
 spans["vss"] = (spans["vss"][0] - 2.0, spans["vss"][1] + 2.0)
 tracks, ends = {}, []
-for net in sorted(spans, key=lambda n: spans[n][0]):
+# the line takes the track next to the row, for short stubs, and vss the one beyond it
+for net in sorted(spans, key=lambda n: (n != "line", n != "vss", spans[n][0])):
     left, right = spans[net]
     level = next((i for i, end in enumerate(ends) if end < left - 1.0), None)
     if level is None:
@@ -346,6 +378,8 @@ place(top, pcell("ptap1", w=um(grid(width + 1.56)), l="0.78u"), left - 0.78, upp
 side = pcell("ptap1", w="0.78u", l=um(grid(upper - bottom - 0.78)))
 place(top, side, left - 0.78, bottom + 0.78)
 place(top, side, right, bottom + 0.78)
+for x_side in (left - 0.78, right):
+    box(top, "Metal1", x_side + 0.14, bottom + 0.14, x_side + 0.64, upper + 0.64)
 for edge in (array_left - 0.5, array_right + 0.5):
     place(top, pcell("via_stack", b_layer="Metal1", t_layer="Metal5", vn_columns=2, vn_rows=2), edge, upper + 0.39)
 box(top, "Metal2", left - 0.6, tracks["vss"] - TRACK / 2, right + 0.6, tracks["vss"] + TRACK / 2)
