@@ -191,6 +191,16 @@ def res(name, a, b):
 TAP = None
 
 
+# Slices stand in the row in the array's column order, so each top plate drops to a slice below its own column.
+unit_slice = {}
+free = {bit: [i for i, b in enumerate(SLICE_BITS) if b == bit] for bit in range(4)}
+for c in range(4):
+    for r in range(4):
+        if ARRAY[r][c] != "d":
+            unit_slice[r, c] = free[int(ARRAY[r][c])].pop(0)
+ORDER = list(unit_slice.values())
+
+
 def bank():
     def keeper(i):
         return mos(f"xs{i}.xkeep", "pmos", "vdd", f"b{SLICE_BITS[i]}", f"plate{i}", "slice.xkeep")
@@ -202,14 +212,14 @@ def bank():
         return mos(f"xs{i}.xn", "nmos", "line", f"b{SLICE_BITS[i]}", f"plate{i}", "slice.xn")
 
     # Slices pair up round a shared well tap, and their NMOS pair up round a substrate tap.
-    groups = [[TAP, gate_n(0)]]
-    for a in range(0, len(SLICE_BITS), 2):
+    groups = [[TAP, gate_n(ORDER[0])]]
+    for a in range(0, len(ORDER), 2):
         b = a + 1
-        if b < len(SLICE_BITS):
-            groups.append([keeper(a), gate_p(a), TAP, gate_p(b), keeper(b)])
-            groups.append([gate_n(b), TAP] + ([gate_n(b + 1)] if b + 1 < len(SLICE_BITS) else []))
+        if b < len(ORDER):
+            groups.append([keeper(ORDER[a]), gate_p(ORDER[a]), TAP, gate_p(ORDER[b]), keeper(ORDER[b])])
+            groups.append([gate_n(ORDER[b]), TAP] + ([gate_n(ORDER[b + 1])] if b + 1 < len(ORDER) else []))
         else:
-            groups.append([keeper(a), gate_p(a), TAP])
+            groups.append([keeper(ORDER[a]), gate_p(ORDER[a]), TAP])
     return groups
 
 
@@ -317,7 +327,6 @@ plate_box = unit.dbbox_per_layer(layer("Metal5"))
 top_box = unit.dbbox_per_layer(layer("TopMetal1"))
 column_pitch = plate_box.width() + ARRAY_GAP
 row_pitch = top_box.top - plate_box.bottom + ISLAND_DROP + 0.82 + TM1_SPACE + 0.1
-slices = {bit: [i for i, b in enumerate(SLICE_BITS) if b == bit] for bit in range(4)}
 levels = len(SLICE_BITS)
 array_width = 4 * column_pitch - ARRAY_GAP
 slice_left = pins[[p[4] for p in pins].index(slice_start)][1]
@@ -341,7 +350,7 @@ for r, line_bits in enumerate(ARRAY):
             box(top, "Metal5", lane - 0.31, island, lane + 0.31, oy + plate_box.bottom + 0.1)
         else:
             via(top, "Metal4", "TopMetal1", lane, island)
-            connections.append((slices[int(bit)].pop(0), lane, island))
+            connections.append((ORDER.index(unit_slice[r, c]), unit_slice[r, c], lane, island))
 
 # bottom plates joined row by row and at both ends
 for r in range(4):
@@ -356,10 +365,10 @@ for edge in (array_left - 1.0, array_right):
 
 # PLATE ROUTES
 # Metal2 up from the slice, Metal3 across on its own level, Metal4 up to the unit's landing.
-for slice_index, lane, island in sorted(connections):
+for position, slice_index, lane, island in sorted(connections):
     xs = plates[f"plate{slice_index}"]
     x_slice = (min(xs) + max(xs)) / 2
-    y_level = y_plate + (slice_index + 1) * PITCH
+    y_level = y_plate + (position + 1) * PITCH
     wire(top, "Metal2", x_slice, y_plate, x_slice, y_level, STUB)
     via(top, "Metal2", "Metal3", x_slice, y_level)
     wire(top, "Metal3", x_slice, y_level, lane, y_level, STUB)
