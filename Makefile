@@ -10,9 +10,8 @@ KLAYOUT ?= klayout
 all: build channel
 
 # LAYOUT
-build: build/gds/kazdel_delay.gds
-
-build/gds/kazdel_delay.gds: layout/kazdel_delay.py
+# Always redrawn, because a planted fault patches the script in a copy whose GDS may look newer.
+build:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/kazdel_delay.py
 
 # DELAY AT EACH CODE, TYPICAL CORNER
