@@ -72,6 +72,7 @@ def box(cell, name, x1, y1, x2, y2):
 
 
 def wire(cell, name, x1, y1, x2, y2, width):
+    x1, y1, x2, y2 = (grid(v) for v in (x1, y1, x2, y2))
     if x1 == x2:
         box(cell, name, x1 - width / 2, y1, x2 + width / 2, y2)
     else:
@@ -241,9 +242,8 @@ row += [[mos("xp2", "pmos", "out", "line", "vdd"), TAP],
         [mos("xpi", "pmos", "inb", "in", "vdd"), TAP],
         [mos("xni", "nmos", "inb", "in", "vss"), mos("xnr", "nmos", "out", "inb", "vss"), TAP]]
 
-pins = []
+pins, footprints = [], []
 x = 0.0
-row_top = 0.0
 for index, group in enumerate(row):
     kind = next(item[1] for item in group if item)
     built = [device_cell(item[1], item[2]) if item else None for item in group]
@@ -274,11 +274,11 @@ for index, group in enumerate(row):
             for terminal, net in item[3].items():
                 px, py, metal = cell_pins[terminal]
                 pins.append((net, px + dx, py + dy, metal, index))
-            row_top = max(row_top, frame.top + dy)
+            footprints.append((x, x + frame.width(), frame.top + dy))
         x += frame.width() + 0.3
     x -= 0.3
     if kind == "pmos":
-        box(top, "NWell", group_left, well_bottom + 0.0, x, well_top + 0.31 - 0.0)
+        box(top, "NWell", group_left, well_bottom, x, well_top + 0.31)
     x += GAP
 row_right = x - GAP
 
@@ -309,18 +309,6 @@ for net, px, py, metal, _ in pins:
         via(top, "Metal2", "Metal3", px, tracks[net])
 channel_bottom = min(tracks.values()) - 1.2
 
-# PLATE SEGMENTS
-y_plate = row_top + 1.2
-plates = {}
-for net, px, py, metal, _ in pins:
-    if net.startswith("plate"):
-        via(top, metal, "Metal3", px, py)
-        wire(top, "Metal3", px, py, px, y_plate, STUB)
-        via(top, "Metal2", "Metal3", px, y_plate)
-        plates.setdefault(net, []).append(px)
-for net, xs in plates.items():
-    wire(top, "Metal2", min(xs) - 0.3, y_plate, max(xs) + 0.3, y_plate, TRACK)
-
 # CMIM ARRAY
 unit = pcell("cmim", w=um(SIZES["slice.xc"][0]), l=um(SIZES["slice.xc"][1]))
 plate_box = unit.dbbox_per_layer(layer("Metal5"))
@@ -332,9 +320,23 @@ array_width = 4 * column_pitch - ARRAY_GAP
 slice_left = pins[[p[4] for p in pins].index(slice_start)][1]
 slice_right = max(p[1] for p in pins if p[4] == slice_end - 1)
 x_array = (slice_left + slice_right) / 2 - array_width / 2 - plate_box.left
-y_array = y_plate + (levels + 1) * PITCH + ISLAND_DROP + 2.5 - plate_box.bottom
 lanes = [top_box.left + 0.82 + i * (top_box.width() - 1.64) / 3 for i in range(4)]
 
+# PLATE SEGMENTS
+# The plate channel clears only the cells beneath it, so the tall resistors elsewhere cost no height.
+span = (min(slice_left, x_array + plate_box.left) - 1.0, max(slice_right, x_array + 3 * column_pitch + plate_box.right) + 1.0)
+y_plate = 1.2 + max(cell_top for left, right, cell_top in footprints if right > span[0] and left < span[1])
+plates = {}
+for net, px, py, metal, _ in pins:
+    if net.startswith("plate"):
+        via(top, metal, "Metal3", px, py)
+        wire(top, "Metal3", px, py, px, y_plate, STUB)
+        via(top, "Metal2", "Metal3", px, y_plate)
+        plates.setdefault(net, []).append(px)
+for net, xs in plates.items():
+    wire(top, "Metal2", min(xs) - 0.3, y_plate, max(xs) + 0.3, y_plate, TRACK)
+
+y_array = y_plate + (levels + 1) * PITCH + ISLAND_DROP + 2.5 - plate_box.bottom
 connections = []
 for r, line_bits in enumerate(ARRAY):
     for c, bit in enumerate(line_bits):
