@@ -291,8 +291,9 @@ for net, px, py, metal, _ in pins:
         spans[net] = (min(left, px), max(right, px))
 spans["vss"] = (spans["vss"][0] - 2.0, spans["vss"][1] + 2.0)
 tracks, ends = {}, []
-# the line takes the track next to the row, for short stubs, and vss the one beyond it
-for net in sorted(spans, key=lambda n: (n != "line", n != "vss", spans[n][0])):
+# The line takes the track next to the row, for short stubs, and the track beyond it stays
+# empty along the line to keep its coupling down.
+for net in sorted(spans, key=lambda n: (n != "line", spans[n][0])):
     left, right = spans[net]
     level = next((i for i, end in enumerate(ends) if end < left - 1.0), None)
     if level is None:
@@ -300,6 +301,8 @@ for net in sorted(spans, key=lambda n: (n != "line", n != "vss", spans[n][0])):
         ends.append(right)
     ends[level] = right
     tracks[net] = -1.5 - level * PITCH
+    if net == "line":
+        ends.append(right)
 for net, (left, right) in spans.items():
     wire(top, "Metal2", left - 0.3, tracks[net], right + 0.3, tracks[net], TRACK)
 for net, px, py, metal, _ in pins:
