@@ -38,23 +38,23 @@ ARRAY = ["2332",
          "2332"]
 SLICE_BITS = [0, 1, 1, 2, 2, 2, 2, 3, 3, 3, 3, 3, 3, 3, 3]
 
-# RULES USED
-GAP = 0.8           # between device cells, covers NWell spacing
+# SPACINGS
+GAP = 0.8           # between device groups, covers NWell spacing
 PITCH = 0.9         # routing tracks
 TRACK = 0.4         # track width
 STUB = 0.2          # Metal3 and Metal4 verticals
 ARRAY_GAP = 1.0     # cmim bottom plates, column to column
 ISLAND_DROP = 1.3   # top-plate landing below its unit
-TM1_SPACE = 1.64
+TM1_SPACE = 1.64    # also TopMetal1's minimum width
 
-GDS = os.environ.get("KAZDEL_GDS", "build/gds/kazdel_delay.gds")
+GDS = "build/gds/kazdel_delay.gds"
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
 top = layout.create_cell("kazdel_delay")
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
           "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0)}
-LABEL = {"Metal2": (10, 25)}
+LABEL = (10, 25)    # Metal2 text
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
 
@@ -120,10 +120,16 @@ def um(value):
 # A cell holds one device with its straps. Pins are (terminal, x, y, metal) in cell coordinates.
 
 def mos_cell(kind, w, l, ng):
+    finger = w / ng
+    if finger > 4 + 1e-9:
+        raise SystemExit(f"{kind} w={w:g}u ng={ng}: fingers are 4 um at most")
+
+    # The PCell draws a finger under 0.3 um that is no multiple of 10 nm without contacts, and KLayout goes on.
+    if finger < 0.3 and abs(finger * 100 - round(finger * 100)) > 1e-6:
+        raise SystemExit(f"{kind} w={w:g}u ng={ng}: a {finger:g} um finger would be drawn without contacts")
     cell = layout.create_cell(f"{kind}_{w:g}_{l:g}_{ng}".replace(".", "p"))
     device = pcell(kind, w=um(w), l=um(l), ng=str(ng))
     place(cell, device, 0, 0)
-    finger = w / ng
     strips = sorted((b for b in shapes_of(device, "Metal1") if b.top >= finger - 1e-3), key=lambda b: b.left)
     strips = [b for i, b in enumerate(strips) if i == 0 or abs(b.left - strips[i - 1].left) > 1e-3]
     gates = sorted({(round(b.left, 3), round(b.right, 3), round(b.bottom, 3)) for b in shapes_of(device, "GatPoly")})
@@ -339,6 +345,8 @@ for net, px, py, metal, _ in pins:
 for net, xs in plates.items():
     wire(top, "Metal2", min(xs) - 0.3, y_plate, max(xs) + 0.3, y_plate, TRACK)
 
+# UNITS
+# Each top plate lands on its own Metal5 island in the gap below its unit.
 y_array = y_plate + (levels + 1) * PITCH + ISLAND_DROP + 2.5 - plate_box.bottom
 connections = []
 for r, line_bits in enumerate(ARRAY):
@@ -403,7 +411,7 @@ for x_end in (left - 0.39, right + 0.39):
 # PORT LABELS
 for port in ("in", "out", "line", "b0", "b1", "b2", "b3", "vdd", "vss"):
     x_label = spans[port][0] if port != "vss" else left
-    top.shapes(layout.layer(*LABEL["Metal2"])).insert(db.DText(port, db.DTrans(x_label, tracks[port])))
+    top.shapes(layout.layer(*LABEL)).insert(db.DText(port, db.DTrans(x_label, tracks[port])))
 
 frame = top.dbbox()
 print(f"kazdel_delay {frame.width():.1f} x {frame.height():.1f} um")
