@@ -199,3 +199,93 @@ Tool traps met
 - Biasing a deep inverter chain from the trigger alone needs sub-nanovolt resolution at the input, below what the operating point resolves. The jitter bench biases each block through its own input instead.
 - At ss_hot the codes transient crawled at 21 ns with "timestep too small" on vdd#branch, and with a smaller step it finished but wrote repeated time stamps at ten digits. Every run now has rshunt=1e12 (a 1 pA load at 1 V), and the decks write their data with 15 digits. The data reader still fails on a time scale that does not rise.
 - The stand-ins used while the blocks were designed in parallel hid interactions (driver narrowing, INV1's input charge), so every block figure is taken again with the real neighbours before it is quoted.
+
+Layout of the delay element
+---------------------------
+
+The element is drawn by ``layout/kazdel_delay.py`` with the kit's PCells and written to ``build/gds/kazdel_delay.gds`` by ``make build``. Every device size comes from the ``SIZES`` table at the top of the script, one line for each schematic device (the slice devices once for all 15 slices). A new size is a one-line edit there, made together with the schematic, because rows, channels, array and ring are placed from the PCells' computed extents. We checked this by drawing a resized copy (slice NMOS 2.4u in one and in two fingers, xp1 32u, xr1 20u by 7u, xr2 1u by 2u, xp2 24u, the INV2 stack at 0.3u, reset devices doubled), which passed DRC and LVS unchanged.
+
+Floorplan:
+
+- One device row holds, from left to right, the four bit inverters, xr2 and xr1, INV1, the 15 slices and then INV2 with its stack and the reset devices. Devices of one type stand in groups that share a well or substrate tap, and the slices pair up round their taps.
+- Every pin drops on Metal3 to a Metal2 track in the channel beneath the row, one track for each net, and nets that do not overlap share a track. The line takes the track next to the row and the track beyond it stays empty along the line, so every slice sees the same short line stub.
+- Each slice's plate runs up on Metal3 to a short Metal2 segment above the slices, then up on Metal2, across on its own Metal3 level and up on Metal4 to its unit.
+- The 16 cmim units (6u by 6u) form the 4 x 4 array above the slices, centred over them. Their bottom plates (Metal5) are joined into one plane that is tied to the ring at its top corners. Each top plate (TopMetal1) lands on a Metal5 island in the gap below its unit. The slices stand in the row in the array's column order, so each unit drops to a slice beneath its own column.
+- A ptap ring surrounds the block, and the vss track is tied to it at both ends.
+
+The array places every bit symmetrically about its centre (top row first):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Column 0
+     - Column 1
+     - Column 2
+     - Column 3
+   * - 0
+     - b2
+     - b3
+     - b3
+     - b2
+   * - 1
+     - b3
+     - b0
+     - b1
+     - b3
+   * - 2
+     - b3
+     - b1
+     - dummy
+     - b3
+   * - 3
+     - b2
+     - b3
+     - b3
+     - b2
+
+The dummy's top plate is joined to its own bottom plate, so both sit on vss and LVS drops it as a shorted device. ``doc/plot_layout.py`` draws ``doc/kazdel_delay_layout.png`` from the built GDS and prints the centroid of each bit, which agrees with the array's for b1, b2 and b3, and for b0 and the dummy taken as a pair.
+
+The block is 277.9 um by 80.2 um (22,289 um^2, kazdel_delay.area_um2). Magic's extraction holds 564.4 fF of wiring in all (kazdel_delay.wiring_fF, ``signoff run signoff/kazdel_delay.toml``). The line's own share, summed from the coupling capacitors on it in ``build/extracted/kazdel_delay.spice``, is 81.6 fF, of which 13.6 fF is to source, most of it between xn1's strips. Each plate carries 6.9 to 15.3 fF of wiring, more for units in the upper rows, whose Metal4 drop under the array is longer.
+
+Effect of extraction at tt. The schematic no longer carries the 20 fF line estimate, so the schematic column is the element without any wiring. Every figure comes from ``signoff sim signoff/kazdel.toml BENCH --corner tt`` (``--samples 0`` for codes), with ``--schematic`` for the first column and the delay element extracted for the second.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Schematic
+     - Extracted
+   * - Full scale, codes
+     - 144.1 ps
+     - 143.7 ps
+   * - DNL, codes
+     - 0.171 LSB
+     - 0.129 LSB
+   * - Code-0 delay, trigger to impulse, codes
+     - 408.1 ps
+     - 429.2 ps
+   * - Full scale, delay_block
+     - 137.7 ps
+     - 137.5 ps
+   * - DNL, delay_block
+     - 0.192 LSB
+     - 0.150 LSB
+   * - Channel jitter at code 15
+     - 165.3 fs
+     - 165.4 fs
+   * - Line stage jitter
+     - 87.5 fs
+     - 87.4 fs
+
+The line's wiring moves the code-0 delay by about 20 ps and leaves the full scale within 0.5 ps, because it adds the same charge at every code. The plate wiring adds to the switched units but the full scale does not grow with it, and the DNL falls. The jitter bench runs on the flat extracted netlist as it stands, since the nets it tells devices apart by keep their names there. At the stage after the line it finds 100 upstream devices in the extracted element (every finger drawn as one device) against 49 in the schematic, the same devices. The element's own row in ``signoff/kazdel_delay.toml`` gives 137.5 ps (tt), 179.4 ps (ss_hot), 187.2 ps (ss_cold) and 102.6 ps (ff_cold), extracted. The codes bench on the extracted element gives 186.8 ps (ss_hot), 193.6 ps (ss_cold) and 108.1 ps (ff_cold) of full scale, with DNL of 0.140, 0.091 and 0.114 LSB (``--corner ss_hot,ss_cold,ff_cold --samples 0``).
+
+Failures and fixes:
+
+- The first cut put every device in its own cell with its own tap, which made the block 351 um wide. The line carried 125 fF of wiring and 23 fF of it coupled to in, whose track ran beside it. Shared taps, paired slices and the line on the track next to the row with an empty track beyond it brought the block to 278 um and the line to 81.6 fF.
+- A well tap shorter than its well failed NBL.a. The deck generates a buried layer under wide NWell, and it met the tap's own buried layer in a notch under 1 um. Every well tap now runs the full height of its well, 1 um wide.
+- Ring bars that overlapped at the corners merged their contacts into bars (CntB.a1, CntB.b, CntB.h1, M1.c1). The side bars now stop at the top and bottom bars, and a Metal1 strip along each side closes the notch that this left (M1.b).
+- Lone Metal2 pads inside Metal1 to Metal3 stacks and one-strip source or drain bars were under the 0.144 um^2 Metal2 area (M2.d). Stacks get a 0.29 by 0.52 um pad, and a one-strip bar is stretched away from its neighbour.
+- The array's lanes and centring put Metal3 to TopMetal1 off the 5 nm grid, and in the resized copy a wire whose edges were snapped one by one came out 0.195 um wide (M2.a). Every coordinate and every wire centre is now snapped before drawing.
+- The Metal5 bars that join the bottom plates stopped 0.085 um short of the ring's via stacks, so LVS found the 15 bottom plates off vss and DRC found the gap (M5.b). The bars now reach over the stacks.
+- The codes transient on the extracted element stopped with "timestep too small" on vdd#branch at 21 ns (tt), at the start of a trigger edge while the circuit was quiet. It still stopped without any coupling capacitor, without the drawn junction areas and with the older sparse solver. With the other devices taken from the schematic, it ran when INV1 or INV2 alone was extracted (finger by finger) and stopped when both were. We did not find the cause beyond that. trtol=1 in the [spice] options of both configurations tightens the truncation-error step control, and the codes runs complete at all four corners. A larger abstol, itl4=100, maxord=2 and trap integration did not help.

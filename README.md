@@ -25,7 +25,7 @@ The code pins must change only while trig is low. trig must stay low for at leas
 
 ## Results
 
-All figures below come from the schematic (kit devices with the kit's junction estimates and cparasitic wire loads), from one `signoff run signoff/kazdel.toml` on this commit's sources. No layout has been drawn or extracted, and there is no model yet. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs).
+All figures below come from the schematic (kit devices with the kit's junction estimates and cparasitic wire loads), from one `signoff run signoff/kazdel.toml` on an earlier commit, before the delay element was drawn. The drawn element's extracted figures at tt are in the design notes, section Layout of the delay element. There is no model yet. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -44,9 +44,10 @@ The jitter figure is an estimate, because ngspice has no periodic noise analysis
 
 ## Set-up and use
 
-The project needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with numpy and pytest, and `signoff`, the project's sign-off command, which runs the benches at every corner and judges each figure against the limits in `signoff/kazdel.limits.toml`. The last line of a `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, which is printed by CI.
+The project needs ngspice, KLayout, Magic and netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with numpy and pytest, and `signoff`, the project's sign-off command, which runs the benches at every corner and judges each figure against the limits in `signoff/kazdel.limits.toml`. The last line of a `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, which is printed by CI.
 
-- `make` runs the whole channel at tt and prints the delay at each code.
+- `make build` draws the delay element from `layout/kazdel_delay.py` into `build/gds/kazdel_delay.gds`. Every row of `signoff/kazdel.toml` simulates the element as extracted from it, and `signoff/kazdel_delay.toml` adds its DRC, LVS and its own full-scale row.
+- `make` draws the layout, runs the whole channel at tt and prints the delay at each code.
 - `make test` runs what CI runs: the measurement tests (pytest), then `signoff run` on each configuration in `signoff/`.
 - `signoff sim signoff/kazdel.toml BENCH --corner tt` runs one bench at one corner while designing.
 
@@ -67,4 +68,4 @@ The trigger comes from a 0 V to vdd source with 150 ps edges (10 to 90 percent) 
 
 ## Open items
 
-`signoff/pending` lists every row not met yet and every part not built yet: the drawn delay element with its analog configuration, the Verilog-A model with its bench and skew table, three of the four planted faults, and the datasheet. The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix, and the review table (`doc/design_review.rst`) names the test or run that covers each review finding.
+`signoff/pending` lists every row not met yet and every part not built yet: the Verilog-A model with its bench and skew table, two of the four planted faults, and the datasheet. The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix, and the review table (`doc/design_review.rst`) names the test or run that covers each review finding.
