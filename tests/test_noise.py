@@ -88,6 +88,19 @@ def test_channel_groups_and_upstream():
     assert second == {"xdut.xp2", "xdut.xn2", "rload"}
 
 
+def test_upstream_on_extracted_netlist():
+    # flat, finger by finger, with coupling capacitors and a floating net as signoff extract writes them
+    text = (CASES / "two_inverters_extracted.spice").read_text()
+    devices = netlist.flatten(netlist.parse(text))
+    boundary = {"0"} | {net for _, model, nets in devices if model == "v" for net in nets}
+    find = netlist.channel_groups(devices, boundary)
+    assert find("xdut.x1_tail") == find("xdut.mid")
+    first = netlist.devices_on(devices, find, ["in", "xdut.mid"], boundary)
+    assert first == {"rin", "xdut.x0", "xdut.x1", "xdut.x2", "xdut.x3"}
+    second = netlist.devices_on(devices, find, ["out"], boundary)
+    assert second == {"xdut.x6", "xdut.x7", "rload"}
+
+
 def test_hold_cuts_drivers_not_gates():
     text = (CASES / "two_inverters.spice").read_text()
     held = netlist.hold_net(text, "pair", "mid", 0)
