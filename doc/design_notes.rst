@@ -203,7 +203,7 @@ Tool traps met
 Layout of the delay element
 ---------------------------
 
-The element is drawn by ``layout/kazdel_delay.py`` with the kit's PCells and written to ``build/gds/kazdel_delay.gds`` by ``make build``. Every device size comes from the ``SIZES`` table at the top of the script, one line for each schematic device (the slice devices once for all 15 slices). A new size is a one-line edit there, made together with the schematic, because rows, channels, array and ring are placed from the PCells' computed extents. We checked this by drawing a resized copy (slice NMOS 2.4u in one and in two fingers, xp1 32u, xr1 20u by 7u, xr2 1u by 2u, xp2 24u, the INV2 stack at 0.3u, reset devices doubled), which passed DRC and LVS unchanged.
+The element is drawn by ``layout/kazdel_delay.py`` with the kit's PCells and written to ``build/gds/kazdel_delay.gds`` by ``make build``. Every device size comes from the ``SIZES`` table at the top of the script, one line for each schematic device (the slice devices once for all 15 slices). A new size is a one-line edit there, made together with the schematic, because rows, channels, array and ring are placed from the PCells' computed extents. A resized copy (slice NMOS 2.4u in one and in two fingers, xp1 32u, xr1 20u by 7u, xr2 1u by 2u, xp2 24u, the INV2 stack at 0.3u, reset devices doubled) was drawn with the same script and passed DRC and LVS.
 
 Floorplan:
 
@@ -288,4 +288,4 @@ Failures and fixes:
 - Lone Metal2 pads inside Metal1 to Metal3 stacks and one-strip source or drain bars were under the 0.144 um^2 Metal2 area (M2.d). Stacks get a 0.29 by 0.52 um pad, and a one-strip bar is stretched away from its neighbour.
 - The array's lanes and centring put Metal3 to TopMetal1 off the 5 nm grid, and in the resized copy a wire whose edges were snapped one by one came out 0.195 um wide (M2.a). Every coordinate and every wire centre is now snapped before drawing.
 - The Metal5 bars that join the bottom plates stopped 0.085 um short of the ring's via stacks, so LVS found the 15 bottom plates off vss and DRC found the gap (M5.b). The bars now reach over the stacks.
-- The codes transient on the extracted element stopped with "timestep too small" on vdd#branch at 21 ns (tt), at the start of a trigger edge while the circuit was quiet. It still stopped without any coupling capacitor, without the drawn junction areas and with the older sparse solver. With the other devices taken from the schematic, it ran when INV1 or INV2 alone was extracted (finger by finger) and stopped when both were. We did not find the cause beyond that. trtol=1 in the [spice] options of both configurations tightens the truncation-error step control, and the codes runs complete at all four corners. A larger abstol, itl4=100, maxord=2 and trap integration did not help.
+- The codes transient on the extracted element stopped with "timestep too small" on vdd#branch at 21 ns (tt), at the start of a trigger edge while the circuit was quiet. It still stopped without any coupling capacitor, without the drawn junction areas and with the older sparse solver. With the other devices taken from the schematic, it ran when INV1 or INV2 alone was extracted (finger by finger) and stopped when both were. The cause was not found beyond that. trtol=1 in the [spice] options of both configurations tightens the truncation-error step control, and the codes runs complete at all four corners. A larger abstol, itl4=100, maxord=2 and trap integration did not help.
