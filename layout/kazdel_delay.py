@@ -40,6 +40,7 @@ SLICE_BITS = [0, 1, 1, 2, 2, 2, 2, 3, 3, 3, 3, 3, 3, 3, 3]
 
 # SPACINGS
 GAP = 0.8           # between device groups, covers NWell spacing
+INNER_GAP = 0.3     # between cells of one group
 PITCH = 0.9         # routing tracks
 TRACK = 0.4         # track width
 STUB = 0.2          # Metal3 and Metal4 verticals
@@ -281,8 +282,8 @@ for index, group in enumerate(row):
                 px, py, metal = cell_pins[terminal]
                 pins.append((net, px + dx, py + dy, metal, index))
             footprints.append((x, x + frame.width(), frame.top + dy))
-        x += frame.width() + 0.3
-    x -= 0.3
+        x += frame.width() + INNER_GAP
+    x -= INNER_GAP
     if kind == "pmos":
         box(top, "NWell", group_left, well_bottom, x, well_top + 0.31)
     x += GAP
