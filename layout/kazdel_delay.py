@@ -233,21 +233,22 @@ def bank():
 
 # DEVICE ROW
 # Groups of one device type share a well and a tap. Cells sit side by side on y = 0,
-# so every pin has an x of its own.
+# so every pin has an x of its own. The reset inverter (xpi, xni) stands beside INV1 and only
+# inb crosses to xnr at INV2, because in carried across the row slowed the receiver's edge
+# past its limit.
 row = [[mos("xpb3", "pmos", "bn3", "b3", "vdd"), TAP, mos("xpb2", "pmos", "bn2", "b2", "vdd")],
        [mos("xnb3", "nmos", "bn3", "b3", "vss"), TAP, mos("xnb2", "nmos", "bn2", "b2", "vss")],
        [mos("xpb1", "pmos", "bn1", "b1", "vdd"), TAP, mos("xpb0", "pmos", "bn0", "b0", "vdd")],
        [mos("xnb1", "nmos", "bn1", "b1", "vss"), TAP, mos("xnb0", "nmos", "bn0", "b0", "vss")],
        [res("xr2", "pullup", "vdd")], [res("xr1", "vss", "source")],
+       [mos("xpi", "pmos", "inb", "in", "vdd"), TAP], [mos("xni", "nmos", "inb", "in", "vss"), TAP],
        [mos("xp1", "pmos", "line", "in", "pullup"), TAP], [mos("xn1", "nmos", "line", "in", "source"), TAP]]
 slice_start = len(row)
 row += bank()
 slice_end = len(row)
 row += [[mos("xp2", "pmos", "out", "line", "vdd"), TAP],
         [mos("xn2", "nmos", "out", "line", "stack1"), mos("xn3", "nmos", "stack1", "line", "stack2"),
-         mos("xn4", "nmos", "stack2", "line", "vss"), TAP],
-        [mos("xpi", "pmos", "inb", "in", "vdd"), TAP],
-        [mos("xni", "nmos", "inb", "in", "vss"), mos("xnr", "nmos", "out", "inb", "vss"), TAP]]
+         mos("xn4", "nmos", "stack2", "line", "vss"), mos("xnr", "nmos", "out", "inb", "vss"), TAP]]
 
 pins, footprints = [], []
 x = 0.0
@@ -296,19 +297,20 @@ for net, px, py, metal, _ in pins:
     if not net.startswith("plate"):
         left, right = spans.get(net, (px, px))
         spans[net] = (min(left, px), max(right, px))
-spans["vss"] = (spans["vss"][0] - 2.0, spans["vss"][1] + 2.0)
 tracks, ends = {}, []
+
 # The line takes the track next to the row, for short stubs, and the track beyond it stays
-# empty along the line to keep its coupling down.
-for net in sorted(spans, key=lambda n: (n != "line", spans[n][0])):
+# empty along the line to keep its coupling down. in comes next in the same way, because its
+# wiring loads the receiver. vss has a track of its own, which runs on to the ring at both ends.
+for net in sorted(spans, key=lambda n: (n != "line", n != "in", n != "vss", spans[n][0])):
     left, right = spans[net]
-    level = next((i for i, end in enumerate(ends) if end < left - 1.0), None)
+    level = next((i for i, end in enumerate(ends) if end < left - 1.0), None) if net != "vss" else None
     if level is None:
         level = len(ends)
         ends.append(right)
-    ends[level] = right
+    ends[level] = right if net != "vss" else float("inf")
     tracks[net] = -1.5 - level * PITCH
-    if net == "line":
+    if net in ("line", "in"):
         ends.append(right)
 for net, (left, right) in spans.items():
     wire(top, "Metal2", left - 0.3, tracks[net], right + 0.3, tracks[net], TRACK)
