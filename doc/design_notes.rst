@@ -207,11 +207,11 @@ The element is drawn by ``layout/kazdel_delay.py`` with the kit's PCells and wri
 
 Floorplan:
 
-- One device row holds, from left to right, the four bit inverters, xr2 and xr1, INV1, the 15 slices and then INV2 with its stack and the reset devices. Devices of one type stand in groups that share a well or substrate tap, and the slices pair up round their taps.
-- Every pin drops on Metal3 to a Metal2 track in the channel beneath the row, one track for each net, and nets that do not overlap share a track. The line takes the track next to the row and the track beyond it stays empty along the line, so every slice sees the same short line stub.
+- One device row holds, from left to right, the four bit inverters, xr2 and xr1, the reset inverter (xpi, xni), INV1, the 15 slices and then INV2 with its stack and xnr. Devices of one type stand in groups that share a well or substrate tap, and the slices pair up round their taps.
+- Every pin drops on Metal3 to a Metal2 track in the channel beneath the row, one track for each net, and nets that do not overlap share a track. The line takes the track next to the row, so every slice sees the same short line stub, and in takes the one after it. The track beyond each of them stays empty along it. vss has a track of its own, tied to the ring at both ends.
 - Each slice's plate runs up on Metal3 to a short Metal2 segment above the slices, then up on Metal2, across on its own Metal3 level and up on Metal4 to its unit.
 - The 16 cmim units (6u by 6u) form the 4 x 4 array above the slices, centred over them. Their bottom plates (Metal5) are joined into one plane that is tied to the ring at its top corners. Each top plate (TopMetal1) lands on a Metal5 island in the gap below its unit. The slices stand in the row in the array's column order, so each unit drops to a slice beneath its own column.
-- A ptap ring surrounds the block, and the vss track is tied to it at both ends.
+- A ptap ring surrounds the block.
 
 The array places every bit symmetrically about its centre (top row first):
 
@@ -246,7 +246,7 @@ The array places every bit symmetrically about its centre (top row first):
 
 The dummy's top plate is joined to its own bottom plate, so both sit on vss and LVS drops it as a shorted device. ``doc/plot_layout.py`` draws ``doc/kazdel_delay_layout.png`` from the built GDS and prints the centroid of each bit, which agrees with the array's for b1, b2 and b3, and for b0 and the dummy taken as a pair.
 
-The block is 277.9 um by 80.2 um (22,289 um^2, kazdel_delay.area_um2). Magic's extraction holds 564.4 fF of wiring in all (kazdel_delay.wiring_fF, ``signoff run signoff/kazdel_delay.toml``). The line's own share, summed from the coupling capacitors on it in ``build/extracted/kazdel_delay.spice``, is 81.6 fF, of which 13.6 fF is to source, most of it between xn1's strips. Each plate carries 6.9 to 15.3 fF of wiring, more for units in the upper rows, whose Metal4 drop under the array is longer.
+The block is 277.9 um by 80.2 um (22,289 um^2, kazdel_delay.area_um2). Magic's extraction holds 564.4 fF of wiring in all (kazdel_delay.wiring_fF, ``signoff run signoff/kazdel_delay.toml``). The line's own share, summed from the coupling capacitors on it in ``build/extracted/kazdel_delay.spice``, is 80.7 fF, of which 13.5 fF is to source, most of it between xn1's strips. in carries 13.8 fF. Each plate carries 6.9 to 15.3 fF of wiring, more for units in the upper rows, whose Metal4 drop under the array is longer.
 
 Effect of extraction at tt. The schematic no longer carries the 20 fF line estimate, so the schematic column is the element without any wiring. Every figure comes from ``signoff sim signoff/kazdel.toml BENCH --corner tt`` (``--samples 0`` for codes), with ``--schematic`` for the first column and the delay element extracted for the second.
 
@@ -282,10 +282,11 @@ The line's wiring moves the code-0 delay by about 20 ps and leaves the full scal
 
 Failures and fixes:
 
-- The first cut put every device in its own cell with its own tap, which made the block 351 um wide. The line carried 125 fF of wiring and 23 fF of it coupled to in, whose track ran beside it. Shared taps, paired slices and the line on the track next to the row with an empty track beyond it brought the block to 278 um and the line to 81.6 fF.
+- The first cut put every device in its own cell with its own tap, which made the block 351 um wide. The line carried 125 fF of wiring and 23 fF of it coupled to in, whose track ran beside it. Shared taps, paired slices and the line on the track next to the row with an empty track beyond it brought the block to 278 um and the line to 81.6 fF (80.7 fF in the final layout).
 - A well tap shorter than its well failed NBL.a. The deck generates a buried layer under wide NWell, and it met the tap's own buried layer in a notch under 1 um. Every well tap now runs the full height of its well, 1 um wide.
 - Ring bars that overlapped at the corners merged their contacts into bars (CntB.a1, CntB.b, CntB.h1, M1.c1). The side bars now stop at the top and bottom bars, and a Metal1 strip along each side closes the notch that this left (M1.b).
 - Lone Metal2 pads inside Metal1 to Metal3 stacks and one-strip source or drain bars were under the 0.144 um^2 Metal2 area (M2.d). Stacks get a 0.29 by 0.52 um pad, and a one-strip bar is stretched away from its neighbour.
 - The array's lanes and centring put Metal3 to TopMetal1 off the 5 nm grid, and in the resized copy a wire whose edges were snapped one by one came out 0.195 um wide (M2.a). Every coordinate and every wire centre is now snapped before drawing.
+- With the reset inverter at the far end of the line, as first drawn, in ran the whole row and carried 30.8 fF of wiring. The receiver's edge at INV1 then missed both of its rows in a whole ``signoff run signoff/kazdel.toml``: 31.7 ps at tt (limit 30 ps) and 47.8 ps at ss_hot (limit 45 ps), against 27.5 ps and 40.5 ps on the schematic (``receiver_block``). xpi and xni now stand beside INV1 and only inb crosses the row to xnr, which took in to 20.6 fF (30.0 ps and 45.1 ps, still over at ss_hot). in on the track after the line, with an empty track beyond it, took it to 13.8 fF, and the edge to 29.0 ps (tt) and 43.6 ps (ss_hot), extracted.
 - The Metal5 bars that join the bottom plates stopped 0.085 um short of the ring's via stacks, so LVS found the 15 bottom plates off vss and DRC found the gap (M5.b). The bars now reach over the stacks.
 - The codes transient on the extracted element stopped with "timestep too small" on vdd#branch at 21 ns (tt), at the start of a trigger edge while the circuit was quiet. It still stopped without any coupling capacitor, without the drawn junction areas and with the older sparse solver. With the other devices taken from the schematic, it ran when INV1 or INV2 alone was extracted (finger by finger) and stopped when both were. The cause was not found beyond that. trtol=1 in the [spice] options of both configurations tightens the truncation-error step control, and the codes runs complete at all four corners. A larger abstol, itl4=100, maxord=2 and trap integration did not help.
