@@ -246,9 +246,9 @@ The array places every bit symmetrically about its centre (top row first):
 
 The dummy's top plate is joined to its own bottom plate, so both sit on vss and LVS drops it as a shorted device. ``doc/plot_layout.py`` draws ``doc/kazdel_delay_layout.png`` from the built GDS and prints the centroid of each bit, which agrees with the array's for b1, b2 and b3, and for b0 and the dummy taken as a pair.
 
-The block is 277.9 um by 80.2 um (22,289 um^2, kazdel_delay.area_um2). Magic's extraction holds 564.4 fF of wiring in all (kazdel_delay.wiring_fF, ``signoff run signoff/kazdel_delay.toml``). The line's own share, summed from the coupling capacitors on it in ``build/extracted/kazdel_delay.spice``, is 80.7 fF, of which 13.5 fF is to source, most of it between xn1's strips. in carries 13.8 fF. Each plate carries 6.9 to 15.3 fF of wiring, more for units in the upper rows, whose Metal4 drop under the array is longer.
+The block is 277.9 um by 82.9 um (23,039 um^2, kazdel_delay.area_um2). Magic's extraction holds 582.7 fF of wiring in all (kazdel_delay.wiring_fF, ``signoff run signoff/kazdel_delay.toml``). The line's own share, summed from the coupling capacitors on it in ``build/extracted/kazdel_delay.spice``, is 80.7 fF, of which 13.5 fF is to source, most of it between xn1's strips. in carries 13.8 fF. Each plate carries 6.9 to 15.3 fF of wiring, more for units in the upper rows, whose Metal4 drop under the array is longer.
 
-Effect of extraction at tt. The schematic no longer carries the 20 fF line estimate, so the schematic column is the element without any wiring. Every figure comes from ``signoff sim signoff/kazdel.toml BENCH --corner tt`` (``--samples 0`` for codes), with ``--schematic`` for the first column and the delay element extracted for the second.
+Effect of extraction at tt. The schematic no longer carries the 20 fF line estimate, so the schematic column is the element without any wiring. The schematic figures come from ``signoff sim signoff/kazdel.toml BENCH --corner tt --schematic`` (``--samples 0`` for codes), the extracted ones from one whole ``signoff run signoff/kazdel.toml`` on the final layout.
 
 .. list-table::
    :header-rows: 1
@@ -258,27 +258,30 @@ Effect of extraction at tt. The schematic no longer carries the 20 fF line estim
      - Extracted
    * - Full scale, codes
      - 144.1 ps
-     - 143.7 ps
+     - 142.6 ps
    * - DNL, codes
      - 0.171 LSB
-     - 0.129 LSB
+     - 0.157 LSB
    * - Code-0 delay, trigger to impulse, codes
      - 408.1 ps
-     - 429.2 ps
+     - 425.8 ps
    * - Full scale, delay_block
      - 137.7 ps
-     - 137.5 ps
+     - 136.4 ps
    * - DNL, delay_block
      - 0.192 LSB
-     - 0.150 LSB
+     - 0.176 LSB
    * - Channel jitter at code 15
      - 165.3 fs
-     - 165.4 fs
+     - 160.9 fs
    * - Line stage jitter
      - 87.5 fs
-     - 87.4 fs
+     - 87.5 fs
+   * - INV2 stage jitter
+     - 84.0 fs
+     - 74.9 fs
 
-The line's wiring moves the code-0 delay by about 20 ps and leaves the full scale within 0.5 ps, because it adds the same charge at every code. The plate wiring adds to the switched units but the full scale does not grow with it, and the DNL falls. The jitter bench runs on the flat extracted netlist as it stands, since the nets it tells devices apart by keep their names there. At the stage after the line it finds 100 upstream devices in the extracted element (every finger drawn as one device) against 49 in the schematic, the same devices. The element's own row in ``signoff/kazdel_delay.toml`` gives 137.5 ps (tt), 179.4 ps (ss_hot), 187.2 ps (ss_cold) and 102.6 ps (ff_cold), extracted. The codes bench on the extracted element gives 186.8 ps (ss_hot), 193.6 ps (ss_cold) and 108.1 ps (ff_cold) of full scale, with DNL of 0.140, 0.091 and 0.114 LSB (``--corner ss_hot,ss_cold,ff_cold --samples 0``).
+The line's wiring moves the code-0 delay by 16 to 18 ps and the full scale by less than 2 ps, because it adds the same charge at every code. The plate wiring adds to the switched units, but the full scale does not grow with it, and the DNL falls. The jitter bench runs on the flat extracted netlist as it stands, since the nets it tells devices apart by keep their names there. At the stage after the line it finds 100 upstream devices in the extracted element (every finger drawn as one device) against 49 in the schematic, the same devices. ``test_upstream_on_extracted_netlist`` holds the bookkeeping to this on a small netlist written in the same style. In the same whole run the codes bench gives 185.3 ps (ss_hot), 193.4 ps (ss_cold) and 107.2 ps (ff_cold) of full scale, with DNL of 0.166, 0.112 and 0.108 LSB, and the channel jitter at ss_hot is 234.0 fs. Its verdict is OPEN, with only the pending rows failing (model_full_scale, which has no bench yet, and jitter_line_stage at 108.2 fs at ss_hot). The element's own row, in a whole ``signoff run signoff/kazdel_delay.toml``, gives 136.4 ps (tt), 178.1 ps (ss_hot), 187.4 ps (ss_cold) and 101.7 ps (ff_cold) of full scale, extracted, and that run passes with the planted layout fault caught by LVS.
 
 Failures and fixes:
 
