@@ -2,14 +2,17 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODES_RUN := build/signoff/kazdel.sim.codes/spec/codes/tt
+PDK_ROOT ?= /opt/pdk
+KLAYOUT ?= klayout
 
 .PHONY: all build channel test unit signoff mismatch clean
 
 all: build channel
 
-# Nothing is compiled yet: the cells and benches are read as they are.
+# LAYOUT
+# Always redrawn, because a planted fault patches the script in a copy whose GDS may look newer.
 build:
-	@echo "build: no generated views yet"
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/kazdel_delay.py
 
 # DELAY AT EACH CODE, TYPICAL CORNER
 channel:

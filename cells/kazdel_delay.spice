@@ -12,9 +12,6 @@ xp1 line in pullup vdd sg13_lv_pmos w=48u l=0.13u ng=12 $ wide enough that the r
 xn1 line in source vss sg13_lv_nmos w=80u l=0.13u ng=32 $ keeps its on-resistance a small part of the pull-down
 xr1 source vss vss rppd w=16u l=7.6u b=0 $ about 130 ohm, sets the falling line edge with the bank, re-centred after the gate NMOS grew
 
-* LINE
-xwire line vss cparasitic c=20f $ wiring across the bank
-
 * BANK
 xs0 line b0 bn0 vdd vss kazdel_delay_slice
 xs1 line b1 bn1 vdd vss kazdel_delay_slice
