@@ -28,7 +28,7 @@ rload out 0 50
 cload out 0 0.3p
 
 .control
-save vdd trig_src xdut.dly xdut.line xdut.xdelay.xs14.plate
+save vdd trig_src xdut.dly xdut.line xdut.xdelay.xs0_plate
 tran 1p 80n 0 5p
 let half = v(vdd)[0] / 2
 let delay = vector(16)
@@ -57,15 +57,17 @@ echo "lsb_ps = $&lsb_ps"
 echo "dnl_lsb = $&dnl"
 
 * PLATE GAP AT CODE 15
-* The gap is taken on a b3 slice in the last window, when dly crosses mid-supply.
+* The gap is taken on b0's slice in the last window, when dly crosses mid-supply.
+* The element is simulated as drawn, and b0's slice is the only one on its bit, so LVS matches its
+* plate alone by name and the extracted netlist keeps it as xs0_plate. The bench needs the layout.
 meas tran dly_cross when v(xdut.dly)=$&half rise=16
 meas tran line_cross find v(xdut.line) at=$&dly_cross
-meas tran plate_cross find v(xdut.xdelay.xs14.plate) at=$&dly_cross
+meas tran plate_cross find v(xdut.xdelay.xs0_plate) at=$&dly_cross
 let plate_gap = plate_cross - line_cross
 echo "plate_gap_v = $&plate_gap"
 let lag_level = 0.6 * v(vdd)[0]
 meas tran line_fall when v(xdut.line)=$&lag_level fall=16
-meas tran plate_fall when v(xdut.xdelay.xs14.plate)=$&lag_level fall=1 from=$&line_fall
+meas tran plate_fall when v(xdut.xdelay.xs0_plate)=$&lag_level fall=1 from=$&line_fall
 let plate_lag = (plate_fall - line_fall) * 1e12
 echo "plate_lag_ps = $&plate_lag"
 .endc
