@@ -1,5 +1,6 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+JOBS ?=
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODES_RUN := build/signoff/kazdel.sim.codes/spec/codes/tt
 PDK_ROOT ?= /opt/pdk
@@ -23,7 +24,7 @@ channel:
 # A sample that misses a row still counts, so the summary runs whatever the sweep's verdict.
 mismatch:
 	@mkdir -p build; for corner in tt ss_cold; do \
-	  $(SIGNOFF) sim signoff/kazdel.toml codes --corner $$corner --samples 100 --out build/mismatch/$$corner \
+	  $(SIGNOFF) sim signoff/kazdel.toml codes --corner $$corner --samples 100 $(if $(JOBS),-j $(JOBS)) --out build/mismatch/$$corner \
 	    > build/mismatch-$$corner.log 2>&1; echo "== $$corner, sweep exit $$?"; \
 	  $(PYTHON) -m kazdel.mismatch build/mismatch/$$corner/spec/values.csv || exit 1; done
 

@@ -802,9 +802,9 @@ The array places every bit symmetrically about its centre (top row first):
 
 The dummy's top plate is joined to its own bottom plate, so both sit on vss and LVS drops it as a shorted device. ``doc/plot_layout.py`` draws ``doc/kazdel_delay_layout.png`` from the built GDS and prints the centroid of each bit, which agrees with the array's for b1, b2 and b3, and for b0 and the dummy taken as a pair.
 
-The block is 277.9 um by 82.9 um (23,039 um^2, kazdel_delay.area_um2). Magic's extraction holds 582.7 fF of wiring in all (kazdel_delay.wiring_fF, ``signoff run signoff/kazdel_delay.toml``). The line's own share, summed from the coupling capacitors on it in ``build/extracted/kazdel_delay.spice``, is 80.7 fF, of which 13.5 fF is to source, most of it between xn1's strips. in carries 13.8 fF. Each plate carries 6.9 to 15.3 fF of wiring, more for units in the upper rows, whose Metal4 drop under the array is longer.
+The block is 282.0 um by 82.9 um (23,377 um^2, kazdel_delay.area_um2, from ``signoff run signoff/kazdel_delay.toml`` on commit 223d109, the final sizes). Magic's extraction holds 591.9 fF of wiring in all (kazdel_delay.wiring_fF, same run). The line's own share, summed from the coupling capacitors on it in that run's extracted netlist, is 90.3 fF, of which 13.5 fF is to source, most of it between xn1's strips. in carries 15.5 fF, inb 22.3 fF and b0's plate 12.0 fF. Plate wiring grows with the unit's row, because the Metal4 drop under the array is longer for the upper rows (6.9 to 15.3 fF per plate when first drawn).
 
-Effect of extraction at tt. The schematic no longer carries the 20 fF line estimate, so the schematic column is the element without any wiring. The schematic figures come from ``signoff sim signoff/kazdel.toml BENCH --corner tt --schematic`` (``--samples 0`` for codes), the extracted ones from one whole ``signoff run signoff/kazdel.toml`` on the final layout.
+Effect of extraction at tt. The schematic no longer carries the 20 fF line estimate, so the schematic column is the element without any wiring. Both columns are from commit 223d109 (final sizes). The schematic figures come from ``signoff sim signoff/kazdel.toml codes jitter impulse --corner tt --schematic --samples 0``, the extracted ones from the whole ``signoff run signoff/kazdel.toml`` on that commit. ``delay_block`` has no schematic figure, because its plate probe needs the drawn element (below).
 
 .. list-table::
    :header-rows: 1
@@ -813,31 +813,33 @@ Effect of extraction at tt. The schematic no longer carries the 20 fF line estim
      - Schematic
      - Extracted
    * - Full scale, codes
-     - 144.1 ps
-     - 142.6 ps
+     - 142.5 ps
+     - 140.8 ps
    * - DNL, codes
-     - 0.171 LSB
-     - 0.157 LSB
+     - 0.144 LSB
+     - 0.124 LSB
+   * - INL, codes
+     - 0.381 LSB
+     - 0.261 LSB
    * - Code-0 delay, trigger to impulse, codes
-     - 408.1 ps
-     - 425.8 ps
-   * - Full scale, delay_block
-     - 137.7 ps
-     - 136.4 ps
-   * - DNL, delay_block
-     - 0.192 LSB
-     - 0.176 LSB
+     - 394.5 ps
+     - 410.3 ps
+   * - Impulse width
+     - 135.3 ps
+     - 135.3 ps
    * - Channel jitter at code 15
-     - 165.3 fs
-     - 160.9 fs
+     - 145.7 fs
+     - 148.5 fs
    * - Line stage jitter
-     - 87.5 fs
-     - 87.5 fs
+     - 88.8 fs
+     - 91.2 fs
    * - INV2 stage jitter
-     - 84.0 fs
-     - 74.9 fs
+     - 59.6 fs
+     - 62.7 fs
 
-The line's wiring moves the code-0 delay by 16 to 18 ps and the full scale by less than 2 ps, because it adds the same charge at every code. The plate wiring adds to the switched units, but the full scale does not grow with it, and the DNL falls. The jitter bench runs on the flat extracted netlist as it stands, since the nets it tells devices apart by keep their names there. At the stage after the line it finds 100 upstream devices in the extracted element (every finger drawn as one device) against 49 in the schematic, the same devices. ``test_upstream_on_extracted_netlist`` holds the bookkeeping to this on a small netlist written in the same style. In the same whole run the codes bench gives 185.3 ps (ss_hot), 193.4 ps (ss_cold) and 107.2 ps (ff_cold) of full scale, with DNL of 0.166, 0.112 and 0.108 LSB, and the channel jitter at ss_hot is 234.0 fs. Its verdict is OPEN, with only the pending rows failing (model_full_scale, which has no bench yet, and jitter_line_stage at 108.2 fs at ss_hot). The element's own row, in a whole ``signoff run signoff/kazdel_delay.toml``, gives 136.4 ps (tt), 178.1 ps (ss_hot), 187.4 ps (ss_cold) and 101.7 ps (ff_cold) of full scale, extracted, and that run passes with the planted layout fault caught by LVS.
+At ss_hot the extracted channel jitter is 219.8 fs, inside the 237 fs aim for the drawn element, and the line stage 139.4 fs.
+
+The line's wiring moves the code-0 delay by 16 ps and the full scale by less than 2 ps, because it adds the same charge at every code. The plate wiring adds to the switched units, but the full scale does not grow with it, and the DNL and INL fall. These figures were first taken at the layout's first sizes (24u pull-up, 0.6u gate NMOS), with the same pattern. The jitter bench runs on the flat extracted netlist as it stands, since the nets it tells devices apart by keep their names there. At the stage after the line it finds 100 upstream devices in the extracted element (every finger drawn as one device) against 49 in the schematic, the same devices. ``test_upstream_on_extracted_netlist`` holds the bookkeeping to this on a small netlist written in the same style. The figures of the final whole runs, at every corner, are in the README's results. The element's own row, in ``signoff run signoff/kazdel_delay.toml`` on commit 223d109, gives 133.5 ps (tt), 176.9 ps (ss_hot), 185.8 ps (ss_cold) and 99.0 ps (ff_cold) of full scale, extracted, and that run passes with the planted layout fault caught by LVS.
 
 Failures and fixes:
 
@@ -848,4 +850,208 @@ Failures and fixes:
 - The array's lanes and centring put Metal3 to TopMetal1 off the 5 nm grid, and in the resized copy a wire whose edges were snapped one by one came out 0.195 um wide (M2.a). Every coordinate and every wire centre is now snapped before drawing.
 - With the reset inverter at the far end of the line, as first drawn, in ran the whole row and carried 30.8 fF of wiring. The receiver's edge at INV1 then missed both of its rows in a whole ``signoff run signoff/kazdel.toml``: 31.7 ps at tt (limit 30 ps) and 47.8 ps at ss_hot (limit 45 ps), against 27.5 ps and 40.5 ps on the schematic (``receiver_block``). xpi and xni now stand beside INV1 and only inb crosses the row to xnr, which took in to 20.6 fF (30.0 ps and 45.1 ps, still over at ss_hot). in on the track after the line, with an empty track beyond it, took it to 13.8 fF, and the edge to 29.0 ps (tt) and 43.6 ps (ss_hot), extracted.
 - The Metal5 bars that join the bottom plates stopped 0.085 um short of the ring's via stacks, so LVS found the 15 bottom plates off vss and DRC found the gap (M5.b). The bars now reach over the stacks.
-- The codes transient on the extracted element stopped with "timestep too small" on vdd#branch at 21 ns (tt), at the start of a trigger edge while the circuit was quiet. It still stopped without any coupling capacitor, without the drawn junction areas and with the older sparse solver. With the other devices taken from the schematic, it ran when INV1 or INV2 alone was extracted (finger by finger) and stopped when both were. The cause was not found beyond that. trtol=1 in the [spice] options of both configurations tightens the truncation-error step control, and the codes runs complete at all four corners. A larger abstol, itl4=100, maxord=2 and trap integration did not help.
+- The codes transient on the extracted element stopped with "timestep too small" on vdd#branch at 21 ns (tt), at the start of a trigger edge while the circuit was quiet. It still stopped without any coupling capacitor, without the drawn junction areas and with the older sparse solver. With the other devices taken from the schematic, it ran when INV1 or INV2 alone was extracted (finger by finger) and stopped when both were. A larger abstol, itl4=100, maxord=2 and trap integration did not help, and trtol=1 did. The cause is the pulse source's corner, as in the timing bench (see Trigger timing and reset). With every bench on smooth edges, both configurations run at every corner with the project's simulator options unchanged, and trtol is not set.
+- The plate gap probe of ``delay_block`` named a b3 slice's plate, and the extracted netlist has no net of that name. Of the 15 plates only b0's, the one slice on its bit, keeps its schematic name there (xs0_plate), and the others carry Magic's positional names. The bench now probes b0's plate, so it needs the drawn element.
+- INV1's pull-up grew to 48u and the receiver's output stage to 60u after this layout was first drawn (section Line stage, plate lag and jitter). The sizes went into the ``SIZES`` table and the layout passed DRC and LVS with no other edit. The receiver's edge at INV1 is 25.9 ps at tt and 38.4 ps at ss_hot on the extracted element.
+
+Corners closed on the drawn element
+-----------------------------------
+
+Every figure in this section is from commit 223d109, with the delay element extracted (Magic, capacitance only) and the other blocks as schematics. The four locked corners come from the whole ``signoff run signoff/kazdel.toml`` on that commit, whose rows are in the README.
+
+Jitter by stage
+~~~~~~~~~~~~~~~
+
+Figures in fs, from ``jitter`` in that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - receiver_1
+     - 72.5
+     - 86.5
+     - 57.4
+     - 58.5
+   * - receiver_2 to receiver_4
+     - 26.6, 12.1, 9.3
+     - 41.1, 20.2, 15.8
+     - 26.7, 15.1, 10.6
+     - 17.8, 7.6, 5.2
+   * - line
+     - 91.2
+     - 139.4
+     - 102.8
+     - 57.5
+   * - inv2
+     - 62.7
+     - 91.1
+     - 51.9
+     - 39.6
+   * - former_a
+     - 26.3
+     - 40.2
+     - 27.6
+     - 18.7
+   * - nor
+     - 31.5
+     - 56.3
+     - 41.1
+     - 17.4
+   * - driver_1 to driver_4
+     - 33.1, 18.2, 21.1, 6.9
+     - 56.0, 30.5, 41.1, 14.5
+     - 41.2, 20.9, 34.3, 10.8
+     - 19.8, 10.8, 12.0, 3.5
+   * - channel (rms sum)
+     - 148.5
+     - 219.8
+     - 153.2
+     - 100.1
+
+Against the schematic of the previous section, the drawn element adds about 2 fs to the line stage and 4 to 6 fs to INV2 at ss_hot, and the channel moves from 216.0 to 219.8 fs.
+
+Plate gap and INL
+~~~~~~~~~~~~~~~~~
+
+``delay_block`` gives the gap between b0's plate and the line when dly crosses mid-supply at code 15 as 0.176 V (tt), 0.256 V (ss_hot), 0.330 V (ss_cold) and 0.117 V (ff_cold), that is 0.15, 0.24, 0.31 and 0.09 vdd. The 0.1 vdd aim is met at ff_cold alone, for the reasons given in the plate gap notes above.
+
+The ``codes`` figure inl_lsb is 0.261 (tt), 0.307 (ss_hot), 0.194 (ss_cold) and 0.140 LSB (ff_cold), against 0.44 and 0.50 LSB at tt and ss_hot at the first landing. To find where the bow comes from, a scratch copy of ``delay_block`` at tt measured, for each code, the time to the line's fall through 0.6 vdd and to dly's rise through mid-supply. The line's own step grows from 5.2 ps (code 0 to 1) to 7.4 ps at code 4 and about 8 ps at the top codes, while INV2 adds a nearly constant 1.1 to 2.4 ps to each step. The bow is therefore in the line, not in INV2. A unit's plate lags the line through its gate, and the slower line of a higher code gives every plate more time to discharge into it before the crossing, so each added unit counts for more. The steps also dip at code 8 (8.6 ps at tt against 9.4 ps on average), where the eight b3 units replace the seven lower ones, so b3's units count for slightly less than b2's.
+
+Trigger timing and waveforms at the slow corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``timing`` rows are met at every corner (README). A scratch copy of ``impulse`` at ss_hot and at ss_cold saved rx, the line, b0's plate, dly, inb, the former's a, d1, d2 and b, pulse, the driver's mid3 and out. What it showed:
+
+- At the code-15 edge inb falls before the line leaves vdd, dly rises once, a, d1, d2 and b run in order, and the driver's mid3 swings rail to rail. Every device that should switch does.
+- The longest recovery is the former's. After the falling trigger, rx falls 0.41 ns later, dly at 1.06 ns, a at 1.26 ns, d2 at 1.73 ns and b at 1.94 ns (ss_cold, mid-supply crossings). With the shortest allowed low time of 2 ns, b has fallen about 0.06 ns before the next rising trigger, and a falls only 0.59 ns after that rising edge, so b is settled with about 0.65 ns to spare. ss_hot is within 0.1 ns of this.
+- 2 ns after the falling trigger the line and the plate are 3 to 4 mV short of vdd, dly is 2 mV from ground, and inb, a, d1, pulse, mid3 and out are at their rails. d2 is at 1.01 V and still rising, and b is at 0.35 V and falling, as above.
+- Short kicks at the edges, through gate-drain capacitance, take rx to -0.05 V and 1.12 V, dly to -0.11 V and a to 1.13 V. They are over within the edge.
+
+Crossings
+~~~~~~~~~
+
+Each bench was run once outside CI at the crossings that the specification's ranges allow, with ``signoff sim`` on a scratch configuration that holds the project's cells, layout key and benches with these corners (``codes impulse jitter delay_block driver_block receiver_block timing --samples 0``). No block stopped working and no limit was missed, so no crossing row was added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Good codes
+     - Full scale (ps)
+     - DNL (LSB)
+     - INL (LSB)
+     - Width (ps)
+     - Peak (V)
+     - Jitter (fs)
+     - Line stage (fs)
+     - Element full scale (ps)
+     - Plate gap (V)
+     - rout (ohm)
+     - Receiver edge (ps)
+     - Timing edges, shift (LSB)
+   * - ss, bcs passives, 1.08 V, -40 C
+     - 16
+     - 144.1
+     - 0.146
+     - 0.154
+     - 160.6
+     - 0.574
+     - 138.1
+     - 83.2
+     - 137.2
+     - 0.343
+     - 44.0
+     - 35.2
+     - 16, 0.009
+   * - ss, bcs passives, 1.08 V, 85 C
+     - 16
+     - 138.2
+     - 0.112
+     - 0.264
+     - 157.5
+     - 0.533
+     - 195.8
+     - 110.5
+     - 130.9
+     - 0.273
+     - 51.2
+     - 38.4
+     - 16, 0.012
+   * - ff, wcs passives, 1.32 V, -40 C
+     - 16
+     - 141.4
+     - 0.097
+     - 0.154
+     - 121.5
+     - 1.010
+     - 114.5
+     - 73.7
+     - 133.6
+     - 0.101
+     - 15.3
+     - 17.8
+     - 16, 0.002
+   * - ff, bcs passives, 1.08 V, 85 C
+     - 16
+     - 112.2
+     - 0.094
+     - 0.211
+     - 121.3
+     - 0.713
+     - 163.8
+     - 75.3
+     - 104.8
+     - 0.127
+     - 25.7
+     - 26.4
+     - 16, 0.001
+   * - ff, wcs passives, 1.08 V, 85 C
+     - 16
+     - 150.0
+     - 0.116
+     - 0.227
+     - 142.1
+     - 0.715
+     - 184.1
+     - 95.8
+     - 140.2
+     - 0.111
+     - 25.5
+     - 26.4
+     - 16, 0.007
+
+The stray output of the timing bench stayed at 0.11 mV or less. The crossings were not run with mismatch.
+
+Mismatch
+~~~~~~~~
+
+``make mismatch JOBS=5`` on commit 223d109 ran the codes bench with 100 fixed-seed mismatch samples at tt and at ss_cold, with the element extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - DNL mean (LSB)
+     - DNL sigma (LSB)
+     - Worst DNL (LSB)
+     - Non-positive steps, worst
+   * - tt
+     - 100
+     - 0.120
+     - 0.006
+     - 0.135 (sample 95)
+     - 0
+   * - ss_cold
+     - 100
+     - 0.121
+     - 0.020
+     - 0.165 (sample 26)
+     - 0
+
+Every sample ran and every step was positive at both corners. The worst DNL is a third of the 0.5 LSB limit and inside the 0.25 LSB stretch row.

@@ -29,7 +29,7 @@ First review
      - The drawn delay element is flat, so INV1 and INV2 cannot be simulated alone, and a line biased at INV2's trip point books the amplified line noise to INV2.
      - serious
      - The jitter bench biases whole blocks through their inputs and takes a stage's own noise as its output noise less the power of the devices upstream of it, from ngspice's per-device summary. Devices are told apart by the nets their channels touch, which survive extraction.
-     - ``jitter`` at every corner, with one figure per stage. Known-answer tests of the summary reader, the upstream subtraction and the channel grouping (``tests/test_noise.py``), with an ngspice R x C run against kT/C.
+     - ``jitter`` at every corner, with one figure per stage, run on the flat extracted element since it was drawn. Known-answer tests of the summary reader, the upstream subtraction and the channel grouping (``tests/test_noise.py``), with an ngspice R x C run against kT/C.
    * - R4
      - A model that switches when the line crosses a fixed threshold leaves out INV2's slope-dependent delay, 16 to 40 percent of the full scale.
      - serious

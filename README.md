@@ -2,43 +2,76 @@
 
 KAZDEL is a 4-bit programmable delay channel for the transmitter of an ultra-wideband timed-array radio, built on IHP SG13G2 with sg13_lv devices at 1.2 V. A rising trigger edge goes in, is delayed by a static 4-bit code, and leaves as one positive impulse into a 50 ohm antenna feed. A full-scale delay of at least 80 ps at the outer element of a four-element, half-wave-spaced array at 4 GHz steers the beam about 12 degrees off broadside.
 
-The delay element is a switched-capacitor shunt-load line carried from a 0.18 um, 2 V design ("A CMOS 0.18 um 4-bit Programmable Delay Control for UWB Timed Array Beamforming Radar Application", de Oliveira et al., Section II). Here INV1 pulls the line down through a kit rppd resistor, so the falling line edge is an R x C discharge whose spread follows the resistor and the cmim units alone, and each unit is switched by a complementary transmission gate.
+The delay element is a switched-capacitor shunt-load line carried from a 0.18 um, 2 V design ("A CMOS 0.18 um 4-bit Programmable Delay Control for UWB Timed Array Beamforming Radar Application", de Oliveira et al., Section II). INV1 pulls the line down through a kit rppd resistor, and 15 identical slices, each a complementary transmission gate and a 55 fF cmim unit, hang on the line. Bit k switches 2^k slices. INV2 turns the falling line edge into the rising edge (dly) that the former makes into the impulse.
+
+The line is not a pure R x C discharge. The gates' NMOS conducts well only once the line is below about 0.45 V, and their PMOS loses its drive as the plate nears its threshold, so the plates lag the line. When dly crosses mid-supply at code 15, the plate of b0's slice is 0.18 V above the line at tt and 0.33 V (0.31 vdd) at ss_cold. About two thirds of that gap at ss_cold is the gates' dead band and not their size (design notes, Line stage, plate lag and jitter). The delay therefore follows the transistors and the supply as well as the resistor and the units.
 
 ## Signal path
 
 ```
 trig --50R--> receiver --rx--> delay element --dly--> former --pulse--> driver --> out (50 ohm || 0.3 pF)
-              4 inverters      INV1 + rppd, line,      inverter, RC      4 inverters,
-                               15 cmim slices, INV2    delay, NOR        104 um pull-up
+              4 inverters      INV1 (48 um pull-up     inverter, RC      4 inverters,
+                               over 69 ohm, 80 um      delay, NOR        104 um pull-up
+                               pull-down over 130
+                               ohm), line, 15 slices,
+                               INV2, dly reset
                                      ^ b0..b3 (static, b3 is the MSB)
 ```
 
 | Block | Ports | File |
 |---|---|---|
 | kazdel_receiver | in out vdd vss | cells/kazdel_receiver.spice |
-| kazdel_delay | in out line b0 b1 b2 b3 vdd vss | cells/kazdel_delay.spice |
+| kazdel_delay | in out line b0 b1 b2 b3 vdd vss | cells/kazdel_delay.spice, drawn by layout/kazdel_delay.py |
 | kazdel_former | in out vdd vss | cells/kazdel_former.spice |
 | kazdel_driver | in out vdd vss | cells/kazdel_driver.spice |
 | kazdel_channel | trig out b0 b1 b2 b3 vdd vss | cells/kazdel_channel.spice (wiring and estimated wire loads only) |
 
-The code pins must change only while trig is low. In the timing bench on the schematic, at 100 MHz with trig 2 ns high and 8 ns low or 8 ns high and 2 ns low, every rising edge gives exactly one impulse and the output stays below 50 mV between impulses at every corner, with code changes 100 ps after a falling edge. After 8 ns low a code's delay is within 0.01 LSB of its delay after a long low, but after 2 ns low it comes up to 1.8 LSB early at the slow corners (0.21 LSB at tt), against the 0.1 LSB that the channel must hold.
+A reset NMOS holds dly low while the element's input is low, because INV2's pull-down is a weak stack that keeps its trip point high. Its gate comes from a small inverter on the element's input, which turns it off before the line falls.
+
+## Trigger timing
+
+The code pins must change only while trig is low. At 100 MHz the channel works with trig at least 2 ns high and at least 2 ns low. The ``timing`` bench proves this at every corner on the extracted element: at 20 percent duty (2 ns high, 300 ps edges from 40 ohm) and at 80 percent duty (8 ns high, 150 ps edges from 50 ohm), with codes 15, 15, 0, 15, 0, 15 and each code change 100 ps after a falling edge.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Rising edges with exactly one impulse | 16 of 16 | 16 | 16 | 16 | 16 |
+| Output outside the impulses (mV) | 50 | 0.02 | 0.01 | 0.01 | 0.06 |
+| Delay shift against a long low (LSB) | 0.1 | 0.003 | 0.076 | 0.056 | 0.001 |
+
+The shift is largest after 2 ns low at the slow corners, where the line is still recovering.
 
 ## Results
 
-All figures below come from the schematic (kit devices with the kit's junction estimates and cparasitic wire loads), from one `signoff run signoff/kazdel.toml` on an earlier commit, before the delay element was drawn. The drawn element's extracted figures at tt are in the design notes, section Layout of the delay element. There is no model yet. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs).
+The figures below come from one `signoff run signoff/kazdel.toml` on commit 223d109. The delay element is simulated as extracted from its layout (Magic, capacitance only), and the receiver, former and driver as schematics (kit devices with the kit's junction estimates and cparasitic wire loads). There is no model yet. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs). The margin is the distance to the nearer limit at the worst corner.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Worst | Margin |
+|---|---|---|---|---|---|---|---|
+| Good codes (one impulse, later than the code below) | 16 | 16 | 16 | 16 | 16 | 16 | 0 |
+| Full scale, code 15 less code 0 (ps) | 80 to 240 | 140.8 | 186.2 | 194.5 | 104.9 | ff_cold | 24.9 ps |
+| Non-positive steps | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| DNL, endpoint LSB | 0.5 | 0.124 | 0.137 | 0.121 | 0.102 | ss_hot | 0.363 LSB |
+| Impulse width at half peak (ps) | 80 to 240 | 135.3 | 184.0 | 189.8 | 103.1 | ff_cold | 23.1 ps |
+| Impulse peak (V) | at least 0.4 | 0.775 | 0.535 | 0.575 | 1.009 | ss_hot | 0.135 V |
+| Added rms jitter at code 15, estimate from .noise (fs) | 250 | 148.5 | 219.8 | 153.2 | 100.1 | ss_hot | 30.2 fs |
+| Average supply power, 100 MHz (mW) | 1.5 | 0.624 | | | | tt | 0.876 mW |
+| Model full scale against the transistors | 5 percent | | | | | | no model yet |
+
+Over 20 fixed-seed mismatch samples at tt every step was positive and the worst DNL was 0.126 LSB. The stretch rows give jitter 219.8 fs at ss_hot (stretch limit 100 fs, missed) and DNL 0.137 LSB (stretch limit 0.25 LSB, met).
+
+The steps are not equal. Each step is the line's own step at its crossing plus INV2's, and the line's step grows with the code, from 5.2 ps (code 0 to 1) to about 8 ps at the top codes at tt, because a slower line gives the lagging plates more time to discharge into it. The endpoint INL is therefore a bow of 0.261 LSB at tt, 0.307 at ss_hot, 0.194 at ss_cold and 0.140 at ff_cold (``codes`` figure ``inl_lsb``, same run). INL is not a specification row, but in the array it is the steering error.
+
+The project's own rows, from the same run:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Good codes (one impulse, later than the code below) | 16 | 16 | 16 | 16 | 16 |
-| Full scale, code 15 less code 0 | 80 to 240 ps | 142.9 | 186.0 | 194.1 | 106.8 |
-| Non-positive steps | 0 | 0 | 0 | 0 | 0 |
-| DNL, endpoint LSB | 0.5 LSB | 0.186 | 0.196 | 0.143 | 0.137 |
-| Impulse width at half peak | 80 to 240 ps | 142.7 | 190.5 | 199.9 | 109.7 |
-| Impulse peak | at least 0.4 V | 0.773 | 0.532 | 0.573 | 1.008 |
-| Added rms jitter at code 15 (estimate from .noise) | 250 fs | 165.7 | 244.4 | 171.7 | 111.9 |
-| Average supply power, 100 MHz | 1.5 mW | 0.582 | | | |
+| Delay element alone, full scale (ps) | 80 to 240 | 133.5 | 176.9 | 185.8 | 99.0 |
+| Driver rout, large-signal (ohm) | 85 | | 50.9 | 43.8 | |
+| Receiver edge at INV1, 10 to 90 percent (ps) | 30 at tt, 45 | 25.9 | 38.4 | 35.3 | 17.8 |
+| Receiver input charge (fF) | 10 | 8.23 | 7.80 | 7.83 | 8.67 |
+| Smallest stage gain at the jitter bias | at least 1 | 1.36 | 1.07 | 1.28 | 1.76 |
+| Line stage jitter (fs) | 100 | 91.2 | 139.4 | 102.8 | 57.5 |
 
-Over 20 fixed-seed mismatch samples at tt every step was positive and the worst DNL was 0.192 LSB. The stretch rows give jitter 244 fs (stretch limit 100 fs, missed) and DNL 0.196 LSB (stretch limit 0.25 LSB, met). The project's own rows add the delay element's full scale alone (101 to 186 ps), the driver's large-signal rout at the slow corners (44 and 51 ohm), the receiver's edge (25 ps at tt, 37 ps at worst) and input charge (8.7 fF at worst), and the line stage's jitter, which misses its 100 fs budget at 154 fs and is on the pending list. The model's agreement row has no bench yet.
+The line stage misses its own 100 fs budget at both slow corners and is on the pending list with its attempts. The delay element is drawn in 282.0 um by 82.9 um, and ``signoff run signoff/kazdel_delay.toml`` passes DRC, LVS and the element's own full-scale row (the table's first row, extracted). Its wiring holds 592 fF in all, 90 fF of it on the line.
 
 The jitter figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. Each stage is biased at its switching threshold through its block's input, its output noise from 1 MHz to 20 GHz is taken from .noise less the devices upstream of it, and that is divided by the stage's slew in a code-15 transient. The stages are summed in rms.
 
@@ -50,22 +83,24 @@ The project needs ngspice, KLayout, Magic and netgen, the IHP SG13G2 PDK under `
 - `make` draws the layout, runs the whole channel at tt and prints the delay at each code.
 - `make test` runs what CI runs: the measurement tests (pytest), then `signoff run` on each configuration in `signoff/`.
 - `signoff sim signoff/kazdel.toml BENCH --corner tt` runs one bench at one corner while designing.
+- `make mismatch` runs the codes bench with 100 fixed-seed mismatch samples at tt and at ss_cold and prints the mean, sigma and worst DNL and steps. It takes about 40 minutes on 8 cores and is not part of CI. The last results are in the design notes.
 
 ## Benches
 
 | Bench | Runs | Figures |
 |---|---|---|
-| codes | whole channel, one trigger at each of the 16 codes | good_codes, full_scale_ps, nonpositive_steps, dnl_lsb |
+| codes | whole channel, one trigger at each of the 16 codes | good_codes, full_scale_ps, nonpositive_steps, dnl_lsb, inl_lsb |
 | impulse | whole channel at codes 0 and 15 | width_ps, peak_v |
 | power | whole channel at 100 MHz, five periods at code 0, then five at code 15 | power_mw |
 | jitter | every leading-edge stage at its threshold (command bench) | jitter_fs and one figure for each stage |
-| delay_block | receiver, delay element, former and driver, all codes | full_scale_ps, first_step_ps, dnl_lsb |
+| delay_block | receiver, delay element, former and driver, all codes | full_scale_ps, first_step_ps, dnl_lsb, plate_gap_v |
 | receiver_block | receiver into the delay element | edge_ps, delay_ps, cin_ff |
 | former_block | the path from trigger to antenna feed at codes 0 and 15 | width_ps, peak_v, stray_v |
 | driver_block | receiver, former and driver into the antenna feed | peak_v, width_ps, rout_ohm |
+| timing | whole channel at 100 MHz, 20 and 80 percent duty, codes changing between edges | good_edges, stray_mv, shift_lsb |
 
-The trigger comes from a 0 V to vdd source with 150 ps edges (10 to 90 percent) through 50 ohm, and the code pins are driven through 1 kohm. A delay runs from the trigger source's 50 percent point to the impulse's leading edge at half its own peak. The measurements are in the `kazdel` Python package, with known-answer tests in `tests/`.
+The trigger comes from a 0 V to vdd source with 150 ps edges (10 to 90 percent) through 50 ohm, and the code pins are driven through 1 kohm. The edges are tanh-shaped (``benches/sources.spice``), because ngspice can step onto a pulse source's corner with a step of about 1e-21 s, on which the supply current does not converge at the slow corners. A delay runs from the trigger source's 50 percent point to the impulse's leading edge at half its own peak. The measurements are in the `kazdel` Python package, with known-answer tests in `tests/`.
 
 ## Open items
 
-`signoff/pending` lists every row not met yet and every part not built yet: the Verilog-A model with its bench and skew table, two of the four planted faults, and the datasheet. The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix, and the review table (`doc/design_review.rst`) names the test or run that covers each review finding.
+`signoff/pending` lists every row not met yet and every part not built yet: the line stage's jitter budget, the Verilog-A model with its bench, row and skew table, the planted NMOS-only switch fault, the logic fault (the channel has no logic until the serial code register of the four-channel macro exists), and the datasheet. The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix, and the review table (`doc/design_review.rst`) names the test or run that covers each review finding.
