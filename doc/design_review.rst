@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers with no part in it, who worked concrete cases through it by hand. Nothing was simulated at review time. The table keeps each finding with its fix and the test or run that now covers it. A second round of cases, also found by reading, follows in its own table.
+The plan was read by reviewers with no part in it, who worked concrete cases through it on paper. Nothing was simulated at review time. The table keeps each finding with its fix and the test or run that now covers it. A second round of cases, also found by reading, follows in its own table.
 
 First review
 ------------
