@@ -1,5 +1,6 @@
 KAZDEL channel, trigger timing at 100 MHz and 20 or 80 percent duty
 .include $ROOT/cells/kazdel_channel.spice
+.include $ROOT/benches/sources.spice
 
 * TIMING
 * Edge 0 (code 0) follows the operating point and edge 1 (code 15) follows 20 ns low. They are the
@@ -9,51 +10,26 @@ KAZDEL channel, trigger timing at 100 MHz and 20 or 80 percent duty
 .param high=2n           $ 50 percent points, high time of every edge
 .param edge=300p         $ 10 to 90 percent
 .param rsource=40
-.param tau={edge / 2.1972246}  $ 2 atanh(0.8), a tanh edge's 10 to 90 percent time in units of tau
-.param taucode={100p / 2.1972246}
+.param taucode={100p / 2.1972246}  $ 2 atanh(0.8), a tanh edge's 10 to 90 percent time in units of tau
 .param r0=2n
 .param r1={r0 + high + 20n}
-.param r2={r1 + 10n}
-.param r3={r1 + 20n}
-.param r4={r1 + 30n}
-.param r5={r1 + 40n}
-.param r6={r1 + 50n}
-.param r7={r1 + 60n}
-.param f0={r0 + high}
 .param c0={r0 + high + 150p}
-.param f1={r1 + high}
-.param f2={r2 + high}
-.param f3={r3 + high}
-.param c3={r3 + high + 150p}
-.param f4={r4 + high}
-.param c4={r4 + high + 150p}
-.param f5={r5 + high}
-.param c5={r5 + high + 150p}
-.param f6={r6 + high}
-.param c6={r6 + high + 150p}
-.param f7={r7 + high}
+.param c3={r1 + 20n + high + 150p}
+.param c4={r1 + 30n + high + 150p}
+.param c5={r1 + 40n + high + 150p}
+.param c6={r1 + 50n + high + 150p}
 
 * SUPPLY
 vdd vdd 0 {vdd}
 
 * TRIGGER
-* Edges are tanh-shaped, 10 to 90 percent in edge. A pulse or pwl corner is a breakpoint, and one
-* reached after a run of maximum steps can lie a sliver (about 1e-21 s) beyond the last time point.
-* The supply current cannot converge on such a step at the slow corners, so the run stops with
-* 'timestep too small'. These edges have no corners.
-btrig trig_src 0 v = {vdd / 2} * (
-+ tanh((time - {r0}) / {tau}) - tanh((time - {f0}) / {tau})
-+ + tanh((time - {r1}) / {tau}) - tanh((time - {f1}) / {tau})
-+ + tanh((time - {r2}) / {tau}) - tanh((time - {f2}) / {tau})
-+ + tanh((time - {r3}) / {tau}) - tanh((time - {f3}) / {tau})
-+ + tanh((time - {r4}) / {tau}) - tanh((time - {f4}) / {tau})
-+ + tanh((time - {r5}) / {tau}) - tanh((time - {f5}) / {tau})
-+ + tanh((time - {r6}) / {tau}) - tanh((time - {f6}) / {tau})
-+ + tanh((time - {r7}) / {tau}) - tanh((time - {f7}) / {tau}))
+* Edge 0 alone, then edges 1 to 7 every 10 ns, in series
+xfirst trig_first 0 smooth_train level={vdd} start={r0} high={high} period=1 edge={edge}
+xtrain trig_src trig_first smooth_train level={vdd} start={r1} high={high} period=10n edge={edge} count=7
 rtrig trig_src trig {rsource}
 
 * CODE PINS
-* Same edge shape, 100 ps from 10 to 90 percent, each starting 100 ps after a falling trigger edge
+* Smooth steps as in benches/sources.spice, 100 ps from 10 to 90 percent, each starting 100 ps after a falling trigger edge
 bcode code_src 0 v = {vdd / 2} * (1
 + + tanh((time - {c0}) / {taucode}) - tanh((time - {c3}) / {taucode})
 + + tanh((time - {c4}) / {taucode}) - tanh((time - {c5}) / {taucode})
