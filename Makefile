@@ -5,15 +5,18 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODES_RUN := build/signoff/kazdel.sim.codes/spec/codes/tt
 PDK_ROOT ?= /opt/pdk
 KLAYOUT ?= klayout
+OPENVAF ?= openvaf
 
 .PHONY: all build channel test unit signoff mismatch clean
 
 all: build channel
 
-# LAYOUT
-# Always redrawn, because a planted fault patches the script in a copy whose GDS may look newer.
+# LAYOUT AND MODEL
+# Always redrawn and recompiled, because a planted fault patches its sources in a copy whose outputs may look newer.
 build:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/kazdel_delay.py
+	@mkdir -p build/osdi
+	$(OPENVAF) models/kazdel_delay.va -o build/osdi/kazdel_delay.osdi
 
 # DELAY AT EACH CODE, TYPICAL CORNER
 channel:

@@ -1,0 +1,223 @@
+import numpy as np
+
+from .waveform import MeasurementError
+
+# DRIVE CURRENT
+# The same equations as models/kazdel_delay.va. A device (or a device over its resistor) gives
+# isat = k * ov^alpha above a softened threshold, reached over a knee voltage vk that grows with ov.
+DRIVE = ("vt", "s", "k", "alpha", "vk0", "vk1", "m", "lam")
+RESET = ("k", "vt", "s", "vk", "m")
+# Starting shapes of a drive fit: threshold as a share of the supply, power law, knee voltage
+STARTS = ((0.35, 1.3, 0.1), (0.3, 1.8, 0.2), (0.4, 1.1, 0.03))
+
+# Bounds keep a parameter that the table hardly constrains (the weak stack's threshold, say) from
+# running to a value whose exponential overflows in the simulator.
+BOUNDS = {"vt": (-0.5, 1.5), "s": (0.015, 0.2), "alpha": (0.5, 3.0), "vk0": (0.001, 1.0), "vk1": (0.0, 2.0),
+          "m": (1.0, 8.0), "lam": (-0.5, 1.0), "vk": (0.01, 1.0)}
+
+
+def softplus(x):
+    return np.logaddexp(0.0, x)
+
+
+def knee(vd, vk, m):
+    u = vd / vk
+    return u * (1.0 + np.abs(u) ** m) ** (-1.0 / m)
+
+
+def drive(vg, vd, vt, s, k, alpha, vk0, vk1, m, lam):
+    """Channel current of one pull-up or pull-down, gate and drain voltages taken from its own rail."""
+    overdrive = s * softplus((vg - vt) / s)
+    return k * overdrive ** alpha * knee(vd, vk0 + vk1 * overdrive, m) * (1.0 + lam * vd)
+
+
+def reset(vin, vout, k, vt, s, vk, m):
+    """Pull-down of the dly reset, on while in is below vt."""
+    return k * 0.5 * (1.0 - np.tanh((vin - vt) / (2 * s))) * knee(vout, vk, m)
+
+
+def inverter(vin, vout, vdd, pull_up, pull_down):
+    """Current that an inverter drives into its output node."""
+    return drive(vdd - vin, vdd - vout, **pull_up) - drive(vin, vout, **pull_down)
+
+
+# LEAST SQUARES
+def levenberg_marquardt(residual, start, iterations=200, tolerance=1e-10):
+    """Minimise the sum of squares of residual(p) from start, with a forward-difference Jacobian."""
+    p = np.asarray(start, dtype=float).copy()
+    r = residual(p)
+    if not np.all(np.isfinite(r)):
+        raise MeasurementError("the fit's starting point gives a residual that is not finite")
+    cost = float(r @ r)
+    damping = 1e-3
+    for _ in range(iterations):
+        jacobian = np.empty((r.size, p.size))
+        for index in range(p.size):
+            step = 1e-6 * max(1.0, abs(p[index]))
+            trial = p.copy()
+            trial[index] += step
+            jacobian[:, index] = (residual(trial) - r) / step
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ r
+        improved = False
+        while damping < 1e12:
+            delta = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-30), -gradient)
+            trial = p + delta
+            r_trial = residual(trial)
+            cost_trial = float(r_trial @ r_trial) if np.all(np.isfinite(r_trial)) else np.inf
+            if cost_trial < cost:
+                converged = cost - cost_trial <= tolerance * cost
+                p, r, cost, damping, improved = trial, r_trial, cost_trial, max(damping / 10, 1e-12), True
+                break
+            damping *= 10
+        if not improved or converged:
+            break
+    return p, cost
+
+
+def _pack(names, values):
+    """Fit coordinates: log k, and the others mapped from their bounds onto the whole line."""
+    vector = []
+    for name in names:
+        if name in BOUNDS:
+            low, high = BOUNDS[name]
+            share = np.clip((values[name] - low) / (high - low), 1e-6, 1 - 1e-6)
+            vector.append(np.log(share / (1 - share)))
+        else:
+            vector.append(np.log(values[name]))
+    return np.array(vector)
+
+
+def _unpack(names, vector):
+    values = {}
+    for name, value in zip(names, vector):
+        if name in BOUNDS:
+            low, high = BOUNDS[name]
+            values[name] = float(low + (high - low) / (1 + np.exp(-np.clip(value, -500, 500))))
+        else:
+            values[name] = float(np.exp(value))
+    return values
+
+
+def fit_inverter(vin, vout, current, vdd):
+    """Pull-up and pull-down drive parameters from an inverter's DC output current over (vin, vout).
+
+    current is what the inverter drives into its output, positive when it pulls up. Returns the two
+    parameter sets and the largest error as a share of the largest current.
+    """
+    vin, vout, current = (np.asarray(x, dtype=float).ravel() for x in (vin, vout, current))
+    if not (vin.size == vout.size == current.size) or vin.size < 2 * len(DRIVE):
+        raise MeasurementError("an inverter fit needs equal columns of at least 16 points")
+    if not np.all(np.isfinite(current)):
+        raise MeasurementError("the inverter's current table holds a value that is not finite")
+    scale = float(np.max(np.abs(current)))
+    if scale <= 0:
+        raise MeasurementError("the inverter's current table is all zero")
+    # Mid-supply, an inverter's current must follow its input more than its output (gain above one).
+    # A table with its input and output swapped fails here, since its rail corners look the same.
+    middle = (np.abs(vin - vdd / 2) <= 0.15 * vdd) & (np.abs(vout - vdd / 2) <= 0.15 * vdd)
+    if np.count_nonzero(middle) < 4:
+        raise MeasurementError("the inverter's table has too few points about mid-supply")
+    plane = np.column_stack([np.ones(np.count_nonzero(middle)), vin[middle], vout[middle]])
+    _, by_input, by_output = np.linalg.lstsq(plane, current[middle], rcond=None)[0]
+    if not (by_input < 0 and abs(by_input) > abs(by_output)):
+        raise MeasurementError(f"mid-supply the current changes by {by_input:.3g} A/V with the input and {by_output:.3g} A/V "
+                               "with the output, which is no inverter; are its columns swapped?")
+    up = current[(vin < 0.05 * vdd) & (vout < 0.05 * vdd)]
+    down = -current[(vin > 0.95 * vdd) & (vout > 0.95 * vdd)]
+    if up.size == 0 or down.size == 0 or up.max() <= 0 or down.max() <= 0:
+        raise MeasurementError("the inverter's table does not pull up with its input low and down with it high; "
+                               "are its columns swapped?")
+    # The weaker side of INV2 carries a hundredth of the stronger one's current, so each side is
+    # fitted on its own rail first, on its own scale, then the pull-up over the whole table, then both.
+    # The fit can stop in a local minimum, so it starts from a few shapes and keeps the best.
+    high = vin > 0.9 * vdd
+
+    def residual_down(vector):
+        with np.errstate(all="ignore"):
+            return (drive(vin[high], vout[high], **_unpack(DRIVE, vector)) + current[high]) / down.max()
+
+    def residual_both(vector):
+        up_values, down_values = _unpack(DRIVE, vector[: len(DRIVE)]), _unpack(DRIVE, vector[len(DRIVE):])
+        with np.errstate(all="ignore"):
+            whole = (inverter(vin, vout, vdd, up_values, down_values) - current) / scale
+            rail = (drive(vin[high], vout[high], **down_values) + current[high]) / down.max()
+        return np.concatenate([whole, rail])
+
+    best_cost, best = np.inf, None
+    for threshold, alpha, knee_voltage in STARTS:
+        guess = {"vt": threshold * vdd, "s": 0.04, "alpha": alpha, "vk0": knee_voltage, "vk1": 0.5, "m": 2.0, "lam": 0.05}
+        guess_down = dict(guess, k=down.max() / (vdd - guess["vt"]) ** alpha)
+        guess_up = dict(guess, k=up.max() / (vdd - guess["vt"]) ** alpha)
+        pull_down = _unpack(DRIVE, levenberg_marquardt(residual_down, _pack(DRIVE, guess_down), iterations=400)[0])
+        sinks = drive(vin, vout, **pull_down)
+
+        def residual_up(vector):
+            with np.errstate(all="ignore"):
+                return (drive(vdd - vin, vdd - vout, **_unpack(DRIVE, vector)) - sinks - current) / scale
+
+        pull_up = _unpack(DRIVE, levenberg_marquardt(residual_up, _pack(DRIVE, guess_up), iterations=400)[0])
+        vector, cost = levenberg_marquardt(residual_both, np.concatenate([_pack(DRIVE, pull_up), _pack(DRIVE, pull_down)]),
+                                           iterations=400)
+        if cost < best_cost:
+            best_cost, best = cost, vector
+    if best is None:
+        raise MeasurementError("the inverter fit did not converge from any start")
+    pull_up, pull_down = _unpack(DRIVE, best[: len(DRIVE)]), _unpack(DRIVE, best[len(DRIVE):])
+    error = float(np.max(np.abs(inverter(vin, vout, vdd, pull_up, pull_down) - current)) / scale)
+    if not np.isfinite(error):
+        raise MeasurementError("the inverter fit did not converge")
+    return pull_up, pull_down, error
+
+
+def fit_reset(vin, vout, current):
+    """Reset pull-down parameters from the current it sinks (positive) over (vin, vout)."""
+    vin, vout, current = (np.asarray(x, dtype=float).ravel() for x in (vin, vout, current))
+    scale = float(np.max(np.abs(current)))
+    if not np.all(np.isfinite(current)) or scale <= 0:
+        raise MeasurementError("the reset's current table is empty, zero or not finite")
+    on = vin < vin.min() + 0.1 * (vin.max() - vin.min())
+    if current[on].max() < 0.5 * scale:
+        raise MeasurementError("the reset does not sink most current with its input low; are its columns swapped?")
+    guess = {"k": scale, "vt": 0.45 * vin.max(), "s": 0.02, "vk": 0.2, "m": 2.0}
+
+    def residual(vector):
+        with np.errstate(all="ignore"):
+            return (reset(vin, vout, **_unpack(RESET, vector)) - current) / scale
+
+    best, _ = levenberg_marquardt(residual, _pack(RESET, guess))
+    return _unpack(RESET, best), float(np.max(np.abs(residual(best))))
+
+
+# CHARGE OVER A SWING
+def charge_capacitance(time, current, voltage, start, stop):
+    """Charge that current carries between two times, over the voltage change between them."""
+    time, current, voltage = (np.asarray(x, dtype=float) for x in (time, current, voltage))
+    if not (time.shape == current.shape == voltage.shape) or time.size < 3:
+        raise MeasurementError("a charge needs equal waveforms of at least three points")
+    if not np.all(np.isfinite(current)) or not np.all(np.isfinite(voltage)):
+        raise MeasurementError("a charge waveform holds a value that is not finite")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"the swing {start:g} to {stop:g} s lies outside the waveform")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    flow = np.interp(grid, time, current)
+    charge = float(np.sum((flow[1:] + flow[:-1]) / 2 * np.diff(grid)))
+    swing = float(np.interp(stop, time, voltage) - np.interp(start, time, voltage))
+    if abs(swing) <= 0:
+        raise MeasurementError("the voltage does not change over the swing")
+    return charge / swing
+
+
+def bilinear(table_x, table_y, table, x, y):
+    """Table lookup on a regular grid, table[index_y, index_x], with x and y clipped to it."""
+    table_x, table_y, table = (np.asarray(a, dtype=float) for a in (table_x, table_y, table))
+    if table.shape != (table_y.size, table_x.size):
+        raise MeasurementError(f"a table of shape {table.shape} does not match its axes ({table_y.size}, {table_x.size})")
+    x = np.clip(np.asarray(x, dtype=float), table_x[0], table_x[-1])
+    y = np.clip(np.asarray(y, dtype=float), table_y[0], table_y[-1])
+    i = np.clip(np.searchsorted(table_x, x) - 1, 0, table_x.size - 2)
+    j = np.clip(np.searchsorted(table_y, y) - 1, 0, table_y.size - 2)
+    fx = (x - table_x[i]) / (table_x[i + 1] - table_x[i])
+    fy = (y - table_y[j]) / (table_y[j + 1] - table_y[j])
+    return ((1 - fx) * (1 - fy) * table[j, i] + fx * (1 - fy) * table[j, i + 1]
+            + (1 - fx) * fy * table[j + 1, i] + fx * fy * table[j + 1, i + 1])
