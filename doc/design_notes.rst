@@ -1055,3 +1055,55 @@ Mismatch
      - 0
 
 Every sample ran and every step was positive at both corners. The worst DNL is a third of the 0.5 LSB limit and inside the 0.25 LSB stretch row.
+
+NMOS-only switch fault
+----------------------
+
+``tests/faults/nmos_only_switch.patch`` plants the slip that the complementary gates were chosen to avoid. Every gate PMOS (xp in kazdel_delay_slice) gets its gate on vdd instead of bitn, so it is held off, and the unit hangs on the line through its NMOS alone. The patch edits the schematic and the layout script together. In the script only the gate net of the slice's PMOS changes, and the device keeps its place and size. The bit complements then run only to their inverters, so their tracks pack into fewer levels and the block is 282.0 um by 79.3 um with 495 fF of wiring, against 82.9 um and 592 fF.
+
+On a copy of commit bfd5d7c with the patch applied, ``make build`` and ``signoff run signoff/kazdel_delay.toml`` give no DRC violation and an LVS match (79 devices, 9 ports), and the planted layout fault is still caught by LVS. The one failure is the element's own full scale, extracted, at 1.60 ps (tt), 2.44 ps (ss_hot), 2.63 ps (ss_cold) and 1.11 ps (ff_cold). In the same copy ``codes`` gives a full scale of 6.5 ps at ss_cold and 3.3 ps at tt, with 13 and 9 good codes, 3 and 7 non-positive steps and a DNL of 3.3 and 3.4 LSB.
+
+To see whether the first edge after a code change hides the fault, a scratch bench (not kept) ran the whole channel with code 0 fired at 3 ns and 7 ns, the bits raised at 20 ns, and code 15 fired at 30 ns and 34 ns, each pulse 2 ns high and 2 ns low. The delay runs from the trigger source's half-supply point to dly's, as in ``delay_block``. It was run with ``signoff sim`` on a scratch configuration holding the project's cells and layout key, so the element is extracted and its neighbours are schematics. Delays in ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, edge
+     - Code 0
+     - Code 0, fault
+     - Code 15
+     - Code 15, fault
+     - Full scale
+     - Full scale, fault
+   * - ss_cold, first
+     - 364.0
+     - 364.6
+     - 549.8
+     - 369.1
+     - 185.8
+     - 4.5
+   * - ss_cold, second
+     - 364.0
+     - 364.5
+     - 549.0
+     - 366.3
+     - 185.1
+     - 1.7
+   * - tt, first
+     - 239.3
+     - 239.8
+     - 372.8
+     - 242.3
+     - 133.5
+     - 2.6
+   * - tt, second
+     - 239.3
+     - 239.8
+     - 372.8
+     - 240.9
+     - 133.5
+     - 1.2
+
+At the trigger's half-supply point of the second code-15 edge, b0's plate (xs0_plate) is at 0.527 V with the fault against 1.077 V without it at ss_cold, and at 0.730 V against 1.200 V at tt. Before the first code-15 edge the faulty plate sits 20 to 24 mV above vdd, because the rising bit couples into it and no falling bitn gate offsets that.
+
+The fault shows on the first edge as well. The NMOS has its gate at vdd and both ends near vdd, so it stays off while the line falls through INV2's crossing, and the faulty plate starts to move (50 mV down) only 12 to 30 ps after dly has crossed, at both corners and on both edges. A model fitted from either edge of the faulty copy would therefore give a full scale of a few picoseconds, far outside 80 to 240 ps. The review's expectation that the first edge sees the whole unit (Design review, M2) was not seen in these runs.
