@@ -6,7 +6,7 @@ CODES_RUN := build/signoff/kazdel.sim.codes/spec/codes/tt
 PDK_ROOT ?= /opt/pdk
 KLAYOUT ?= klayout
 
-.PHONY: all build channel test unit signoff mismatch clean
+.PHONY: all build channel test unit signoff mismatch skew clean
 
 all: build channel
 
@@ -27,6 +27,11 @@ mismatch:
 	  $(SIGNOFF) sim signoff/kazdel.toml codes --corner $$corner --samples 100 $(if $(JOBS),-j $(JOBS)) --out build/mismatch/$$corner \
 	    > build/mismatch-$$corner.log 2>&1; echo "== $$corner, sweep exit $$?"; \
 	  $(PYTHON) -m kazdel.mismatch build/mismatch/$$corner/spec/values.csv || exit 1; done
+
+# SKEW TABLE, OUTSIDE CI
+# A corner whose run fails becomes a row of doc/skew.rst, which is written before the exit status reports it.
+skew: build
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m kazdel.skew
 
 test: build unit signoff
 

@@ -84,6 +84,7 @@ The project needs ngspice, KLayout, Magic and netgen, the IHP SG13G2 PDK under `
 - `make test` runs what CI runs: the measurement tests (pytest), then `signoff run` on each configuration in `signoff/`.
 - `signoff sim signoff/kazdel.toml BENCH --corner tt` runs one bench at one corner while designing.
 - `make mismatch` runs the codes bench with 100 fixed-seed mismatch samples at tt and at ss_cold and prints the mean, sigma and worst DNL and steps. It takes about 40 minutes on 8 cores and is not part of CI. The last results are in the design notes.
+- `make skew` fits the delay element's model at each corner, runs four model channels on one trigger at codes 0000, 0101, 1010 and 1111 (and the same channels on transistors at tt), and writes their delays, skews and steering angle to `doc/skew.rst`, outside CI.
 
 ## Benches
 
