@@ -208,7 +208,7 @@ def provenance(root, runs, fit):
     except (OSError, subprocess.CalledProcessError):
         where = "a tree whose commit could not be read"
     if fit:
-        source = f"each corner's model fitted by ``signoff sim {CONFIG} model --corner C --samples 0 --out {runs}/C``"
+        source = f"the model bench run at each corner as ``signoff sim {CONFIG} model --corner C --samples 0 --out {runs}/C``"
     else:
         source = f"the run folders found in ``{runs}``, used as they stood (no model bench was run)"
     return f"This file was written by ``python3 -m kazdel.skew`` on {where}, with {source}."
