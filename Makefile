@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT ?= klayout
 OPENVAF ?= openvaf
 
-.PHONY: all build channel test unit signoff mismatch clean
+.PHONY: all build channel test unit signoff mismatch skew clean
 
 all: build channel
 
@@ -30,6 +30,11 @@ mismatch:
 	  $(SIGNOFF) sim signoff/kazdel.toml codes --corner $$corner --samples 100 $(if $(JOBS),-j $(JOBS)) --out build/mismatch/$$corner \
 	    > build/mismatch-$$corner.log 2>&1; echo "== $$corner, sweep exit $$?"; \
 	  $(PYTHON) -m kazdel.mismatch build/mismatch/$$corner/spec/values.csv || exit 1; done
+
+# SKEW TABLE, OUTSIDE CI
+# A corner whose run fails becomes a row of doc/skew.rst, which is written before the exit status reports it.
+skew: build
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m kazdel.skew
 
 test: build unit signoff
 
