@@ -1106,4 +1106,4 @@ To see whether the first edge after a code change hides the fault, a scratch ben
 
 At the trigger's half-supply point of the second code-15 edge, b0's plate (xs0_plate) is at 0.527 V with the fault against 1.077 V without it at ss_cold, and at 0.730 V against 1.200 V at tt. Before the first code-15 edge the faulty plate sits 20 to 24 mV above vdd, which we take to be the rising bit coupling in through the NMOS and keeper gates, no longer offset by bitn falling on the PMOS gate.
 
-The fault shows on the first edge as well. With its gate at vdd the NMOS conducts only once the line is about a threshold below vdd and below the plate, which comes after INV2's crossing. At both corners and on both edges the faulty plate starts to move (50 mV down) only 12 to 30 ps after dly has crossed. A model fitted from either edge of the faulty copy would therefore give a full scale of a few picoseconds, far outside 80 to 240 ps. The review's expectation that the first edge sees the whole unit (Design review, Review of the first landing, M2) was not seen in these runs.
+The fault shows on the first edge as well. With its gate at vdd the NMOS conducts only once the line is about a threshold below vdd and below the plate, which comes after INV2's crossing. At both corners and on both edges the faulty plate starts to move (50 mV down) only 12 to 30 ps after dly has crossed. A model fitted from either edge of the faulty copy would therefore give a full scale of a few picoseconds, far outside 80 to 240 ps. The review's expectation that the first edge sees the whole unit (Design review, Review of the plan for the drawn element and the model, M2) was not seen in these runs.
