@@ -67,7 +67,7 @@ def ngspice(folder, name, circuit, control):
     deck = folder / f"{name}.sp"
     deck.write_text(f"jitter bench, {name}\n{circuit}\n.control\n{control}\n.endc\n.end\n")
     log = folder / f"{name}.log"
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0 or ERROR.search(result.stdout + result.stderr):
         found = ERROR.search(result.stdout + result.stderr)
@@ -264,6 +264,6 @@ def _direction(gains, index):
 if __name__ == "__main__":
     try:
         main()
-    except (MeasurementError, KeyError, OSError, subprocess.TimeoutExpired) as error:
+    except (MeasurementError, KeyError, OSError) as error:
         print(f"jitter bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -51,7 +51,7 @@ def ngspice(folder, name, circuit, control):
     deck = folder / f"{name}.sp"
     deck.write_text(f"model bench, {name}\n{circuit}\n.control\n{control}\n.endc\n.end\n")
     log = folder / f"{name}.log"
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
     log.write_text(text)
     found = ERROR.search(text)
@@ -288,6 +288,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasurementError, KeyError, OSError, subprocess.TimeoutExpired) as error:
+    except (MeasurementError, KeyError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
