@@ -1,12 +1,9 @@
-import os
 import re
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from . import netlist, noise
+from . import netlist, noise, spice
 from .waveform import MeasurementError, crossings, read_table, slope_at
 
 # LEADING-EDGE PATH
@@ -44,9 +41,6 @@ HOLDS = [("kazdel_former", "b", 0), ("kazdel_delay", "inb", 0)]
 BAND = (1e6, 20e9)
 ZOOM_POINTS = 200
 ZOOM_LEVELS = 4
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
-                   r"unable to open|too (few|many) parameters|undefined parameter|singular matrix", re.I | re.M)
-
 BENCH = """\
 vdd vdd 0 {{vdd}}
 vtrig trig_src 0 {trigger} ac 1
@@ -64,15 +58,7 @@ cload out 0 0.3p
 
 
 def ngspice(folder, name, circuit, control):
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"jitter bench, {name}\n{circuit}\n.control\n{control}\n.endc\n.end\n")
-    log = folder / f"{name}.log"
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or ERROR.search(result.stdout + result.stderr):
-        found = ERROR.search(result.stdout + result.stderr)
-        raise MeasurementError(f"ngspice failed in {name} ({found[0] if found else 'exit ' + str(result.returncode)}); see {log}")
-    return result.stdout
+    return spice.run(folder, name, f"jitter bench, {name}", circuit, control)
 
 
 def rewire(channel, instance):
@@ -192,11 +178,8 @@ def noise_summaries(folder, circuit, label, source, stages, points, first_input)
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    channel = Path("cells/kazdel_channel.spice").read_text()
+    bench = spice.command()
+    folder, header, vdd, cells, channel = bench.folder, bench.header, bench.vdd, bench.cells, bench.channel
 
     # TRANSIENT AT CODE 15
     pulse = "pulse(0 {vdd} 3n 187.5p 187.5p 1.5n 10n)"

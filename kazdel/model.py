@@ -1,20 +1,15 @@
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import delay, fit, netlist
+from . import delay, fit, netlist, spice
+from .post import IMPULSE_FLOOR
 from .waveform import MeasurementError, column, crossings, read_table
 
 CODES = range(16)
 GRID = 24  # DC steps over the supply
-IMPULSE_FLOOR = 0.1
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
-                   r"unable to open|too (few|many) parameters|undefined parameter|singular matrix|"
-                   r"is not available|no such function", re.I | re.M)
+
 
 # TRIGGER
 # One edge to leave every plate where the gate leaves it, 2 ns high and 2 ns low as at the fastest use,
@@ -48,15 +43,7 @@ PROBES = ("vprobe_in rx in_element 0", "vprobe_out dly_element dly 0")
 
 
 def ngspice(folder, name, circuit, control):
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"model bench, {name}\n{circuit}\n.control\n{control}\n.endc\n.end\n")
-    log = folder / f"{name}.log"
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    log.write_text(text)
-    found = ERROR.search(text)
-    if result.returncode != 0 or found:
-        raise MeasurementError(f"ngspice failed in {name} ({found[0] if found else 'exit ' + str(result.returncode)}); see {log}")
+    spice.run(folder, name, f"model bench, {name}", circuit, control)
 
 
 def write_control(vectors, name):
@@ -64,39 +51,34 @@ def write_control(vectors, name):
 
 
 # CHANNEL VARIANTS
-def probe_channel(channel):
-    """The channel with a 0 V source on each side of the delay element, as subcircuit probe_channel."""
+def rewired(channel, name, element=None, ports=None, around=()):
+    """The channel as subcircuit name, with xdelay's subcircuit or first two ports replaced and lines added beside it."""
     out, found = [], False
     for line in netlist.logical_lines(channel):
         words = line.split()
         if words[0].lower() == ".subckt":
-            words[1] = "probe_channel"
-        elif words[0].lower() == "xdelay":
-            words[1:3] = ["in_element", "dly_element"]
-            found = True
-            out += PROBES
-        out.append(" ".join(words))
-    if not found:
-        raise MeasurementError("the channel has no instance xdelay")
-    return "\n".join(out) + "\n"
-
-
-def model_channel(channel):
-    """The channel with the model in place of the delay element, as subcircuit model_channel."""
-    out, found = [], False
-    for line in netlist.logical_lines(channel):
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            words[1] = "model_channel"
+            words[1] = name
         elif words[0].lower() == "xdelay":
             if words[-1].lower() != "kazdel_delay":
                 raise MeasurementError(f"xdelay is a {words[-1]}, not a kazdel_delay")
-            words[-1] = "kazdel_delay_model"
+            words[-1] = element or words[-1]
+            words[1:3] = ports or words[1:3]
+            out += around
             found = True
         out.append(" ".join(words))
     if not found:
         raise MeasurementError("the channel has no instance xdelay")
     return "\n".join(out) + "\n"
+
+
+def probe_channel(channel):
+    """A 0 V source on each side of the delay element, as subcircuit probe_channel."""
+    return rewired(channel, "probe_channel", ports=["in_element", "dly_element"], around=PROBES)
+
+
+def model_channel(channel):
+    """The model in place of the delay element, as subcircuit model_channel."""
+    return rewired(channel, "model_channel", element="kazdel_delay_model")
 
 
 def code_sources(code, vdd):
@@ -245,11 +227,8 @@ def model_delay(folder, header, cells, channel, code, vdd):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    channel = Path("cells/kazdel_channel.spice").read_text()
+    bench = spice.command()
+    folder, header, vdd, cells, channel = bench.folder, bench.header, bench.vdd, bench.cells, bench.channel
 
     # b0's slice is the only one on its bit, so its plate keeps a name through extraction.
     plate = "xdut.xdelay.xs0_plate" if "xs0_plate" in cells else "xdut.xdelay.xs0.plate"

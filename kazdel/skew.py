@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import delay
-from .jitter import ERROR
+from .spice import ERROR
 from .post import IMPULSE_FLOOR
 from .steering import FREQUENCY, SPACING, Steering, steering
 from .waveform import MeasurementError, column, read_table
