@@ -1107,3 +1107,68 @@ To see whether the first edge after a code change hides the fault, a scratch ben
 At the trigger's half-supply point of the second code-15 edge, b0's plate (xs0_plate) is at 0.527 V with the fault against 1.077 V without it at ss_cold, and at 0.730 V against 1.200 V at tt. Before the first code-15 edge the faulty plate sits 20 to 24 mV above vdd, which we take to be the rising bit coupling in through the NMOS and keeper gates, no longer offset by bitn falling on the PMOS gate.
 
 The fault shows on the first edge as well. With its gate at vdd the NMOS conducts only once the line is about a threshold below vdd and below the plate, which comes after INV2's crossing. At both corners and on both edges the faulty plate starts to move (50 mV down) only 12 to 30 ps after dly has crossed. A model fitted from either edge of the faulty copy would therefore give a full scale of a few picoseconds, far outside 80 to 240 ps. The review's expectation that the first edge sees the whole unit (Design review, Review of the plan for the drawn element and the model, M2) was not seen in these runs.
+
+The model bench, run with ``signoff sim signoff/kazdel.toml model --corner ss_cold`` on a copy of commit 23feeff with the patch applied and ``make build`` run, fits an effective unit of 1.3 fF (against 40.7 fF without the fault). The model's full scale is 6.57 ps and the transistors' 5.15 ps, so the project row ``model_full_scale_range`` (80 to 240 ps) fails, and the fault is aimed at it. The model and transistors then differ by 27.6 percent, which fails ``model_full_scale`` as well, but only because 1.4 ps is a large share of 5 ps.
+
+Behavioural model
+-----------------
+
+``models/kazdel_delay.va`` describes the delay element with the cell's ports in two continuous stages. INV1 is a pull-up and a pull-down drive current, each a function of its gate and drain voltages, into the line capacitance C0 + n Cu, where n is read from b0 to b3 as a smooth step about mid-supply. INV2 is the same pair of drive currents set by the line and out voltages, into its own output capacitance and whatever the channel hangs on out. The dly reset is a pull-down on out that turns on as in falls. A drive current is k times a softened overdrive raised to a power, over a knee in its drain voltage that widens with the overdrive, with a small output slope. The bank's charge is counted from vdd, so a code change while the line rests moves no charge, as in the slices, where an idle plate is held at vdd.
+
+The ``model`` bench fits the model at each corner from the netlist that signoff simulates there, so the element is extracted:
+
+- DC tables of INV1's current into the line over in and line, of INV2's current into out over line and out with in high, and of the same with the line high over in and out, which gives the reset.
+- A transient of the whole channel at each of the 16 codes, with 0 V probes on the element's input and output. The trigger fires once (2 ns high, 2 ns low, the fastest use) so that every plate starts where the gate last left it, and the second edge is measured.
+- The line capacitance of a code is the charge that INV1 takes from the line between the start of the input edge and INV2's crossing, read from the DC table along the transient's own path, over the line's swing in that time. The input and output capacitances are found the same way from the probe currents.
+- C0 and Cu are a least-squares line through the 16 codes. Each pair of drive currents is fitted to its table by Levenberg-Marquardt from three starting shapes. INV2's NMOS stack carries about a hundredth of its PMOS's current, so each side is fitted on its own rail first.
+- The fitted parameters go to ``model.spice`` in the run's own folder, and the channel is run again at every code with the model in place of the element.
+
+We first took the capacitance as the small-signal one. At ss_cold an AC run of the extracted element at code 0 and 15 gives 72.7 fF a unit at 0.54 V on the line, because the gates' junctions and the plate wiring add to the 60.5 fF cmim. The model with that unit crossed late, with 333.7 ps of full scale against 193.8 ps on the transistors (72 percent). The cause is the plate lag (Line stage, plate lag and jitter). When INV2 crosses, the plates are still well above the line, so the line has given up much less charge than a lumped capacitor would. The charge taken along the transient's own path gives 40.7 fF a unit at ss_cold, 46.6 fF at ss_hot, 51.4 fF at tt and 53.5 fF at ff_cold, and the model then meets the transistors within 1 percent (the table below). The slowest corner has the widest plate gap and the smallest effective unit.
+
+Figures of ``signoff sim signoff/kazdel.toml model`` at the four corners, element extracted, receiver, former and driver schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Full scale, transistors (ps)
+     - 140.86
+     - 185.25
+     - 193.81
+     - 104.95
+   * - Full scale, model (ps)
+     - 140.48
+     - 184.39
+     - 192.51
+     - 105.82
+   * - Error (percent)
+     - 0.27
+     - 0.46
+     - 0.67
+     - 0.83
+   * - C0 (fF)
+     - 364.5
+     - 356.7
+     - 359.9
+     - 380.6
+   * - Cu (fF)
+     - 51.41
+     - 46.58
+     - 40.69
+     - 53.49
+   * - Plate gap at INV2's crossing, code 15 (V)
+     - 0.176
+     - 0.256
+     - 0.330
+     - 0.117
+   * - Largest INV1 fit error (percent of the largest current)
+     - 2.63
+     - 2.80
+     - 2.31
+     - 2.12
+
+The model's code-0 delay is 3.7 to 6.6 ps early at every corner, and that offset cancels in the full scale. Its capacitance is a straight line in the code, yet its delays still bow (endpoint INL 0.31, 0.28, 0.20 and 0.32 LSB at tt, ss_hot, ss_cold and ff_cold, against 0.26, 0.30, 0.19 and 0.14 on the transistors). We take this bow to come mostly from INV2's delay, which grows with the line's slope, but did not separate it further. Its DNL is 0.06 to 0.10 LSB. The transistor full scale of this bench is that of the second of two edges 2 ns apart, and it comes within 2 ps of the codes bench, where each code fires once after a long low time.
