@@ -1,0 +1,113 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("datasheet_tables", ROOT / "doc" / "datasheet_tables.py")
+tables = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(tables)
+
+LIMITS = """
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "ss"
+process = "ss"
+vdd = 1.08
+temp = 85
+
+[[spec]]
+name = "full_scale"
+figure = "codes.full_scale_ps"
+min = 80
+max = 240
+unit = "ps"
+about = "code 15 less code 0"
+
+[[spec]]
+name = "model_full_scale"
+figure = "model.full_scale_error_pct"
+max = 5
+unit = "%"
+"""
+
+
+def project(monkeypatch, tmp_path, values, extracted=True):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "kazdel.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n')
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True, exist_ok=True)
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + values)
+    for corner in ("tt", "ss"):
+        folder = run / "spec" / "codes" / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        mark = tables.EXTRACTED_MARK if extracted else "kazdel_delay"
+        (folder / "cells.spice").write_text(f"* The cells of bench codes\n* {mark}\n")
+    monkeypatch.setattr(tables, "RUNS", {"kazdel": run})
+    monkeypatch.setattr(tables, "CONFIGS", {"kazdel": tmp_path / "kazdel.toml"})
+
+
+def rows(lines):
+    """The list-table's rows as lists of cells."""
+    table, current = [], None
+    for line in lines:
+        if line.startswith("   * - "):
+            current = [line[7:]]
+            table.append(current)
+        elif line.startswith("     - "):
+            current.append(line[7:])
+    return table
+
+
+def test_worst_is_the_least_margin_in_both_orders(monkeypatch, tmp_path):
+    for values in ("full_scale,tt,100,ps,schematic\nfull_scale,ss,230,ps,schematic\n",
+                   "full_scale,ss,230,ps,schematic\nfull_scale,tt,100,ps,schematic\n"):
+        project(monkeypatch, tmp_path, values)
+        table = rows(tables.specification_table(["kazdel"])[0])
+        assert table[1][2:8] == ["100", "230", "230", "ss", "10 ps", "extracted element, schematic neighbours"]
+
+
+def test_a_missed_limit_reads_as_missed(monkeypatch, tmp_path):
+    project(monkeypatch, tmp_path, "full_scale,tt,70,ps,schematic\nfull_scale,ss,200,ps,schematic\n")
+    table = rows(tables.specification_table(["kazdel"])[0])
+    assert table[1][4:7] == ["70", "tt", "missed by 10 ps"]
+
+
+def test_missing_figures_are_not_run_and_never_zero(monkeypatch, tmp_path):
+    project(monkeypatch, tmp_path, "full_scale,tt,100,ps,schematic\n")
+    table = rows(tables.specification_table(["kazdel"])[0])
+    assert table[1][3] == tables.MISSING
+    model = table[2]
+    assert model[2:] == [tables.MISSING] * 5 + ["model"]
+    assert "0" not in model[2:]
+
+
+def test_schematic_runs_are_not_called_extracted(monkeypatch, tmp_path):
+    project(monkeypatch, tmp_path, "full_scale,tt,100,ps,schematic\nfull_scale,ss,200,ps,schematic\n", extracted=False)
+    assert rows(tables.specification_table(["kazdel"])[0])[1][-1] == "schematic"
+
+
+def test_garbled_or_missing_values_fail(monkeypatch, tmp_path):
+    project(monkeypatch, tmp_path, "full_scale,tt,abc,ps,schematic\n")
+    with pytest.raises(tables.RunError):
+        tables.specification_table(["kazdel"])
+    project(monkeypatch, tmp_path, "")
+    (tmp_path / "run" / "spec" / "values.csv").unlink()
+    with pytest.raises(tables.RunError):
+        tables.specification_table(["kazdel"])
+
+
+def test_net_wiring_counts_both_ends(tmp_path):
+    netlist = tmp_path / "element.spice"
+    netlist.write_text("* extracted\nC0 line vss 1e-15\nC1 line in 2.5f\nM1 a b c d nmos\n")
+    totals = tables.net_wiring(netlist)
+    assert totals["line"] == pytest.approx(3.5)
+    assert totals["in"] == pytest.approx(2.5) and totals["vss"] == pytest.approx(1.0)
+    netlist.write_text("C0 line vss 1.0q\n")
+    with pytest.raises(tables.RunError):
+        tables.net_wiring(netlist)
