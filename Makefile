@@ -6,7 +6,7 @@ CODES_RUN := build/signoff/kazdel.sim.codes/spec/codes/tt
 PDK_ROOT ?= /opt/pdk
 KLAYOUT ?= klayout
 
-.PHONY: all build channel test unit signoff mismatch clean
+.PHONY: all build channel test unit signoff mismatch sensitivity plots clean
 
 all: build channel
 
@@ -27,6 +27,20 @@ mismatch:
 	  $(SIGNOFF) sim signoff/kazdel.toml codes --corner $$corner --samples 100 $(if $(JOBS),-j $(JOBS)) --out build/mismatch/$$corner \
 	    > build/mismatch-$$corner.log 2>&1; echo "== $$corner, sweep exit $$?"; \
 	  $(PYTHON) -m kazdel.mismatch build/mismatch/$$corner/spec/values.csv || exit 1; done
+
+# SUPPLY AND TEMPERATURE SWEEP AT TT, OUTSIDE CI
+# A point that misses a row still gives its delays, so the slopes are taken whatever the sweep's verdict.
+sensitivity: build
+	@mkdir -p build; for sweep in vdd=1.08,1.2,1.32 temp=-40,27,85; do \
+	  $(SIGNOFF) sim signoff/kazdel.toml codes --corner tt --samples 0 --at $$sweep $(if $(JOBS),-j $(JOBS)) --out build/sensitivity/$${sweep%%=*} \
+	    > build/sensitivity-$${sweep%%=*}.log 2>&1; echo "== $$sweep, sweep exit $$?"; done
+	$(PYTHON) -m kazdel.sensitivity build/sensitivity/vdd build/sensitivity/temp
+
+# DATASHEET PLOTS, OUTSIDE CI
+# They read the last whole signoff run and make mismatch from build/, and need matplotlib.
+plots: build
+	$(PYTHON) doc/plot_datasheet.py
+	$(PYTHON) doc/plot_layout.py
 
 test: build unit signoff
 
