@@ -139,10 +139,15 @@ def plot_mismatch():
         logs = sorted((folder / "codes").glob(f"{corner}_sample_*/post.log"))
         if len(logs) != len(worst):
             raise MeasurementError(f"{folder}: {len(logs)} sample logs for {len(worst)} samples")
-        steps = []
-        for log in logs:
-            values = logged_delays(log)
-            steps.extend(np.diff(values) / ((values[-1] - values[0]) / 15) - 1)
+        delays = np.array([logged_delays(log) for log in logs])
+        lsb = (delays[:, -1] - delays[:, 0]) / 15
+        dnl = np.diff(delays, axis=1) / lsb[:, None] - 1
+        steps = dnl.ravel()
+        full_scale = delays[:, -1] - delays[:, 0]
+        print(f"{corner}: {len(logs)} samples, full scale {full_scale.mean():.2f} ps (sigma {full_scale.std(ddof=1):.2f}), "
+              f"code 0 {delays[:, 0].mean():.1f} ps (sigma {delays[:, 0].std(ddof=1):.2f}), "
+              f"smallest step {np.diff(delays, axis=1).min():.2f} ps, "
+              f"largest step sigma {dnl.std(axis=0, ddof=1).max():.3f} LSB (step to code {int(np.argmax(dnl.std(axis=0, ddof=1))) + 1})")
         left.hist(worst, bins=np.linspace(0.05, 0.2, 31), alpha=0.6, color=COLOURS[corner], label=f"{corner}, {len(worst)} samples")
         right.hist(steps, bins=np.linspace(-0.2, 0.15, 36), alpha=0.6, color=COLOURS[corner],
                    label=f"{corner}, {len(steps)} steps")
