@@ -1,0 +1,390 @@
+KAZDEL delay channel
+====================
+
+KAZDEL is one channel of the transmitter of an ultra-wideband timed-array radio, built on IHP SG13G2 with sg13_lv devices and one 1.2 V supply. A rising edge on trig is delayed by a static 4-bit code and leaves as a single positive impulse into a 50 ohm antenna feed with 0.3 pF in parallel. A full-scale delay of at least 80 ps at the outer element of a four-element, half-wave-spaced array at 4 GHz steers the beam about 12 degrees off broadside.
+
+The channel is four blocks in series. The receiver is four tapered inverters. In the delay element, INV1 pulls a line down through a kit rppd resistor, and 15 identical slices hang on the line, each a complementary transmission gate and a 55 fF cap_cmim unit. Bit k switches 2^k slices, so every code is a sum of units. INV2 turns the falling line edge into a rising edge (dly). The former makes the impulse from dly with an inverter, a three-inverter delay with one RC stage and a NOR, and the driver is four inverters into the antenna feed. Only the rising trigger edge makes an impulse. The falling edge resets the channel.
+
+The line is not a pure R x C discharge. The plates lag the line through their gates, and INV2's crossing depends on its transistors, so the delay follows the supply and the transistors as well as the resistor and the units.
+
+Only the delay element is drawn (282.0 um by 82.9 um). The receiver, former and driver exist as schematics, and the channel carries estimated wire loads between the blocks: 5 fF on rx, 3 fF on dly, 5 fF on pulse and 20 fF on out. A layout of the whole channel must keep within these loads, or the channel must be run again on it.
+
+Ports
+-----
+
+The channel is the subcircuit ``kazdel_channel`` in ``cells/kazdel_channel.spice``, with its ports in this order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 78
+
+   * - Port
+     - Direction
+     - Function
+   * - trig
+     - input
+     - Trigger. The rising edge starts the delay. The input charge over a rising edge is at most 10 fF (row ``receiver_input``).
+   * - out
+     - output
+     - Positive impulse into 50 ohm in parallel with 0.3 pF. The output rests low.
+   * - b0, b1, b2, b3
+     - input
+     - Delay code, static CMOS levels, b3 the most significant bit. Code 0 gives the shortest delay.
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V.
+   * - vss
+     - ground
+     -
+
+The delay element alone (``kazdel_delay``) has one more port, line, which is a probe for the model bench and is left open in the channel.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.08 to 1.32 V, 1.2 V nominal
+   * - Temperature
+     - -40 to 85 C
+   * - Trigger rate
+     - up to 100 MHz
+   * - Trigger high time and low time
+     - at least 2 ns each, so any duty from 20 to 80 percent at 100 MHz
+   * - Trigger source
+     - 50 ohm with 150 ps edges (10 to 90 percent), also verified from 40 ohm with 300 ps edges
+   * - Code pins
+     - changed only while trig is low (see Trigger timing), driven through 1 kohm in every bench
+   * - Load
+     - 50 ohm in parallel with 0.3 pF
+
+The specification rows are held at these four corners. Slow transistors are paired with slow passives (wcs) and fast with fast (bcs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Passives
+     - Supply
+     - Temperature
+   * - tt
+     - tt
+     - typical
+     - 1.2 V
+     - 27 C
+   * - ss_hot
+     - ss
+     - wcs
+     - 1.08 V
+     - 85 C
+   * - ss_cold
+     - ss
+     - wcs
+     - 1.08 V
+     - -40 C
+   * - ff_cold
+     - ff
+     - bcs
+     - 1.32 V
+     - -40 C
+
+The other combinations that the ranges allow (slow and cold with fast passives, fast and hot at 1.08 V, passives against transistors) were run once outside CI and are in the design notes, section Corners closed on the drawn element.
+
+A delay runs from the trigger source's 50 percent point to the impulse's leading edge at half its own peak. The full scale is the code-15 delay less the code-0 delay, and the LSB is the endpoint LSB, a fifteenth of the full scale.
+
+Trigger timing
+--------------
+
+The code pins must change only while trig is low. At 100 MHz, trig must stay high for at least 2 ns and low for at least 2 ns.
+
+The ``timing`` bench proves this at every corner with the delay element extracted. It runs the channel at 100 MHz twice, once at 20 percent duty (2 ns high, 300 ps edges from 40 ohm) and once at 80 percent duty (8 ns high, 150 ps edges from 50 ohm), with codes 15, 15, 0, 15, 0, 15. Each code change starts 100 ps after a falling trigger edge, with 100 ps edges through 1 kohm, so at 80 percent duty the code pins are settled about 1.8 ns before the next rising edge. A change later in the low time than that is not verified.
+
+Three rows of the results hold it: every rising edge gives exactly one impulse (``timing_edges``), the output stays below 50 mV outside the impulses (``timing_stray``), and the delay of a code at 100 MHz is within 0.1 LSB of its delay after a long low (``timing_history``). The history shift is largest after 2 ns low at the slow corners, where the line is still recovering.
+
+Results
+-------
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin run
+   :end-before: .. end run
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin specification
+   :end-before: .. end specification
+
+Notes on the table:
+
+- Worst is the value nearest a limit, At is the corner or mismatch sample where it occurs, and Margin is its distance to that limit. A dash marks a corner that the row does not hold.
+- View says what was simulated. Every bench that contains the delay element runs it as extracted from its layout by Magic (capacitance only), with the receiver, former and driver as schematics (kit devices, the kit's junction estimates and cparasitic wire loads). signoff's own values table labels these rows "schematic", so the view is read from the netlist that each bench ran. ``driver_block`` holds no delay element, so ``driver_rout`` is schematic.
+- ``delay_block_full_scale`` appears twice, once from each configuration, with the same figures.
+- The mismatch rows run 20 fixed-seed samples at tt. The 100-sample runs are under Budgets.
+- Stretch rows gate nothing. The jitter stretch row is missed.
+- ``jitter_line_stage`` is the project's own budget for the line stage. It is missed at ss_hot and ss_cold and stands on the pending list with its attempts. The channel's jitter row is met.
+- ``model_full_scale`` has no bench yet (see Behavioural model).
+
+Delay and linearity
+~~~~~~~~~~~~~~~~~~~
+
+From the ``codes`` bench in the same run.
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin codes
+   :end-before: .. end codes
+
+.. figure:: datasheet_delay.png
+
+   Delay against code at the four corners, from the ``codes`` bench of the same run (extracted element, schematic neighbours).
+
+.. figure:: datasheet_linearity.png
+
+   DNL of each step and INL against the endpoint line, same run.
+
+The steps are not equal. Each step is the line's own step at INV2's crossing plus INV2's, and the line's step grows with the code, because the slower line of a higher code gives the lagging plates more time to discharge into it before the crossing. INL is therefore a bow. The steps also dip at code 8, where the eight b3 units replace the seven lower ones. INL is not a specification row, but in the array it is the steering error.
+
+Impulse
+~~~~~~~
+
+From the ``impulse`` bench in the same run, into 50 ohm in parallel with 0.3 pF.
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin impulse
+   :end-before: .. end impulse
+
+.. figure:: datasheet_impulse.png
+
+   The impulse at codes 0 and 15 at the four corners, against time from the trigger's 50 percent point, same run.
+
+Supply and temperature
+----------------------
+
+``make sensitivity`` on commit bf1c4f4 ran the ``codes`` bench at tt over the supply at 27 C and over the temperature at 1.2 V, with the element extracted and its neighbours as schematics. The slopes are least-squares fits over the three points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Temperature
+     - Code 0 (ps)
+     - Code 15 (ps)
+     - Full scale (ps)
+   * - 1.08 V
+     - 27 C
+     - 499.1
+     - 653.4
+     - 154.3
+   * - 1.2 V
+     - 27 C
+     - 410.3
+     - 551.1
+     - 140.8
+   * - 1.32 V
+     - 27 C
+     - 349.9
+     - 478.4
+     - 128.4
+   * - 1.2 V
+     - -40 C
+     - 413.3
+     - 561.5
+     - 148.2
+   * - 1.2 V
+     - 85 C
+     - 409.3
+     - 543.0
+     - 133.8
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slope at tt
+     - Code 0
+     - Code 15
+     - Full scale
+   * - Supply (ps per mV)
+     - -0.622
+     - -0.729
+     - -0.108
+   * - Temperature (ps per kelvin)
+     - -0.032
+     - -0.148
+     - -0.116
+
+The delay falls by about 0.6 ps for every millivolt of supply at code 0 and 0.7 ps at code 15. The schematic of the first landing gave the same (495 and 347 ps of code-0 delay, 155.9 and 130.3 ps of full scale at 1.08 and 1.32 V), so the drawn element has not changed the supply slope.
+
+For the array this means:
+
+- Channels on separate supply branches see a difference in their supplies as skew. A 10 mV difference moves the code-0 delay by about 6 ps and the code-15 delay by about 7 ps, about 0.7 LSB (9.4 ps at tt). The static part must be taken out by the start-up calibration of the four-channel macro, and the channels should share one supply branch where they can.
+- Supply noise slower than the delay itself moves each impulse by the same slope. By that slope, 0.1 mV rms on vdd is about 70 fs rms at code 15, against 250 fs for the whole channel, so the channel needs a quiet, well-decoupled supply.
+- The full scale changes by about 0.08 percent per mV and 0.08 percent per kelvin at tt, so the steering angle of a code drifts with them. Temperature is common to the channels of one die and moves the code-0 delay by only 0.03 ps per kelvin.
+
+The full scale falls as the temperature rises, although the rppd resistors hardly move with it. At code 15 INV2 crosses when the line is at 0.49 V at -40 C, 0.53 V at 27 C and 0.56 V at 85 C (``delay_block`` at tt with ``--at temp=-40,27,85``, same commit), so the slow line edge of a high code reaches the crossing sooner when hot. The element's own full scale goes from 141.5 ps to 126.0 ps over that range.
+
+Budgets as simulated
+--------------------
+
+Every figure in this section is from the extracted element with its neighbours as schematics. Unless a table names another run, it comes from the whole runs named under Results.
+
+Jitter by stage
+~~~~~~~~~~~~~~~
+
+The jitter figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. Each leading-edge stage is biased at its switching threshold through its block's input, its output noise from 1 MHz to 20 GHz is taken from .noise less the devices upstream of it, and that is divided by the stage's slew in a code-15 transient. The stages are summed in rms. Figures in fs, from the ``jitter`` bench.
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin jitter
+   :end-before: .. end jitter
+
+Against the plan's budgets at ss_hot, the worst corner, in the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stages
+     - Budget
+     - ss_hot
+   * - Line stage (INV1, its resistors and the bank)
+     - 100 fs
+     - 139.4 fs
+   * - INV2
+     - 60 fs
+     - 91.1 fs
+   * - All other stages, rms
+     - 100 fs
+     - 143.4 fs
+   * - Channel
+     - 250 fs (specification)
+     - 219.8 fs
+
+Each group is over its own budget at ss_hot, and the channel still meets its row. The receiver's first stage (86.5 fs), the NOR (56.3 fs) and the driver's first stage (56.0 fs) are the largest of the other stages.
+
+Power by block
+~~~~~~~~~~~~~~
+
+The ``power`` bench gives the channel's average supply power at 100 MHz, 0.4715 mW at code 0 and 0.6238 mW at code 15 at tt, in the whole run. No run of the project splits it by block, so a scratch copy of the ``power`` bench with one supply ammeter for each block (the same trigger, codes, wire loads and load) was run at tt with ``signoff sim`` on commit bfd5d7c, whose cells are those of the whole run. It gives the same totals within 0.1 percent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Code 0 (mW)
+     - Code 15 (mW)
+   * - Receiver
+     - 0.077
+     - 0.077
+   * - Delay element
+     - 0.065
+     - 0.218
+   * - Former
+     - 0.031
+     - 0.031
+   * - Driver, with the 50 ohm load
+     - 0.299
+     - 0.299
+   * - Channel
+     - 0.472
+     - 0.624
+
+The plan's budget was about 0.5 mW at code 15, 0.2 mW of it for the load. The driver is sized for 0.5 V of peak at ss_hot, so the impulse reaches 0.78 V at tt and the driver with its load takes 0.3 mW. The delay element's 0.15 mW between codes 0 and 15 is the switched bank, whose 825 fF of units alone account for 0.12 mW.
+
+Delay element and plate gap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From the ``delay_block`` bench (the element driven by the receiver and loaded by the former) in the same run. The plate gap is the voltage of b0's plate less the line's when dly crosses mid-supply at code 15, that is 0.147, 0.237, 0.305 and 0.089 vdd at tt, ss_hot, ss_cold and ff_cold.
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin element
+   :end-before: .. end element
+
+The plan aimed at a gap of 0.1 vdd, which is met at ff_cold alone. At 1.08 V and -40 C neither device of the gate conducts well between about 0.45 and 0.58 V, so about two thirds of the gap at ss_cold is this dead band and not the gates' size (design notes, section Line stage, plate lag and jitter). Every unit lags alike, so DNL still passes, but a lumped capacitance does not describe the line. The behavioural model takes each code's capacitance from the charge that leaves the line in a transient instead.
+
+Mismatch
+~~~~~~~~
+
+``make mismatch JOBS=5`` on commit 223d109 ran the ``codes`` bench with 100 fixed-seed mismatch samples at tt and at ss_cold. The DNL and step figures are those that ``make mismatch`` printed. The full-scale, code-0 and smallest-step figures are printed by ``make plots`` from the same run's per-sample delays.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+   * - Samples
+     - 100
+     - 100
+   * - Non-positive steps, worst sample
+     - 0
+     - 0
+   * - Worst DNL, mean (LSB)
+     - 0.120
+     - 0.121
+   * - Worst DNL, sigma (LSB)
+     - 0.006
+     - 0.020
+   * - Worst DNL, worst sample (LSB)
+     - 0.135 (sample 95)
+     - 0.165 (sample 26)
+   * - Full scale, mean and sigma (ps)
+     - 140.9, 0.43
+     - 194.7, 0.71
+   * - Code-0 delay, mean and sigma (ps)
+     - 410.1, 2.19
+     - 624.0, 3.07
+   * - Smallest step in any sample (ps)
+     - 8.09
+     - 10.86
+
+The worst DNL is mostly systematic (0.124 LSB at tt without mismatch). The step to code 8 spreads the most, by 0.013 LSB (tt) and 0.022 LSB (ss_cold) in sigma. The code-0 delay spreads by about 0.2 LSB in sigma from channel to channel, which the start-up calibration must take out with the supply skew.
+
+.. figure:: datasheet_mismatch.png
+
+   Worst DNL of each sample and DNL of every step over the 100 samples at tt and at ss_cold, from the same mismatch run.
+
+Extracted wiring
+~~~~~~~~~~~~~~~~
+
+From ``signoff run signoff/kazdel_delay.toml`` in the runs named under Results. The net figures are summed from the extracted capacitors on each net in that run's netlist.
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin layout
+   :end-before: .. end layout
+
+The line's wiring moves the code-0 delay by about 16 ps and the full scale by less than 2 ps at tt against the element without wiring, because it adds the same charge at every code (design notes, section Layout of the delay element).
+
+Layout
+------
+
+.. figure:: kazdel_delay_layout.png
+
+   The delay element as drawn by ``layout/kazdel_delay.py`` (``make build``), plotted by ``doc/plot_layout.py``.
+
+One device row holds, from left to right, the four bit inverters, INV1's two rppd resistors, the reset inverter, INV1, the 15 slices and INV2 with the reset NMOS. The 16 cmim units (6 um square) stand above the slices in a 4 x 4 common-centroid array with one dummy, and the slices follow the array's column order, so each unit drops to a slice beneath its own column. The bottom plates (Metal5) go to vss, and a ptap ring surrounds the block. The centroid of every bit agrees with the array's, for b0 taken together with the dummy. The nets run on Metal2 tracks beneath the row, with the line on the track next to it.
+
+Behavioural model
+-----------------
+
+The Verilog-A model of the delay element is written as continuous equations and compiled with OpenVAF. A drive current, a function of the element's input and the line voltage, charges the line's capacitance for the code, and a second drive current, set by the line voltage, charges INV2's load, so that INV2's slope-dependent delay is in the model. Both are taken from block simulations at the same corner through the line port. Because the plates lag the line (see the plate gap above), each code's capacitance must come from the charge that leaves the line in a transient at that corner, and not from a lumped value.
+
+Two rows hold the model. ``model_full_scale`` (locked) holds its full scale within 5 percent of the extracted transistors at every corner. A project row holds the model's own full scale (``model.full_scale_ps``) to 80 to 240 ps, and the planted NMOS-only switch fault must fail it. The table below is generated from the model bench of the whole run. It reads "not run" because the run named under Results had no model bench, and it fills in when the tables are generated from a run that has one.
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin model
+   :end-before: .. end model
+
+The inter-channel skew table of four model channels at codes 0000, 0101, 1010 and 1111, with the steering angle it gives, is in ``doc/skew.rst``.
+
+Changes from the 0.18 um original
+---------------------------------
+
+The delay element is carried from a 0.18 um, 2 V design ("A CMOS 0.18 um 4-bit Programmable Delay Control for UWB Timed Array Beamforming Radar Application", de Oliveira et al., Section II). There, two static inverters are joined by a line that carries four binary-weighted capacitors (multiples of 1.5 fF), each switched by one 0.7 um NMOS. Post-layout, it gives 0 to 97.4 ps of delay (same paper, Section IV). At 1.2 V we changed the following.
+
+- Complementary transmission gates replace the NMOS switches. At 1.08 V, slow and cold, an NMOS switch charges its unit only to about 0.45 V, below INV2's trip point (0.6 vdd at ss_cold), so the unit would not slow the falling line edge. The gate's PMOS passes the unit's charge from vdd down to about its own threshold, and a small keeper holds an idle plate at vdd, so a slice that turns on while the line is high makes no stray impulse.
+- cap_cmim units in a common-centroid array replace drawn plates, for matching and a known corner spread (0.9 to 1.1 times typical). Each unit has its own slice, so every code is a sum of identical units and each switch is sized with its unit.
+- The bank is resized for the smaller swing and for the slices' off-state junction load, which stays on the line at every code and is part of the code-0 delay. The units grew from the plan's 14 fF to 55 fF for the line stage's jitter, and the gate's NMOS was scaled with them (2.4 um, PMOS 8 um).
+- An rppd resistor sets the line. INV1 pulls the line down through about 130 ohm of rppd in series with an 80 um NMOS, because the capacitor corners alone use up most of the 3 to 1 window that an inverter's own spread would need. The pull-up is a 48 um PMOS over about 69 ohm of rppd, which lowers its noise and still lets the line recover within 2 ns at ss_cold.
+- INV2's pull-down is a weak stack of three 0.15 um NMOS that keeps its trip point at 0.6 vdd or above, and it is too slow to reset dly within a 2 ns low time. A reset NMOS therefore holds dly low while the element's input is low. Its gate comes from a small N-heavy inverter on the input, which turns it off before the line falls.
+
+The drawn element is 282.0 um by 82.9 um against the original's 7 um by 16 um (same paper, Section II), mostly because of the 55 fF units.
