@@ -1055,3 +1055,10 @@ Mismatch
      - 0
 
 Every sample ran and every step was positive at both corners. The worst DNL is a third of the 0.5 LSB limit and inside the 0.25 LSB stretch row.
+
+Supply and temperature
+----------------------
+
+``make sensitivity`` on commit bf1c4f4 ran ``codes`` at tt over the supply at 27 C and over the temperature at 1.2 V, with the element extracted. The supply slope is what the review of the first landing found on the schematic, about 0.6 ps per mV at code 0 and 0.7 ps per mV at code 15. The temperature result was not expected from the plan's R x C picture. The full scale falls from 148.2 ps at -40 C to 133.8 ps at 85 C (-0.116 ps per kelvin), and the code-0 delay moves by only 4 ps, although the rppd body has a small temperature coefficient (170 ppm per kelvin in the kit's model).
+
+``delay_block`` at tt with ``--at temp=-40,27,85`` on the same commit shows the cause. At code 15 the line is at 0.493 V (-40 C), 0.527 V (27 C) and 0.565 V (85 C) when dly crosses mid-supply, so INV2 crosses sooner on the slow line edge when hot. The plate gap falls from 0.205 V to 0.150 V over the same range, so the plates follow the line more closely when hot, which alone would lengthen the delay. The crossing point outweighs it. The element's own full scale goes from 141.5 ps to 126.0 ps. Every corner meets its rows, so nothing was changed, and the datasheet gives the slopes.
