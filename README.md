@@ -84,7 +84,7 @@ The project needs ngspice, KLayout, Magic and netgen, the IHP SG13G2 PDK under `
 - `make test` runs what CI runs: the measurement tests (pytest), then `signoff run` on each configuration in `signoff/`.
 - `signoff sim signoff/kazdel.toml BENCH --corner tt` runs one bench at one corner while designing.
 - `make mismatch` runs the codes bench with 100 fixed-seed mismatch samples at tt and at ss_cold and prints the mean, sigma and worst DNL and steps. It takes about 40 minutes on 8 cores and is not part of CI. The last results are in the design notes.
-- `make sensitivity` runs the codes bench at tt over the supply (1.08, 1.2 and 1.32 V at 27 C) and the temperature (-40, 27 and 85 C at 1.2 V), and prints the code-0 and code-15 delays with their slopes in ps per mV and ps per kelvin. It takes about 7 minutes on one core and is not part of CI. The last results are in the datasheet.
+- `make sensitivity` runs the codes bench at tt over the supply (1.08, 1.2 and 1.32 V at 27 C) and the temperature (-40, 27 and 85 C at 1.2 V), and prints the code-0 and code-15 delays with their slopes in ps per mV and ps per kelvin. It runs six codes simulations and is not part of CI. The last results are in the datasheet.
 - `make plots` draws the datasheet's plots into `doc/` from the last whole `signoff run` and the last `make mismatch` in `build/`, and redraws the layout plot. It needs matplotlib and is not part of CI.
 
 ## Benches
@@ -105,4 +105,4 @@ The trigger comes from a 0 V to vdd source with 150 ps edges (10 to 90 percent) 
 
 ## Open items
 
-`signoff/pending` lists every row not met yet and every part not built yet: the line stage's jitter budget, the Verilog-A model with its bench, row and skew table, the planted NMOS-only switch fault, the logic fault (the channel has no logic until the serial code register of the four-channel macro exists), and the datasheet. The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix, and the review table (`doc/design_review.rst`) names the test or run that covers each review finding.
+`signoff/pending` lists every row not met yet and every part not built yet: the line stage's jitter budget, the Verilog-A model with its bench, row and skew table, the planted NMOS-only switch fault, and the logic fault (the channel has no logic until the serial code register of the four-channel macro exists). The datasheet (`doc/datasheet.rst`) gives the ports, operating conditions, trigger timing, every row at every corner, the budgets as simulated and the changes from the 0.18 um original. The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix, and the review table (`doc/design_review.rst`) names the test or run that covers each review finding.
