@@ -125,7 +125,6 @@ Notes on the table:
 - The mismatch rows run 20 fixed-seed samples at tt. The 100-sample runs are under Budgets.
 - Stretch rows gate nothing. The jitter stretch row is missed.
 - ``jitter_line_stage`` is the project's own budget for the line stage. It is missed at ss_hot and ss_cold and stands on the pending list with its attempts. The channel's jitter row is met.
-- ``model_full_scale`` has no bench yet (see Behavioural model).
 
 Delay and linearity
 ~~~~~~~~~~~~~~~~~~~
@@ -368,7 +367,7 @@ Behavioural model
 
 The Verilog-A model of the delay element is written as continuous equations and compiled with OpenVAF. A drive current, a function of the element's input and the line voltage, charges the line's capacitance for the code, and a second drive current, set by the line voltage, charges INV2's load, so that INV2's slope-dependent delay is in the model. Both are taken from block simulations at the same corner through the line port. Because the plates lag the line (see the plate gap above), each code's capacitance must come from the charge that leaves the line in a transient at that corner, and not from a lumped value.
 
-Two rows hold the model. ``model_full_scale`` (locked) holds its full scale within 5 percent of the extracted transistors at every corner. A project row holds the model's own full scale (``model.full_scale_ps``) to 80 to 240 ps, and the planted NMOS-only switch fault must fail it. The table below is generated from the model bench of the whole run. It reads "not run" because the run named under Results had no model bench, and it fills in when the tables are generated from a run that has one.
+Two rows hold the model. ``model_full_scale`` (locked) holds its full scale within 5 percent of the extracted transistors at every corner. A project row, ``model_full_scale_range``, holds the model's own full scale (``model.full_scale_ps``) to 80 to 240 ps, and the planted NMOS-only switch fault fails it. The ``model`` bench fits the model at each corner from the extracted element. DC tables give the two stages' drive currents, and a transient of the channel at each code gives the line capacitance as the charge that INV1 takes from the line before INV2 crosses, over that swing. Each code fires once (2 ns high, 2 ns low) before the measured edge, so every plate starts where its gate last left it. The effective unit is 41 to 53 fF over the corners, well under the 72.7 fF that a small-signal run gives at ss_cold (design notes, Behavioural model). The bench then runs the channel with the model in place of the element, and its full scale is that of the second of two edges 2 ns apart. From the model bench of the whole run:
 
 .. include:: datasheet_results.rst
    :start-after: .. begin model
@@ -381,7 +380,7 @@ Changes from the 0.18 um original
 
 The delay element is carried from a 0.18 um, 2 V design ("A CMOS 0.18 um 4-bit Programmable Delay Control for UWB Timed Array Beamforming Radar Application", de Oliveira et al., Section II). There, two static inverters are joined by a line that carries four binary-weighted capacitors (multiples of 1.5 fF), each switched by one 0.7 um NMOS. Post-layout, it gives 0 to 97.4 ps of delay (same paper, Section IV). At 1.2 V we changed the following.
 
-- Complementary transmission gates replace the NMOS switches. At 1.08 V, slow and cold, an NMOS switch charges its unit only to about 0.45 V, below INV2's trip point (0.6 vdd at ss_cold), so the unit would not slow the falling line edge. The gate's PMOS passes the unit's charge from vdd down to about its own threshold, and a small keeper holds an idle plate at vdd, so a slice that turns on while the line is high makes no stray impulse.
+- Complementary transmission gates replace the NMOS switches. At 1.2 V an NMOS switch with its gate at vdd conducts only once the line is about a threshold below the plate, which is after INV2's crossing (0.6 vdd at ss_cold), and between edges it recharges its unit only part of the way (0.53 V after 2 ns at ss_cold). The planted NMOS-only fault shows the result, a full scale of a few picoseconds at every corner (design notes, NMOS-only switch fault). The gate's PMOS passes the unit's charge from vdd down to about its own threshold, and a small keeper holds an idle plate at vdd, so a slice that turns on while the line is high makes no stray impulse.
 - cap_cmim units in a common-centroid array replace drawn plates, for matching and a known corner spread (0.9 to 1.1 times typical). Each unit has its own slice, so every code is a sum of identical units and each switch is sized with its unit.
 - The bank is resized for the smaller swing and for the slices' off-state junction load, which stays on the line at every code and is part of the code-0 delay. The units grew from the plan's 14 fF to 55 fF for the line stage's jitter, and the gate's NMOS was scaled with them (2.4 um, PMOS 8 um).
 - An rppd resistor sets the line. INV1 pulls the line down through about 130 ohm of rppd in series with an 80 um NMOS, because the capacitor corners alone use up most of the 3 to 1 window that an inverter's own spread would need. The pull-up is a 48 um PMOS over about 69 ohm of rppd, which lowers its noise and still lets the line recover within 2 ns at ss_cold.

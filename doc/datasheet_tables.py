@@ -114,7 +114,7 @@ def bench_figures(name, bench, corner):
 def view(name, bench, corners):
     """What a row's bench simulated, read from the netlists of its runs."""
     if bench == "model":
-        return "model"
+        return "model against the extracted element"
     texts = []
     for corner in corners:
         path = RUNS[name] / "spec" / bench / corner / "cells.spice"
@@ -262,9 +262,11 @@ def jitter_table(corners):
 
 def model_table(corners):
     figures = [("Model full scale (ps)", "full_scale_ps", 1),
-               ("Transistor full scale (ps)", "transistor_full_scale_ps", 1),
+               ("Extracted element's full scale (ps)", "transistor_full_scale_ps", 1),
                ("Model against transistors (percent)", "full_scale_error_pct", 1),
-               ("Plate gap at code 15 (V)", "plate_gap_v", 1)]
+               ("Line capacitance at code 0, C0 (fF)", "line_c0_ff", 1),
+               ("Effective unit, Cu (fF)", "line_cu_ff", 2),
+               ("Plate gap at code 15 (V)", "plate_gap_v", 3)]
     return figure_table("kazdel", "model", corners, figures, "Figure")
 
 

@@ -136,16 +136,24 @@ def tables(folder, header, cells, vdd):
 
 
 # ONE CODE AS TRANSISTORS
+PROBE_NETS = ["trig_src", "xdut.in_element", "xdut.line", "xdut.dly_element", "out"]
+PROBE_CURRENTS = ["v.xdut.vprobe_in#branch", "v.xdut.vprobe_out#branch"]
+
+
 def measure_code(folder, header, cells, channel, code, vdd, axis, table, plate):
     name = f"element_{code:02d}"
-    nets = ["trig_src", "xdut.in_element", "xdut.line", "xdut.dly_element", "out"] + ([plate] if plate else [])
-    currents = ["v.xdut.vprobe_in#branch", "v.xdut.vprobe_out#branch"]
-    vectors = [f"v({net})" for net in nets] + currents
-    control = [f"save {' '.join(nets)} {' '.join(currents)}", f"tran 1p {STOP:g} 0 2p", *write_control(vectors, f"{name}.txt")]
+    nets = PROBE_NETS + ([plate] if plate else [])
+    vectors = [f"v({net})" for net in nets] + PROBE_CURRENTS
+    control = [f"save {' '.join(nets)} {' '.join(PROBE_CURRENTS)}", f"tran 1p {STOP:g} 0 2p", *write_control(vectors, f"{name}.txt")]
     ngspice(folder, name, channel_circuit(header, cells, channel, "probe_channel", code, vdd), "\n".join(control))
-    wave = read_table(folder / f"{name}.txt")
-    time = wave["time"]
-    source, vin, line, vout = (column(wave, f"v({net})") for net in nets[:4])
+    return analyse_code(read_table(folder / f"{name}.txt"), code, vdd, axis, table, plate)
+
+
+def analyse_code(wave, code, vdd, axis, table, plate):
+    """Delay of the measured edge, and the line, input and output capacitances along it."""
+    currents = PROBE_CURRENTS
+    time = column(wave, "time")
+    source, vin, line, vout = (column(wave, f"v({net})") for net in PROBE_NETS[:4])
     after = time > MEASURED - PERIOD / 2
 
     def edge(value, level, what):
@@ -192,15 +200,17 @@ def fit_model(axis, table, measured, vdd):
     lines = np.array([measured[code]["line"] for code in codes])
     if np.any(lines <= 0):
         raise MeasurementError("a code's line capacitance is not positive")
-    unit, base = np.polyfit(codes, lines, 1)
-    parameters = {"c0": base, "cu": unit,
+    # The plates lag less behind a slower line, so the unit grows with the code, and a square term
+    # carries that bow.
+    square, unit, base = np.polyfit(codes, lines, 2)
+    parameters = {"c0": base, "cu": unit, "cq": square,
                   "cin": float(np.mean([measured[code]["input"] for code in codes])),
                   "cout": float(np.mean([measured[code]["output"] for code in codes]))}
     for prefix, values in (("p1", stage_one[0]), ("n1", stage_one[1]), ("p2", stage_two[0]), ("n2", stage_two[1])):
         parameters.update({f"{prefix}_{name}": value for name, value in values.items()})
     parameters.update({f"r_{name}": value for name, value in reset.items()})
     errors = {"stage_one": stage_one[2], "stage_two": stage_two[2], "reset": reset_error,
-              "line": float(np.max(np.abs(base + unit * codes - lines)) / unit)}
+              "line": float(np.max(np.abs(base + unit * codes + square * codes ** 2 - lines)) / unit)}
     return parameters, errors
 
 

@@ -17,8 +17,8 @@ module kazdel_delay_va(in, out, line, b0, b1, b2, b3, vdd, vss);
   // dly reset, on while in is low
   parameter real r_k = 0.4m, r_vt = 0.5, r_s = 0.02, r_vk = 0.2, r_m = 2;
 
-  // line, input and output capacitance; the line's per code
-  parameter real c0 = 200f, cu = 30f, cin = 150f, cout = 30f;
+  // line, input and output capacitance; the line's per code, with a square term for the plates' lag
+  parameter real c0 = 200f, cu = 30f, cq = 0, cin = 150f, cout = 30f;
 
   // Code pins read as a smooth step about mid-supply, over this width
   parameter real bit_width = 20m;
@@ -74,7 +74,7 @@ module kazdel_delay_va(in, out, line, b0, b1, b2, b3, vdd, vss);
     // CODE
     count = bit(V(b0, vss), vsup / 2, bit_width) + 2 * bit(V(b1, vss), vsup / 2, bit_width)
           + 4 * bit(V(b2, vss), vsup / 2, bit_width) + 8 * bit(V(b3, vss), vsup / 2, bit_width);
-    cline = c0 + count * cu;
+    cline = c0 + count * cu + count * count * cq;
 
     // STAGE ONE
     i_p1 = drive(vsup - vi, vsup - vl, p1_vt, p1_s, p1_k, p1_alpha, p1_vk0, p1_vk1, p1_m, p1_lam);

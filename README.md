@@ -77,9 +77,9 @@ The jitter figure is an estimate, because ngspice has no periodic noise analysis
 
 ## Set-up and use
 
-The project needs ngspice, KLayout, Magic and netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with numpy and pytest, and `signoff`, the project's sign-off command, which runs the benches at every corner and judges each figure against the limits in `signoff/kazdel.limits.toml`. The last line of a `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, which is printed by CI.
+The project needs ngspice, OpenVAF (which compiles the Verilog-A model), KLayout, Magic and netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with numpy and pytest, and `signoff`, the project's sign-off command, which runs the benches at every corner and judges each figure against the limits in `signoff/kazdel.limits.toml`. The last line of a `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, which is printed by CI.
 
-- `make build` draws the delay element from `layout/kazdel_delay.py` into `build/gds/kazdel_delay.gds`. Every row of `signoff/kazdel.toml` simulates the element as extracted from it, and `signoff/kazdel_delay.toml` adds its DRC, LVS and its own full-scale row.
+- `make build` draws the delay element from `layout/kazdel_delay.py` into `build/gds/kazdel_delay.gds` and compiles its Verilog-A model, `models/kazdel_delay.va`, into `build/osdi/kazdel_delay.osdi`. Every row of `signoff/kazdel.toml` simulates the element as extracted from it, and `signoff/kazdel_delay.toml` adds its DRC, LVS and its own full-scale row.
 - `make` draws the layout, runs the whole channel at tt and prints the delay at each code.
 - `make test` runs what CI runs: the measurement tests (pytest), then `signoff run` on each configuration in `signoff/`.
 - `signoff sim signoff/kazdel.toml BENCH --corner tt` runs one bench at one corner while designing.
@@ -101,9 +101,10 @@ The project needs ngspice, KLayout, Magic and netgen, the IHP SG13G2 PDK under `
 | former_block | the path from trigger to antenna feed at codes 0 and 15 | width_ps, peak_v, stray_v |
 | driver_block | receiver, former and driver into the antenna feed | peak_v, width_ps, rout_ohm |
 | timing | whole channel at 100 MHz, 20 and 80 percent duty, codes changing between edges | good_edges, stray_mv, shift_lsb |
+| model | fits the Verilog-A model to the element at the corner, then the channel at every code with the element and with the model (command bench) | full_scale_ps, transistor_full_scale_ps, full_scale_error_pct, plate_gap_v |
 
 The trigger comes from a 0 V to vdd source with 150 ps edges (10 to 90 percent) through 50 ohm, and the code pins are driven through 1 kohm. The edges are tanh-shaped (``benches/sources.spice``), because ngspice can step onto a pulse source's corner with a step of about 1e-21 s, on which the supply current does not converge at the slow corners. A delay runs from the trigger source's 50 percent point to the impulse's leading edge at half its own peak. The measurements are in the `kazdel` Python package, with known-answer tests in `tests/`.
 
 ## Open items
 
-`signoff/pending` lists every row not met yet and every part not built yet: the line stage's jitter budget, the Verilog-A model with its bench, row and skew table, the planted NMOS-only switch fault, and the logic fault (the channel has no logic until the serial code register of the four-channel macro exists). The datasheet (`doc/datasheet.rst`) gives the ports, operating conditions, trigger timing, every row at every corner, the budgets as simulated and the changes from the 0.18 um original. The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix, and the review table (`doc/design_review.rst`) names the test or run that covers each review finding.
+`signoff/pending` lists every row not met yet and every part not built yet. Its one row is the line stage's own jitter budget, missed at the slow corners, with its attempts. The channel has no logic, because the code pins are static, so no logic fault, reset test or flow applies until the serial code register of the four-channel macro exists. The datasheet (`doc/datasheet.rst`) gives the ports, operating conditions, trigger timing, every row at every corner, the budgets as simulated and the changes from the 0.18 um original. The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix, and the review table (`doc/design_review.rst`) names the test or run that covers each review finding.
