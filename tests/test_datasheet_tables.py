@@ -83,7 +83,7 @@ def test_missing_figures_are_not_run_and_never_zero(monkeypatch, tmp_path):
     table = rows(tables.specification_table(["kazdel"])[0])
     assert table[1][3] == tables.MISSING
     model = table[2]
-    assert model[2:] == [tables.MISSING] * 5 + ["model"]
+    assert model[2:] == [tables.MISSING] * 5 + ["model against the extracted element"]
     assert "0" not in model[2:]
 
 
