@@ -13,7 +13,7 @@ STARTS = ((0.35, 1.3, 0.1), (0.3, 1.8, 0.2), (0.4, 1.1, 0.03))
 # Bounds keep a parameter that the table hardly constrains (the weak stack's threshold, say) from
 # running to a value whose exponential overflows in the simulator.
 BOUNDS = {"vt": (-0.5, 1.5), "s": (0.015, 0.2), "alpha": (0.5, 3.0), "vk0": (0.001, 1.0), "vk1": (0.0, 2.0),
-          "m": (1.0, 8.0), "lam": (-0.5, 1.0), "vk": (0.01, 1.0)}
+          "m": (1.0, 8.0), "lam": (-0.2, 1.0), "vk": (0.01, 1.0)}
 
 
 def softplus(x):
@@ -26,9 +26,13 @@ def knee(vd, vk, m):
 
 
 def drive(vg, vd, vt, s, k, alpha, vk0, vk1, m, lam):
-    """Channel current of one pull-up or pull-down, gate and drain voltages taken from its own rail."""
+    """Channel current of one pull-up or pull-down, gate and drain voltages taken from its own rail.
+
+    It is odd in vd, so a node driven past its rail is pulled back. With lam * vd in place of
+    lam * |vd| the current would vanish again at vd = -1/lam, a false rest point (4.8 V on the line).
+    """
     overdrive = s * softplus((vg - vt) / s)
-    return k * overdrive ** alpha * knee(vd, vk0 + vk1 * overdrive, m) * (1.0 + lam * vd)
+    return k * overdrive ** alpha * knee(vd, vk0 + vk1 * overdrive, m) * (1.0 + lam * np.abs(vd))
 
 
 def reset(vin, vout, k, vt, s, vk, m):

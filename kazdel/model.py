@@ -225,15 +225,23 @@ def model_text(parameters):
 # ONE CODE AS THE MODEL
 def model_delay(folder, header, cells, channel, code, vdd):
     name = f"model_{code:02d}"
-    control = ["save trig_src out", f"tran 1p {STOP:g} 0 2p", *write_control(["v(trig_src)", "v(out)"], f"{name}.txt")]
+    vectors = ["v(trig_src)", "v(out)", "v(xdut.line)", "v(xdut.dly)"]
+    control = ["save trig_src out xdut.line xdut.dly", f"tran 1p {STOP:g} 0 2p", *write_control(vectors, f"{name}.txt")]
     extra = f".include {folder / 'model.spice'}"
     ngspice(folder, name, channel_circuit(header, cells, channel, "model_channel", code, vdd, extra), "\n".join(control))
     wave = read_table(folder / f"{name}.txt")
-    delays, counts = delay.code_delays(wave["time"], column(wave, "v(trig_src)"), column(wave, "v(out)"),
-                                       [(MEASURED - PERIOD / 2, STOP)], vdd, IMPULSE_FLOOR * vdd)
-    if counts[0] != 1:
-        raise MeasurementError(f"model at code {code}: the measured edge gives {counts[0]} impulses, not one")
-    return delays[0]
+
+    # The model must rest where the element does, or its first edge is not the element's.
+    line, dly = column(wave, "v(xdut.line)")[0], column(wave, "v(xdut.dly)")[0]
+    if abs(line - vdd) > 0.01 * vdd or abs(dly) > 0.01 * vdd:
+        raise MeasurementError(f"model at code {code} rests with the line at {line:.3f} V and dly at {dly:.3f} V")
+
+    windows = [(0.0, MEASURED - PERIOD / 2), (MEASURED - PERIOD / 2, STOP)]
+    delays, counts = delay.code_delays(column(wave, "time"), column(wave, "v(trig_src)"), column(wave, "v(out)"),
+                                       windows, vdd, IMPULSE_FLOOR * vdd)
+    if list(counts) != [1, 1]:
+        raise MeasurementError(f"model at code {code}: the two edges give {list(counts)} impulses, not one each")
+    return delays[1]
 
 
 def main():

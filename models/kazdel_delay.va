@@ -53,7 +53,7 @@ module kazdel_delay_va(in, out, line, b0, b1, b2, b3, vdd, vss);
     real overdrive;
     begin
       overdrive = s * softplus((vg - vt) / s);
-      drive = k * pow(overdrive, alpha) * knee(vd, vk0 + vk1 * overdrive, m) * (1 + lam * vd);
+      drive = k * pow(overdrive, alpha) * knee(vd, vk0 + vk1 * overdrive, m) * (1 + lam * abs(vd));
     end
   endfunction
 

@@ -141,3 +141,10 @@ def test_channel_variants_swap_only_the_element():
     assert "vprobe_in rx in_element 0" in probed and "vprobe_out dly_element dly 0" in probed
     with pytest.raises(MeasurementError):
         model.model_channel(channel.replace("xdelay", "xother"))
+
+
+def test_drive_is_odd_in_its_drain_voltage():
+    vd = np.linspace(0, 5, 51)
+    forward = fit.drive(VDD, vd, **UP)
+    assert np.allclose(fit.drive(VDD, -vd, **UP), -forward)
+    assert np.all(forward[1:] > 0)
