@@ -268,6 +268,8 @@ def main():
         print(f"model_delay_code_{code:02d}_ps = {modelled[code] * 1e12:.2f}")
     print(f"line_c0_ff = {parameters['c0'] * 1e15:.2f}")
     print(f"line_cu_ff = {parameters['cu'] * 1e15:.3f}")
+    print(f"line_cq_ff = {parameters['cq'] * 1e15:.4f}")
+    print(f"line_unit_ff = {(parameters['cu'] + 15 * parameters['cq']) * 1e15:.3f}")
     print(f"line_fit_error_lsb = {errors['line']:.3f}")
     print(f"input_c_ff = {parameters['cin'] * 1e15:.2f}")
     print(f"output_c_ff = {parameters['cout'] * 1e15:.2f}")
