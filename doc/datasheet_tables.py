@@ -265,8 +265,8 @@ def model_table(corners):
                ("Extracted element's full scale (ps)", "transistor_full_scale_ps", 1),
                ("Model against transistors (percent)", "full_scale_error_pct", 1),
                ("Line capacitance at code 0, C0 (fF)", "line_c0_ff", 1),
-               ("Mean unit from code 0 to 15 (fF)", "line_unit_ff", 2),
-               ("Plate gap at code 15 (V)", "plate_gap_v", 3)]
+               ("Mean unit from code 0 to 15 (fF)", "line_unit_ff", 1),
+               ("Plate gap at code 15 (V)", "plate_gap_v", 1)]
     return figure_table("kazdel", "model", corners, figures, "Figure")
 
 

@@ -1113,19 +1113,23 @@ The model bench, run with ``signoff sim signoff/kazdel.toml model --corner ss_co
 Behavioural model
 -----------------
 
-``models/kazdel_delay.va`` describes the delay element with the cell's ports in two continuous stages. INV1 is a pull-up and a pull-down drive current, each a function of its gate and drain voltages, into the line capacitance C0 + n Cu, where n is read from b0 to b3 as a smooth step about mid-supply. INV2 is the same pair of drive currents set by the line and out voltages, into its own output capacitance and whatever the channel hangs on out. The dly reset is a pull-down on out that turns on as in falls. A drive current is k times a softened overdrive raised to a power, over a knee in its drain voltage that widens with the overdrive, with a small output slope. The bank's charge is counted from vdd, so a code change while the line rests moves no charge, as in the slices, where an idle plate is held at vdd.
+``models/kazdel_delay.va`` describes the delay element with the cell's ports in two continuous stages. INV1 is a pull-up and a pull-down drive current, each a function of its gate and drain voltages, into the line capacitance C0 + n Cu + n^2 Cq, where n is read from b0 to b3 as a smooth step about mid-supply. INV2 is the same pair of drive currents set by the line and out voltages, into its own output capacitance and whatever the channel hangs on out. The dly reset is a pull-down on out that turns on as in falls. A drive current is k times a softened overdrive raised to a power, over a knee in its drain voltage that widens with the overdrive, with a small output slope. The bank's charge is counted from vdd, so a code change while the line rests moves no charge, as in the slices, where an idle plate is held at vdd.
 
 The ``model`` bench fits the model at each corner from the netlist that signoff simulates there, so the element is extracted:
 
 - DC tables of INV1's current into the line over in and line, of INV2's current into out over line and out with in high, and of the same with the line high over in and out, which gives the reset.
 - A transient of the whole channel at each of the 16 codes, with 0 V probes on the element's input and output. The trigger fires once (2 ns high, 2 ns low, the fastest use) so that every plate starts where the gate last left it, and the second edge is measured.
 - The line capacitance of a code is the charge that INV1 takes from the line between the start of the input edge and INV2's crossing, read from the DC table along the transient's own path, over the line's swing in that time. The input and output capacitances are found the same way from the probe currents.
-- C0 and Cu are a least-squares line through the 16 codes. Each pair of drive currents is fitted to its table by Levenberg-Marquardt from three starting shapes. INV2's NMOS stack carries about a hundredth of its PMOS's current, so each side is fitted on its own rail first.
-- The fitted parameters go to ``model.spice`` in the run's own folder, and the channel is run again at every code with the model in place of the element.
+- C0, Cu and Cq are a least-squares parabola through the 16 codes. Each pair of drive currents is fitted to its table by Levenberg-Marquardt from three starting shapes. INV2's NMOS stack carries about a hundredth of its PMOS's current, so each side is fitted on its own rail first.
+- The fitted parameters go to ``model.spice`` in the run's own folder, and the channel is run again at every code with the model in place of the element. The bench fails if the model does not rest with the line at vdd and dly low, or if either edge gives other than one impulse.
 
-We first took the capacitance as the small-signal one. At ss_cold an AC run of the extracted element at code 0 and 15 gives 72.7 fF a unit at 0.54 V on the line, because the gates' junctions and the plate wiring add to the 60.5 fF cmim. The model with that unit crossed late, with 333.7 ps of full scale against 193.8 ps on the transistors (72 percent). The cause is the plate lag (Line stage, plate lag and jitter). When INV2 crosses, the plates are still well above the line, so the line has given up much less charge than a lumped capacitor would. The charge taken along the transient's own path gives 40.7 fF a unit at ss_cold, 46.6 fF at ss_hot, 51.4 fF at tt and 53.5 fF at ff_cold, and the model then meets the transistors within 1 percent (the table below). The slowest corner has the widest plate gap and the smallest effective unit.
+Three failures on the way:
 
-Figures of ``signoff sim signoff/kazdel.toml model`` at the four corners, element extracted, receiver, former and driver schematic:
+- We first took the capacitance as the small-signal one. At ss_cold an AC run of the extracted element at codes 0 and 15 gives 72.7 fF a unit at 0.54 V on the line, because the gates' junctions and the plate wiring add to the 60.5 fF cmim. The model with that unit crossed late, with 333.7 ps of full scale against 193.8 ps on the transistors (72 percent). The cause is the plate lag (Line stage, plate lag and jitter). When INV2 crosses, the plates are still well above the line, so the line has given up much less charge than a lumped capacitor would. The charge taken along the transient's own path fixes it. The mean unit from code 0 to 15 is then 40.7 fF at ss_cold, 46.6 fF at ss_hot, 51.4 fF at tt and 53.5 fF at ff_cold, and the slowest corner, with the widest plate gap, has the smallest.
+- A straight line C0 + n Cu met the row (0.27 to 0.83 percent, ``signoff sim`` of the model bench at the four corners on commit b2fcd57), but its steps shrank with the code while the transistors' grow, so ``make skew`` on commit d632a62 showed the model's pair angles falling (23.4, 21.8 and 20.8 degrees at tt) where the transistors' rise (21.3, 22.3 and 22.6). The measured capacitance is convex in the code (steps of 42 fF at the bottom and 57 fF at the top at tt), because the slower line of a higher code gives the lagging plates more time to follow it before INV2 crosses. The square term carries that, and the model's pair angles now rise as the transistors' do (``doc/skew.rst``).
+- The drive current first had its output slope as (1 + lam vd), which changes sign at vd = -1/lam. The operating point found that false rest, with the line at 4.8 V, so the model's first edge started from there, and the bench, which measured only the second edge, did not see it. The slope is now (1 + lam |vd|), which keeps the current odd in vd, a known-answer test holds that, and the bench checks the model's rest.
+
+Figures of the ``model`` bench in the whole ``signoff run signoff/kazdel.toml`` on commit 3cfa08f, element extracted, receiver, former and driver schematic:
 
 .. list-table::
    :header-rows: 1
@@ -1141,21 +1145,21 @@ Figures of ``signoff sim signoff/kazdel.toml model`` at the four corners, elemen
      - 193.81
      - 104.95
    * - Full scale, model (ps)
-     - 140.48
-     - 184.39
-     - 192.51
-     - 105.82
+     - 140.06
+     - 183.83
+     - 191.83
+     - 105.61
    * - Error (percent)
-     - 0.27
-     - 0.46
-     - 0.67
-     - 0.83
+     - 0.57
+     - 0.77
+     - 1.02
+     - 0.63
    * - C0 (fF)
-     - 364.5
-     - 356.7
-     - 359.9
-     - 380.6
-   * - Cu (fF)
+     - 378.2
+     - 370.2
+     - 367.6
+     - 389.6
+   * - Mean unit, code 0 to 15 (fF)
      - 51.41
      - 46.58
      - 40.69
@@ -1168,10 +1172,12 @@ Figures of ``signoff sim signoff/kazdel.toml model`` at the four corners, elemen
    * - Largest INV1 fit error (percent of the largest current)
      - 2.63
      - 2.80
-     - 2.31
+     - 2.64
      - 2.12
 
-The model's code-0 delay is 3.7 to 6.6 ps early at every corner, and that offset cancels in the full scale. Its capacitance is a straight line in the code, yet its delays still bow (endpoint INL 0.31, 0.28, 0.20 and 0.32 LSB at tt, ss_hot, ss_cold and ff_cold, against 0.26, 0.30, 0.19 and 0.14 on the transistors). We take this bow to come mostly from INV2's delay, which grows with the line's slope, but did not separate it further. Its DNL is 0.06 to 0.10 LSB. The transistor full scale of this bench is that of the second of two edges 2 ns apart, and it comes within 2 ps of the codes bench, where each code fires once after a long low time.
+The model's code-0 delay is 2.4 to 2.7 ps early at every corner, and that offset cancels in the full scale. Its endpoint INL is 0.13, 0.20, 0.11 and 0.06 LSB at tt, ss_hot, ss_cold and ff_cold, against 0.26, 0.30, 0.19 and 0.14 on the transistors, because a parabola cannot follow the dip at code 8 or the larger steps of b2. The transistor full scale of this bench is that of the second of two edges 2 ns apart, and it comes within 2 ps of the codes bench, where each code fires once after a long low time.
+
+In the same run the planted NMOS-only switch fault was caught by ``model_full_scale_range``: the model's full scale fell to between 2.85 ps (ff_cold) and 6.57 ps (ss_cold).
 
 Supply and temperature
 ----------------------

@@ -42,7 +42,7 @@ The shift is largest after 2 ns low at the slow corners, where the line is still
 
 ## Results
 
-The figures below come from one `signoff run signoff/kazdel.toml` on commit 223d109. The delay element is simulated as extracted from its layout (Magic, capacitance only), and the receiver, former and driver as schematics (kit devices with the kit's junction estimates and cparasitic wire loads). There is no model yet. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs). The margin is the distance to the nearer limit at the worst corner.
+The figures below come from one `signoff run signoff/kazdel.toml` on commit 3cfa08f. The delay element is simulated as extracted from its layout (Magic, capacitance only), and the receiver, former and driver as schematics (kit devices with the kit's junction estimates and cparasitic wire loads). The model row compares the Verilog-A model, fitted at each corner to the extracted element, with that element in the same channel. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs). The margin is the distance to the nearer limit at the worst corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Worst | Margin |
 |---|---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ The figures below come from one `signoff run signoff/kazdel.toml` on commit 223d
 | Impulse peak (V) | at least 0.4 | 0.775 | 0.535 | 0.575 | 1.009 | ss_hot | 0.135 V |
 | Added rms jitter at code 15, estimate from .noise (fs) | 250 | 148.5 | 219.8 | 153.2 | 100.1 | ss_hot | 30.2 fs |
 | Average supply power, 100 MHz (mW) | 1.5 | 0.624 | | | | tt | 0.876 mW |
-| Model full scale against the transistors | 5 percent | | | | | | no model yet |
+| Model full scale against the extracted element (percent) | 5 | 0.57 | 0.77 | 1.02 | 0.63 | ss_cold | 3.98 |
 
 Over 20 fixed-seed mismatch samples at tt every step was positive and the worst DNL was 0.126 LSB. The stretch rows give jitter 219.8 fs at ss_hot (stretch limit 100 fs, missed) and DNL 0.137 LSB (stretch limit 0.25 LSB, met).
 
@@ -70,8 +70,11 @@ The project's own rows, from the same run:
 | Receiver input charge (fF) | 10 | 8.23 | 7.80 | 7.83 | 8.67 |
 | Smallest stage gain at the jitter bias | at least 1 | 1.36 | 1.07 | 1.28 | 1.76 |
 | Line stage jitter (fs) | 100 | 91.2 | 139.4 | 102.8 | 57.5 |
+| Model's own full scale (ps) | 80 to 240 | 140.06 | 183.83 | 191.83 | 105.61 |
 
 The line stage misses its own 100 fs budget at both slow corners and is on the pending list with its attempts. The delay element is drawn in 282.0 um by 82.9 um, and ``signoff run signoff/kazdel_delay.toml`` passes DRC, LVS and the element's own full-scale row (the table's first row, extracted). Its wiring holds 592 fF in all, 90 fF of it on the line.
+
+The Verilog-A model (`models/kazdel_delay.va`) is fitted by the `model` bench at each corner from the extracted element, and its full scale is held to the element's within 5 percent and to 80 to 240 ps of its own. `make skew` runs four model channels on one trigger and writes their skew and steering angle to `doc/skew.rst`. Three planted faults are caught in the same runs: an even-length former delay fails the impulse width, the gate PMOS held off in every slice (schematic and layout) collapses the model's own full scale to 2.85 to 6.57 ps, and one unit on the wrong bit in the layout fails LVS.
 
 The jitter figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. Each stage is biased at its switching threshold through its block's input, its output noise from 1 MHz to 20 GHz is taken from .noise less the devices upstream of it, and that is divided by the stage's slew in a code-15 transient. The stages are summed in rms.
 
