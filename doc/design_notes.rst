@@ -1177,6 +1177,8 @@ Figures of the ``model`` bench in the whole ``signoff run signoff/kazdel.toml`` 
 
 The model's code-0 delay is 2.4 to 2.7 ps early at every corner, and that offset cancels in the full scale. Its endpoint INL is 0.13, 0.20, 0.11 and 0.06 LSB at tt, ss_hot, ss_cold and ff_cold, against 0.26, 0.30, 0.19 and 0.14 on the transistors, because a parabola cannot follow the dip at code 8 or the larger steps of b2. The transistor full scale of this bench is that of the second of two edges 2 ns apart, and it comes within 2 ps of the codes bench, where each code fires once after a long low time.
 
+The model's nodes were compared with the element's at ss_cold and ss_hot, code 15, over both edges of the model bench's transient (a scratch copy of its deck with rx, line, dly and pulse saved). The model rests at vdd on the line and 0 V on dly, and both edges give one impulse. The model's line falls to 0 V without the element's slow tail, because the plates that keep discharging into the element's line after INV2 has crossed are not in it. It also recovers sooner after the falling trigger edge (1.02 V against 0.82 V 0.5 ns later at ss_cold), since its capacitance is the one that the falling edge sees, so dly falls sooner too. The model describes the delay of a rising trigger edge and is not a model of the trigger-history row.
+
 In the same run the planted NMOS-only switch fault was caught by ``model_full_scale_range``: the model's full scale fell to between 2.85 ps (ff_cold) and 6.57 ps (ss_cold).
 
 Supply and temperature
