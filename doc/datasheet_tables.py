@@ -1,5 +1,4 @@
 import argparse
-import csv
 import hashlib
 import json
 import math
@@ -8,6 +7,10 @@ import subprocess
 import sys
 import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from kazdel.mismatch import read_values  # noqa: E402
+from kazdel.waveform import MeasurementError  # noqa: E402
 
 SOURCE = "doc/datasheet_tables.py"
 OUTPUT = Path("doc/datasheet_results.rst")
@@ -49,10 +52,9 @@ def configuration(name):
 def run_values(name):
     path = RUNS[name] / "spec" / "values.csv"
     try:
-        with open(path, newline="") as handle:
-            records = list(csv.DictReader(handle))
-    except OSError as error:
-        raise RunError(f"cannot read {path}: {error}") from error
+        records = read_values(path)
+    except MeasurementError as error:
+        raise RunError(str(error)) from error
     values = {}
     for record in records:
         try:

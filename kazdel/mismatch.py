@@ -9,15 +9,19 @@ from .waveform import MeasurementError
 ROWS = ("dnl_mismatch", "steps_positive_mismatch")
 
 
-def sample_values(path, row):
-    """Values of one row over the mismatch samples of a values table, in sample order."""
+def read_values(path):
+    """The records of a signoff values table (spec/values.csv)."""
     try:
         with open(path, newline="") as handle:
-            records = list(csv.DictReader(handle))
+            return list(csv.DictReader(handle))
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error}") from error
+
+
+def sample_values(path, row):
+    """Values of one row over the mismatch samples of a values table, in sample order."""
     samples = {}
-    for record in records:
+    for record in read_values(path):
         if record.get("row") != row or " sample " not in (record.get("where") or ""):
             continue
         number = record["where"].rsplit(" ", 1)[1]

@@ -3,26 +3,14 @@ import pytest
 
 from kazdel import sensitivity
 from kazdel.waveform import MeasurementError
+from synthetic import write_codes
 
 
 def write_run(folder, vdd, temp, delays, drop=None):
     """A codes run folder: its deck's corner lines and one triangular impulse after each rising trigger."""
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text(f"KAZDEL channel\n.temp {temp}\n.param vdd={vdd}\n.end\n")
-    time = np.arange(0, 96e-9, 1e-12)
-    phase = time % 6e-9
-    source = np.clip((phase - 3e-9) / 187.5e-12, 0, 1) * vdd
-    source[phase > 4.5e-9] = 0
-    output = np.zeros_like(time)
-    for code, value in enumerate(delays):
-        if code == drop:
-            continue
-        centre = code * 6e-9 + 3e-9 + 93.75e-12 + value + 70e-12
-        output = np.maximum(output, np.clip(0.5 * (1 - np.abs(time - centre) / 140e-12), 0, None))
-    rows = np.column_stack([time, source, output, np.full_like(time, vdd)])
-    with open(folder / "codes.txt", "w") as handle:
-        handle.write(" time v(trig_src) v(out) v(vdd)\n")
-        np.savetxt(handle, rows, fmt="%.10e")
+    write_codes(folder / "codes.txt", delays, drop, vdd)
 
 
 def delays_at(code_0, code_15):
