@@ -1,16 +1,16 @@
 .subckt kazdel_delay_slice line bit bitn vdd vss
-xn line bit plate vss sg13_lv_nmos w=2.4u l=0.13u $ scaled with the 55 fF unit, carries it once the line is below about 0.45 V
-xp line bitn plate vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ carries the unit in the upper part of the swing, where the NMOS is off
+xn line bit plate vss sg13_lv_nmos w=5.28u l=0.13u ng=2 $ scaled with the unit, carries it once the line is below about 0.45 V
+xp line bitn plate vdd sg13_lv_pmos w=17.6u l=0.13u ng=5 $ carries the unit in the upper part of the swing, where the NMOS is off
 xkeep plate bit vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ holds an idle plate at vdd
-xc plate vss cap_cmim w=6u l=6u $ 55 fF unit, four times the first size to bring line jitter down
+xc plate vss cap_cmim w=8.93u l=8.93u $ 121 fF unit, the line scaled by 2.2 for its jitter
 .ends kazdel_delay_slice
 
 .subckt kazdel_delay in out line b0 b1 b2 b3 vdd vss
 * INV1
-xr2 vdd pullup vss rppd w=16u l=4u b=0 $ about 70 ohm, as much degeneration as the 2 ns line recovery allows at ss_cold
-xp1 line in pullup vdd sg13_lv_pmos w=48u l=0.13u ng=12 $ wide enough that the resistor sets most of the pull-up
-xn1 line in source vss sg13_lv_nmos w=80u l=0.13u ng=32 $ keeps its on-resistance a small part of the pull-down
-xr1 source vss vss rppd w=16u l=7.6u b=0 $ about 130 ohm, sets the falling line edge with the bank, re-centred after the gate NMOS grew
+xr2 vdd pullup vss rppd w=35.2u l=4u b=0 $ about 32 ohm, as much degeneration as the 2 ns line recovery allows at ss_cold
+xp1 line in pullup vdd sg13_lv_pmos w=105.6u l=0.13u ng=30 $ wide enough that the resistor sets most of the pull-up
+xn1 line in source vss sg13_lv_nmos w=176u l=0.13u ng=44 $ keeps its on-resistance a small part of the pull-down
+xr1 source vss vss rppd w=35.2u l=8.2u b=0 $ about 63 ohm, sets the falling line edge with the bank
 
 * BANK
 xs0 line b0 bn0 vdd vss kazdel_delay_slice
@@ -43,12 +43,12 @@ xni inb in vss vss sg13_lv_nmos w=1u l=0.13u
 xnr out inb vss vss sg13_lv_nmos w=1u l=0.13u $ out within 2 mV of ground after 2 ns low at ss, against INV2's PMOS on a line still short of vdd
 
 * BIT COMPLEMENTS
-xpb0 bn0 b0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 $ widths follow the slice count, so every gate sees the same drive
-xnb0 bn0 b0 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-xpb1 bn1 b1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=8
-xnb1 bn1 b1 vss vss sg13_lv_nmos w=4u l=0.13u ng=4
-xpb2 bn2 b2 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=16
-xnb2 bn2 b2 vss vss sg13_lv_nmos w=8u l=0.13u ng=8
-xpb3 bn3 b3 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=32
-xnb3 bn3 b3 vss vss sg13_lv_nmos w=16u l=0.13u ng=16
+xpb0 bn0 b0 vdd vdd sg13_lv_pmos w=8.8u l=0.13u ng=4 $ widths follow the slice count, so every gate sees the same drive
+xnb0 bn0 b0 vss vss sg13_lv_nmos w=4.4u l=0.13u ng=2
+xpb1 bn1 b1 vdd vdd sg13_lv_pmos w=17.6u l=0.13u ng=8
+xnb1 bn1 b1 vss vss sg13_lv_nmos w=8.8u l=0.13u ng=4
+xpb2 bn2 b2 vdd vdd sg13_lv_pmos w=35.2u l=0.13u ng=16
+xnb2 bn2 b2 vss vss sg13_lv_nmos w=17.6u l=0.13u ng=8
+xpb3 bn3 b3 vdd vdd sg13_lv_pmos w=70.4u l=0.13u ng=32
+xnb3 bn3 b3 vss vss sg13_lv_nmos w=35.2u l=0.13u ng=16
 .ends kazdel_delay
