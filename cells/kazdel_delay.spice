@@ -1,7 +1,7 @@
 .subckt kazdel_delay_slice line bit bitn vdd vss
 xn line bit plate vss sg13_lv_nmos w=5.28u l=0.13u ng=2 $ scaled with the unit, carries it once the line is below about 0.45 V
 xp line bitn plate vdd sg13_lv_pmos w=17.6u l=0.13u ng=5 $ carries the unit in the upper part of the swing, where the NMOS is off
-xkeep plate bit vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ holds an idle plate at vdd
+xkeep plate bit vdd vdd sg13_lv_pmos w=1.32u l=0.13u $ scaled with the unit, so a plate left low by a code change is back at vdd in about 2 ns
 xc plate vss cap_cmim w=8.93u l=8.93u $ 121 fF unit, the line scaled by 2.2 for its jitter
 .ends kazdel_delay_slice
 
