@@ -3,7 +3,7 @@ KAZDEL delay channel
 
 KAZDEL is one channel of the transmitter of an ultra-wideband timed-array radio, built on IHP SG13G2 with sg13_lv devices and one 1.2 V supply. A rising edge on trig is delayed by a static 4-bit code and leaves as a single positive impulse into a 50 ohm antenna feed with 0.3 pF in parallel. A full-scale delay of at least 80 ps at the outer element of a four-element, half-wave-spaced array at 4 GHz steers the beam about 12 degrees off broadside.
 
-The channel is four blocks in series. The receiver is four tapered inverters. In the delay element, INV1 pulls a line down through a kit rppd resistor, and 15 identical slices hang on the line, each a complementary transmission gate and a 55 fF cap_cmim unit. Bit k switches 2^k slices, so every code is a sum of units. INV2 turns the falling line edge into a rising edge (dly). The former makes the impulse from dly with an inverter, a three-inverter delay with one RC stage and a NOR, and the driver is four inverters into the antenna feed. Only the rising trigger edge makes an impulse. The falling edge resets the channel.
+The channel is four blocks in series. The receiver is four tapered inverters. In the delay element, INV1 pulls a line down through a kit rppd resistor, and 15 identical slices hang on the line, each a complementary transmission gate and a 121 fF cap_cmim unit. Bit k switches 2^k slices, so every code is a sum of units. INV2 turns the falling line edge into a rising edge (dly). The former makes the impulse from dly with an inverter, a three-inverter delay with one RC stage and a NOR, and the driver is four inverters into the antenna feed. Only the rising trigger edge makes an impulse. The falling edge resets the channel.
 
 The line is not a pure R x C discharge. The plates lag the line through their gates, and INV2's crossing depends on its transistors, so the delay follows the supply and the transistors as well as the resistor and the units.
 
@@ -247,23 +247,23 @@ Against the plan's budgets at ss_hot, the worst corner, in the same run:
      - ss_hot
    * - Line stage (INV1, its resistors and the bank)
      - 100 fs
-     - 139.4 fs
+     - 95.1 fs
    * - INV2
      - 60 fs
-     - 91.1 fs
+     - 84.9 fs
    * - All other stages, rms
      - 100 fs
-     - 143.4 fs
+     - 142.0 fs
    * - Channel
      - 250 fs (specification)
-     - 219.8 fs
+     - 190.9 fs
 
-Each group is over its own budget at ss_hot, and the channel still meets its row. The receiver's first stage (86.5 fs), the NOR (56.3 fs) and the driver's first stage (56.0 fs) are the largest of the other stages.
+The line stage meets its budget, which is also a project row (``jitter_line_stage``). INV2 and the other stages are over the plan's budgets at ss_hot, and the channel still meets its row. The receiver's first stage (90.6 fs), the NOR (56.5 fs) and the driver's first stage (56.0 fs) are the largest of the other stages.
 
 Power by block
 ~~~~~~~~~~~~~~
 
-The ``power`` bench gives the channel's average supply power at 100 MHz, 0.4715 mW at code 0 and 0.6238 mW at code 15 at tt, in the whole run. No run of the project splits it by block, so a scratch copy of the ``power`` bench with one supply ammeter for each block (the same trigger, codes, wire loads and load) was run at tt with ``signoff sim`` on commit bfd5d7c, whose cells are those of the whole run. It gives the same totals within 0.1 percent.
+The ``power`` bench gives the channel's average supply power at 100 MHz, POWER0 mW at code 0 and POWER15 mW at code 15 at tt, in the whole run. No run of the project splits it by block, so a scratch copy of the ``power`` bench with one supply ammeter for each block (the same trigger, codes, wire loads and load) was run at tt with ``signoff sim`` on commit 429d474, whose cells are those of the whole run. It gives the same totals within 0.1 percent.
 
 .. list-table::
    :header-rows: 1
@@ -272,11 +272,11 @@ The ``power`` bench gives the channel's average supply power at 100 MHz, 0.4715 
      - Code 0 (mW)
      - Code 15 (mW)
    * - Receiver
-     - 0.077
-     - 0.077
+     - 0.161
+     - 0.162
    * - Delay element
-     - 0.065
-     - 0.218
+     - 0.112
+     - 0.434
    * - Former
      - 0.031
      - 0.031
@@ -284,15 +284,15 @@ The ``power`` bench gives the channel's average supply power at 100 MHz, 0.4715 
      - 0.299
      - 0.299
    * - Channel
-     - 0.472
-     - 0.624
+     - 0.603
+     - 0.925
 
-The plan's budget was about 0.5 mW at code 15, 0.2 mW of it for the load. The driver is sized for 0.5 V of peak at ss_hot, so the impulse reaches 0.78 V at tt and the driver with its load takes 0.3 mW. The delay element's 0.15 mW between codes 0 and 15 is the switched bank, whose 825 fF of units alone account for 0.12 mW.
+The plan's budget was about 0.5 mW at code 15, 0.2 mW of it for the load. The driver is sized for 0.5 V of peak at ss_hot, so the impulse reaches 0.78 V at tt and the driver with its load takes 0.3 mW. The delay element's 0.32 mW between codes 0 and 15 is the switched bank, whose 1.8 pF of units alone account for 0.26 mW. The line was scaled by 2.2 for its jitter, and with it INV1 and the receiver's later stages, which is why the element and the receiver take about twice what they did before (0.218 and 0.077 mW at code 15 on commit bfd5d7c).
 
 Delay element and plate gap
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From the ``delay_block`` bench (the element driven by the receiver and loaded by the former) in the same run. The plate gap is the voltage of b0's plate less the line's when dly crosses mid-supply at code 15, that is 0.147, 0.237, 0.305 and 0.089 vdd at tt, ss_hot, ss_cold and ff_cold.
+From the ``delay_block`` bench (the element driven by the receiver and loaded by the former) in the same run. The plate gap is the voltage of b0's plate less the line's when dly crosses mid-supply at code 15, that is 0.155, 0.247, 0.318 and 0.093 vdd at tt, ss_hot, ss_cold and ff_cold.
 
 .. include:: datasheet_results.rst
    :start-after: .. begin element
@@ -303,7 +303,7 @@ The plan aimed at a gap of 0.1 vdd, which is met at ff_cold alone. At 1.08 V and
 Mismatch
 ~~~~~~~~
 
-``make mismatch JOBS=5`` on commit 223d109 ran the ``codes`` bench with 100 fixed-seed mismatch samples at tt and at ss_cold. The DNL and step figures are those that ``make mismatch`` printed. The full-scale, code-0 and smallest-step figures are printed by ``make plots`` from the same run's per-sample delays.
+``make mismatch JOBS=5`` on commit 223d109 ran the ``codes`` bench with 100 fixed-seed mismatch samples at tt and at ss_cold. That commit is before the line was scaled by 2.2 (55 fF units), and the 100-sample run was not repeated on the scaled line. On the scaled line, the whole run's 20 fixed-seed samples at tt give a worst DNL of 0.146 LSB with every step positive. The DNL and step figures are those that ``make mismatch`` printed. The full-scale, code-0 and smallest-step figures are printed by ``make plots`` from the same run's per-sample delays.
 
 .. list-table::
    :header-rows: 1
@@ -336,11 +336,11 @@ Mismatch
      - 8.09
      - 10.86
 
-The worst DNL is mostly systematic (0.124 LSB at tt without mismatch). The step to code 8 spreads the most, by 0.013 LSB (tt) and 0.022 LSB (ss_cold) in sigma. The code-0 delay spreads by about 0.2 LSB in sigma from channel to channel, which the start-up calibration must take out with the supply skew.
+On that commit the worst DNL is mostly systematic (0.124 LSB at tt without mismatch). The step to code 8 spreads the most, by 0.013 LSB (tt) and 0.022 LSB (ss_cold) in sigma. The code-0 delay spreads by about 0.2 LSB in sigma from channel to channel, which the start-up calibration must take out with the supply skew.
 
 .. figure:: datasheet_mismatch.png
 
-   Worst DNL of each sample and DNL of every step over the 100 samples at tt and at ss_cold, from the same mismatch run.
+   Worst DNL of each sample and DNL of every step over the 100 samples at tt and at ss_cold, from the same mismatch run on commit 223d109, before the line was scaled.
 
 Extracted wiring
 ~~~~~~~~~~~~~~~~
@@ -351,7 +351,7 @@ From ``signoff run signoff/kazdel_delay.toml`` in the runs named under Results. 
    :start-after: .. begin layout
    :end-before: .. end layout
 
-The line's wiring moves the code-0 delay by about 16 ps and the full scale by less than 2 ps at tt against the element without wiring, because it adds the same charge at every code (design notes, section Layout of the delay element).
+At the element's first drawn size the line's wiring moved the code-0 delay by about 16 ps and the full scale by less than 2 ps at tt against the element without wiring, because it adds the same charge at every code (design notes, section Layout of the delay element). That comparison was not repeated for the line scaled by 2.2.
 
 Layout
 ------
@@ -360,7 +360,7 @@ Layout
 
    The delay element as drawn by ``layout/kazdel_delay.py`` (``make build``), plotted by ``doc/plot_layout.py``.
 
-One device row holds, from left to right, the four bit inverters, INV1's two rppd resistors, the reset inverter, INV1, the 15 slices and INV2 with the reset NMOS. The 16 cmim units (6 um square) stand above the slices in a 4 x 4 common-centroid array with one dummy, and the slices follow the array's column order, so each unit drops to a slice beneath its own column. The bottom plates (Metal5) go to vss, and a ptap ring surrounds the block. The centroid of every bit agrees with the array's, for b0 taken together with the dummy. The nets run on Metal2 tracks beneath the row, with the line on the track next to it.
+One device row holds, from left to right, the four bit inverters, INV1's two rppd resistors, the reset inverter, INV1, the 15 slices and INV2 with the reset NMOS. The 16 cmim units (8.93 um square) stand above the slices in a 4 x 4 common-centroid array with one dummy, and the slices follow the array's column order, so each unit drops to a slice beneath its own column. The bottom plates (Metal5) go to vss, and a ptap ring surrounds the block. The centroid of every bit agrees with the array's, for b0 taken together with the dummy. The nets run on Metal2 tracks beneath the row, with the line on the track next to it.
 
 Behavioural model
 -----------------
@@ -382,8 +382,8 @@ The delay element is carried from a 0.18 um, 2 V design ("A CMOS 0.18 um 4-bit P
 
 - Complementary transmission gates replace the NMOS switches. At 1.2 V an NMOS switch with its gate at vdd conducts only once the line is about a threshold below the plate, which is after INV2's crossing (0.6 vdd at ss_cold), and between edges it recharges its unit only part of the way (0.53 V after 2 ns at ss_cold). The planted NMOS-only fault shows the result, a full scale of a few picoseconds at every corner (design notes, NMOS-only switch fault). The gate's PMOS passes the unit's charge from vdd down to about its own threshold, and a small keeper holds an idle plate at vdd, so a slice that turns on while the line is high makes no stray impulse.
 - cap_cmim units in a common-centroid array replace drawn plates, for matching and a known corner spread (0.9 to 1.1 times typical). Each unit has its own slice, so every code is a sum of identical units and each switch is sized with its unit.
-- The bank is resized for the smaller swing and for the slices' off-state junction load, which stays on the line at every code and is part of the code-0 delay. The units grew from the plan's 14 fF to 55 fF for the line stage's jitter, and the gate's NMOS was scaled with them (2.4 um, PMOS 8 um).
-- An rppd resistor sets the line. INV1 pulls the line down through about 130 ohm of rppd in series with an 80 um NMOS, because the capacitor corners alone use up most of the 3 to 1 window that an inverter's own spread would need. The pull-up is a 48 um PMOS over about 69 ohm of rppd, which lowers its noise and still lets the line recover within 2 ns at ss_cold.
+- The bank is resized for the smaller swing and for the slices' off-state junction load, which stays on the line at every code and is part of the code-0 delay. The units grew from the plan's 14 fF to 121 fF for the line stage's jitter, which for a fixed R x C falls only as the square root of the line capacitance, and the gate's devices were scaled with them (NMOS 5.28 um, PMOS 17.6 um).
+- An rppd resistor sets the line. INV1 pulls the line down through about 63 ohm of rppd in series with a 176 um NMOS, because the capacitor corners alone use up most of the 3 to 1 window that an inverter's own spread would need. The pull-up is a 105.6 um PMOS over about 32 ohm of rppd, which lowers its noise and still lets the line recover within 2 ns at ss_cold.
 - INV2's pull-down is a weak stack of three 0.15 um NMOS that keeps its trip point at 0.6 vdd or above, and it is too slow to reset dly within a 2 ns low time. A reset NMOS therefore holds dly low while the element's input is low. Its gate comes from a small N-heavy inverter on the input, which turns it off before the line falls.
 
 The drawn element is 282.0 um by 82.9 um against the original's 7 um by 16 um (same paper, Section II), mostly because of the 55 fF units.

@@ -81,8 +81,8 @@ Second review
    * - S1
      - Biased at its switching threshold, INV1's saturated NMOS isolates the resistor from the line, so the line noise is gamma A0 kT/C and not kT/C. With gamma A0 of 10 the line stage alone reaches about 260 fs at ss_hot.
      - serious
-     - The case held. INV1's gamma A0 at threshold measured about 30 at ss_hot (mostly its PMOS, flicker included), and the line stage gave 314 fs at the plan's scale. The line was scaled by four (55 fF units, about 135 ohm of rppd, INV1 and the gates with them), which gives 154 fs at ss_hot. The channel meets 250 fs at every corner, and the line stage's own 100 fs budget is still missed and listed.
-     - ``jitter`` at every corner, project row ``jitter_line_stage`` (on the pending list).
+     - The case held. INV1's gamma A0 at threshold measured about 30 at ss_hot (mostly its PMOS, flicker included), and the line stage gave 314 fs at the plan's scale. The line was scaled by four (55 fF units, about 135 ohm of rppd, INV1 and the gates with them), which gave 154 fs at ss_hot. With the element drawn, it was scaled by 2.2 more (121 fF units, about 63 ohm of rppd, INV1, the gates and the receiver's later stages with them), which gives 95.1 fs at ss_hot on the extracted element, so the line stage's own 100 fs budget is met at every corner.
+     - ``jitter`` at every corner, project row ``jitter_line_stage`` (design notes, Line scaled for its jitter).
    * - S2
      - At DC the NOR sees a and its complement, so its output stays low at every level of the former's input and .noise reports almost nothing for it.
      - serious
