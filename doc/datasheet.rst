@@ -7,7 +7,7 @@ The channel is four blocks in series. The receiver is four tapered inverters. In
 
 The line is not a pure R x C discharge. The plates lag the line through their gates, and INV2's crossing depends on its transistors, so the delay follows the supply and the transistors as well as the resistor and the units.
 
-Only the delay element is drawn (282.0 um by 82.9 um). The receiver, former and driver exist as schematics, and the channel carries estimated wire loads between the blocks: 5 fF on rx, 3 fF on dly, 5 fF on pulse and 20 fF on out. A layout of the whole channel must keep within these loads, or the channel must be run again on it.
+Only the delay element is drawn (354.1 um by 95.4 um). The receiver, former and driver exist as schematics, and the channel carries estimated wire loads between the blocks: 5 fF on rx, 3 fF on dly, 5 fF on pulse and 20 fF on out. A layout of the whole channel must keep within these loads, or the channel must be run again on it.
 
 Ports
 -----
@@ -124,7 +124,7 @@ Notes on the table:
 - ``delay_block_full_scale`` appears twice, once from each configuration, with the same figures.
 - The mismatch rows run 20 fixed-seed samples at tt. The 100-sample runs are under Budgets.
 - Stretch rows gate nothing. The jitter stretch row is missed.
-- ``jitter_line_stage`` is the project's own budget for the line stage. It is missed at ss_hot and ss_cold and stands on the pending list with its attempts. The channel's jitter row is met.
+- ``jitter_line_stage`` is the project's own budget for the line stage. The line was scaled by 2.2 to meet it (design notes, Line scaled for its jitter).
 
 Delay and linearity
 ~~~~~~~~~~~~~~~~~~~
@@ -161,7 +161,7 @@ From the ``impulse`` bench in the same run, into 50 ohm in parallel with 0.3 pF.
 Supply and temperature
 ----------------------
 
-``make sensitivity`` on commit bf1c4f4 ran the ``codes`` bench at tt over the supply at 27 C and over the temperature at 1.2 V, with the element extracted and its neighbours as schematics. The slopes are least-squares fits over the three points.
+``make sensitivity`` on commit 3692833 ran the ``codes`` bench at tt over the supply at 27 C and over the temperature at 1.2 V, with the element extracted and its neighbours as schematics. The slopes are least-squares fits over the three points.
 
 .. list-table::
    :header-rows: 1
@@ -173,29 +173,29 @@ Supply and temperature
      - Full scale (ps)
    * - 1.08 V
      - 27 C
-     - 499.1
-     - 653.4
-     - 154.3
+     - 523.4
+     - 676.9
+     - 153.5
    * - 1.2 V
      - 27 C
-     - 410.3
-     - 551.1
-     - 140.8
+     - 431.1
+     - 572.2
+     - 141.1
    * - 1.32 V
      - 27 C
-     - 349.9
-     - 478.4
-     - 128.4
+     - 368.7
+     - 498.2
+     - 129.5
    * - 1.2 V
      - -40 C
-     - 413.3
-     - 561.5
-     - 148.2
+     - 433.7
+     - 581.7
+     - 148.0
    * - 1.2 V
      - 85 C
-     - 409.3
-     - 543.0
-     - 133.8
+     - 431.0
+     - 565.5
+     - 134.5
 
 .. list-table::
    :header-rows: 1
@@ -205,23 +205,23 @@ Supply and temperature
      - Code 15
      - Full scale
    * - Supply (ps per mV)
-     - -0.622
-     - -0.729
-     - -0.108
+     - -0.645
+     - -0.745
+     - -0.100
    * - Temperature (ps per kelvin)
-     - -0.032
-     - -0.148
-     - -0.116
+     - -0.022
+     - -0.130
+     - -0.108
 
-The delay falls by about 0.6 ps for every millivolt of supply at code 0 and 0.7 ps at code 15. The schematic of the first landing gave the same (495 and 347 ps of code-0 delay, 155.9 and 130.3 ps of full scale at 1.08 and 1.32 V), so the drawn element has not changed the supply slope.
+The delay falls by about 0.64 ps for every millivolt of supply at code 0 and 0.74 ps at code 15. The schematic of the first landing gave about 0.6 ps per mV (495 and 347 ps of code-0 delay, 155.9 and 130.3 ps of full scale at 1.08 and 1.32 V), so neither the drawn element nor the scaled line has changed the supply slope much.
 
 For the array this means:
 
-- Channels on separate supply branches see a difference in their supplies as skew. A 10 mV difference moves the code-0 delay by about 6 ps and the code-15 delay by about 7 ps, about 0.7 LSB (9.4 ps at tt). The static part must be taken out by the start-up calibration of the four-channel macro, and the channels should share one supply branch where they can.
-- Supply noise slower than the delay itself moves each impulse by the same slope. By that slope, 0.1 mV rms on vdd is about 70 fs rms at code 15, against 250 fs for the whole channel, so the channel needs a quiet, well-decoupled supply.
-- The full scale changes by about 0.08 percent per mV and 0.08 percent per kelvin at tt, so the steering angle of a code drifts with them. Temperature is common to the channels of one die and moves the code-0 delay by only 0.03 ps per kelvin.
+- Channels on separate supply branches see a difference in their supplies as skew. A 10 mV difference moves the code-0 delay by about 6.4 ps and the code-15 delay by about 7.4 ps, about 0.8 LSB (9.4 ps at tt). The static part must be taken out by the start-up calibration of the four-channel macro, and the channels should share one supply branch where they can.
+- Supply noise slower than the delay itself moves each impulse by the same slope. By that slope, 0.1 mV rms on vdd is about 75 fs rms at code 15, against 250 fs for the whole channel, so the channel needs a quiet, well-decoupled supply.
+- The full scale changes by about 0.07 percent per mV and 0.08 percent per kelvin at tt, so the steering angle of a code drifts with them. Temperature is common to the channels of one die and moves the code-0 delay by only 0.02 ps per kelvin.
 
-The full scale falls as the temperature rises, although the rppd resistors hardly move with it. At code 15 INV2 crosses when the line is at 0.49 V at -40 C, 0.53 V at 27 C and 0.56 V at 85 C (``delay_block`` at tt with ``--at temp=-40,27,85``, same commit), so the slow line edge of a high code reaches the crossing sooner when hot. The element's own full scale goes from 141.5 ps to 126.0 ps over that range.
+The full scale falls as the temperature rises, although the rppd resistors hardly move with it. At code 15 INV2 crosses when the line is at 0.49 V at -40 C, 0.53 V at 27 C and 0.56 V at 85 C (``delay_block`` at tt with ``--at temp=-40,27,85`` on commit bf1c4f4, before the line was scaled), so the slow line edge of a high code reaches the crossing sooner when hot. The element's own full scale went from 141.5 ps to 126.0 ps over that range on that commit.
 
 Budgets as simulated
 --------------------
@@ -263,7 +263,7 @@ The line stage meets its budget, which is also a project row (``jitter_line_stag
 Power by block
 ~~~~~~~~~~~~~~
 
-The ``power`` bench gives the channel's average supply power at 100 MHz, POWER0 mW at code 0 and POWER15 mW at code 15 at tt, in the whole run. No run of the project splits it by block, so a scratch copy of the ``power`` bench with one supply ammeter for each block (the same trigger, codes, wire loads and load) was run at tt with ``signoff sim`` on commit 429d474, whose cells are those of the whole run. It gives the same totals within 0.1 percent.
+The ``power`` bench gives the channel's average supply power at 100 MHz, 0.6026 mW at code 0 and 0.9250 mW at code 15 at tt, in the whole run. No run of the project splits it by block, so a scratch copy of the ``power`` bench with one supply ammeter for each block (the same trigger, codes, wire loads and load) was run at tt with ``signoff sim`` on commit 429d474, whose cells are those of the whole run. It gives the same totals within 0.1 percent.
 
 .. list-table::
    :header-rows: 1
@@ -367,7 +367,7 @@ Behavioural model
 
 The Verilog-A model of the delay element is written as continuous equations and compiled with OpenVAF. A drive current, a function of the element's input and the line voltage, charges the line's capacitance for the code, and a second drive current, set by the line voltage, charges INV2's load, so that INV2's slope-dependent delay is in the model. Both are taken from block simulations at the same corner through the line port. Because the plates lag the line (see the plate gap above), each code's capacitance must come from the charge that leaves the line in a transient at that corner, and not from a lumped value.
 
-Two rows hold the model. ``model_full_scale`` (locked) holds its full scale within 5 percent of the extracted transistors at every corner. A project row, ``model_full_scale_range``, holds the model's own full scale (``model.full_scale_ps``) to 80 to 240 ps, and the planted NMOS-only switch fault fails it. The ``model`` bench fits the model at each corner from the extracted element. DC tables give the two stages' drive currents, and a transient of the channel at each code gives the line capacitance as the charge that INV1 takes from the line before INV2 crosses, over that swing. Each code fires once (2 ns high, 2 ns low) before the measured edge, so every plate starts where its gate last left it. The effective unit is 41 to 53 fF over the corners, well under the 72.7 fF that a small-signal run gives at ss_cold (design notes, Behavioural model). The bench then runs the channel with the model in place of the element, and its full scale is that of the second of two edges 2 ns apart. From the model bench of the whole run:
+Two rows hold the model. ``model_full_scale`` (locked) holds its full scale within 5 percent of the extracted transistors at every corner. A project row, ``model_full_scale_range``, holds the model's own full scale (``model.full_scale_ps``) to 80 to 240 ps, and the planted NMOS-only switch fault fails it. The ``model`` bench fits the model at each corner from the extracted element. DC tables give the two stages' drive currents, and a transient of the channel at each code gives the line capacitance as the charge that INV1 takes from the line before INV2 crosses, over that swing. Each code fires once (2 ns high, 2 ns low) before the measured edge, so every plate starts where its gate last left it. The mean unit from code 0 to 15 is 84 to 112 fF over the corners against the 121 fF drawn. At the element's first drawn size a small-signal run gave 72.7 fF a unit at ss_cold, against 40.7 fF from the charge, and a model built on it crossed 72 percent late (design notes, Behavioural model). The bench then runs the channel with the model in place of the element, and its full scale is that of the second of two edges 2 ns apart. From the model bench of the whole run:
 
 .. include:: datasheet_results.rst
    :start-after: .. begin model
@@ -386,4 +386,4 @@ The delay element is carried from a 0.18 um, 2 V design ("A CMOS 0.18 um 4-bit P
 - An rppd resistor sets the line. INV1 pulls the line down through about 63 ohm of rppd in series with a 176 um NMOS, because the capacitor corners alone use up most of the 3 to 1 window that an inverter's own spread would need. The pull-up is a 105.6 um PMOS over about 32 ohm of rppd, which lowers its noise and still lets the line recover within 2 ns at ss_cold.
 - INV2's pull-down is a weak stack of three 0.15 um NMOS that keeps its trip point at 0.6 vdd or above, and it is too slow to reset dly within a 2 ns low time. A reset NMOS therefore holds dly low while the element's input is low. Its gate comes from a small N-heavy inverter on the input, which turns it off before the line falls.
 
-The drawn element is 282.0 um by 82.9 um against the original's 7 um by 16 um (same paper, Section II), mostly because of the 55 fF units.
+The drawn element is 354.1 um by 95.4 um against the original's 7 um by 16 um (same paper, Section II), mostly because of the 121 fF units and INV1.

@@ -1181,6 +1181,49 @@ The model's nodes were compared with the element's at ss_cold and ss_hot, code 1
 
 In the same run the planted NMOS-only switch fault was caught by ``model_full_scale_range``: the model's full scale fell to between 2.85 ps (ff_cold) and 6.57 ps (ss_cold).
 
+The table above is from the element at its first drawn size. After the line was scaled by 2.2 (Line scaled for its jitter), the whole ``signoff run signoff/kazdel.toml`` on commit 3692833 gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Full scale, transistors (ps)
+     - 141.13
+     - 184.19
+     - 191.54
+     - 105.76
+   * - Full scale, model (ps)
+     - 139.17
+     - 180.97
+     - 188.09
+     - 105.89
+   * - Error (percent)
+     - 1.39
+     - 1.75
+     - 1.80
+     - 0.12
+   * - C0 (fF)
+     - 726.4
+     - 712.3
+     - 707.4
+     - 746.6
+   * - Mean unit, code 0 to 15 (fF)
+     - 106.9
+     - 96.5
+     - 84.1
+     - 111.8
+   * - Plate gap at INV2's crossing, code 15 (V)
+     - 0.186
+     - 0.267
+     - 0.343
+     - 0.124
+
+The error grew from at most 1.02 to at most 1.80 percent and stays inside 5. The planted NMOS-only fault in the same run takes the model's full scale to between 2.84 ps (ff_cold) and 6.15 ps.
+
 Supply and temperature
 ----------------------
 

@@ -42,7 +42,7 @@ The shift is largest after 2 ns low at the slow corners, where the line is still
 
 ## Results
 
-The figures below come from one `signoff run signoff/kazdel.toml` on commit FINALCOMMIT. The delay element is simulated as extracted from its layout (Magic, capacitance only), and the receiver, former and driver as schematics (kit devices with the kit's junction estimates and cparasitic wire loads). The model row compares the Verilog-A model, fitted at each corner to the extracted element, with that element in the same channel. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs). The margin is the distance to the nearer limit at the worst corner.
+The figures below come from one `signoff run signoff/kazdel.toml` on commit 3692833. The delay element is simulated as extracted from its layout (Magic, capacitance only), and the receiver, former and driver as schematics (kit devices with the kit's junction estimates and cparasitic wire loads). The model row compares the Verilog-A model, fitted at each corner to the extracted element, with that element in the same channel. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs). The margin is the distance to the nearer limit at the worst corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Worst | Margin |
 |---|---|---|---|---|---|---|---|
@@ -72,9 +72,9 @@ The project's own rows, from the same run:
 | Line stage jitter (fs) | 100 | 62.7 | 95.1 | 69.2 | 39.7 |
 | Model's own full scale (ps) | 80 to 240 | 139.17 | 180.97 | 188.09 | 105.89 |
 
-The line was scaled by 2.2 for the line stage's own 100 fs budget, which it now meets at every corner (design notes, Line scaled for its jitter). The delay element is drawn in AREA, and ``signoff run signoff/kazdel_delay.toml`` passes DRC, LVS and the element's own full-scale row (the table's first row, extracted). Its wiring holds WIRING_TOTAL in all, WIRING_LINE of it on the line.
+The line was scaled by 2.2 for the line stage's own 100 fs budget, which it now meets at every corner (design notes, Line scaled for its jitter). The delay element is drawn in 354.1 um by 95.4 um, and ``signoff run signoff/kazdel_delay.toml`` passes DRC, LVS and the element's own full-scale row (the table's first row, extracted). Its wiring holds 812 fF in all, 149 fF of it on the line.
 
-The Verilog-A model (`models/kazdel_delay.va`) is fitted by the `model` bench at each corner from the extracted element, and its full scale is held to the element's within 5 percent and to 80 to 240 ps of its own. `make skew` runs four model channels on one trigger and writes their skew and steering angle to `doc/skew.rst`. Three planted faults are caught in the same runs: an even-length former delay fails the impulse width, the gate PMOS held off in every slice (schematic and layout) collapses the model's own full scale to FAULTFS, and one unit on the wrong bit in the layout fails LVS.
+The Verilog-A model (`models/kazdel_delay.va`) is fitted by the `model` bench at each corner from the extracted element, and its full scale is held to the element's within 5 percent and to 80 to 240 ps of its own. `make skew` runs four model channels on one trigger and writes their skew and steering angle to `doc/skew.rst`. Three planted faults are caught in the same runs: an even-length former delay fails the impulse width, the gate PMOS held off in every slice (schematic and layout) collapses the model's own full scale to 2.84 to 6.15 ps, and one unit on the wrong bit in the layout fails LVS.
 
 The jitter figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. Each stage is biased at its switching threshold through its block's input, its output noise from 1 MHz to 20 GHz is taken from .noise less the devices upstream of it, and that is divided by the stage's slew in a code-15 transient. The stages are summed in rms.
 
