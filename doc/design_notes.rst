@@ -1230,3 +1230,83 @@ Supply and temperature
 ``make sensitivity`` on commit bf1c4f4 ran ``codes`` at tt over the supply at 27 C and over the temperature at 1.2 V, with the element extracted. The supply slope is what the review of the first landing found on the schematic, about 0.6 ps per mV at code 0 and 0.7 ps per mV at code 15. The temperature result was not expected from the plan's R x C picture. The full scale falls from 148.2 ps at -40 C to 133.8 ps at 85 C (-0.116 ps per kelvin), and the code-0 delay moves by only 4 ps, although the rppd body has a small temperature coefficient (170 ppm per kelvin in the kit's model).
 
 ``delay_block`` at tt with ``--at temp=-40,27,85`` on the same commit shows the cause. At code 15 the line is at 0.493 V (-40 C), 0.527 V (27 C) and 0.565 V (85 C) when dly crosses mid-supply, so INV2 crosses sooner on the slow line edge when hot. The plate gap falls from 0.205 V to 0.150 V over the same range, so the plates follow the line more closely when hot, which alone would lengthen the delay. The crossing point outweighs it. The element's own full scale goes from 141.5 ps to 126.0 ps. Every corner meets its rows, so nothing was changed, and the datasheet gives the slopes.
+
+Line scaled for its jitter
+--------------------------
+
+With the whole specification built, the line stage's own budget (``jitter_line_stage``, 100 fs) was the one row still missed, at 139.4 fs (ss_hot) and 102.8 fs (ss_cold) on the extracted element. For a fixed R x C the stage's jitter falls only as the square root of the line capacitance (Line stage attempts), so the line was scaled by 2.2 and R x C was kept:
+
+- The unit is 121 fF (cap_cmim 8.93 um square), and the gate's NMOS and PMOS are 5.28 um and 17.6 um.
+- The keeper is 1.32 um. At 0.6 um, a plate left low by a code change did not get back to vdd within the 2 ns low time, which the waveform review of the scaled line showed at the slow corners.
+- INV1 is a 105.6 um PMOS over about 32 ohm of rppd (35.2 um by 4 um) and a 176 um NMOS over about 63 ohm (35.2 um by 8.2 um, re-centred for the full scale).
+- The bit inverters are 2.2 times wider. INV2 and the dly reset are unchanged.
+- The receiver's stages 2 to 4 are twice as wide (its output PMOS 120 um), for the larger INV1 gate. Its input stage is unchanged, so the input charge row does not move.
+
+The factor was chosen from scratch runs of the jitter bench at ss_hot, which are not kept. Before the layout was redrawn, the line stage was 96.0 fs for a factor of 2.0, 93.8 fs for 2.1, 91.7 fs for 2.2 and 86.2 fs for 2.5, with the receiver unchanged. With the layout redrawn and extracted it was 96.9 fs for 2.1 and 95.2 fs for 2.2, so the drawn wiring costs about 4 fs. We kept 2.2, which leaves about 5 fs.
+
+The whole ``signoff run signoff/kazdel.toml`` on commit 3692833 ends SIGNOFF PASS, and ``signoff run signoff/kazdel_delay.toml`` passes DRC, LVS, the element's own full-scale row and the layout fault. Extracted element, before (commit 3cfa08f) and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Line stage jitter (fs), before
+     - 91.2
+     - 139.4
+     - 102.8
+     - 57.5
+   * - Line stage jitter (fs), after
+     - 62.7
+     - 95.1
+     - 69.2
+     - 39.7
+   * - Channel jitter (fs), before
+     - 148.5
+     - 219.8
+     - 153.2
+     - 100.1
+   * - Channel jitter (fs), after
+     - 130.8
+     - 190.9
+     - 130.7
+     - 92.4
+   * - Full scale (ps), before
+     - 140.8
+     - 186.2
+     - 194.5
+     - 104.9
+   * - Full scale (ps), after
+     - 141.1
+     - 185.0
+     - 192.1
+     - 105.7
+   * - DNL (LSB), after
+     - 0.137
+     - 0.157
+     - 0.119
+     - 0.090
+   * - Endpoint INL (LSB), after
+     - 0.305
+     - 0.415
+     - 0.309
+     - 0.174
+   * - Delay shift against a long low (LSB), after
+     - 0.003
+     - 0.056
+     - 0.043
+     - 0.002
+   * - Receiver edge (ps), after
+     - 25.1
+     - 36.9
+     - 33.9
+     - 17.4
+
+The code-0 delay at tt went from 410.3 ps to 431.1 ps, and the INL bow grew by about a third. The average supply power at tt went from 0.624 to 0.925 mW at code 15 (limit 1.5 mW). The element is 354.1 um by 95.4 um (33791 um^2, from 23377), and its wiring holds 812 fF, 149 fF of it on the line (from 592 and 90 fF).
+
+The model bench's transistor runs at ss_cold and ss_hot were read node by node over both edges (in, line, b0's plate, dly, out). Before the measured edge the line and b0's plate are within 4 mV of vdd at ss_cold and 5 mV at ss_hot, and dly is back at 0 V 1.5 ns before it. The falling trigger edge pulls the line about 50 mV below ground through INV1's gate-drain capacitance, and it recovers from there.
+
+Not repeated on the scaled line: the 100-sample ``make mismatch`` run (its figures in the datasheet are from commit 223d109, and the whole run's 20 samples at tt give a worst DNL of 0.146 LSB), the crossings outside the four corners, and the element-temperature scratch run of the datasheet's supply and temperature section.
