@@ -384,6 +384,6 @@ The delay element is carried from a 0.18 um, 2 V design ("A CMOS 0.18 um 4-bit P
 - cap_cmim units in a common-centroid array replace drawn plates, for matching and a known corner spread (0.9 to 1.1 times typical). Each unit has its own slice, so every code is a sum of identical units and each switch is sized with its unit.
 - The bank is resized for the smaller swing and for the slices' off-state junction load, which stays on the line at every code and is part of the code-0 delay. The units grew from the plan's 14 fF to 121 fF for the line stage's jitter, which for a fixed R x C falls only as the square root of the line capacitance, and the gate's devices were scaled with them (NMOS 5.28 um, PMOS 17.6 um).
 - An rppd resistor sets the line. INV1 pulls the line down through about 63 ohm of rppd in series with a 176 um NMOS, because the capacitor corners alone use up most of the 3 to 1 window that an inverter's own spread would need. The pull-up is a 105.6 um PMOS over about 32 ohm of rppd, which lowers its noise and still lets the line recover within 2 ns at ss_cold.
-- INV2's pull-down is a weak stack of three 0.15 um NMOS that keeps its trip point at 0.6 vdd or above, and it is too slow to reset dly within a 2 ns low time. A reset NMOS therefore holds dly low while the element's input is low. Its gate comes from a small N-heavy inverter on the input, which turns it off before the line falls.
+- INV2's pull-down is a weak stack of three 0.15 um NMOS that keeps its trip point at 0.6 vdd or above, and it is too slow to reset dly within a 2 ns low time. A reset NMOS therefore holds dly low while the element's input is low. Its gate comes from a small N-heavy inverter on the input, which turns it off as the line falls.
 
 The drawn element is 354.1 um by 95.4 um against the original's 7 um by 16 um (same paper, Section II), mostly because of the 121 fF units and INV1.

@@ -1240,7 +1240,7 @@ With the whole specification built, the line stage's own budget (``jitter_line_s
 - The keeper is 1.32 um. At 0.6 um, a plate left low by a code change did not get back to vdd within the 2 ns low time, which the waveform review of the scaled line showed at the slow corners.
 - INV1 is a 105.6 um PMOS over about 32 ohm of rppd (35.2 um by 4 um) and a 176 um NMOS over about 63 ohm (35.2 um by 8.2 um, re-centred for the full scale).
 - The bit inverters are 2.2 times wider. INV2 and the dly reset are unchanged.
-- The receiver's stages 2 to 4 are twice as wide (its output PMOS 120 um), for the larger INV1 gate. Its input stage is unchanged, so the input charge row does not move.
+- The receiver's stages 2 to 4 are 2.2 times as wide (its output PMOS 132 um), for the larger INV1 gate. Its input stage is unchanged, so the input charge row does not move.
 
 The factor was chosen from scratch runs of the jitter bench at ss_hot, which are not kept. Before the layout was redrawn, the line stage was 96.0 fs for a factor of 2.0, 93.8 fs for 2.1, 91.7 fs for 2.2 and 86.2 fs for 2.5, with the receiver unchanged. With the layout redrawn and extracted it was 96.9 fs for 2.1 and 95.2 fs for 2.2, so the drawn wiring costs about 4 fs. We kept 2.2, which leaves about 5 fs.
 
@@ -1308,5 +1308,7 @@ The whole ``signoff run signoff/kazdel.toml`` on commit 3692833 ends SIGNOFF PAS
 The code-0 delay at tt went from 410.3 ps to 431.1 ps, and the INL bow grew by about a third. The average supply power at tt went from 0.624 to 0.925 mW at code 15 (limit 1.5 mW). The element is 354.1 um by 95.4 um (33791 um^2, from 23377), and its wiring holds 812 fF, 149 fF of it on the line (from 592 and 90 fF).
 
 The model bench's transistor runs at ss_cold and ss_hot were read node by node over both edges (in, line, b0's plate, dly, out). Before the measured edge the line and b0's plate are within 4 mV of vdd at ss_cold and 5 mV at ss_hot, and dly is back at 0 V 1.5 ns before it. The falling trigger edge pulls the line about 50 mV below ground through INV1's gate-drain capacitance, and it recovers from there.
+
+Two effects of the scaling were seen and left, because no row moved. The unchanged receiver input stage now drives a wider stage, so rx falls 0.50 ns after the falling trigger instead of 0.41 ns, and the former's b crosses mid-supply 0.05 to 0.09 ns after the next rising edge at the slow corners, still 0.36 ns before a falls (0.48 ns before the scaling). At code 0, inb is still at 0.33 V (ss_cold) and 0.46 V (ss_hot) when dly passes 0.1 vdd (0.19 and 0.33 V before), so the reset is not fully off as INV2 switches. Already on the element at its first drawn size, the line passed 0.9 vdd 34 ps before inb crossed mid-supply at code 0, so the reset never turned off before the line fell, as an earlier note in Trigger timing and reset has it.
 
 Not repeated on the scaled line: the 100-sample ``make mismatch`` run (its figures in the datasheet are from commit 223d109, and the whole run's 20 samples at tt give a worst DNL of 0.146 LSB), the crossings outside the four corners, and the element-temperature scratch run of the datasheet's supply and temperature section.

@@ -26,7 +26,7 @@ trig --50R--> receiver --rx--> delay element --dly--> former --pulse--> driver -
 | kazdel_driver | in out vdd vss | cells/kazdel_driver.spice |
 | kazdel_channel | trig out b0 b1 b2 b3 vdd vss | cells/kazdel_channel.spice (wiring and estimated wire loads only) |
 
-A reset NMOS holds dly low while the element's input is low, because INV2's pull-down is a weak stack that keeps its trip point high. Its gate comes from a small inverter on the element's input, which turns it off before the line falls.
+A reset NMOS holds dly low while the element's input is low, because INV2's pull-down is a weak stack that keeps its trip point high. Its gate comes from a small inverter on the element's input, which turns it off as the line falls. It is not fully off when INV2 switches (inb at 0.33 V at ss_cold, code 0), and no row moves with it (design notes, Line scaled for its jitter).
 
 ## Trigger timing
 
