@@ -53,7 +53,7 @@ def write_control(vectors, name):
 # CHANNEL VARIANTS
 def rewired(channel, name, element=None, ports=None, around=()):
     """The channel as subcircuit name, with xdelay's subcircuit or first two ports replaced and lines added beside it."""
-    out, found = [], False
+    out, found = [], 0
     for line in netlist.logical_lines(channel):
         words = line.split()
         if words[0].lower() == ".subckt":
@@ -64,10 +64,10 @@ def rewired(channel, name, element=None, ports=None, around=()):
             words[-1] = element or words[-1]
             words[1:3] = ports or words[1:3]
             out += around
-            found = True
+            found += 1
         out.append(" ".join(words))
-    if not found:
-        raise MeasurementError("the channel has no instance xdelay")
+    if found != 1:
+        raise MeasurementError(f"the channel has {found} xdelay instances, not one")
     return "\n".join(out) + "\n"
 
 
@@ -76,9 +76,9 @@ def probe_channel(channel):
     return rewired(channel, "probe_channel", ports=["in_element", "dly_element"], around=PROBES)
 
 
-def model_channel(channel):
-    """The model in place of the delay element, as subcircuit model_channel."""
-    return rewired(channel, "model_channel", element="kazdel_delay_model")
+def model_channel(channel, name="model_channel"):
+    """The model in place of the delay element, as subcircuit name."""
+    return rewired(channel, name, element="kazdel_delay_model")
 
 
 def code_sources(code, vdd):

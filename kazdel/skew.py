@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import delay
+from .model import model_channel
 from .spice import ERROR
 from .post import IMPULSE_FLOOR
 from .steering import FREQUENCY, SPACING, Steering, steering
@@ -71,19 +72,6 @@ class Result:
     error: str = None
 
 
-def model_channel(text):
-    """The channel with its delay element replaced by the model subcircuit."""
-    lines = text.splitlines()
-    found = [index for index, line in enumerate(lines) if line.split()[:1] and line.split()[0].lower() == "xdelay"]
-    if len(found) != 1:
-        raise MeasurementError(f"the channel has {len(found)} xdelay instances, not one")
-    words = lines[found[0]].split()
-    if words[-1].lower() != "kazdel_delay":
-        raise MeasurementError(f"xdelay is a {words[-1]}, not a kazdel_delay")
-    lines[found[0]] = " ".join(words[:-1] + ["kazdel_delay_model"])
-    return "\n".join(lines) + "\n"
-
-
 def bench_text(corner, view, folder, root):
     header, cells, model = (folder / f"{name}.spice" for name in ("header", "cells", "model"))
     for path in (header, cells) + ((model,) if view == "model" else ()):
@@ -102,7 +90,7 @@ def bench_text(corner, view, folder, root):
     return BENCH.format(
         view=view, corner=corner, header=header.resolve(), cells=cells.resolve(),
         model=f".include {model.resolve()}" if view == "model" else "",
-        channel=model_channel(channel) if view == "model" else channel,
+        channel=model_channel(channel, "kazdel_channel") if view == "model" else channel,
         sources=(root / SOURCES).resolve(), pins="\n".join(pins), channels="\n".join(channels),
         outputs=" ".join(outputs), probes=" ".join(f"v({name})" for name in outputs))
 

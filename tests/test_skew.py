@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kazdel import skew
+from kazdel import netlist, skew
+from kazdel.model import model_channel
 from kazdel.steering import steering
 from kazdel.waveform import MeasurementError
 
@@ -76,10 +77,10 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_model_channel_swaps_only_the_element():
-    channel = (ROOT / "cells/kazdel_channel.spice").read_text()
-    model = skew.model_channel(channel)
-    changed = [(old, new) for old, new in zip(channel.splitlines(), model.splitlines()) if old != new]
-    assert len(channel.splitlines()) == len(model.splitlines())
+    channel = netlist.logical_lines((ROOT / "cells/kazdel_channel.spice").read_text())
+    swapped = model_channel("\n".join(channel), "kazdel_channel").splitlines()
+    changed = [(old, new) for old, new in zip(channel, swapped) if old != new]
+    assert len(channel) == len(swapped)
     assert len(changed) == 1
     assert changed[0][0].split()[:-1] == changed[0][1].split()[:-1]
     assert changed[0][1].split()[-1] == "kazdel_delay_model"
@@ -92,7 +93,7 @@ def test_model_channel_swaps_only_the_element():
 ])
 def test_model_channel_needs_one_element(text):
     with pytest.raises(MeasurementError):
-        skew.model_channel(text)
+        model_channel(text, "kazdel_channel")
 
 
 def test_missing_model_file_fails(tmp_path):
