@@ -4,7 +4,7 @@ KAZDEL is a 4-bit programmable delay channel for the transmitter of an ultra-wid
 
 The delay element is a switched-capacitor shunt-load line carried from a 0.18 um, 2 V design ("A CMOS 0.18 um 4-bit Programmable Delay Control for UWB Timed Array Beamforming Radar Application", de Oliveira et al., Section II). INV1 pulls the line down through a kit rppd resistor, and 15 identical slices, each a complementary transmission gate and a 121 fF cmim unit, hang on the line. Bit k switches 2^k slices. INV2 turns the falling line edge into the rising edge (dly) that the former makes into the impulse.
 
-The line is not a pure R x C discharge. The gates' NMOS conducts well only once the line is below about 0.45 V, and their PMOS loses its drive as the plate nears its threshold, so the plates lag the line. When dly crosses mid-supply at code 15, the plate of b0's slice is 0.19 V above the line at tt and 0.34 V (0.32 vdd) at ss_cold. About two thirds of that gap at ss_cold is the gates' dead band and not their size (design notes, Line stage, plate lag and jitter). The delay therefore follows the transistors and the supply as well as the resistor and the units.
+The line is not a pure R x C discharge. The gates' NMOS conducts well only once the line is below about 0.45 V, and their PMOS loses its drive as the plate nears its threshold, so the plates lag the line. When dly crosses mid-supply at code 15, the plate of b0's slice is 0.19 V above the line at tt and 0.34 V (0.32 vdd) at ss_cold (``delay_block``, in the whole run named under Results). About two thirds of that gap at ss_cold is the gates' dead band and not their size (design notes, Line stage, plate lag and jitter). The delay therefore follows the transistors and the supply as well as the resistor and the units.
 
 ## Signal path
 
@@ -30,7 +30,7 @@ A reset NMOS holds dly low while the element's input is low, because INV2's pull
 
 ## Trigger timing
 
-The code pins must change only while trig is low. At 100 MHz the channel works with trig at least 2 ns high and at least 2 ns low. The ``timing`` bench proves this at every corner on the extracted element: at 20 percent duty (2 ns high, 300 ps edges from 40 ohm) and at 80 percent duty (8 ns high, 150 ps edges from 50 ohm), with codes 15, 15, 0, 15, 0, 15 and each code change 100 ps after a falling edge.
+The code pins must change only while trig is low. At 100 MHz the channel works with trig at least 2 ns high and at least 2 ns low. The ``timing`` bench proves this at every corner on the extracted element: at 20 percent duty (2 ns high, 300 ps edges from 40 ohm) and at 80 percent duty (8 ns high, 150 ps edges from 50 ohm), with codes 15, 15, 0, 15, 0, 15 and each code change 100 ps after a falling edge. The figures are from the whole run named under Results.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
