@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT ?= klayout
 OPENVAF ?= openvaf
 
-.PHONY: all build channel test unit signoff mismatch skew sensitivity plots clean
+.PHONY: all build channel test unit signoff mismatch crossings skew sensitivity plots tables clean
 
 all: build channel
 
@@ -31,6 +31,20 @@ mismatch:
 	    > build/mismatch-$$corner.log 2>&1; echo "== $$corner, sweep exit $$?"; \
 	  $(PYTHON) -m kazdel.mismatch build/mismatch/$$corner/spec/values.csv || exit 1; done
 
+# CROSSINGS, OUTSIDE CI
+# The specification's ranges crossed (benches/crossings.toml), each bench once at each crossing, on a scratch
+# copy of kazdel.toml in build/. Every run writes its own folder and log, so the summary fails on one that did not run.
+CROSSING_BENCHES := codes impulse timing jitter
+CROSSING_CORNERS := ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_bcs_low_hot ff_wcs_low_hot
+crossings: build
+	@rm -rf build/crossings; mkdir -p build/crossings
+	cat signoff/kazdel.toml benches/crossings.toml > build/crossings/kazdel_crossings.toml
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo "$$bench $$corner"; done; done | \
+	  xargs -P $(or $(JOBS),4) -L 1 sh -c '$(SIGNOFF) sim build/crossings/kazdel_crossings.toml $$0 --corner $$1 --samples 0 \
+	    --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1; echo "== $$0 $$1, exit $$?"'
+	@grep -h "^row " build/crossings/*.log | grep -v ", met" || echo "every row met at every crossing"
+	$(PYTHON) -m kazdel.crossings build/crossings
+
 # SKEW TABLE, OUTSIDE CI
 # A corner whose run fails becomes a row of doc/skew.rst, which is written before the exit status reports it.
 skew: build
@@ -49,6 +63,13 @@ sensitivity: build
 plots: build
 	$(PYTHON) doc/plot_datasheet.py
 	$(PYTHON) doc/plot_layout.py
+
+# RESULT TABLES, OUTSIDE CI
+# The datasheet's tables and the README's, from the last whole runs of both configurations in build/.
+# The runs' recorded inputs are checked against COMMIT.
+COMMIT ?= HEAD
+tables:
+	$(PYTHON) doc/datasheet_tables.py --commit $(COMMIT) --readme README.md
 
 test: build unit signoff
 

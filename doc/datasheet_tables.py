@@ -35,14 +35,18 @@ def load_toml(path):
         raise RunError(f"cannot read {path}: {error}") from error
 
 
-def configuration(name):
-    """Corners and rows of a configuration, the included (locked) rows first."""
+def configuration(name, part=None):
+    """Corners and rows of a configuration, the included (locked) rows first.
+
+    part "locked" keeps only the included rows, "own" only the configuration's own.
+    """
     own = load_toml(CONFIGS[name])
     parts = [load_toml(path) for path in ([own["include"]] if isinstance(own.get("include"), str) else own.get("include", []))]
     parts.append(own)
-    corners = [corner for part in parts for corner in part.get("corner", [])]
-    rows = [row for part in parts for row in part.get("spec", [])]
-    if not corners or not rows:
+    corners = [corner for part_text in parts for corner in part_text.get("corner", [])]
+    kept = {"locked": parts[:-1], "own": parts[-1:], None: parts}[part]
+    rows = [row for part_text in kept for row in part_text.get("spec", [])]
+    if not corners or (part is None and not rows):
         raise RunError(f"{CONFIGS[name]} and its includes hold no corners or no rows")
     return corners, rows
 
@@ -168,7 +172,11 @@ def margin_text(row, value):
     unit = row.get("unit", "")
     if left < 0:
         return f"missed by {number(-left)} {unit}".strip()
-    return f"{number(left)} {unit}".strip()
+    nearer = [row[key] for key in ("min", "max") if key in row and abs(row[key] - value) == left]
+    text = f"{number(left)} {unit}".strip()
+    if nearer and nearer[0] != 0:
+        text += f" ({100 * left / abs(nearer[0]):.0f} percent)"
+    return text
 
 
 def list_table(header, lines, widths=None):
@@ -188,11 +196,12 @@ def block(label, lines):
 
 # TABLES
 
-def specification_table(names):
+def specification_lines(names, part=None):
+    """One line per row: title, limit, a cell per corner, worst value, its corner, margin and view."""
     corner_names = None
     lines = []
     for name in names:
-        corners, rows = configuration(name)
+        corners, rows = configuration(name, part)
         these = [corner["name"] for corner in corners]
         typical = [corner["name"] for corner in corners if corner.get("process") == "tt"]
         if corner_names is None:
@@ -201,7 +210,7 @@ def specification_table(names):
             raise RunError(f"{CONFIGS[name]} has corners {these}, not {corner_names}")
         values = run_values(name)
         about = {}
-        for row in rows:
+        for row in configuration(name)[1]:
             if "about" in row:
                 about.setdefault(row["figure"], row["about"])
         for row in rows:
@@ -227,11 +236,55 @@ def specification_table(names):
             else:
                 worst_cells = [MISSING, MISSING, MISSING]
             text = row.get("about", about.get(row["figure"], ""))
-            title = f"``{row['name']}``, {text}" if text else f"``{row['name']}``"
-            lines.append([title, limit_text(row)] + cells + worst_cells
+            lines.append([(row["name"], text), limit_text(row)] + cells + worst_cells
                          + [view(name, row["figure"].split(".")[0], held)])
     header = ["Row", "Limit"] + corner_names + ["Worst", "At", "Margin", "View"]
+    return header, lines, corner_names
+
+
+def specification_table(names):
+    header, lines, corner_names = specification_lines(names)
+    for line in lines:
+        name, text = line[0]
+        line[0] = f"``{name}``, {text}" if text else f"``{name}``"
     return list_table(header, lines), corner_names
+
+
+def markdown_table(header, lines):
+    out = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    out += ["| " + " | ".join(str(cell) for cell in line) + " |" for line in lines]
+    return out
+
+
+def readme_table(name, part, keep=lambda row: True):
+    """README's form of the rows: the row's text with its name, and its view left to the paragraph above it."""
+    header, lines, _ = specification_lines([name], part)
+    kept = []
+    for line in lines:
+        row, text = line[0]
+        if not keep(row):
+            continue
+        title = f"{text[:1].upper()}{text[1:]} (`{row}`)" if text else f"`{row}`"
+        kept.append([title] + line[1:-1])
+    if not kept:
+        raise RunError(f"{CONFIGS[name]} has no {part} rows to show")
+    return markdown_table(header[:-1], kept)
+
+
+def timing_row(row):
+    return row.startswith("timing_")
+
+
+def replace_blocks(text, blocks, source):
+    """Text with each marked block's body replaced; a marker that is missing or repeated fails."""
+    for label, lines in blocks.items():
+        begin, end = f"<!-- begin {label} -->", f"<!-- end {label} -->"
+        if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+            raise RunError(f"{source} needs exactly one {begin} before one {end}")
+        head, rest = text.split(begin)
+        _, tail = rest.split(end)
+        text = head + begin + "\n" + "\n".join(lines) + "\n" + end + tail
+    return text
 
 
 def figure_table(name, bench, corners, figures, header_first):
@@ -341,9 +394,10 @@ def layout_table(record):
 # OUTPUT
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="Writes the datasheet's result tables from the last whole signoff runs.")
+    parser = argparse.ArgumentParser(description="Writes the datasheet's result tables, and the README's, from the last whole signoff runs.")
     parser.add_argument("--commit", required=True, help="the commit that the runs were made on; checked against their recorded inputs")
     parser.add_argument("--output", type=Path, default=OUTPUT)
+    parser.add_argument("--readme", type=Path, help="also rewrite the marked tables of this README")
     arguments = parser.parse_args(argv[1:])
     try:
         reports = {name: report(name) for name in RUNS}
@@ -365,11 +419,23 @@ def main(argv):
         text += block("power", power_table())
         text += block("layout", layout_table(reports["kazdel_delay"]))
         text += block("model", model_table(corners))
+        if arguments.readme:
+            note = f"<!-- generated by {SOURCE} (make tables) from the whole runs on commit {commit}; regenerate, never edit -->"
+            readme_verdicts = " and ".join(f"`signoff run {CONFIGS[name]}` (verdict {reports[name].get('verdict', 'missing')})" for name in RUNS)
+            readme = replace_blocks(arguments.readme.read_text(), {
+                "run": [note, f"The tables in this section come from the whole {readme_verdicts} on commit {commit}."],
+                "results": [note] + readme_table("kazdel", "locked"),
+                "project": [note] + readme_table("kazdel", "own", lambda row: not timing_row(row)),
+                "timing": [note] + readme_table("kazdel", "own", timing_row),
+            }, arguments.readme)
     except RunError as error:
         print(f"datasheet tables not written: {error}", file=sys.stderr)
         return 1
     arguments.output.write_text("\n".join(text).rstrip() + "\n")
     print(f"wrote {arguments.output} from commit {commit}")
+    if arguments.readme:
+        arguments.readme.write_text(readme)
+        print(f"wrote the tables of {arguments.readme} from commit {commit}")
     return 0
 
 

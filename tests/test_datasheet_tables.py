@@ -69,7 +69,7 @@ def test_worst_is_the_least_margin_in_both_orders(monkeypatch, tmp_path):
                    "full_scale,ss,230,ps,schematic\nfull_scale,tt,100,ps,schematic\n"):
         project(monkeypatch, tmp_path, values)
         table = rows(tables.specification_table(["kazdel"])[0])
-        assert table[1][2:8] == ["100", "230", "230", "ss", "10 ps", "extracted element, schematic neighbours"]
+        assert table[1][2:8] == ["100", "230", "230", "ss", "10 ps (4 percent)", "extracted element, schematic neighbours"]
 
 
 def test_a_missed_limit_reads_as_missed(monkeypatch, tmp_path):
@@ -111,3 +111,35 @@ def test_net_wiring_counts_both_ends(tmp_path):
     netlist.write_text("C0 line vss 1.0q\n")
     with pytest.raises(tables.RunError):
         tables.net_wiring(netlist)
+
+
+@pytest.mark.parametrize("value, text", [(100, "20 ps (25 percent)"), (200, "40 ps (17 percent)"), (70, "missed by 10 ps")])
+def test_margin_percent_is_of_the_nearer_limit(value, text):
+    row = {"min": 80, "max": 240, "unit": "ps"}
+    assert tables.margin_text(row, value) == text
+    assert tables.margin_text({"max": 0, "unit": "steps"}, 0) == "0 steps"
+
+
+def test_readme_tables_split_locked_and_own_rows(monkeypatch, tmp_path):
+    project(monkeypatch, tmp_path, "full_scale,tt,100,ps,schematic\nfull_scale,ss,230,ps,schematic\n"
+            "timing_edges,tt,16,edges,schematic\ntiming_edges,ss,15,edges,schematic\n")
+    (tmp_path / "kazdel.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n'
+                                          '[[spec]]\nname = "timing_edges"\nfigure = "timing.good_edges"\nmin = 16\nunit = "edges"\n')
+    locked = tables.readme_table("kazdel", "locked")
+    assert locked[0] == "| Row | Limit | tt | ss | Worst | At | Margin |"
+    assert locked[2] == "| Code 15 less code 0 (`full_scale`) | 80 to 240 ps | 100 | 230 | 230 | ss | 10 ps (4 percent) |"
+    assert not any("timing_edges" in line for line in locked)
+    timing = tables.readme_table("kazdel", "own", tables.timing_row)
+    assert timing[2] == "| `timing_edges` | at least 16 edges | 16 | 15 | 15 | ss | missed by 1 edges |"
+    with pytest.raises(tables.RunError):
+        tables.readme_table("kazdel", "own", lambda row: not tables.timing_row(row))
+
+
+def test_readme_blocks_are_replaced_once_and_markers_checked():
+    text = "head\n<!-- begin results -->\nold\n<!-- end results -->\ntail\n"
+    out = tables.replace_blocks(text, {"results": ["| a |"]}, "README")
+    assert out == "head\n<!-- begin results -->\n| a |\n<!-- end results -->\ntail\n"
+    assert tables.replace_blocks(out, {"results": ["| a |"]}, "README") == out
+    for broken in ("head\n", text + text, "<!-- end results -->\n<!-- begin results -->\n"):
+        with pytest.raises(tables.RunError):
+            tables.replace_blocks(broken, {"results": ["| a |"]}, "README")
