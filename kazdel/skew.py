@@ -12,7 +12,7 @@ from . import delay
 from .model import model_channel
 from .spice import ERROR
 from .post import IMPULSE_FLOOR
-from .steering import FREQUENCY, SPACING, Steering, steering
+from .steering import FREQUENCY, SPACING, Steering, slope_angle, steering
 from .waveform import MeasurementError, column, read_table
 
 CONFIG = "signoff/kazdel.toml"
@@ -24,6 +24,7 @@ RUNS = Path("build/skew")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 TRANSISTOR_CORNERS = ("tt",)
 CODES = (0b0000, 0b0101, 0b1010, 0b1111)
+CODE_STEP = CODES[1] - CODES[0]  # codes from one element to the next, the same for every pair
 VIEWS = {"model": "model", "transistors": "transistors (extracted element)"}
 
 # FOUR CHANNELS ON ONE TRIGGER
@@ -227,7 +228,8 @@ def render(results, note):
         f"as its pointing error, which is the residual as a phase at {FREQUENCY * 1e-9:g} GHz in degrees "
         f"(1 ps is {360 * FREQUENCY * 1e-12:.2f} degrees). A pair angle is the angle that two adjacent "
         "elements alone would give. Pair angles differ where the code steps are unequal, which on the "
-        "transistors is mostly the INL bow.",
+        "transistors is mostly the INL bow. The angle per LSB is asin(c s / "
+        f"{CODE_STEP}), the angle of the same line for one code step from element to element.",
         "",
         note,
         "",
@@ -239,11 +241,13 @@ def render(results, note):
     for result in results:
         view = VIEWS[result.view]
         if result.error:
-            rows.append([result.corner, view, "", "", "", "", f"run failed, {_literal(result.error)}"])
+            rows.append([result.corner, view, "", "", "", "", "", f"run failed, {_literal(result.error)}"])
         else:
             pairs = [f"{angle:.2f}" for angle in result.fit.pair_angles_deg]
-            rows.append([result.corner, view, f"{result.fit.angle_deg:.2f}", *pairs, "measured"])
-    lines += _table(["Corner", "View", "Angle (deg)", "Pair 0-1 (deg)", "Pair 1-2 (deg)", "Pair 2-3 (deg)", "Result"], rows)
+            per_lsb = slope_angle(result.fit.slope / CODE_STEP)
+            rows.append([result.corner, view, f"{result.fit.angle_deg:.2f}", f"{per_lsb:.3f}", *pairs, "measured"])
+    lines += _table(["Corner", "View", "Angle (deg)", "Per LSB (deg)", "Pair 0-1 (deg)", "Pair 1-2 (deg)",
+                     "Pair 2-3 (deg)", "Result"], rows)
 
     model, transistors = ({result.view: result for result in results if result.corner == "tt"}.get(view)
                           for view in ("model", "transistors"))

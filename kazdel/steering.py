@@ -18,7 +18,7 @@ class Steering:
     pair_angles_deg: np.ndarray
 
 
-def _angle(slope):
+def slope_angle(slope):
     sine = LIGHT * slope
     if abs(sine) > 1:
         raise MeasurementError(f"a delay slope of {slope * 1e9:.4g} ps/mm steers past endfire (sine {sine:.3f})")
@@ -44,9 +44,9 @@ def steering(delays, spacing=SPACING, frequency=FREQUENCY):
 
     pairs = np.diff(delays) / spacing
     return Steering(
-        angle_deg=_angle(slope),
+        angle_deg=slope_angle(slope),
         slope=float(slope),
         residuals=residuals,
         pointing_deg=360 * frequency * residuals,
-        pair_angles_deg=np.array([_angle(pair) for pair in pairs]),
+        pair_angles_deg=np.array([slope_angle(pair) for pair in pairs]),
     )

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from kazdel.steering import LIGHT, SPACING, steering
+from kazdel.steering import LIGHT, SPACING, slope_angle, steering
 from kazdel.waveform import MeasurementError
 
 
@@ -69,3 +69,10 @@ def test_missing_delay_fails(where):
 def test_slope_past_endfire_fails():
     with pytest.raises(MeasurementError):
         steering([0, 200e-12])
+
+
+def test_slope_angle_of_a_known_slope_and_a_fifth_of_it():
+    slope = np.sin(np.radians(20.0)) / LIGHT
+    assert slope_angle(slope) == pytest.approx(20.0)
+    assert slope_angle(slope / 5) == pytest.approx(3.9223, abs=1e-4)
+    assert slope_angle(-slope) == pytest.approx(-20.0)
