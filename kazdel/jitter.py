@@ -1,10 +1,11 @@
 import re
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
 from . import netlist, noise, spice
-from .waveform import MeasurementError, crossings, read_table, slope_at
+from .waveform import MeasurementError, column, crossings, read_table, slope_at
 
 # LEADING-EDGE PATH
 # Output net of each stage from the bench top, in order from the trigger.
@@ -39,6 +40,7 @@ BLOCKS = [
 HOLDS = [("kazdel_former", "b", 0), ("kazdel_delay", "inb", 0)]
 
 BAND = (1e6, 20e9)
+SWEEP = "v-sweep"  # scale of a .dc written by wrdata
 ZOOM_POINTS = 200
 ZOOM_LEVELS = 4
 BENCH = """\
@@ -126,25 +128,29 @@ def stage_error(table, index, last_level):
 
 def bias_points(folder, circuit, label, source, stages, vdd, last_level):
     """Bias source level that puts each stage's output at the next stage's switching level."""
-    x_name = "v-sweep"
     levels = [sweep(folder, circuit, f"{label}_dc0", source, [(0.0, vdd)]) * len(stages)]
     for level in range(1, ZOOM_LEVELS):
-        ranges = []
-        for table, index in zip(levels[-1], stages):
-            found = bracket(table[x_name], stage_error(table, index, last_level))
-            if found is None:
-                raise MeasurementError(f"stage {STAGES[index][0]} never reaches the next stage's switching level")
-            ranges.append(found)
+        ranges = [zoom(table, index, last_level) for table, index in zip(levels[-1], stages)]
         levels.append(sweep(folder, circuit, f"{label}_dc{level}", source, ranges))
-    points = []
-    for table, index in zip(levels[-1], stages):
-        x = table[x_name]
-        error = stage_error(table, index, last_level)
-        if bracket(x, error) is None:
-            raise MeasurementError(f"stage {STAGES[index][0]} lost its switching level at the finest sweep")
-        bias = float(np.interp(0.0, *_increasing(x, error)))
-        points.append((bias, float(np.interp(bias, x, table[f"v({STAGES[index][1]})"]))))
-    return points
+    return [threshold(table, index, last_level) for table, index in zip(levels[-1], stages)]
+
+
+def zoom(table, index, last_level):
+    """The sweep interval in which the stage reaches the next stage's switching level."""
+    found = bracket(table[SWEEP], stage_error(table, index, last_level))
+    if found is None:
+        raise MeasurementError(f"stage {STAGES[index][0]} never reaches the next stage's switching level")
+    return found
+
+
+def threshold(table, index, last_level):
+    """Bias and output level of a stage at the next stage's switching level, from the finest sweep."""
+    x = table[SWEEP]
+    error = stage_error(table, index, last_level)
+    if bracket(x, error) is None:
+        raise MeasurementError(f"stage {STAGES[index][0]} lost its switching level at the finest sweep")
+    bias = float(np.interp(0.0, *_increasing(x, error)))
+    return bias, float(np.interp(bias, x, table[f"v({STAGES[index][1]})"]))
 
 
 def _increasing(x, error):
@@ -175,6 +181,70 @@ def noise_summaries(folder, circuit, label, source, stages, points, first_input)
             raise MeasurementError(f"unreadable gain of stage {STAGES[index][0]}: {gain}") from error
         results.append((gain, *noise.read_summary(lines)))
     return results
+
+
+# STAGE ARITHMETIC
+@dataclass
+class Stage:
+    name: str
+    jitter: float  # s rms
+    noise: float  # V rms, the stage's own
+    slew: float  # V/s, magnitude
+    gain: float
+    level: float  # V, the next stage's switching level
+
+
+def stage_jitter(time, wave, start, points, summaries, upstream, stages=STAGES):
+    """Each stage's own output noise over its slew where its first edge after the trigger crosses its bias level.
+
+    points holds (bias, level) and summaries (gain, total noise, noise leaves) for each stage, and upstream
+    the devices ahead of it, whose noise the stage only passes on.
+    """
+    if not len(stages) == len(points) == len(summaries) == len(upstream):
+        raise MeasurementError(f"{len(stages)} stages with {len(points)} biases, {len(summaries)} noise summaries "
+                               f"and {len(upstream)} upstream sets")
+    gains = [gain for gain, _, _ in summaries]
+    results = []
+    for index, ((name, net), (_, level), (gain, total, leaves)) in enumerate(zip(stages, points, summaries)):
+        if abs(gain) < 1:
+            raise MeasurementError(f"stage {name} is not in its transition region at its bias (gain {gain:.2f})")
+        own = noise.own_noise(total, noise.by_device(leaves), upstream[index])
+        value = column(wave, f"v({net})")
+        when = first_edge(time, value, level, start, _direction(gains, index), name)
+        slew = abs(slope_at(time, value, when))
+        results.append(Stage(name, noise.jitter(own, slew), own, slew, gain, level))
+    return results
+
+
+def first_edge(time, value, level, start, rising, name):
+    """The stage's first crossing of its level after the trigger, which must run the way its gains say."""
+    right = crossings(time, value, level, rising=rising)
+    wrong = crossings(time, value, level, rising=not rising)
+    right, wrong = right[right > start], wrong[wrong > start]
+    if right.size == 0:
+        raise MeasurementError(f"stage {name} never crosses {level:.4f} V after the trigger")
+    if wrong.size and wrong[0] < right[0]:
+        way = "falling" if rising else "rising"
+        raise MeasurementError(f"stage {name} first crosses {level:.4f} V {way} after the trigger, against its gains")
+    return right[0]
+
+
+def min_gain(results):
+    if not results:
+        raise MeasurementError("no stage to take a gain from")
+    return min(abs(result.gain) for result in results)
+
+
+def total_jitter(results):
+    return noise.root_sum_square(result.jitter for result in results)
+
+
+def _direction(gains, index):
+    """Rising when the stage output rises with the trigger, from the signs of the stage gains so far."""
+    sign = 1
+    for gain in gains[: index + 1]:
+        sign *= 1 if gain > 0 else -1
+    return sign > 0
 
 
 def main():
@@ -213,35 +283,16 @@ def main():
             ahead = [first_input] + [STAGES[other][1] for other in range(first, index)]
             upstream.append(netlist.devices_on(devices, find, ahead, boundary))
 
-    stage_jitter = []
-    gains = [gain for gain, _, _ in summaries]
-    for index, ((name, net), (bias, level), (gain, total, leaves)) in enumerate(zip(STAGES, points, summaries)):
-        if abs(gain) < 1:
-            raise MeasurementError(f"stage {name} is not in its transition region at its bias (gain {gain:.2f})")
-        own = noise.own_noise(total, noise.by_device(leaves), upstream[index])
-        direction = _direction(gains, index)
-        edges = crossings(time, wave[f"v({net})"], level, rising=direction)
-        edges = edges[edges > start[0]]
-        if edges.size == 0:
-            raise MeasurementError(f"stage {name} never crosses {level:.4f} V after the trigger")
-        slew = abs(slope_at(time, wave[f"v({net})"], edges[0]))
-        value = noise.jitter(own, slew)
-        stage_jitter.append(value)
-        print(f"jitter_{name}_fs = {value * 1e15:.2f}")
-        print(f"noise_{name}_uv = {own * 1e6:.2f}")
-        print(f"slew_{name}_v_per_ns = {slew * 1e-9:.3f}")
-        print(f"gain_{name} = {gain:.2f}")
-        print(f"bias_{name}_v = {level:.4f}")
-    print(f"min_stage_gain = {min(abs(gain) for gain in gains):.2f}")
-    print(f"jitter_fs = {noise.root_sum_square(stage_jitter) * 1e15:.2f}")
-
-
-def _direction(gains, index):
-    """Rising when the stage output rises with the trigger, from the signs of the stage gains so far."""
-    sign = 1
-    for gain in gains[: index + 1]:
-        sign *= 1 if gain > 0 else -1
-    return sign > 0
+    # PER-STAGE JITTER
+    results = stage_jitter(time, wave, start[0], points, summaries, upstream)
+    for result in results:
+        print(f"jitter_{result.name}_fs = {result.jitter * 1e15:.2f}")
+        print(f"noise_{result.name}_uv = {result.noise * 1e6:.2f}")
+        print(f"slew_{result.name}_v_per_ns = {result.slew * 1e-9:.3f}")
+        print(f"gain_{result.name} = {result.gain:.2f}")
+        print(f"bias_{result.name}_v = {result.level:.4f}")
+    print(f"min_stage_gain = {min_gain(results):.2f}")
+    print(f"jitter_fs = {total_jitter(results) * 1e15:.2f}")
 
 
 if __name__ == "__main__":
