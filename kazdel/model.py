@@ -244,6 +244,42 @@ def model_delay(folder, header, cells, channel, code, vdd):
     return delays[1]
 
 
+# FIGURES
+def full_scale_error(model, transistor):
+    """The model's full scale against the transistors', as a share of the transistors', magnitude only."""
+    if not transistor > 0:
+        raise MeasurementError(f"the transistors' full scale is {transistor:g} s, so an error against it has no meaning")
+    return abs(model - transistor) / transistor
+
+
+def report(measured, modelled, parameters, errors):
+    """Printed figures of the bench, from each code's measurement and model delay and the fit."""
+    transistor = delay.full_scale([measured[code]["delay"] for code in CODES])
+    model = delay.full_scale([modelled[code] for code in CODES])
+    lines = []
+    for code in CODES:
+        lines.append(f"delay_code_{code:02d}_ps = {measured[code]['delay'] * 1e12:.2f}")
+        lines.append(f"model_delay_code_{code:02d}_ps = {modelled[code] * 1e12:.2f}")
+    return lines + [
+        f"line_c0_ff = {parameters['c0'] * 1e15:.2f}",
+        f"line_cu_ff = {parameters['cu'] * 1e15:.3f}",
+        f"line_cq_ff = {parameters['cq'] * 1e15:.4f}",
+        f"line_unit_ff = {(parameters['cu'] + 15 * parameters['cq']) * 1e15:.3f}",
+        f"line_fit_error_lsb = {errors['line']:.3f}",
+        f"input_c_ff = {parameters['cin'] * 1e15:.2f}",
+        f"output_c_ff = {parameters['cout'] * 1e15:.2f}",
+        f"stage_one_fit_error_pct = {errors['stage_one'] * 100:.2f}",
+        f"stage_two_fit_error_pct = {errors['stage_two'] * 100:.2f}",
+        f"reset_fit_error_pct = {errors['reset'] * 100:.2f}",
+        f"line_crossing_v = {measured[15]['crossing']:.4f}",
+        f"plate_gap_v = {measured[15]['plate_gap']:.4f}",
+        f"transistor_full_scale_ps = {transistor * 1e12:.2f}",
+        f"full_scale_ps = {model * 1e12:.2f}",
+        f"model_dnl_lsb = {delay.dnl([modelled[code] for code in CODES]):.4f}",
+        f"full_scale_error_pct = {full_scale_error(model, transistor) * 100:.2f}",
+    ]
+
+
 def main():
     bench = spice.command()
     folder, header, vdd, cells, channel = bench.folder, bench.header, bench.vdd, bench.cells, bench.channel
@@ -261,27 +297,7 @@ def main():
     swapped = model_channel(channel)
     modelled = {code: model_delay(folder, header, cells, swapped, code, vdd) for code in CODES}
 
-    transistor = delay.full_scale([measured[code]["delay"] for code in CODES])
-    model = delay.full_scale([modelled[code] for code in CODES])
-    for code in CODES:
-        print(f"delay_code_{code:02d}_ps = {measured[code]['delay'] * 1e12:.2f}")
-        print(f"model_delay_code_{code:02d}_ps = {modelled[code] * 1e12:.2f}")
-    print(f"line_c0_ff = {parameters['c0'] * 1e15:.2f}")
-    print(f"line_cu_ff = {parameters['cu'] * 1e15:.3f}")
-    print(f"line_cq_ff = {parameters['cq'] * 1e15:.4f}")
-    print(f"line_unit_ff = {(parameters['cu'] + 15 * parameters['cq']) * 1e15:.3f}")
-    print(f"line_fit_error_lsb = {errors['line']:.3f}")
-    print(f"input_c_ff = {parameters['cin'] * 1e15:.2f}")
-    print(f"output_c_ff = {parameters['cout'] * 1e15:.2f}")
-    print(f"stage_one_fit_error_pct = {errors['stage_one'] * 100:.2f}")
-    print(f"stage_two_fit_error_pct = {errors['stage_two'] * 100:.2f}")
-    print(f"reset_fit_error_pct = {errors['reset'] * 100:.2f}")
-    print(f"line_crossing_v = {measured[15]['crossing']:.4f}")
-    print(f"plate_gap_v = {measured[15]['plate_gap']:.4f}")
-    print(f"transistor_full_scale_ps = {transistor * 1e12:.2f}")
-    print(f"full_scale_ps = {model * 1e12:.2f}")
-    print(f"model_dnl_lsb = {delay.dnl([modelled[code] for code in CODES]):.4f}")
-    print(f"full_scale_error_pct = {abs(model - transistor) / transistor * 100:.2f}")
+    print("\n".join(report(measured, modelled, parameters, errors)))
 
 
 if __name__ == "__main__":
