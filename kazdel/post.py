@@ -68,6 +68,10 @@ def supply_power(folder):
     figures = {}
     for code, first in ((0, 2), (15, 7)):
         figures[code] = power.average_power(time, current, vdd, rises[first], period, 2)
+        # A supply that delivers power carries a negative i(vdd) in ngspice, so a figure that is not positive
+        # is a sign or probe error and not a low power.
+        if figures[code] <= 0:
+            raise MeasurementError(f"the supply delivers {figures[code] * 1e3:.4g} mW at code {code}, which is not positive")
         print(f"power_code_{code:02d}_mw = {figures[code] * 1e3:.4f}")
     print(f"trigger_rate_mhz = {1e-6 / period:.2f}")
     print(f"power_mw = {max(figures.values()) * 1e3:.4f}")

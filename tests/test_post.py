@@ -8,7 +8,7 @@ import pytest
 
 from kazdel import post
 from kazdel.waveform import MeasurementError, read_table
-from synthetic import write_codes
+from synthetic import power_mw, write_codes, write_impulse, write_power
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.2
@@ -62,3 +62,65 @@ def test_short_row_fails(tmp_path):
 
 def test_unknown_bench_is_refused():
     assert post.main(["post", "nothing"]) == 2
+
+
+# IMPULSE
+@pytest.mark.parametrize("peaks, widths", [((0.5, 0.8), (100e-12, 230e-12)), ((0.8, 0.5), (230e-12, 100e-12)),
+                                           ((0.5, 0.8), (230e-12, 100e-12)), ((0.8, 0.5), (100e-12, 230e-12))])
+def test_impulse_takes_the_lowest_peak_and_the_worst_width(tmp_path, peaks, widths):
+    write_impulse(tmp_path / "impulse.txt", peaks, widths)
+    code, figures, _ = run_post(tmp_path, "impulse")
+    assert code == 0
+    assert float(figures["peak_code_00_v"]) == pytest.approx(peaks[0], abs=1e-3)
+    assert float(figures["width_code_15_ps"]) == pytest.approx(widths[1] * 1e12, abs=0.5)
+    assert float(figures["peak_v"]) == pytest.approx(0.5, abs=1e-3)
+    assert float(figures["width_ps"]) == pytest.approx(230, abs=0.5)
+
+
+@pytest.mark.parametrize("widths", [(85e-12, 200e-12), (200e-12, 85e-12)])
+def test_impulse_width_worst_on_the_low_side(tmp_path, widths):
+    write_impulse(tmp_path / "impulse.txt", (0.7, 0.7), widths)
+    code, figures, _ = run_post(tmp_path, "impulse")
+    assert code == 0
+    assert float(figures["width_ps"]) == pytest.approx(85, abs=0.5)
+
+
+def test_impulse_missing_fails(tmp_path):
+    write_impulse(tmp_path / "impulse.txt", (0.6, 0.0), (150e-12, 150e-12))
+    code, figures, error = run_post(tmp_path, "impulse")
+    assert code == 1 and "peak_v" not in figures and "no positive impulse" in error
+
+
+# POWER
+@pytest.mark.parametrize("drawn", [(4e-3, 7e-3), (7e-3, 4e-3)])
+def test_power_takes_the_larger_code(tmp_path, drawn):
+    write_power(tmp_path / "power.txt", drawn)
+    code, figures, _ = run_post(tmp_path, "power")
+    assert code == 0
+    assert float(figures["power_code_00_mw"]) == pytest.approx(power_mw(drawn[0]), rel=1e-3)
+    assert float(figures["power_code_15_mw"]) == pytest.approx(power_mw(drawn[1]), rel=1e-3)
+    assert float(figures["power_mw"]) == pytest.approx(power_mw(7e-3), rel=1e-3)
+    assert float(figures["trigger_rate_mhz"]) == pytest.approx(100, rel=1e-6)
+
+
+def test_power_of_a_known_supply_current(tmp_path):
+    # 50 uA idle and 6 mA for one tenth of each period at 1.2 V is 0.78 mW
+    write_power(tmp_path / "power.txt", (6e-3, 6e-3))
+    code, figures, _ = run_post(tmp_path, "power")
+    assert float(figures["power_mw"]) == pytest.approx(0.78, rel=1e-3)
+
+
+@pytest.mark.parametrize("drawn, idle", [((-4e-3, -7e-3), -50e-6), ((0.0, 0.0), 0.0), ((4e-3, -7e-3), 0.0)])
+def test_power_that_is_not_positive_fails(tmp_path, drawn, idle):
+    # The supply's current with the sign turned, or none at all
+    write_power(tmp_path / "power.txt", drawn, idle=idle)
+    code, figures, error = run_post(tmp_path, "power")
+    assert code == 1 and "power_mw" not in figures and "not positive" in error
+
+
+def test_power_needs_ten_edges(tmp_path):
+    write_power(tmp_path / "power.txt", (4e-3, 7e-3))
+    lines = (tmp_path / "power.txt").read_text().split("\n")
+    (tmp_path / "power.txt").write_text("\n".join(lines[: len(lines) * 8 // 10]) + "\n")
+    code, figures, error = run_post(tmp_path, "power")
+    assert code == 1 and "power_mw" not in figures
