@@ -78,7 +78,7 @@ def supply_power(folder):
 
 
 def trigger_timing(folder):
-    good, strays, shifts, unmeasured = 0, [], [], []
+    good, strays, lows, shifts, unmeasured = 0, [], [], [], []
     for run in ("duty20", "duty80"):
         table, time, vdd = _signals(folder / f"timing_{run}.txt")
         source, output = column(table, "v(trig_src)"), column(table, "v(out)")
@@ -88,8 +88,11 @@ def trigger_timing(folder):
             if np.isfinite(value):
                 print(f"{run}_delay_edge_{edge}_ps = {value * 1e12:.3f}")
         good += int(np.count_nonzero(counts == 1))
-        strays.append(timing.stray(time, output, timing.impulse_spans(time, output, windows, counts)))
+        spans = timing.impulse_spans(time, output, windows, counts)
+        strays.append(timing.stray(time, output, spans))
+        lows.append(timing.lowest(time, output, spans))
         print(f"{run}_stray_mv = {strays[-1] * 1e3:.2f}")
+        print(f"{run}_low_mv = {lows[-1] * 1e3:.2f}")
         try:
             run_shifts, lsb = timing.history_shifts(delays)
         except MeasurementError as error:
@@ -101,6 +104,7 @@ def trigger_timing(folder):
     print(f"edges = {2 * len(timing.CODES)}")
     print(f"good_edges = {good}")
     print(f"stray_mv = {max(strays) * 1e3:.2f}")
+    print(f"low_mv = {min(lows) * 1e3:.2f}")
     if unmeasured:
         return "; ".join(unmeasured) + ", so the history shift is not measured"
     print(f"shift_lsb = {abs(timing.worst(shifts)):.4f}")

@@ -40,14 +40,24 @@ def impulse_spans(time, output, windows, counts):
     return spans
 
 
+def outside(time, output, spans):
+    """Output samples outside the impulse spans."""
+    keep = np.ones(len(time), dtype=bool)
+    for start, stop in spans:
+        keep &= ~((time > start) & (time < stop))
+    if not np.any(keep):
+        raise MeasurementError("no output sample lies outside the impulses")
+    return output[keep]
+
+
 def stray(time, output, spans):
     """Highest output outside the impulse spans."""
-    outside = np.ones(len(time), dtype=bool)
-    for start, stop in spans:
-        outside &= ~((time > start) & (time < stop))
-    if not np.any(outside):
-        raise MeasurementError("no output sample lies outside the impulses")
-    return float(np.max(output[outside]))
+    return float(np.max(outside(time, output, spans)))
+
+
+def lowest(time, output, spans):
+    """Lowest output outside the impulse spans, negative for a dip below ground."""
+    return float(np.min(outside(time, output, spans)))
 
 
 def history_shifts(delays, codes=CODES, references=REFERENCES):

@@ -28,7 +28,7 @@ def trapezoid(time, start, height, edge=100e-12):
 RISES = [2e-9, 24e-9] + [24e-9 + 10e-9 * k for k in range(1, 7)]
 
 
-def channel(delays, high=2e-9, extra=()):
+def channel(delays, high=2e-9, extra=(), dips=()):
     time, source = trigger_train(high, RISES)
     output = np.zeros_like(time)
     for rise, value in zip(RISES, delays):
@@ -36,6 +36,8 @@ def channel(delays, high=2e-9, extra=()):
             output = np.maximum(output, trapezoid(time, rise + value, 0.5))
     for start, height in extra:
         output = np.maximum(output, trapezoid(time, start, height))
+    for start, depth in dips:
+        output -= trapezoid(time, start, depth)
     return time, source, output
 
 
@@ -108,14 +110,29 @@ def test_double_impulse_is_counted_and_stray():
     assert timing.stray(time, output, timing.impulse_spans(time, output, windows, counts)) == pytest.approx(0.5, abs=1e-3)
 
 
+def test_dip_is_the_lowest_output():
+    dips = [(RISES[4] + 100e-12, 0.03), (60e-9, 0.01)]
+    time, source, output = channel(reference_delays({}), extra=[(40e-9, 0.08)], dips=dips)
+    delays, counts, windows = timing.edge_delays(time, source, output, VDD, 0.1 * VDD)
+    spans = timing.impulse_spans(time, output, windows, counts)
+    assert timing.lowest(time, output, spans) == pytest.approx(-0.03, abs=1e-3)
+    assert timing.stray(time, output, spans) == pytest.approx(0.08, abs=1e-3)
+
+
+def test_quiet_output_has_no_dip():
+    time, source, output = channel(reference_delays({}))
+    delays, counts, windows = timing.edge_delays(time, source, output, VDD, 0.1 * VDD)
+    assert abs(timing.lowest(time, output, timing.impulse_spans(time, output, windows, counts))) < 1e-3
+
+
 def test_falling_trigger_is_caught():
     time, source, output = channel(reference_delays({}))
     with pytest.raises(MeasurementError):
         timing.edge_delays(time, VDD - source, output, VDD, 0.1 * VDD)
 
 
-def write_run(path, delays, high, extra=()):
-    time, source, output = channel(delays, high, extra)
+def write_run(path, delays, high, extra=(), dips=()):
+    time, source, output = channel(delays, high, extra, dips)
     rows = np.column_stack([time, source, output, np.full_like(time, VDD)])
     with open(path, "w") as handle:
         handle.write(" time v(trig_src) v(out) v(vdd)\n")
@@ -131,6 +148,26 @@ def test_post_prints_the_worst_of_both_runs(tmp_path):
     assert float(figures["shift_lsb"]) == pytest.approx(0.2, abs=0.01)
     assert float(figures["duty20_shift_lsb"]) == pytest.approx(0.04, abs=0.01)
     assert float(figures["stray_mv"]) == pytest.approx(30, abs=1)
+
+
+# One run with the larger stray, the other with the larger shift and the deeper dip
+WORSE_STRAY = dict(delays=reference_delays({3: 0.04, 6: -0.02}), extra=[(45e-9, 0.03)], dips=[(RISES[5] + 100e-12, 0.012)])
+WORSE_SHIFT = dict(delays=reference_delays({2: 0.02, 4: -0.15}), extra=[(90e-9, 0.011)], dips=[(RISES[3] + 100e-12, 0.035)])
+
+
+@pytest.mark.parametrize("first, second", [(WORSE_STRAY, WORSE_SHIFT), (WORSE_SHIFT, WORSE_STRAY)], ids=["stray_first", "stray_last"])
+def test_post_takes_the_worst_run_in_either_order(tmp_path, first, second):
+    write_run(tmp_path / "timing_duty20.txt", high=2e-9, **first)
+    write_run(tmp_path / "timing_duty80.txt", high=8e-9, **second)
+    code, figures, _ = run_post(tmp_path, "timing")
+    assert code == 0
+    assert float(figures["stray_mv"]) == pytest.approx(30, abs=0.5)
+    assert float(figures["shift_lsb"]) == pytest.approx(0.15, abs=0.005)
+    assert float(figures["low_mv"]) == pytest.approx(-35, abs=0.5)
+    run = "duty20" if first is WORSE_STRAY else "duty80"
+    assert float(figures[f"{run}_stray_mv"]) == pytest.approx(30, abs=0.5)
+    assert float(figures[f"{run}_low_mv"]) == pytest.approx(-12, abs=0.5)
+    assert float(figures[f"{run}_shift_lsb"]) == pytest.approx(0.04, abs=0.005)
 
 
 def test_post_without_an_impulse_does_not_measure_shift(tmp_path):
