@@ -88,9 +88,10 @@ def trigger_timing(folder):
             if np.isfinite(value):
                 print(f"{run}_delay_edge_{edge}_ps = {value * 1e12:.3f}")
         good += int(np.count_nonzero(counts == 1))
-        spans = timing.impulse_spans(time, output, windows, counts)
-        strays.append(timing.stray(time, output, spans))
-        lows.append(timing.lowest(time, output, spans))
+        strays.append(timing.stray(time, output, timing.impulse_spans(time, output, windows, counts)))
+        # An impulse's own edges lie above ground, so the low is taken outside its half-peak span alone, which
+        # keeps the dip just ahead of each impulse in the figure.
+        lows.append(timing.lowest(time, output, timing.impulse_spans(time, output, windows, counts, margin=0)))
         print(f"{run}_stray_mv = {strays[-1] * 1e3:.2f}")
         print(f"{run}_low_mv = {lows[-1] * 1e3:.2f}")
         try:

@@ -18,11 +18,11 @@ def edge_delays(time, source, output, vdd, minimum_peak, count=len(CODES)):
     return delays, counts, windows
 
 
-def impulse_spans(time, output, windows, counts):
-    """Each counted impulse from one width before its half-peak rise to one width after its half-peak fall.
+def impulse_spans(time, output, windows, counts, margin=1.0):
+    """Each counted impulse from margin widths before its half-peak rise to margin widths after its half-peak fall.
 
-    The margin keeps the impulse's own edges out of the stray figure, at the cost of hiding a bump that
-    sits within one width of it.
+    A margin of one width keeps the impulse's own edges out of the stray figure, at the cost of hiding a
+    bump that sits within one width of it.
     """
     spans = []
     for (start, stop), count in zip(windows, counts):
@@ -36,7 +36,7 @@ def impulse_spans(time, output, windows, counts):
         if len(rises) == 0 or len(falls) == 0:
             raise MeasurementError(f"the impulse between {start:g} and {stop:g} s does not return below half its peak")
         width = falls[0] - rises[-1]
-        spans.append((rises[-1] - width, falls[0] + width))
+        spans.append((rises[-1] - margin * width, falls[0] + margin * width))
     return spans
 
 

@@ -36,8 +36,8 @@ def channel(delays, high=2e-9, extra=(), dips=()):
             output = np.maximum(output, trapezoid(time, rise + value, 0.5))
     for start, height in extra:
         output = np.maximum(output, trapezoid(time, start, height))
-    for start, depth in dips:
-        output -= trapezoid(time, start, depth)
+    for centre, depth in dips:
+        output -= depth * np.clip(1 - np.abs(time - centre) / 30e-12, 0, None)
     return time, source, output
 
 
@@ -55,7 +55,7 @@ def test_known_shift_in_endpoint_lsb():
     delays, counts, _ = timing.edge_delays(time, source, output, VDD, 0.1 * VDD)
     assert list(counts) == [1] * 8
     shifts, lsb = timing.history_shifts(delays)
-    assert lsb == pytest.approx(10e-12, rel=1e-3)
+    assert lsb == pytest.approx(10e-12, rel=1e-3, abs=0)
     assert shifts[0] == pytest.approx(-0.3, abs=0.01)
     assert shifts[2] == pytest.approx(0.05, abs=0.01)
     assert timing.worst(shifts) == pytest.approx(-0.3, abs=0.01)
@@ -119,6 +119,15 @@ def test_dip_is_the_lowest_output():
     assert timing.stray(time, output, spans) == pytest.approx(0.08, abs=1e-3)
 
 
+def test_dip_just_ahead_of_an_impulse_is_the_low():
+    # Within one width of the impulse, so inside the stray's spans but outside the half-peak ones
+    time, source, output = channel(reference_delays({}), dips=[(RISES[4] + 300e-12, 0.03)])
+    delays, counts, windows = timing.edge_delays(time, source, output, VDD, 0.1 * VDD)
+    assert delays[4] == pytest.approx(400e-12, rel=1e-3, abs=0)
+    assert timing.lowest(time, output, timing.impulse_spans(time, output, windows, counts, margin=0)) == pytest.approx(-0.03, abs=1e-3)
+    assert timing.lowest(time, output, timing.impulse_spans(time, output, windows, counts)) > -0.02
+
+
 def test_quiet_output_has_no_dip():
     time, source, output = channel(reference_delays({}))
     delays, counts, windows = timing.edge_delays(time, source, output, VDD, 0.1 * VDD)
@@ -150,9 +159,9 @@ def test_post_prints_the_worst_of_both_runs(tmp_path):
     assert float(figures["stray_mv"]) == pytest.approx(30, abs=1)
 
 
-# One run with the larger stray, the other with the larger shift and the deeper dip
-WORSE_STRAY = dict(delays=reference_delays({3: 0.04, 6: -0.02}), extra=[(45e-9, 0.03)], dips=[(RISES[5] + 100e-12, 0.012)])
-WORSE_SHIFT = dict(delays=reference_delays({2: 0.02, 4: -0.15}), extra=[(90e-9, 0.011)], dips=[(RISES[3] + 100e-12, 0.035)])
+# One run with the larger stray, the other with the larger shift and the deeper dip, each dip just ahead of an impulse
+WORSE_STRAY = dict(delays=reference_delays({3: 0.04, 6: -0.02}), extra=[(45e-9, 0.03)], dips=[(RISES[5] + 450e-12, 0.012)])
+WORSE_SHIFT = dict(delays=reference_delays({2: 0.02, 4: -0.15}), extra=[(90e-9, 0.011)], dips=[(RISES[3] + 450e-12, 0.035)])
 
 
 @pytest.mark.parametrize("first, second", [(WORSE_STRAY, WORSE_SHIFT), (WORSE_SHIFT, WORSE_STRAY)], ids=["stray_first", "stray_last"])
