@@ -21,7 +21,7 @@ def test_rc_edge_half_point_is_rc_ln2():
     time, source, response = rc_edge()
     delays, counts = delay.code_delays(time, source, response, [(0.5e-9, 4e-9)], VDD, 0.1)
     assert counts[0] == 1
-    assert delays[0] == pytest.approx(RC * math.log(2), rel=5e-3)
+    assert delays[0] == pytest.approx(RC * math.log(2), rel=5e-3, abs=0)
 
 
 def test_rc_edge_factor_of_two_is_not_accepted():
@@ -52,7 +52,7 @@ def test_crossing_direction():
 
 def test_linear_codes():
     delays = 100e-12 + 10e-12 * np.arange(16)
-    assert delay.full_scale(delays) == pytest.approx(150e-12)
+    assert delay.full_scale(delays) == pytest.approx(150e-12, rel=1e-6, abs=0)
     assert delay.dnl(delays) == pytest.approx(0, abs=1e-9)
     assert delay.nonpositive_steps(delays) == 0
     assert delay.good_codes(delays, np.ones(16, int)) == 16

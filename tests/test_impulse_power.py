@@ -16,7 +16,7 @@ def test_triangle_width_and_peak():
     time, value = triangle(140e-12)
     peak, width = impulse.shape(time, value, 0, 3e-9)
     assert peak == pytest.approx(0.5, rel=1e-3)
-    assert width == pytest.approx(140e-12, rel=1e-3)
+    assert width == pytest.approx(140e-12, rel=1e-3, abs=0)
 
 
 def test_negative_impulse_is_caught():

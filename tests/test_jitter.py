@@ -39,7 +39,7 @@ def test_tanh_edge_gives_noise_over_slew(rising, gain):
     (stage,) = run([edge(rising)], [gain], [64e-6])
     assert stage.noise == pytest.approx(64e-6, rel=1e-6)
     assert stage.slew == pytest.approx(1e9, rel=1e-3)
-    assert stage.jitter == pytest.approx(64e-15, rel=1e-3)
+    assert stage.jitter == pytest.approx(64e-15, rel=1e-3, abs=0)
     assert stage.gain == gain and stage.level == VDD / 2
 
 
@@ -47,13 +47,13 @@ def test_edge_off_mid_supply():
     level = 0.45
     (stage,) = run([edge(False, slew=2.5e9, level=level)], [-3.0], [40e-6], levels=[level])
     assert stage.slew == pytest.approx(2.5e9, rel=1e-3)
-    assert stage.jitter == pytest.approx(16e-15, rel=1e-3)
+    assert stage.jitter == pytest.approx(16e-15, rel=1e-3, abs=0)
 
 
 def test_stages_add_in_rms():
     stages = run([edge(False, slew=2e9), edge(True, slew=0.5e9, centre=4e-9)], [-3.0, -2.0], [60e-6, 15e-6])
-    assert [stage.jitter for stage in stages] == pytest.approx([30e-15, 30e-15], rel=1e-3)
-    assert jitter.total_jitter(stages) == pytest.approx(np.sqrt(2) * 30e-15, rel=1e-3)
+    assert [stage.jitter for stage in stages] == pytest.approx([30e-15, 30e-15], rel=1e-3, abs=0)
+    assert jitter.total_jitter(stages) == pytest.approx(np.sqrt(2) * 30e-15, rel=1e-3, abs=0)
 
 
 # EDGE DIRECTION
@@ -80,9 +80,17 @@ def test_first_crossing_the_wrong_way_fails():
         run([pulse(3.2e-9, 3.6e-9, 6e9)], [-2.0], [64e-6])
 
 
+def test_first_edge_after_the_trigger_is_taken():
+    # Down at 1 V/ns, up again, then down at 4 V/ns within the same transient
+    again = pulse(4.4e-9, 5.2e-9, 4e9)
+    wave = np.where(TIME < 4e-9, edge(False, centre=3.5e-9), again)
+    (stage,) = run([wave], [-2.0], [64e-6])
+    assert stage.jitter == pytest.approx(64e-15, rel=1e-3, abs=0)
+
+
 def test_crossing_before_the_trigger_is_ignored():
     (stage,) = run([pulse(2e-9, 4e-9, 4e9)], [-2.0], [64e-6])
-    assert stage.jitter == pytest.approx(16e-15, rel=1e-3)
+    assert stage.jitter == pytest.approx(16e-15, rel=1e-3, abs=0)
 
 
 # STAGE GAINS

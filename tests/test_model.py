@@ -23,7 +23,7 @@ def test_linear_capacitor_charged_by_known_current():
     time = np.linspace(0, 100e-12, 401)
     voltage = VDD + current * time / capacitance
     found = fit.charge_capacitance(time, np.full_like(time, current), voltage, 10e-12, 60e-12)
-    assert found == pytest.approx(capacitance, rel=1e-9)
+    assert found == pytest.approx(capacitance, rel=1e-9, abs=0)
 
 
 def test_linear_capacitor_with_a_varying_current():
@@ -31,7 +31,7 @@ def test_linear_capacitor_with_a_varying_current():
     time = np.linspace(0, 300e-12, 3001)
     current = -3e-3 * np.sin(np.pi * time / 300e-12)
     voltage = VDD + np.concatenate([[0], np.cumsum((current[1:] + current[:-1]) / 2 * np.diff(time))]) / capacitance
-    assert fit.charge_capacitance(time, current, voltage, 20e-12, 250e-12) == pytest.approx(capacitance, rel=1e-6)
+    assert fit.charge_capacitance(time, current, voltage, 20e-12, 250e-12) == pytest.approx(capacitance, rel=1e-6, abs=0)
 
 
 def test_swing_outside_the_waveform_fails():
@@ -197,9 +197,9 @@ def test_rc_line_gives_its_capacitances_and_delay():
     wave = rc_line()
     found = model.analyse_code(wave, 15, VDD, axis, tables, "xdut.xdelay.xs0.plate")
     crossing = float(np.interp(OUTPUT_AT, wave["time"], wave["v(xdut.line)"]))
-    assert found["line"] == pytest.approx(LINE_C, rel=2e-3)
-    assert found["input"] == pytest.approx(INPUT_C, rel=2e-3)
-    assert found["output"] == pytest.approx(OUTPUT_C, rel=2e-3)
+    assert found["line"] == pytest.approx(LINE_C, rel=2e-3, abs=0)
+    assert found["input"] == pytest.approx(INPUT_C, rel=2e-3, abs=0)
+    assert found["output"] == pytest.approx(OUTPUT_C, rel=2e-3, abs=0)
     assert found["delay"] == pytest.approx(DELAY, abs=0.1e-12)
     assert found["crossing"] == pytest.approx(crossing, abs=1e-4)
     assert 0.3 < crossing < 0.9
@@ -209,7 +209,7 @@ def test_rc_line_gives_its_capacitances_and_delay():
 def test_rc_line_without_a_plate():
     axis, tables = rc_tables()
     found = model.analyse_code(rc_line(), 3, VDD, axis, tables, None)
-    assert "plate_gap" not in found and found["line"] == pytest.approx(LINE_C, rel=2e-3)
+    assert "plate_gap" not in found and found["line"] == pytest.approx(LINE_C, rel=2e-3, abs=0)
 
 
 def test_rc_line_with_swapped_tables_is_not_its_capacitance():

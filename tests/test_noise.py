@@ -51,9 +51,9 @@ def test_missing_or_garbled_summary_fails(text):
 
 
 def test_jitter_and_sum():
-    assert noise.jitter(64e-6, 1e9) == pytest.approx(64e-15)
-    assert noise.jitter(64e-6, -1e9) == pytest.approx(64e-15)
-    assert noise.root_sum_square([3e-15, 4e-15]) == pytest.approx(5e-15)
+    assert noise.jitter(64e-6, 1e9) == pytest.approx(64e-15, rel=1e-6, abs=0)
+    assert noise.jitter(64e-6, -1e9) == pytest.approx(64e-15, rel=1e-6, abs=0)
+    assert noise.root_sum_square([3e-15, 4e-15]) == pytest.approx(5e-15, rel=1e-6, abs=0)
     with pytest.raises(MeasurementError):
         noise.jitter(64e-6, 0)
     with pytest.raises(MeasurementError):
@@ -70,7 +70,7 @@ def test_ngspice_rc_noise_is_kt_over_c():
     devices = noise.by_device(leaves)
     assert devices["r1"] == pytest.approx(expected / math.sqrt(2), rel=0.01)
     # a 1 V/ns slew at this noise is 64 fs
-    assert noise.jitter(total, 1e9) == pytest.approx(64.4e-15, rel=0.01)
+    assert noise.jitter(total, 1e9) == pytest.approx(64.4e-15, rel=0.01, abs=0)
 
 
 def test_channel_groups_and_upstream():

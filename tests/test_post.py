@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import kazdel
 from kazdel import post
 from kazdel.waveform import MeasurementError, read_table
 from synthetic import power_mw, write_codes, write_impulse, write_power
@@ -15,8 +16,11 @@ VDD = 1.2
 
 
 def run_post(folder, bench):
-    result = subprocess.run([sys.executable, "-m", "kazdel.post", bench], cwd=ROOT, capture_output=True, text=True,
-                            env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+    # The post runs from the project's root as signoff starts it, with -P so that the root does not shadow
+    # the kazdel these tests imported.
+    package = str(Path(kazdel.__file__).resolve().parent.parent)
+    result = subprocess.run([sys.executable, "-P", "-m", "kazdel.post", bench], cwd=ROOT, capture_output=True, text=True,
+                            env=dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=package))
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     return result.returncode, figures, result.stderr
 
@@ -29,6 +33,7 @@ def test_codes_known_delays(tmp_path):
     assert code == 0
     assert float(figures["good_codes"]) == 16
     assert float(figures["full_scale_ps"]) == pytest.approx(153, abs=0.2)
+    assert float(figures["lsb_ps"]) == pytest.approx(10.2, abs=0.02)
     lsb = 153 / 15
     assert float(figures["dnl_lsb"]) == pytest.approx(13 / lsb - 1, abs=0.02)
     assert float(figures["delay_code_00_ps"]) == pytest.approx(300, abs=0.2)

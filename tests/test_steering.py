@@ -16,7 +16,7 @@ def test_exact_line_gives_its_angle_and_no_residual():
     step = SPACING * math.sin(math.radians(angle)) / LIGHT
     result = steering(300e-12 + step * np.arange(4))
     assert result.angle_deg == pytest.approx(angle, abs=1e-9)
-    assert result.slope == pytest.approx(step / SPACING, rel=1e-12)
+    assert result.slope == pytest.approx(step / SPACING, rel=1e-12, abs=0)
     assert np.allclose(result.residuals, 0, atol=1e-18)
     assert np.allclose(result.pointing_deg, 0, atol=1e-6)
     assert result.pair_angles_deg == pytest.approx([angle] * 3, abs=1e-9)
@@ -25,7 +25,7 @@ def test_exact_line_gives_its_angle_and_no_residual():
 def test_bent_set_known_residuals():
     # Fit 50 ps an element from -5 ps, so the residuals are +5, -5, -5, +5 ps.
     result = steering(np.array([0, 40, 90, 150]) * 1e-12)
-    assert result.slope * SPACING == pytest.approx(50e-12, rel=1e-9)
+    assert result.slope * SPACING == pytest.approx(50e-12, rel=1e-9, abs=0)
     assert result.angle_deg == pytest.approx(math.degrees(math.asin(LIGHT * 50e-12 / SPACING)), abs=1e-9)
     assert result.angle_deg == pytest.approx(23.561, abs=1e-3)
     assert result.residuals == pytest.approx(np.array([5, -5, -5, 5]) * 1e-12, abs=1e-18)
