@@ -175,7 +175,8 @@ def rc_line(plate_gap=0.3):
     time = np.arange(0, model.STOP, 1e-12)
     u = (time - INPUT_AT) / INPUT_TAU
     vin = VDD / 2 * (1 + np.tanh(u))
-    input_current = INPUT_C * VDD / (2 * INPUT_TAU) / np.cosh(u) ** 2
+    # The input's capacitance grows with its voltage, so the swing it is taken over matters
+    input_current = INPUT_C * (1 + vin / VDD) * VDD / (2 * INPUT_TAU) / np.cosh(u) ** 2
     # integral of vin / vdd from the start
     share = INPUT_TAU * (u + np.logaddexp(u, -u)) / 2
     line = (VDD + OFFSET) * np.exp(-CONDUCTANCE / LINE_C * share) - OFFSET
@@ -198,7 +199,8 @@ def test_rc_line_gives_its_capacitances_and_delay():
     found = model.analyse_code(wave, 15, VDD, axis, tables, "xdut.xdelay.xs0.plate")
     crossing = float(np.interp(OUTPUT_AT, wave["time"], wave["v(xdut.line)"]))
     assert found["line"] == pytest.approx(LINE_C, rel=2e-3, abs=0)
-    assert found["input"] == pytest.approx(INPUT_C, rel=2e-3, abs=0)
+    # 5 to 95 percent of the swing, so the mean of 1 + v / vdd is 1.5
+    assert found["input"] == pytest.approx(1.5 * INPUT_C, rel=2e-3, abs=0)
     assert found["output"] == pytest.approx(OUTPUT_C, rel=2e-3, abs=0)
     assert found["delay"] == pytest.approx(DELAY, abs=0.1e-12)
     assert found["crossing"] == pytest.approx(crossing, abs=1e-4)
