@@ -5,7 +5,7 @@ import pytest
 
 from kazdel import fit, model
 from kazdel.waveform import MeasurementError
-from synthetic import impulse, trigger
+from synthetic import EDGE, impulse, trigger
 
 VDD = 1.2
 UP = {"vt": 0.42, "s": 0.05, "k": 4e-3, "alpha": 1.4, "vk0": 0.1, "vk1": 0.35, "m": 2.8, "lam": 0.15}
@@ -153,7 +153,7 @@ def test_drive_is_odd_in_its_drain_voltage():
 
 
 # ONE CODE ON A SYNTHETIC RC LINE
-# INV1 is a conductance G switched by its input, (G / vdd) * vin * (line + OFFSET), and INV2 and the reset
+# INV1 is a conductance switched by its input, (CONDUCTANCE / vdd) * vin * (line + OFFSET), and INV2 and the reset
 # are bilinear too, so the tables interpolate exactly and the line's waveform is known in closed form.
 LINE_C, INPUT_C, OUTPUT_C = 500e-15, 20e-15, 35e-15
 CONDUCTANCE, OFFSET = 1 / 300, 0.6
@@ -186,11 +186,10 @@ def rc_line(plate_gap=0.3):
     inv2 = 2e-3 * (VDD - line) * (VDD - vout) / VDD - 1e-4 * vout
     reset = -5e-4 * (VDD - vin) * vout / VDD
     source = trigger(time, [model.MEASURED], 1.5e-9, VDD)
-    wave = {"time": time, "v(trig_src)": source, "v(xdut.in_element)": vin, "v(xdut.line)": line,
-            "v(xdut.dly_element)": vout, "v(out)": impulse(time, model.MEASURED + 93.75e-12 + DELAY, 0.6, 140e-12),
+    return {"time": time, "v(trig_src)": source, "v(xdut.in_element)": vin, "v(xdut.line)": line,
+            "v(xdut.dly_element)": vout, "v(out)": impulse(time, model.MEASURED + EDGE / 2 + DELAY, 0.6, 140e-12),
             "v(xdut.xdelay.xs0.plate)": line + plate_gap * (VDD - line) / VDD,
             model.PROBE_CURRENTS[0]: input_current, model.PROBE_CURRENTS[1]: inv2 + reset - into_out}
-    return wave
 
 
 def test_rc_line_gives_its_capacitances_and_delay():
