@@ -68,13 +68,17 @@ def supply_power(folder):
     figures = {}
     for code, first in ((0, 2), (15, 7)):
         figures[code] = power.average_power(time, current, vdd, rises[first], period, 2)
+        # A supply that delivers power carries a negative i(vdd) in ngspice, so a figure that is not positive
+        # is a sign or probe error and not a low power.
+        if figures[code] <= 0:
+            raise MeasurementError(f"the supply delivers {figures[code] * 1e3:.4g} mW at code {code}, which is not positive")
         print(f"power_code_{code:02d}_mw = {figures[code] * 1e3:.4f}")
     print(f"trigger_rate_mhz = {1e-6 / period:.2f}")
     print(f"power_mw = {max(figures.values()) * 1e3:.4f}")
 
 
 def trigger_timing(folder):
-    good, strays, shifts, unmeasured = 0, [], [], []
+    good, strays, lows, shifts, unmeasured = 0, [], [], [], []
     for run in ("duty20", "duty80"):
         table, time, vdd = _signals(folder / f"timing_{run}.txt")
         source, output = column(table, "v(trig_src)"), column(table, "v(out)")
@@ -85,7 +89,11 @@ def trigger_timing(folder):
                 print(f"{run}_delay_edge_{edge}_ps = {value * 1e12:.3f}")
         good += int(np.count_nonzero(counts == 1))
         strays.append(timing.stray(time, output, timing.impulse_spans(time, output, windows, counts)))
+        # An impulse's own edges lie above ground, so the low is taken outside its half-peak span alone, which
+        # keeps the dip just ahead of each impulse in the figure.
+        lows.append(timing.lowest(time, output, timing.impulse_spans(time, output, windows, counts, margin=0)))
         print(f"{run}_stray_mv = {strays[-1] * 1e3:.2f}")
+        print(f"{run}_low_mv = {lows[-1] * 1e3:.2f}")
         try:
             run_shifts, lsb = timing.history_shifts(delays)
         except MeasurementError as error:
@@ -97,6 +105,7 @@ def trigger_timing(folder):
     print(f"edges = {2 * len(timing.CODES)}")
     print(f"good_edges = {good}")
     print(f"stray_mv = {max(strays) * 1e3:.2f}")
+    print(f"low_mv = {min(lows) * 1e3:.2f}")
     if unmeasured:
         return "; ".join(unmeasured) + ", so the history shift is not measured"
     print(f"shift_lsb = {abs(timing.worst(shifts)):.4f}")

@@ -18,11 +18,11 @@ def edge_delays(time, source, output, vdd, minimum_peak, count=len(CODES)):
     return delays, counts, windows
 
 
-def impulse_spans(time, output, windows, counts):
-    """Each counted impulse from one width before its half-peak rise to one width after its half-peak fall.
+def impulse_spans(time, output, windows, counts, margin=1.0):
+    """Each counted impulse from margin widths before its half-peak rise to margin widths after its half-peak fall.
 
-    The margin keeps the impulse's own edges out of the stray figure, at the cost of hiding a bump that
-    sits within one width of it.
+    A margin of one width keeps the impulse's own edges out of the stray figure, at the cost of hiding a
+    bump that sits within one width of it.
     """
     spans = []
     for (start, stop), count in zip(windows, counts):
@@ -36,18 +36,28 @@ def impulse_spans(time, output, windows, counts):
         if len(rises) == 0 or len(falls) == 0:
             raise MeasurementError(f"the impulse between {start:g} and {stop:g} s does not return below half its peak")
         width = falls[0] - rises[-1]
-        spans.append((rises[-1] - width, falls[0] + width))
+        spans.append((rises[-1] - margin * width, falls[0] + margin * width))
     return spans
+
+
+def outside(time, output, spans):
+    """Output samples outside the impulse spans."""
+    keep = np.ones(len(time), dtype=bool)
+    for start, stop in spans:
+        keep &= ~((time > start) & (time < stop))
+    if not np.any(keep):
+        raise MeasurementError("no output sample lies outside the impulses")
+    return output[keep]
 
 
 def stray(time, output, spans):
     """Highest output outside the impulse spans."""
-    outside = np.ones(len(time), dtype=bool)
-    for start, stop in spans:
-        outside &= ~((time > start) & (time < stop))
-    if not np.any(outside):
-        raise MeasurementError("no output sample lies outside the impulses")
-    return float(np.max(output[outside]))
+    return float(np.max(outside(time, output, spans)))
+
+
+def lowest(time, output, spans):
+    """Lowest output outside the impulse spans, negative for a dip below ground."""
+    return float(np.min(outside(time, output, spans)))
 
 
 def history_shifts(delays, codes=CODES, references=REFERENCES):
