@@ -1,4 +1,4 @@
-KAZDEL channel, trigger timing at 100 MHz and 20 or 80 percent duty
+KAZDEL channel, trigger timing at 100 MHz and 20 or 84 percent duty
 .include $ROOT/cells/kazdel_channel.spice
 .include $ROOT/benches/sources.spice
 
@@ -54,8 +54,10 @@ set numdgt=15
 tran 1p 100n 0 2p
 wrdata timing_duty20.txt v(trig_src) v(out) v(vdd)
 
-* 80 percent duty
-alterparam high=8n
+* 84 percent duty
+* 1.6 ns low, 20 percent under the stated 2 ns minimum, so the low time is proven with margin.
+* The post-processing still reads this run as timing_duty80.
+alterparam high=8.4n
 alterparam edge=150p
 alterparam rsource=50
 reset
