@@ -15,7 +15,7 @@ xn1 d1 a vss vss sg13_lv_nmos w=1u l=0.13u $ resets d1 on the falling dly edge
 * xpr cannot lift d2 against xn2 while d1 is still high, so b still falls only after a has risen.
 xp2 d2 d1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ reset only, weak so the trip on the slow d1 rise stays low
 xn2 d2 d1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ switches early on the slow d1 rise
-xpr d2 in vdd vdd sg13_lv_pmos w=1u l=0.13u $ resets d2 from dly, no wider because each um on dly moves the leading edge by 0.7 ps
+xpr d2 in vdd vdd sg13_lv_pmos w=1u l=0.13u $ resets d2 from dly, no wider because each um on dly delays the impulse by 0.5 to 1.2 ps
 xp3 b d2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ sharp rise of b into the wider NOR stack
 xn3 b d2 vss vss sg13_lv_nmos w=1u l=0.13u
 
