@@ -1,6 +1,10 @@
 import os
+import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Drawing, Pin, grid  # noqa: E402
 
 # DEVICE SIZES
 # um: (w, l, ng) for MOS, (w, l) for rppd and cmim. Slice devices apply to all 15 slices.
@@ -31,392 +35,509 @@ SIZES = {
 }
 
 # CAPACITOR ARRAY
-# Bit of each unit, top row first; "d" is the dummy. Every bit is point-symmetric about the centre.
+# Bit of each live unit, top row first; "d" is the dummy inside the core. A ring of dummies surrounds it.
+# Every bit is point-symmetric about the centre.
 ARRAY = ["2332",
          "3013",
          "31d3",
          "2332"]
-SLICE_BITS = [0, 1, 1, 2, 2, 2, 2, 3, 3, 3, 3, 3, 3, 3, 3]
-
-# SPACINGS
-GAP = 0.8           # between device groups, covers NWell spacing
-INNER_GAP = 0.3     # between cells of one group
-PITCH = 0.9         # routing tracks
-TRACK = 0.4         # track width
-STUB = 0.2          # Metal3 and Metal4 verticals
-ARRAY_GAP = 1.0     # cmim bottom plates, column to column
-ISLAND_DROP = 1.3   # top-plate landing below its unit
-TM1_SPACE = 1.64    # also TopMetal1's minimum width
 
 GDS = "build/gds/kazdel_delay.gds"
 
-layout = db.Layout()
-layout.technology_name = "sg13g2"
-top = layout.create_cell("kazdel_delay")
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
-          "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0)}
-LABEL = (10, 25)    # Metal2 text
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+# PITCHES AND WIDTHS
+SLICE_PITCH = 6.65      # slice rows; two of them make one array row
+ACTIVE_TOP = 5.2        # slice active tops above their row's base
+TRUNK = 3.0             # line trunk between the slice columns
+TRACK = 0.3             # bit tracks
+TRACK_PITCH = 0.6
+ROUTE = 1.0             # plate routes on Metal4
+COLUMN_GAP = 1.6        # MIM to MIM across a row, for TopMetal1 spacing
+ISLAND_DEPTH = 0.9      # top-plate landing below its unit's MIM
+
+d = Drawing("kazdel_delay")
+top = d.top
 
 
-def layer(name):
-    return layout.layer(*LAYERS[name])
+def mos(name, kind, **options):
+    return d.mos(kind, *SIZES[name], **options)
 
 
-def grid(value):
-    return round(value / 0.005) * 0.005
+def place(device, x, y, mirror_x=False, mirror_y=False):
+    """Place a device by its own origin and return its pins in the top cell."""
+    rotation = {(False, False): db.DTrans.R0, (True, False): db.DTrans.M90,
+                (False, True): db.DTrans.M0, (True, True): db.DTrans.R180}[mirror_x, mirror_y]
+    trans = db.DTrans(rotation, db.DVector(grid(x), grid(y)))
+    top.insert(db.DCellInstArray(device.cell.cell_index(), trans))
+    return {name: [pin.moved(trans) for pin in pins][0] for name, pins in device.pins.items()}
 
 
-def box(cell, name, x1, y1, x2, y2):
-    x1, y1, x2, y2 = (grid(v) for v in (x1, y1, x2, y2))
-    cell.shapes(layer(name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+def box(name, x1, y1, x2, y2):
+    d.box(top, name, x1, y1, x2, y2)
 
 
-def wire(cell, name, x1, y1, x2, y2, width):
-    x1, y1, x2, y2 = (grid(v) for v in (x1, y1, x2, y2))
-    if x1 == x2:
-        box(cell, name, x1 - width / 2, y1, x2 + width / 2, y2)
+def hull(*boxes):
+    result = db.DBox()
+    for item in boxes:
+        result += item.box if isinstance(item, Pin) else item
+    return result
+
+
+# INV1
+# Resistor, NMOS, line, PMOS and resistor stand in one stack, so each current path is a
+# short Metal3 sheet between full-width straps.
+xr1, xn1, xp1, xr2 = d.rppd(*SIZES["xr1"]), mos("xn1", "nmos"), mos("xp1", "pmos"), d.rppd(*SIZES["xr2"])
+r1 = place(xr1, 0, -xr1.frame.bottom)
+x_mid = grid(xr1.frame.center().x)
+y = r1["b"].box.top + 0.5 - xn1.frame.bottom
+n1 = place(xn1, x_mid - xn1.frame.width() / 2 - xn1.frame.left, y)
+y = n1["d"].box.top + 1.2 + xp1.frame.top
+p1 = place(xp1, x_mid - xp1.frame.width() / 2 - xp1.frame.left, y, mirror_y=True)
+y = p1["g"].box.top + 0.6 - xr2.frame.bottom + (xr2.pins["a"][0].box.bottom - xr2.frame.bottom) * 0
+r2 = place(xr2, 0, max(y, p1["g"].box.top + 0.6 - xr2.frame.bottom))
+
+# source sheets between each MOS and its resistor
+box("Metal3", n1["s"].box.left, r1["b"].box.bottom, n1["s"].box.right, n1["s"].box.top)
+box("Metal3", p1["s"].box.left, p1["s"].box.bottom, p1["s"].box.right, r2["a"].box.top)
+
+# line sheet between the two drain bars, with Metal4 over it for the trunk
+line_box = hull(n1["d"], p1["d"])
+box("Metal3", line_box.left, n1["d"].box.top, line_box.right, p1["d"].box.bottom)
+d.via(top, "Metal3", "Metal4", p1["d"].box.left, n1["d"].box.bottom, p1["d"].box.right, p1["d"].box.top)
+
+# well tap of the PMOS beside it, on Metal5 up to the vdd strap of the upper resistor
+p_active = p1["s"].box
+tap1 = d.ntap(top, p_active.right + 0.6, p_active.bottom, 1.0, p_active.height())
+box("NWell", p_active.right - 0.1, p_active.bottom - 0.31, tap1.box.right + 0.4, p_active.top + 0.31)
+d.via(top, "Metal1", "Metal5", tap1.box.left, tap1.box.bottom, tap1.box.right, tap1.box.top)
+box("Metal5", tap1.box.left, tap1.box.bottom, tap1.box.right, r2["b"].box.top)
+
+# gates of INV1: Metal2 over each gate bar, joined at the left of the stack
+x_in = n1["g"].box.left - 2.0
+for gate in (n1["g"], p1["g"]):
+    b = gate.box
+    d.box(top, "Metal2", x_in - 0.5, b.bottom, b.right, b.top)
+    d.cuts(top, "Metal1", b.left, b.bottom, b.right, b.top, inset_x=0.05, inset_y=0.01)
+box("Metal2", x_in - 0.5, n1["g"].box.bottom, x_in + 0.5, p1["g"].box.top)
+x_left_edge = xr1.frame.left
+
+# SLICE COLUMNS
+base0 = r2["b"].box.top + 1.3
+x_right = x_mid + TRUNK / 2     # trunk edges
+x_left = x_mid - TRUNK / 2
+xs_dev, xk_dev, xn_dev = mos("slice.xp", "pmos"), mos("slice.xkeep", "pmos", drain_in_m1=True), mos("slice.xn", "nmos")
+f_p, f_k, f_n = (SIZES[n][0] / SIZES[n][2] for n in ("slice.xp", "slice.xkeep", "slice.xn"))
+
+# column plan, in um from the trunk edge
+U_WELL = 0.4
+U_XP = U_WELL + 0.31
+U_KEEP = U_XP + 2.85 + 0.4
+U_NTAP = U_KEEP + 0.81 + 0.35
+U_WELL_END = U_NTAP + 1.0 + 0.31
+U_XN = U_WELL_END + 0.41
+U_PTAP = U_XN + 1.32 + 0.3
+U_TRACKS = U_PTAP + 0.78 + 0.55
+BITS_ORDER = ["b0", "bn0", "b1", "bn1", "b2", "bn2", "b3", "bn3"]
+
+
+def column_x(side, u):
+    return x_right + u if side == "R" else x_left - u
+
+
+def track_x(side, net):
+    return column_x(side, U_TRACKS + TRACK_PITCH * BITS_ORDER.index(net) + TRACK / 2)
+
+
+# Each array row of the core takes two slice rows, and its four units take the slots in the order
+# (lower row, left), (lower row, right), (upper row, left), (upper row, right), so the plate routes
+# of one row rise with the column they serve and never cross.
+slot_of_unit = {}
+bits_at = {}
+for r in range(4):
+    for c in range(4):
+        bit = ARRAY[3 - r][c]
+        if bit != "d":
+            slot_of_unit[r, c] = (2 * r + c // 2, "LR"[c % 2])
+            bits_at[slot_of_unit[r, c]] = int(bit)
+
+# slice names follow the schematic: b0 is xs0, b1 xs1 and xs2, b2 xs3 to xs6, b3 xs7 to xs14
+first_of_bit = {0: 0, 1: 1, 2: 3, 3: 7}
+slice_name = {}
+for slot in sorted(bits_at):
+    bit = bits_at[slot]
+    slice_name[slot] = first_of_bit[bit]
+    first_of_bit[bit] += 1
+
+rows = 8
+top_row = base0 + (rows - 1) * SLICE_PITCH
+plate_exit = {}   # slot: (x where its route leaves the slice, y1, y2)
+for (row, side), bit in sorted(bits_at.items()):
+    base = base0 + row * SLICE_PITCH
+    yt = base + ACTIVE_TOP
+    mirror = side == "L"
+
+    def cx(u):
+        return column_x(side, u)
+
+    p = place(xs_dev, cx(U_XP), yt - f_p, mirror_x=mirror)
+    k = place(xk_dev, cx(U_KEEP), yt - f_k, mirror_x=mirror)
+    n = place(xn_dev, cx(U_XN), yt - f_n, mirror_x=mirror)
+
+    # line bar from the trunk over both drain bars
+    far = n["d"].box.right if side == "R" else n["d"].box.left
+    for metal in ("Metal2", "Metal3"):
+        box(metal, x_mid, yt + 0.3, far, yt + 1.2)
+
+    # plate bar over the three sources, and the keeper's drain to the well tap
+    near = p["s"].box.left if side == "R" else p["s"].box.right
+    far = n["s"].box.right if side == "R" else n["s"].box.left
+    box("Metal3", near, yt - f_k, far, yt)
+    keeper_drain = k["d"].box
+    box("Metal1", keeper_drain.left, yt - f_k, cx(U_NTAP + 0.5), yt)
+    box("pSD", cx(U_XP + 2.85), yt - f_p - 0.3, cx(U_KEEP), yt + 0.3)
+
+    # gates: stubs down to the two gate lines, which run out to the bit tracks
+    y_bn, y_b = base + 0.35, base + 0.95
+    for device, line in ((p, y_bn), (k, y_b), (n, y_b)):
+        g = device["g"].box
+        x = g.center().x
+        d.cuts(top, "Metal1", x - 0.25, g.bottom, x + 0.25, g.top, inset_x=0.05, inset_y=0.01)
+        box("Metal2", x - 0.25, g.bottom, x + 0.25, g.top)
+        box("Metal2", x - 0.15, line - 0.15, x + 0.15, g.top)
+    for line, net, start in ((y_bn, f"bn{bit}", p["g"].box.center().x), (y_b, f"b{bit}", k["g"].box.center().x)):
+        x = track_x(side, net)
+        box("Metal2", start, line - 0.15, x + (0.15 if side == "R" else -0.15), line + 0.15)
+        d.cuts(top, "Metal2", x - 0.15, line - 0.15, x + 0.15, line + 0.15)
+
+    # plate onto Metal4; a left slice drops its route to its gate lines' height to pass the trunk
+    d.cuts(top, "Metal3", near, yt - f_k, far, yt)
+    box("Metal4", near, yt - f_k, far, yt)
+    if side == "R":
+        plate_exit[row, side] = (near, yt - f_k, yt)
     else:
-        box(cell, name, x1, y1 - width / 2, x2, y2 + width / 2)
+        box("Metal4", near - ROUTE, base + 0.1, near, yt)
+        plate_exit[row, side] = (near - ROUTE, base + 0.1, base + 0.1 + ROUTE)
 
+# wells, taps and bit tracks of each column
+column_bottom = base0 + 0.2
+column_top = top_row + ACTIVE_TOP + 1.2
+ntaps, ptaps = {}, {}
+for side in "LR":
+    well_bottom = base0 + 0.9
+    well_top = top_row + ACTIVE_TOP + 0.45
+    x1, x2 = column_x(side, U_WELL), column_x(side, U_WELL_END)
+    box("NWell", x1, well_bottom, x2, well_top)
+    tap_left = min(column_x(side, U_NTAP), column_x(side, U_NTAP + 1.0))
+    ntaps[side] = d.ntap(top, tap_left, well_bottom + 0.24, 1.0, well_top - well_bottom - 0.48)
+    tap_left = min(column_x(side, U_PTAP), column_x(side, U_PTAP + 0.78))
+    ptaps[side] = d.ptap(top, tap_left, column_bottom, 0.78, column_top - column_bottom)
 
-pcells = {}
+    # the well tap's Metal1 runs down onto the upper resistor's vdd head
+    t = ntaps[side].box
+    box("Metal1", t.left, r2["b"].box.bottom + 0.1, t.right, t.bottom + 0.1)
 
+# TRUNK
+# Metal4 from the line sheet up over the PMOS and its resistor, then Metal2 and Metal3 between the columns.
+trunk_change = base0 - 0.9
+box("Metal4", x_left, line_box.bottom, x_right, base0 - 0.2)
+d.via(top, "Metal2", "Metal4", x_left, trunk_change, x_right, base0 - 0.2)
+for metal in ("Metal2", "Metal3"):
+    box(metal, x_left, trunk_change, x_right, column_top)
 
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        pcells[key] = layout.create_cell(name, "SG13_dev", params)
-    return pcells[key]
+# UPPER RESISTOR HEAD TO VDD
+# The strap rises to Metal5 everywhere but where the trunk and in cross it on Metal4.
+head = r2["b"].box
+box("Metal5", head.left, head.bottom, head.right, head.top)
+x_inb_cross = grid(x_in - 4.2) + 0.66
+for x1, x2 in ((head.left, x_inb_cross - 1.2), (x_inb_cross + 1.2, x_left - 0.4), (x_right + 0.4, head.right)):
+    d.via(top, "Metal3", "Metal5", x1, head.bottom, x2, head.top)
 
+# LOWER RESISTOR HEAD TO VSS
+foot = r1["a"].box
+d.via(top, "Metal3", "Metal5", foot.left, foot.bottom, foot.right, foot.top)
 
-def place(cell, child, x, y):
-    cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(grid(x), grid(y))))
+# RESET INVERTER
+# It stands beside INV1 on the in spine, and only inb climbs the left column to the dly reset.
+xni_dev, xpi_dev = mos("xni", "nmos"), mos("xpi", "pmos")
+x_reset = grid(x_in - 4.2)
+ni = place(xni_dev, x_reset, n1["g"].box.top + 1.0)
+pi = place(xpi_dev, x_reset + 2.2, ni["d"].box.top + 1.6)
+tap_ni = d.ptap(top, x_reset - 1.3, ni["s"].box.bottom, 0.78, 1.0)
+tap_pi = d.ntap(top, x_reset + 2.2, pi["d"].box.top + 0.6, 1.0, 1.0)
+box("NWell", x_reset + 2.2 - 0.31, pi["s"].box.bottom - 0.31, x_reset + 2.2 + 1.31, tap_pi.box.top + 0.5)
+box("Metal1", tap_ni.box.left, ni["s"].box.bottom + 0.2, ni["s"].box.left, ni["s"].box.bottom + 0.6)
+for gate in (ni["g"], pi["g"]):
+    g = gate.box
+    box("Metal1", g.left, g.bottom, x_in + 0.5, g.top)
+    d.cuts(top, "Metal1", x_in - 0.5, g.bottom, x_in + 0.5, g.top, inset_x=0.05, inset_y=0.01)
+box("Metal2", x_in - 0.5, n1["g"].box.bottom, x_in + 0.5, pi["g"].box.top)
 
+# sources on Metal5: vss from the lower resistor's foot, vdd from the upper resistor's head
+d.via(top, "Metal3", "Metal5", ni["s"].box.left, ni["s"].box.bottom, ni["s"].box.right + 0.2, ni["s"].box.top)
+box("Metal5", ni["s"].box.left, r1["a"].box.bottom, ni["s"].box.right + 0.2, ni["s"].box.top)
+vdd_pad = db.DBox(pi["s"].box.left - 0.2, pi["s"].box.top - 0.3, pi["s"].box.right + 0.2, pi["s"].box.top)
+d.via(top, "Metal2", "Metal5", vdd_pad.left, vdd_pad.bottom, vdd_pad.right, vdd_pad.top, inset_y=0.05)
+box("Metal5", vdd_pad.left, vdd_pad.bottom, tap_pi.box.right, r2["b"].box.top)
+d.via(top, "Metal1", "Metal5", tap_pi.box.left, tap_pi.box.bottom, tap_pi.box.right, tap_pi.box.top)
 
-def via(cell, bottom, upper, x, y):
-    if bottom == upper:
-        return
-    place(cell, pcell("via_stack", b_layer=bottom, t_layer=upper, vn_columns=1, vn_rows=1), x, y)
-
-    # a lone pad inside a stack is below the minimum metal area
-    for name in METALS[METALS.index(bottom) + 1:METALS.index(upper)] if bottom in METALS else []:
-        if name in ("Metal2", "Metal3", "Metal4"):
-            box(cell, name, x - 0.145, y - 0.26, x + 0.145, y + 0.26)
-
-
-def shapes_of(cell, name):
-    found = []
-    for item in cell.begin_shapes_rec(layer(name)).each():
-        if not item.shape().is_text():
-            found.append(item.shape().dbbox().transformed(item.dtrans()))
-    return found
-
-
-def um(value):
-    return f"{value:g}u"
-
-
-# DEVICE CELLS
-# A cell holds one device with its straps. Pins are (terminal, x, y, metal) in cell coordinates.
-
-def mos_cell(kind, w, l, ng):
-    finger = w / ng
-    if finger > 4 + 1e-9:
-        raise SystemExit(f"{kind} w={w:g}u ng={ng}: fingers are 4 um at most")
-
-    # The PCell draws a finger under 0.3 um that is no multiple of 10 nm without contacts, and KLayout goes on.
-    if finger < 0.3 and abs(finger * 100 - round(finger * 100)) > 1e-6:
-        raise SystemExit(f"{kind} w={w:g}u ng={ng}: a {finger:g} um finger would be drawn without contacts")
-    cell = layout.create_cell(f"{kind}_{w:g}_{l:g}_{ng}".replace(".", "p"))
-    device = pcell(kind, w=um(w), l=um(l), ng=str(ng))
-    place(cell, device, 0, 0)
-    strips = sorted((b for b in shapes_of(device, "Metal1") if b.top >= finger - 1e-3), key=lambda b: b.left)
-    strips = [b for i, b in enumerate(strips) if i == 0 or abs(b.left - strips[i - 1].left) > 1e-3]
-    gates = sorted({(round(b.left, 3), round(b.right, 3), round(b.bottom, 3)) for b in shapes_of(device, "GatPoly")})
-    x_strip = [(b.left + b.right) / 2 for b in strips]
-
-    # gate strap below the active area, one contact per finger
-    y_gate = -0.40
-    poly_bottom = min(g[2] for g in gates)
-    box(cell, "GatPoly", gates[0][0] - 0.085, y_gate - 0.15, gates[-1][1] + 0.085, poly_bottom + 0.01)
-    for left, right, _ in gates:
-        via(cell, "GatPoly", "Metal1", (left + right) / 2, y_gate)
-    x_gate = x_strip[-1] if ng > 1 else x_strip[0] - 0.6
-    box(cell, "Metal1", min(x_gate - 0.145, gates[0][0] - 0.1), y_gate - 0.13, max(x_gate + 0.145, gates[-1][1] + 0.1), y_gate + 0.13)
-
-    # source and drain bars above the active area
-    pins = {"g": (x_gate, y_gate, "Metal1")}
-    bar_y = {"even": finger + 0.35, "odd": finger + 0.95}
-    for side, first in (("even", 0), ("odd", 1)):
-        xs = x_strip[first::2]
-        y = bar_y[side]
-        for x in xs:
-            box(cell, "Metal1", x - 0.08, finger - 0.1, x + 0.08, y + 0.105)
-            via(cell, "Metal1", "Metal2", x, y)
-        # a one-strip bar is stretched away from its neighbour to reach the minimum area
-        stretch = 0.22 if len(xs) == 1 else 0.0
-        box(cell, "Metal2", xs[0] - 0.145 - stretch * (first == 0), y - 0.15, xs[-1] + 0.145 + stretch * first, y + 0.15)
-        pins[side] = (xs[0], y, "Metal2")
-    return cell, pins
-
-
-def rppd_cell(w, l):
-    cell = layout.create_cell(f"rppd_{w:g}_{l:g}".replace(".", "p"))
-    device = pcell("rppd", w=um(w), l=um(l), b="0")
-    place(cell, device, 0, 0)
-    bars = sorted(shapes_of(device, "Metal1"), key=lambda b: b.bottom)
-    low, high = bars[0], bars[-1]
-    y_low, y_high = (low.bottom + low.top) / 2, (high.bottom + high.top) / 2
-    right = device.dbbox().right
-
-    # upper terminal brought out to the right, so both pins drop to the channel
-    box(cell, "Metal1", high.left, high.bottom, right + 0.8, high.top)
-    return cell, {"a": (low.left + 0.3, y_low, "Metal1"), "b": (right + 0.55, y_high, "Metal1")}
-
-
-cells = {}
-
-
-def device_cell(kind, size):
-    key = (kind, size)
-    if key not in cells:
-        cells[key] = rppd_cell(*size) if kind == "rppd" else mos_cell(kind, *size)
-    return cells[key]
-
-
-# NETLIST
-# (name, kind, size, {terminal: net}); MOS even strips take the source, odd strips the drain.
-
-def mos(name, kind, drain, gate, source, size=None):
-    return (name, kind, SIZES[size or name], {"odd": drain, "g": gate, "even": source})
-
-
-def res(name, a, b):
-    return (name, "rppd", SIZES[name], {"a": a, "b": b})
-
-
-TAP = None
-
-
-# Slices stand in the row in the array's column order, so each top plate drops to a slice below its own column.
-unit_slice = {}
-free = {bit: [i for i, b in enumerate(SLICE_BITS) if b == bit] for bit in range(4)}
-for c in range(4):
-    for r in range(4):
-        if ARRAY[r][c] != "d":
-            unit_slice[r, c] = free[int(ARRAY[r][c])].pop(0)
-ORDER = list(unit_slice.values())
-
-
-def bank():
-    def keeper(i):
-        return mos(f"xs{i}.xkeep", "pmos", "vdd", f"b{SLICE_BITS[i]}", f"plate{i}", "slice.xkeep")
-
-    def gate_p(i):
-        return mos(f"xs{i}.xp", "pmos", "line", f"bn{SLICE_BITS[i]}", f"plate{i}", "slice.xp")
-
-    def gate_n(i):
-        return mos(f"xs{i}.xn", "nmos", "line", f"b{SLICE_BITS[i]}", f"plate{i}", "slice.xn")
-
-    # Slices pair up round a shared well tap, and their NMOS pair up round a substrate tap.
-    groups = [[TAP, gate_n(ORDER[0])]]
-    for a in range(0, len(ORDER), 2):
-        b = a + 1
-        if b < len(ORDER):
-            groups.append([keeper(ORDER[a]), gate_p(ORDER[a]), TAP, gate_p(ORDER[b]), keeper(ORDER[b])])
-            groups.append([gate_n(ORDER[b]), TAP] + ([gate_n(ORDER[b + 1])] if b + 1 < len(ORDER) else []))
-        else:
-            groups.append([keeper(ORDER[a]), gate_p(ORDER[a]), TAP])
-    return groups
-
-
-# DEVICE ROW
-# Groups of one device type share a well and a tap. Cells sit side by side on y = 0,
-# so every pin has an x of its own. The reset inverter (xpi, xni) stands beside INV1 and only
-# inb crosses to xnr at INV2, because in carried across the row slowed the receiver's edge
-# past its limit.
-row = [[mos("xpb3", "pmos", "bn3", "b3", "vdd"), TAP, mos("xpb2", "pmos", "bn2", "b2", "vdd")],
-       [mos("xnb3", "nmos", "bn3", "b3", "vss"), TAP, mos("xnb2", "nmos", "bn2", "b2", "vss")],
-       [mos("xpb1", "pmos", "bn1", "b1", "vdd"), TAP, mos("xpb0", "pmos", "bn0", "b0", "vdd")],
-       [mos("xnb1", "nmos", "bn1", "b1", "vss"), TAP, mos("xnb0", "nmos", "bn0", "b0", "vss")],
-       [res("xr2", "pullup", "vdd")], [res("xr1", "vss", "source")],
-       [mos("xpi", "pmos", "inb", "in", "vdd"), TAP], [mos("xni", "nmos", "inb", "in", "vss"), TAP],
-       [mos("xp1", "pmos", "line", "in", "pullup"), TAP], [mos("xn1", "nmos", "line", "in", "source"), TAP]]
-slice_start = len(row)
-row += bank()
-slice_end = len(row)
-row += [[mos("xp2", "pmos", "out", "line", "vdd"), TAP],
-        [mos("xn2", "nmos", "out", "line", "stack1"), mos("xn3", "nmos", "stack1", "line", "stack2"),
-         mos("xn4", "nmos", "stack2", "line", "vss"), mos("xnr", "nmos", "out", "inb", "vss"), TAP]]
-
-pins, footprints = [], []
-x = 0.0
-for index, group in enumerate(row):
-    kind = next(item[1] for item in group if item)
-    built = [device_cell(item[1], item[2]) if item else None for item in group]
-    frames = [cell.dbbox() for cell, _ in filter(None, built)]
-    floor = min(frame.bottom for frame in frames)
-    well_top = max(frame.top for frame in frames) - floor
-    if kind == "pmos":
-        # The well tap runs the full well height. A shorter one leaves a notch where the
-        # deck's generated buried layer meets the tap's own, which fails NBL.a.
-        well_bottom = -0.31 - floor
-        tap = pcell("ntap1", w="1u", l=um(grid(well_top + 0.31 - well_bottom - 0.48)))
-        tap_y = well_bottom + 0.24
-    else:
-        tap = pcell("ptap1", w="0.78u", l="0.78u")
-        tap_y = 0.3
-    group_left = x
-    for item, entry in zip(group, built):
-        if item is None:
-            frame = tap.dbbox()
-            place(top, tap, x - frame.left, tap_y)
-            active = tap.dbbox_per_layer(layer("Activ"))
-            pins.append(("vdd" if kind == "pmos" else "vss", x - frame.left + active.center().x, tap_y + 0.5 * min(active.height(), 1.0), "Metal1", index))
-        else:
-            cell, cell_pins = entry
-            frame = cell.dbbox()
-            dx, dy = x - frame.left, -floor
-            place(top, cell, dx, dy)
-            for terminal, net in item[3].items():
-                px, py, metal = cell_pins[terminal]
-                pins.append((net, px + dx, py + dy, metal, index))
-            footprints.append((x, x + frame.width(), frame.top + dy))
-        x += frame.width() + INNER_GAP
-    x -= INNER_GAP
-    if kind == "pmos":
-        box(top, "NWell", group_left, well_bottom, x, well_top + 0.31)
-    x += GAP
-row_right = x - GAP
-
-# LOWER CHANNEL
-# Each net gets a Metal2 track. Nets whose spans do not overlap share one.
-spans = {}
-for net, px, py, metal, _ in pins:
-    if not net.startswith("plate"):
-        left, right = spans.get(net, (px, px))
-        spans[net] = (min(left, px), max(right, px))
-tracks, ends = {}, []
-
-# The line takes the track next to the row, for short stubs, and the track beyond it stays
-# empty along the line to keep its coupling down. in comes next in the same way, because its
-# wiring loads the receiver. vss has a track of its own, which runs on to the ring at both ends.
-for net in sorted(spans, key=lambda n: (n != "line", n != "in", n != "vss", spans[n][0])):
-    left, right = spans[net]
-    level = next((i for i, end in enumerate(ends) if end < left - 1.0), None) if net != "vss" else None
-    if level is None:
-        level = len(ends)
-        ends.append(right)
-    ends[level] = right if net != "vss" else float("inf")
-    tracks[net] = -1.5 - level * PITCH
-    if net in ("line", "in"):
-        ends.append(right)
-for net, (left, right) in spans.items():
-    wire(top, "Metal2", left - 0.3, tracks[net], right + 0.3, tracks[net], TRACK)
-for net, px, py, metal, _ in pins:
-    if net in tracks:
-        via(top, metal, "Metal3", px, py)
-        wire(top, "Metal3", px, py, px, tracks[net], STUB)
-        via(top, "Metal2", "Metal3", px, tracks[net])
-channel_bottom = min(tracks.values()) - 1.2
+# inb over the upper resistor on Metal4 to the left column's track
+x_inb_track = track_x("L", "bn3") - TRACK_PITCH
+inb = hull(ni["d"], pi["d"])
+box("Metal3", ni["d"].box.left, ni["d"].box.bottom, ni["d"].box.right, pi["d"].box.top)
+d.via(top, "Metal2", "Metal3", pi["d"].box.left, pi["d"].box.bottom, pi["d"].box.right, pi["d"].box.top, inset_y=0.05)
+box("Metal3", ni["d"].box.left, pi["d"].box.bottom, pi["d"].box.right, pi["d"].box.top)
+d.via(top, "Metal3", "Metal4", ni["d"].box.left, ni["d"].box.bottom, ni["d"].box.right, ni["d"].box.top)
+box("Metal4", ni["d"].box.left, ni["d"].box.bottom, ni["d"].box.right, base0 - 0.2)
+box("Metal4", min(ni["d"].box.left, x_inb_track - 0.5), base0 - 1.0, max(ni["d"].box.right, x_inb_track + 0.5), base0 - 0.2)
+d.via(top, "Metal3", "Metal4", x_inb_track - 0.15, base0 - 1.0, x_inb_track + 0.15, base0 - 0.2)
 
 # CMIM ARRAY
-unit = pcell("cmim", w=um(SIZES["slice.xc"][0]), l=um(SIZES["slice.xc"][1]))
-plate_box = unit.dbbox_per_layer(layer("Metal5"))
-top_box = unit.dbbox_per_layer(layer("TopMetal1"))
-column_pitch = plate_box.width() + ARRAY_GAP
-row_pitch = top_box.top - plate_box.bottom + ISLAND_DROP + 0.82 + TM1_SPACE + 0.1
-levels = len(SLICE_BITS)
-array_width = 4 * column_pitch - ARRAY_GAP
-slice_left = pins[[p[4] for p in pins].index(slice_start)][1]
-slice_right = max(p[1] for p in pins if p[4] == slice_end - 1)
-x_array = (slice_left + slice_right) / 2 - array_width / 2 - plate_box.left
-lanes = [top_box.left + 0.82 + i * (top_box.width() - 1.64) / 3 for i in range(4)]
+# Six by six units: the 4 x 4 core and a ring of dummies. One Metal5 sheet is every bottom plate and
+# vss; each live top plate lands on its own island cut out of it below the unit.
+unit = d.pcell("cmim", w=f"{SIZES['slice.xc'][0]:g}u", l=f"{SIZES['slice.xc'][1]:g}u")
+side_mim = SIZES["slice.xc"][0]
+column_pitch = side_mim + COLUMN_GAP
+row_pitch = 2 * SLICE_PITCH
+x_array = grid(max(xr1.frame.right, track_x("R", "bn3") + 4.0 * TRACK_PITCH + 2.0) + 1.0)
 
-# PLATE SEGMENTS
-# The plate channel clears only the cells beneath it, so the tall resistors elsewhere cost no height.
-span = (min(slice_left, x_array + plate_box.left) - 1.0, max(slice_right, x_array + 3 * column_pitch + plate_box.right) + 1.0)
-y_plate = 1.2 + max(cell_top for left, right, cell_top in footprints if right > span[0] and left < span[1])
-plates = {}
-for net, px, py, metal, _ in pins:
-    if net.startswith("plate"):
-        via(top, metal, "Metal3", px, py)
-        wire(top, "Metal3", px, py, px, y_plate, STUB)
-        via(top, "Metal2", "Metal3", px, y_plate)
-        plates.setdefault(net, []).append(px)
-for net, xs in plates.items():
-    wire(top, "Metal2", min(xs) - 0.3, y_plate, max(xs) + 0.3, y_plate, TRACK)
 
-# UNITS
-# Each top plate lands on its own Metal5 island in the gap below its unit.
-y_array = y_plate + (levels + 1) * PITCH + ISLAND_DROP + 2.5 - plate_box.bottom
-connections = []
-for r, line_bits in enumerate(ARRAY):
-    for c, bit in enumerate(line_bits):
-        ox = x_array + c * column_pitch
-        oy = y_array + (3 - r) * row_pitch
-        place(top, unit, ox, oy)
-        lane = ox + lanes[r]
-        island = oy + plate_box.bottom - ISLAND_DROP
-        box(top, "TopMetal1", lane - 0.82, island, lane + 0.82, oy + top_box.bottom + 0.5)
-        if bit == "d":
-            # dummy: landing joined to its own bottom plate, so both plates sit on vss
-            place(top, pcell("via_stack", b_layer="Metal5", t_layer="TopMetal1", vn_columns=1, vn_rows=1), lane, island)
-            box(top, "Metal5", lane - 0.31, island, lane + 0.31, oy + plate_box.bottom + 0.1)
-        else:
-            via(top, "Metal4", "TopMetal1", lane, island)
-            connections.append((ORDER.index(unit_slice[r, c]), unit_slice[r, c], lane, island))
+def mim_x(j):
+    return x_array + 0.6 + j * column_pitch
 
-# bottom plates joined row by row and at both ends
-for r in range(4):
-    oy = y_array + (3 - r) * row_pitch
-    box(top, "Metal5", x_array + plate_box.left, oy + plate_box.bottom, x_array + 3 * column_pitch + plate_box.right, oy + plate_box.top)
-array_left = x_array + plate_box.left
-array_right = x_array + 3 * column_pitch + plate_box.right
-array_top = y_array + 3 * row_pitch + plate_box.top
-array_bottom = y_array + plate_box.bottom
-for edge in (array_left - 1.0, array_right):
-    box(top, "Metal5", edge, array_bottom, edge + 1.0, array_top + 2.78)
+
+def mim_y(i):
+    return base0 + 0.7 + (i - 1) * row_pitch
+
+
+sheet = db.DBox(x_array, mim_y(0) - 0.6, mim_x(5) + side_mim + 0.6, mim_y(5) + side_mim + 0.6)
+holes = db.Region()
+dbu = d.layout.dbu
+lanes = {}
+for i in range(6):
+    for j in range(6):
+        x, y = mim_x(j), mim_y(i)
+        d.place(top, unit, x, y)
+        lane = x + side_mim / 2
+        island = db.DBox(lane - 0.75, y - ISLAND_DEPTH - 1.0, lane + 0.75, y - ISLAND_DEPTH)
+        box("TopMetal1", lane - 1.05, island.bottom - 0.15, lane + 1.05, y + 0.5)
+        d.cuts(top, "Metal5", island.left, island.bottom, island.right, island.top, inset_x=0.1, inset_y=0.1)
+        core = 1 <= i <= 4 and 1 <= j <= 4 and ARRAY[4 - i][j - 1] != "d"
+        if core:
+            holes.insert(island.enlarged(0.3, 0.3).to_itype(dbu))
+            box("Metal5", island.left, island.bottom, island.right, island.top)
+            box("Metal4", island.left, island.bottom, island.right, island.top)
+            d.cuts(top, "Metal4", island.left, island.bottom, island.right, island.top)
+            lanes[i - 1, j - 1] = (lane, island)
+top.shapes(d.layer("Metal5")).insert((db.Region(sheet.to_itype(dbu)) - holes).transformed(db.ICplxTrans()))
 
 # PLATE ROUTES
-# Metal2 up from the slice, Metal3 across on its own level, Metal4 up to the unit's landing.
-for position, slice_index, lane, island in sorted(connections):
-    xs = plates[f"plate{slice_index}"]
-    x_slice = (min(xs) + max(xs)) / 2
-    y_level = y_plate + (position + 1) * PITCH
-    wire(top, "Metal2", x_slice, y_plate, x_slice, y_level, STUB)
-    via(top, "Metal2", "Metal3", x_slice, y_level)
-    wire(top, "Metal3", x_slice, y_level, lane, y_level, STUB)
-    via(top, "Metal3", "Metal4", lane, y_level)
-    wire(top, "Metal4", lane, y_level, lane, island, STUB)
+# Metal4 from each slice across to its unit's lane, then down to the island.
+for (r, c), (lane, island) in lanes.items():
+    x_start, y1, y2 = plate_exit[slot_of_unit[r, c]]
+    box("Metal4", x_start, y1, lane + ROUTE / 2, y2)
+    box("Metal4", lane - ROUTE / 2, island.bottom, lane + ROUTE / 2, y2)
+
+
+# INV2 AND THE DLY RESET
+# One row over the trunk's upper end. The trunk meets the gate bars of the PMOS and the NMOS stack,
+# which are joined on Metal1.
+y_row = column_top + 3.1
+xp2_dev, xnr_dev = mos("xp2", "pmos"), mos("xnr", "nmos")
+stack_dev = mos("xn2", "nmos")
+p2 = place(xp2_dev, x_mid - 2.7, y_row)
+tap_p2 = d.ntap(top, p2["s"].box.left - 1.5, y_row, 1.0, 4.0)
+box("NWell", tap_p2.box.left - 0.4, y_row - 0.31, p2["s"].box.right + 0.4, y_row + 4.31)
+x = p2["s"].box.right + 1.2
+stack = []
+for name in ("xn2", "xn3", "xn4"):
+    stack.append(place(stack_dev, x, y_row))
+    x += 1.6
+nr = place(xnr_dev, x + 0.2, y_row)
+tap_nr = d.ptap(top, nr["s"].box.right + 0.6, y_row, 0.78, 1.0)
+y_gate = p2["g"].box.center().y
+box("Metal1", p2["g"].box.left, y_gate - 0.13, stack[-1]["g"].box.right, y_gate + 0.13)
+box("Metal1", x_left, y_gate - 0.8, x_right, y_gate + 0.13)
+for metal in ("Metal2", "Metal3"):
+    box(metal, x_left, column_top - 0.5, x_right, y_gate + 0.13)
+d.via(top, "Metal1", "Metal3", x_left, y_gate - 0.8, x_right, y_gate - 0.2)
+
+# out: the PMOS drain bar carried over the stack to the reset's drain
+out_y = p2["d"].box
+box("Metal3", out_y.left, out_y.bottom, nr["d"].box.right, out_y.top)
+box("Metal3", nr["d"].box.left, nr["d"].box.bottom, nr["d"].box.right, out_y.top)
+# The stack's drain bar reaches out to the left, clear of the jumpers below.
+b = stack[0]["d"].box
+box("Metal2", b.left - 1.0, b.bottom, b.right, b.top)
+box("Metal3", b.left - 1.0, b.bottom, b.left - 0.7, out_y.top)
+d.cuts(top, "Metal2", b.left - 1.0, b.bottom, b.left - 0.7, b.top)
+
+# the stack's inner nodes: stack1 on a Metal3 jumper, stack2 on Metal4 over it
+a, b = stack[0]["s"].box, stack[1]["d"].box
+xa, xb = a.right - 0.15, b.left + 0.15
+d.cuts(top, "Metal2", xa - 0.15, a.bottom, xa + 0.15, a.top)
+d.cuts(top, "Metal2", xb - 0.15, b.bottom, xb + 0.15, b.top)
+box("Metal3", xa - 0.15, a.bottom, xa + 0.15, b.top)
+box("Metal3", xa - 0.15, b.bottom, xb + 0.15, b.top)
+a, b = stack[1]["s"].box, stack[2]["d"].box
+d.via(top, "Metal2", "Metal4", a.left, a.bottom, a.right, a.top, inset_y=0.05)
+d.via(top, "Metal2", "Metal4", b.left, b.bottom, b.right, b.top, inset_y=0.05)
+box("Metal4", a.left, a.bottom, a.right, b.top)
+box("Metal4", a.left, b.bottom, b.right, b.top)
+
+# supplies: vdd on Metal5 from the left, vss on Metal5 from the array
+vdd_top = db.DBox(tap_p2.box.left, p2["s"].box.bottom, p2["s"].box.right, p2["s"].box.top)
+d.via(top, "Metal3", "Metal5", p2["s"].box.left, p2["s"].box.bottom, p2["s"].box.right, p2["s"].box.top)
+d.via(top, "Metal1", "Metal5", tap_p2.box.left, tap_p2.box.bottom, tap_p2.box.right, tap_p2.box.top)
+box("Metal5", vdd_top.left, vdd_top.bottom, vdd_top.right, vdd_top.top)
+a = stack[2]["s"].box
+d.via(top, "Metal2", "Metal5", a.left, a.bottom, a.right, a.top, inset_y=0.05)
+d.via(top, "Metal3", "Metal5", nr["s"].box.left, nr["s"].box.bottom, nr["s"].box.right, nr["s"].box.top)
+d.via(top, "Metal1", "Metal5", tap_nr.box.left, tap_nr.box.bottom, tap_nr.box.right, tap_nr.box.top)
+box("Metal5", a.left, a.bottom, x_array + 0.5, nr["s"].box.top)
+
+# inb along the row's lower edge on Metal4, up into the reset's gate
+g = nr["g"].box
+y_inb = y_gate - 1.4
+box("Metal1", g.left, y_inb - 0.35, g.right, g.top)
+d.via(top, "Metal1", "Metal4", g.left, y_inb - 0.35, g.right, y_gate - 0.3)
+d.via(top, "Metal3", "Metal4", x_inb_track - 0.15, y_inb - 0.35, x_inb_track + 0.15, y_inb + 0.35)
+box("Metal4", x_inb_track - 0.5, y_inb - 0.35, g.right, y_inb + 0.35)
+box("Metal3", x_inb_track - TRACK / 2, base0 - 1.0, x_inb_track + TRACK / 2, y_inb + 0.35)
+
+# vdd from the upper resistor's head to the row, on Metal5 over the left column
+x_vdd = column_x("L", U_KEEP)
+box("Metal5", min(x_vdd, vdd_top.left) - 0.0, r2["b"].box.bottom, x_vdd + 2.0, r2["b"].box.top)
+box("Metal5", x_vdd, r2["b"].box.bottom, x_vdd + 2.0, vdd_top.top)
+box("Metal5", x_vdd, vdd_top.bottom, vdd_top.right, vdd_top.top)
+
+# BIT TRACKS AND BUS
+# Each column has a track for every bit and its complement; a bus over the top row joins them.
+row_top = out_y.top
+bus = {net: row_top + 0.8 + k * TRACK_PITCH for k, net in enumerate(BITS_ORDER)}
+for side in "LR":
+    for net in BITS_ORDER:
+        x = track_x(side, net)
+        low = column_bottom
+        box("Metal3", x - TRACK / 2, low, x + TRACK / 2, bus[net] + 0.15)
+        d.cuts(top, "Metal2", x - 0.15, bus[net] - 0.15, x + 0.15, bus[net] + 0.15)
+for net, y in bus.items():
+    box("Metal2", track_x("L", net) - 0.15, y - 0.15, track_x("R", net) + 0.15, y + 0.15)
+
+# BIT INVERTERS
+# Below the array, pairs of NMOS and PMOS, each with its own tap. The right column's tracks turn
+# under the array's left ring to reach them.
+y_inv = 1.2
+x = x_array + 8.0
+bit_lines = {net: y_inv + 13.6 + k * TRACK_PITCH for k, net in enumerate(BITS_ORDER)}
+x_down = {net: x_array + 1.0 + k * TRACK_PITCH for k, net in enumerate(BITS_ORDER)}
+pairs = {}
+for bit in (3, 2, 1, 0):
+    pn = place(mos(f"xnb{bit}", "nmos"), x, y_inv)
+    pp = place(mos(f"xpb{bit}", "pmos"), x, y_inv + 11.2, mirror_y=True)
+    width = max(pn["s"].box.right, pp["s"].box.right, pn["d"].box.right, pp["d"].box.right) - x
+    tn = d.ptap(top, x + width + 0.6, y_inv, 0.78, 2.2)
+    tp = d.ntap(top, x + width + 0.6, y_inv + 9.0, 1.0, 2.2)
+    pairs[bit] = (pn, pp, tn, tp)
+    x += width + 4.0
+inverters_right = x
+
+box("NWell", x_array + 8.0 - 0.31, y_inv + 9.0 - 0.31, x - 4.0 + 0.4 + 1.0 + 0.6, y_inv + 9.0 + 2.2 + 0.31)
+
+# Sources: NMOS to the vss sheet on Metal5, PMOS to a vdd strap on Metal4 that runs back to INV1.
+y_vdd = y_inv + 9.0 + 2.2 + 1.0
+for bit, (pn, pp, tn, tp) in pairs.items():
+    for pin in (pn["s"], tn):
+        b = pin.box
+        d.via(top, pin.metal, "Metal5", b.left, b.bottom, b.right, b.top)
+    for pin in (pp["s"], tp):
+        b = pin.box
+        d.via(top, pin.metal, "Metal4", b.left, b.bottom, b.right, b.top)
+        box("Metal4", b.left, b.bottom, b.right, y_vdd + 0.6)
+
+    # drains joined between the rows, gates joined on Metal2 at the pair's left
+    drains = hull(pn["d"], pp["d"])
+    box("Metal3", drains.left, pn["d"].box.bottom, drains.right, pp["d"].box.top)
+    for gate in (pn["g"], pp["g"]):
+        g = gate.box
+        box("Metal1", g.left - 1.2, g.bottom, g.right, g.top)
+        d.cuts(top, "Metal1", g.left - 1.2, g.bottom, g.left - 0.6, g.top, inset_x=0.05, inset_y=0.01)
+    x_gate = pn["g"].box.left - 0.9
+    box("Metal2", x_gate - 0.3, pn["g"].box.bottom, x_gate + 0.3, pp["g"].box.top)
+
+    # risers to the bit lines above the row: the gate on Metal3 straight up, the drain beside the well tap
+    y_b, y_bn = bit_lines[f"b{bit}"], bit_lines[f"bn{bit}"]
+    d.cuts(top, "Metal2", x_gate - 0.3, pp["g"].box.top - 0.6, x_gate + 0.3, pp["g"].box.top)
+    box("Metal3", x_gate - 0.15, pp["g"].box.top - 0.6, x_gate + 0.15, y_b + 0.15)
+    x_riser = tp.box.right + 0.6
+    box("Metal3", drains.right - 0.5, pn["d"].box.bottom, x_riser + 0.15, pn["d"].box.top)
+    box("Metal3", x_riser - 0.15, pn["d"].box.bottom, x_riser + 0.15, y_bn + 0.15)
+    for net, x_pin in ((f"b{bit}", x_gate), (f"bn{bit}", x_riser)):
+        y = bit_lines[net]
+        d.cuts(top, "Metal2", x_pin - 0.15, y - 0.15, x_pin + 0.15, y + 0.15)
+        box("Metal2", x_down[net] - 0.15, y - 0.15, x_pin + 0.15, y + 0.15)
+box("Metal4", x_array + 7.0, y_vdd, x - 2.0, y_vdd + 0.6)
+
+# vdd strap back along the array's edge and onto the upper resistor's head
+x_vdd_edge = xr1.frame.right + 0.9
+box("Metal4", x_vdd_edge - 0.5, y_vdd, x_array + 7.0, y_vdd + 0.6)
+box("Metal4", x_vdd_edge - 0.5, y_vdd, x_vdd_edge + 0.5, r2["b"].box.top)
+box("Metal4", x_right + 0.4, r2["b"].box.bottom, x_vdd_edge + 0.5, r2["b"].box.top)
+
+# vss: the Metal5 sheet reaches down over the bit inverters and across to the lower resistor's foot
+box("Metal5", x_array, 0.5, sheet.right, sheet.bottom + 0.5)
+box("Metal5", foot.left, foot.bottom, x_array + 1.0, foot.top)
+box("Metal5", foot.right - 1.0, foot.bottom, x_array + 1.0, 0.5 + 1.0)
+
+# right column tracks turn under the array's left ring and come down over the bit inverters
+for net in BITS_ORDER:
+    k = BITS_ORDER.index(net)
+    x_track = track_x("R", net)
+    y_turn = base0 + 1.65 + k * TRACK_PITCH
+    d.cuts(top, "Metal2", x_track - 0.15, y_turn - 0.15, x_track + 0.15, y_turn + 0.15)
+    box("Metal2", x_track - 0.15, y_turn - 0.15, x_down[net] + 0.15, y_turn + 0.15)
+    d.cuts(top, "Metal2", x_down[net] - 0.15, y_turn - 0.15, x_down[net] + 0.15, y_turn + 0.15)
+    box("Metal3", x_down[net] - 0.15, bit_lines[net] - 0.15, x_down[net] + 0.15, y_turn + 0.15)
+    d.cuts(top, "Metal2", x_down[net] - 0.15, bit_lines[net] - 0.15, x_down[net] + 0.15, bit_lines[net] + 0.15)
+
+# SUBSTRATE TIES
+# The left column's tap strip climbs to the guard ring, the right one meets the vss sheet by INV2.
+t = ptaps["L"].box
+ring_inner = db.DBox(top.dbbox().left - 1.0, top.dbbox().bottom - 1.0, top.dbbox().right + 1.0, top.dbbox().top + 1.0)
+box("Metal1", t.left, t.top - 0.5, t.right, ring_inner.top + 0.2)
+t = ptaps["R"].box
+box("Metal1", t.left, t.top - 0.5, t.right, y_row - 0.3)
+d.via(top, "Metal1", "Metal5", t.left, y_row - 1.5, t.right, y_row - 0.3)
+box("Metal5", t.left, y_row - 1.5, x_array + 0.5, y_row - 0.3)
 
 # GUARD RING
-left = grid(min(-3.0, array_left - 3.0))
-right = grid(max(row_right + 3.0, array_right + 3.0))
-bottom = grid(channel_bottom - 0.78)
-upper = grid(array_top + 2.0)
-width = right - left
-place(top, pcell("ptap1", w=um(grid(width + 1.56)), l="0.78u"), left - 0.78, bottom)
-place(top, pcell("ptap1", w=um(grid(width + 1.56)), l="0.78u"), left - 0.78, upper)
-# sides stop at the top and bottom bars, because overlapping contacts merge into bars
-side = pcell("ptap1", w="0.78u", l=um(grid(upper - bottom - 0.78)))
-place(top, side, left - 0.78, bottom + 0.78)
-place(top, side, right, bottom + 0.78)
-for x_side in (left - 0.78, right):
-    box(top, "Metal1", x_side + 0.14, bottom + 0.14, x_side + 0.64, upper + 0.64)
-for edge in (array_left - 0.5, array_right + 0.5):
-    place(top, pcell("via_stack", b_layer="Metal1", t_layer="Metal5", vn_columns=2, vn_rows=2), edge, upper + 0.39)
-box(top, "Metal2", left - 0.6, tracks["vss"] - TRACK / 2, right + 0.6, tracks["vss"] + TRACK / 2)
-for x_end in (left - 0.39, right + 0.39):
-    via(top, "Metal1", "Metal2", x_end, tracks["vss"])
+# Tied to the vss sheet at the array's corners and at INV1's foot.
+ring = d.ring(top, ring_inner.left, ring_inner.bottom, ring_inner.right, ring_inner.top)
+for x1, y1, x2, y2 in ((sheet.right - 3.0, sheet.top - 1.0, sheet.right, sheet.top),
+                       (sheet.right - 1.0, sheet.bottom, sheet.right, sheet.bottom + 3.0)):
+    d.via(top, "Metal1", "Metal5", x1, y1, x2, y2)
+for corner in ((sheet.right - 3.0, sheet.top - 1.0), (sheet.right - 1.0, sheet.bottom)):
+    pass
+box("Metal1", sheet.right - 3.0, sheet.top - 1.0, ring_inner.right + 0.3, sheet.top)
+box("Metal1", sheet.right - 1.0, sheet.bottom, ring_inner.right + 0.3, sheet.bottom + 3.0)
+d.via(top, "Metal1", "Metal5", foot.left + 1.0, ring_inner.bottom - 0.6, foot.right - 1.0, ring_inner.bottom - 0.1)
+box("Metal5", foot.left + 1.0, ring_inner.bottom - 0.6, foot.right - 1.0, foot.top)
+
+# FILL EXCLUSION
+# Over the array, INV1 and the slice columns with the line. Magic reads the active and poly
+# exclusions as obstructions that replace the devices' own layers, so those two stay off the devices.
+d.nofill(top, sheet.left, sheet.bottom, sheet.right, sheet.top)
+d.nofill(top, xr1.frame.left, 0, xr1.frame.right, column_top, metals_only=True)
 
 # PORT LABELS
-for port in ("in", "out", "line", "b0", "b1", "b2", "b3", "vdd", "vss"):
-    x_label = spans[port][0] if port != "vss" else left
-    top.shapes(layout.layer(*LABEL)).insert(db.DText(port, db.DTrans(x_label, tracks[port])))
+# vdd and vss at INV1, the supplies' end of the element
+d.label(top, "Metal5", "vdd", r2["b"].box.left + 1.0, r2["b"].box.center().y)
+d.label(top, "Metal5", "vss", foot.left + 1.0, foot.center().y)
+d.label(top, "Metal2", "in", x_in, n1["g"].box.center().y)
+d.label(top, "Metal3", "line", x_mid, base0 + 2.0)
+d.label(top, "Metal3", "out", out_y.center().x, out_y.center().y)
+for bit in range(4):
+    d.label(top, "Metal2", f"b{bit}", x_down[f"b{bit}"], bit_lines[f"b{bit}"])
 
+# TRUNK END PINS AND LABELS
 frame = top.dbbox()
-print(f"kazdel_delay {frame.width():.1f} x {frame.height():.1f} um")
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-layout.write(GDS)
+print(f"kazdel_delay {frame.width():.1f} x {frame.height():.1f} um, {frame.width() * frame.height():.0f} um^2")
+d.write(GDS)
