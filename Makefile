@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT ?= klayout
 OPENVAF ?= openvaf
 
-.PHONY: all build channel test unit signoff mismatch skew sensitivity plots clean
+.PHONY: all build channel test unit signoff mismatch skew sensitivity plots rc clean
 
 all: build channel
 
@@ -43,6 +43,12 @@ sensitivity: build
 	  $(SIGNOFF) sim signoff/kazdel.toml codes --corner tt --samples 0 --at $$sweep $(if $(JOBS),-j $(JOBS)) --out build/sensitivity/$${sweep%%=*} \
 	    > build/sensitivity-$${sweep%%=*}.log 2>&1; echo "== $$sweep, sweep exit $$?"; done
 	$(PYTHON) -m kazdel.sensitivity build/sensitivity/vdd build/sensitivity/temp
+
+# RESISTANCE CROSS-CHECK, OUTSIDE CI
+# The element's own bench on an rc extraction and on the capacitance-only one, at tt and ss_cold.
+# The rc configuration is written under build/, because every file in signoff/ is signed off.
+rc: build
+	$(PYTHON) -m kazdel.rc
 
 # DATASHEET PLOTS, OUTSIDE CI
 # They read the last whole signoff run and make mismatch from build/, and need matplotlib.
