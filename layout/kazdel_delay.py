@@ -159,14 +159,6 @@ for r in range(4):
             slot_of_unit[r, c] = (2 * r + c // 2, "LR"[c % 2])
             bits_at[slot_of_unit[r, c]] = int(bit)
 
-# slice names follow the schematic: b0 is xs0, b1 xs1 and xs2, b2 xs3 to xs6, b3 xs7 to xs14
-first_of_bit = {0: 0, 1: 1, 2: 3, 3: 7}
-slice_name = {}
-for slot in sorted(bits_at):
-    bit = bits_at[slot]
-    slice_name[slot] = first_of_bit[bit]
-    first_of_bit[bit] += 1
-
 rows = 8
 top_row = base0 + (rows - 1) * SLICE_PITCH
 plate_exit = {}   # slot: (x where its route leaves the slice, y1, y2)
