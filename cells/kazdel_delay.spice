@@ -7,7 +7,7 @@ xc plate vss cap_cmim w=8.93u l=8.93u $ 121 fF unit, the line scaled by 2.2 for 
 
 .subckt kazdel_delay in out line b0 b1 b2 b3 vdd vss
 * INV1
-xr2 vdd pullup vss rppd w=35.2u l=4u b=0 $ about 32 ohm, as much degeneration as the 2 ns line recovery allows at ss_cold
+xr2 vdd pullup vss rppd w=35.2u l=2u b=0 $ about 16 ohm, as much degeneration as a 1.6 ns line recovery allows at the slow corners
 xp1 line in pullup vdd sg13_lv_pmos w=105.6u l=0.13u ng=30 $ wide enough that the resistor sets most of the pull-up
 xn1 line in source vss sg13_lv_nmos w=176u l=0.13u ng=44 $ keeps its on-resistance a small part of the pull-down
 xr1 source vss vss rppd w=35.2u l=8.2u b=0 $ about 63 ohm, sets the falling line edge with the bank

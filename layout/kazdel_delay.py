@@ -9,7 +9,7 @@ from drawing import Drawing, Pin, grid  # noqa: E402
 # DEVICE SIZES
 # um: (w, l, ng) for MOS, (w, l) for rppd and cmim. Slice devices apply to all 15 slices.
 SIZES = {
-    "xr2": (35.2, 4),
+    "xr2": (35.2, 2),
     "xp1": (105.6, 0.13, 30),
     "xn1": (176, 0.13, 44),
     "xr1": (35.2, 8.2),
