@@ -1,13 +1,13 @@
 KAZDEL delay channel
 ====================
 
-KAZDEL is one channel of the transmitter of an ultra-wideband timed-array radio, built on IHP SG13G2 with sg13_lv devices and one 1.2 V supply. A rising edge on trig is delayed by a static 4-bit code and leaves as a single positive impulse into a 50 ohm antenna feed with 0.3 pF in parallel. A full-scale delay of at least 80 ps at the outer element of a four-element, half-wave-spaced array at 4 GHz steers the beam about 12 degrees off broadside.
+KAZDEL is one channel of the transmitter of an ultra-wideband timed-array radio, built on IHP SG13G2 with sg13_lv devices and one 1.2 V supply. A rising edge on trig is delayed by a static 4-bit code and leaves as a single positive impulse into a 50 ohm antenna feed with 0.3 pF in parallel. Four channels at codes 0, 5, 10 and 15 on a half-wave-spaced array at 4 GHz steer the beam 22.1 degrees off broadside at tt on transistors (see Steering).
 
 The channel is four blocks in series. The receiver is four tapered inverters. In the delay element, INV1 pulls a line down through a kit rppd resistor, and 15 identical slices hang on the line, each a complementary transmission gate and a 121 fF cap_cmim unit. Bit k switches 2^k slices, so every code is a sum of units. INV2 turns the falling line edge into a rising edge (dly). The former makes the impulse from dly with an inverter, a three-inverter delay with one RC stage and a NOR, and the driver is four inverters into the antenna feed. Only the rising trigger edge makes an impulse. The falling edge resets the channel.
 
 The line is not a pure R x C discharge. The plates lag the line through their gates, and INV2's crossing depends on its transistors, so the delay follows the supply and the transistors as well as the resistor and the units.
 
-Only the delay element is drawn (354.1 um by 95.4 um). The receiver, former and driver exist as schematics, and the channel carries estimated wire loads between the blocks: 5 fF on rx, 3 fF on dly, 5 fF on pulse and 20 fF on out. A layout of the whole channel must keep within these loads, or the channel must be run again on it.
+Only the delay element is drawn (106.1 um by 99.1 um, 10,519 um^2 with its guard ring). The receiver, former and driver exist as schematics, and the channel carries estimated wire loads between the blocks: 5 fF on rx, 3 fF on dly, 5 fF on pulse and 20 fF on out. A layout of the whole channel must keep within these loads, or the channel must be run again on it.
 
 Ports
 -----
@@ -102,9 +102,9 @@ Trigger timing
 
 The code pins must change only while trig is low. At 100 MHz, trig must stay high for at least 2 ns and low for at least 2 ns.
 
-The ``timing`` bench proves this at every corner with the delay element extracted. It runs the channel at 100 MHz twice, once at 20 percent duty (2 ns high, 300 ps edges from 40 ohm) and once at 80 percent duty (8 ns high, 150 ps edges from 50 ohm), with codes 15, 15, 0, 15, 0, 15. Each code change starts 100 ps after a falling trigger edge, with 100 ps edges through 1 kohm, so at 80 percent duty the code pins are settled about 1.8 ns before the next rising edge. A change later in the low time than that is not verified.
+The ``timing`` bench proves this at every corner with the delay element extracted. It runs the channel at 100 MHz twice, once at 20 percent duty (2 ns high, 300 ps edges from 40 ohm) and once at 84 percent duty (8.4 ns high and 1.6 ns low, 150 ps edges from 50 ohm), so the stated 2 ns low carries 20 percent of margin, with codes 15, 15, 0, 15, 0, 15. Each code change starts 100 ps after a falling trigger edge, with 100 ps edges through 1 kohm, so at 84 percent duty the code pins are settled about 1.4 ns before the next rising edge. A change later in the low time than that is not verified.
 
-Three rows of the results hold it: every rising edge gives exactly one impulse (``timing_edges``), the output stays below 50 mV outside the impulses (``timing_stray``), and the delay of a code at 100 MHz is within 0.1 LSB of its delay after a long low (``timing_history``). The history shift is largest after 2 ns low at the slow corners, where the line is still recovering.
+Three rows of the results hold it: every rising edge gives exactly one impulse (``timing_edges``), the output stays below 50 mV outside the impulses (``timing_stray``), and the delay of a code at 100 MHz is within 0.1 LSB of its delay after a long low (``timing_history``). The minimum low time is set by the delay element. At code 15 and the slow corners the line must be back within a few millivolts of vdd, through INV1's pull-up and its 16 ohm rppd, before the next rising edge. The former resets d2 directly from dly and is ready about 1.5 ns after the falling trigger edge at ss_cold. The lowest output outside the impulses is printed as ``low_mv``, a dip of about -30 mV just before each impulse.
 
 Results
 -------
@@ -360,7 +360,7 @@ Layout
 
    The delay element as drawn by ``layout/kazdel_delay.py`` (``make build``), plotted by ``doc/plot_layout.py``.
 
-One device row holds, from left to right, the four bit inverters, INV1's two rppd resistors, the reset inverter, INV1, the 15 slices and INV2 with the reset NMOS. The 16 cmim units (8.93 um square) stand above the slices in a 4 x 4 common-centroid array with one dummy, and the slices follow the array's column order, so each unit drops to a slice beneath its own column. The bottom plates (Metal5) go to vss, and a ptap ring surrounds the block. The centroid of every bit agrees with the array's, for b0 taken together with the dummy. The nets run on Metal2 tracks beneath the row, with the line on the track next to it.
+The element is 106.1 um by 99.1 um, 10,519 um^2 with its guard ring. INV1 stands as one stack of its two rppd resistors and its two devices at the lower left, with the reset inverter beside it and vdd and vss on Metal5 rails whose pins are at INV1's end. The 15 slices stand in two columns of eight rows either side of a wide line trunk, and INV2 with the reset NMOS sits at the trunk's top. The 16 cmim units (8.93 um square) form a 4 x 4 common-centroid core inside a ring of 20 dummy units, with both dummy plates on vss, and each top plate reaches its slice on its own Metal4 route. The bit inverters are under the array. Every current path has via and contact arrays, so on an RC extraction the full scale is within 4.6 percent of the capacitance-only figure (``make rc``, design notes, Wiring resistance). The kit's metal nofill layers cover the array, INV1, the slices and the line, and its Activ and GatPoly nofill layers the array only, because Magic's extraction reads those two as obstructions over the devices.
 
 Behavioural model
 -----------------
@@ -375,6 +375,41 @@ Two rows hold the model. ``model_full_scale`` (locked) holds its full scale with
 
 The inter-channel skew table of four model channels at codes 0000, 0101, 1010 and 1111, with the steering angle it gives, is in ``doc/skew.rst``.
 
+Steering
+--------
+
+``make skew`` on commit 429d474 (the line scaled by 2.2, before the element was redrawn and the former's reset added; not run again since) gives these angles for four channels at codes 0, 5, 10 and 15. The angle per LSB is that of the same least-squares line for one code step from element to element.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - View
+     - Angle (deg)
+     - Per LSB (deg)
+   * - tt
+     - transistors, extracted element
+     - 22.12
+     - 4.32
+   * - tt
+     - model
+     - 21.76
+     - 4.25
+   * - ss_hot
+     - model
+     - 28.83
+     - 5.53
+   * - ss_cold
+     - model
+     - 30.07
+     - 5.75
+   * - ff_cold
+     - model
+     - 16.38
+     - 3.23
+
+The angle of one code spreads 1.8 to 1 over the corners, as the full scale does. This is a gain error of the whole array, which a skew calibration does not remove, because it takes out each channel's offset only.
+
 Changes from the 0.18 um original
 ---------------------------------
 
@@ -386,4 +421,4 @@ The delay element is carried from a 0.18 um, 2 V design ("A CMOS 0.18 um 4-bit P
 - An rppd resistor sets the line. INV1 pulls the line down through about 63 ohm of rppd in series with a 176 um NMOS, because the capacitor corners alone use up most of the 3 to 1 window that an inverter's own spread would need. The pull-up is a 105.6 um PMOS over about 32 ohm of rppd, which lowers its noise and still lets the line recover within 2 ns at ss_cold.
 - INV2's pull-down is a weak stack of three 0.15 um NMOS that keeps its trip point at 0.6 vdd or above, and it is too slow to reset dly within a 2 ns low time. A reset NMOS therefore holds dly low while the element's input is low. Its gate comes from a small N-heavy inverter on the input, which turns it off as the line falls.
 
-The drawn element is 354.1 um by 95.4 um against the original's 7 um by 16 um (same paper, Section II), mostly because of the 121 fF units and INV1.
+The drawn element is 106.1 um by 99.1 um against the original's 7 um by 16 um (same paper, Section II), mostly because of the 121 fF units and INV1.

@@ -1,10 +1,100 @@
 Design notes
 ============
 
-Each design failure met so far, with its cause and fix, and the plan's budgets that simulation replaced. Figures are from the schematic (kit devices with the kit's junction estimates and cparasitic wire loads), run with ``signoff sim signoff/kazdel.toml BENCH --corner C`` unless a note says otherwise. The crossings named below were run once, outside CI, from a copy of the bench's run deck with its corner lines edited.
+These notes describe the channel as it now stands, then keep its history. Each history section names the commit it was written on, and its figures are from that design. Figures from the whole sign-off runs are in the datasheet's generated tables and in the README.
+
+The design as it stands
+-----------------------
+
+Blocks
+~~~~~~
+
+- The receiver is four tapered inverters. Its input stage is 2u/2u, so the input charge stays under 10 fF, and its output stage is a 132u PMOS in 33 fingers that drives INV1's gates.
+- In the delay element, INV1 is a 105.6u PMOS over a 16 ohm rppd (w=35.2u, l=2u) and a 176u NMOS over a 63 ohm rppd (w=35.2u, l=8.2u). The lower resistor sets the falling line edge with the bank. The upper one degenerates the PMOS for the line stage's jitter, and is as large as a 1.6 ns recovery at the slow corners allows.
+- Each of the 15 slices is a complementary gate (5.28u NMOS, 17.6u PMOS), a 1.32u keeper and a 121 fF cmim unit. Bit k switches 2^k slices.
+- INV2 is a 40u PMOS over three 0.15u NMOS in series. A reset NMOS, gated from a small N-heavy inverter on the element's input, holds dly low while the input is low.
+- The former is an input inverter, an RC stage (8u PMOS into a 1.8 kohm rppd and a 25 fF cmim), two buffer stages and a NOR with a 16u stack. A 1u PMOS from dly resets d2 as soon as dly falls, so b is low again within about 1.5 ns at ss_cold.
+- The driver is four inverters with a 104u output PMOS, sized for its current at the impulse peak.
+
+Layout of the delay element
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The element is drawn by ``layout/kazdel_delay.py`` on the shared drawing steps of ``layout/drawing.py`` (device placement, via and contact arrays, straps, ring, labels). It is 106.1 um by 99.1 um, 10,519 um^2 with its guard ring.
+
+- INV1 is one stack of xr1, xn1, the line, xp1 and xr2, joined by short, wide Metal3 sheets. Every source and drain strip has its via column, and the resistors' heads are strapped across their full width.
+- vdd and vss are Metal5 rails with their pins at INV1's end.
+- The slices stand in two columns of eight rows either side of a 3 um Metal2 and Metal3 line trunk. INV2 and the reset NMOS sit at the trunk's top, the reset inverter beside INV1 and the bit inverters under the array.
+- The 4 x 4 core of units keeps its common-centroid assignment inside a ring of 20 dummy units with both plates on vss. Each top plate reaches its slice on a 1 um Metal4 route with via arrays, and no two routes cross.
+- Every metal nofill layer of the kit is drawn over the array, INV1, the slices and the line, and the Activ and GatPoly nofill layers over the array only. Magic's extraction reads those two layers as obstructions that replace the devices' own layers (the rppd vanished from LVS), so front-end fill is not excluded over the devices. This is listed in the pending list.
+- Extraction gives 432 fF of wiring capacitance in all and 23 fF on the line, against 812 fF and 149 fF before the redraw.
+- b0's single unit cannot sit at the centre of a 4 x 4 core, and its centroid is 8.48 um from the array centre. Every other bit is centred. Under a linear capacitance gradient g, b0 alone is off by g x 8.48 um, which moves the worst DNL by about 1.07 times that. The kit gives no gradient. At an assumed 1 percent per mm it is about 0.0009 LSB, which is nothing against the 0.5 LSB limit.
+
+Wiring resistance
+~~~~~~~~~~~~~~~~~
+
+``make rc`` on commit 0cf3828 (the present circuit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extraction
+     - Full scale (ps)
+     - Code 0 (ps)
+     - DNL (LSB)
+     - RC over C
+   * - tt
+     - C
+     - 137.6
+     - 250.5
+     - 0.168
+     -
+   * - tt
+     - RC
+     - 142.9
+     - 251.8
+     - 0.143
+     - 1.038
+   * - ss_cold
+     - C
+     - 187.1
+     - 375.6
+     - 0.134
+     -
+   * - ss_cold
+     - RC
+     - 195.7
+     - 378.0
+     - 0.131
+     - 1.046
+
+The target of 5 percent is met at both corners, at ss_cold with 0.4 percent to spare.
+
+Trigger timing
+~~~~~~~~~~~~~~
+
+The minimum low time is set by the delay element's line recovery at code 15 and the slow corners, not by the former. At 1.6 ns low the history shift is 0.028 LSB at ss_cold and 0.042 LSB at ss_hot (``timing`` on commit 260946c, extracted element). The former alone works down to about 1.52 ns at ss_cold.
+
+Line kicks and the output dip
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At code 0 the line kicks to 1.27 V and -0.15 V at ss_cold (1.56 and -0.20 V at ff_cold) through INV1's and INV2's gate-drain capacitance, which forward-biases junctions for a moment and disturbs idle plates by up to 26 mV. These figures come from the review of the drawn element (architecture, Review of the drawn element and the model, K14), on the design before the redraw. They were not taken again on the present design. A dip of about -30 mV comes about 30 ps before each impulse. The timing post prints it as ``low_mv``: -31.8 mV at tt and -30.4 mV at ss_cold on commit 38b135c's waveforms, and the present design's figures are in the whole run's timing logs.
+
+Open points
+~~~~~~~~~~~
+
+- The model takes each code's line capacitance from that code's own transient, so its 5 percent row holds largely by construction, and it is 7 percent off at 1.08 V and 1.32 V from a nominal fit. A model built from the slice's devices is later work.
+- Channels on one supply couple through it, mostly through the driver's impulse current. The driver has no supply of its own yet.
+- The receiver, former and driver are not drawn yet.
+- The 100-sample mismatch sweep and the skew table were last run before the redraw (commits 223d109 and 429d474).
+
+History
+-------
 
 Delay element
--------------
+~~~~~~~~~~~~~
+
+Written on commit 128a445.
 
 The element was first sized at the plan's scale (14 fF units, about 1.2 kohm of pull-down) and then scaled by four. Its figures come from ``delay_block``, run with first-cut stand-ins of the receiver and the former unless a note says otherwise.
 
@@ -60,7 +150,9 @@ Budgets replaced (schematic, ``delay_block`` with stand-in neighbours):
 Not measured yet: the off-state line load of the slices, the NMOS on-resistance as a share of the rppd, and DNL with mismatch at the block level.
 
 Receiver and driver
--------------------
+~~~~~~~~~~~~~~~~~~~
+
+Written on commit 128a445.
 
 Failures and fixes:
 
@@ -76,7 +168,9 @@ Budgets replaced:
 - The receiver's input charge is 7.8 to 8.7 fF over the corners, under the 10 fF limit.
 
 Former
-------
+~~~~~~
+
+Written on commit e0baf2b.
 
 The former was designed against first-cut stand-ins of the receiver, delay element and driver. The figures in the failures below come from ``former_block`` with those stand-ins.
 
@@ -96,7 +190,9 @@ Budgets replaced:
 - With the real driver in place the width at tt was 172 ps and 244 ps at ss_cold, because the stand-in driver had narrowed the impulse by 36 to 74 ps and the real one passes it through. The former's rppd was shortened from 6.5 um to 4.4 um, which gave 137 ps (tt), 179 ps (ss_hot), 191 ps (ss_cold) and 107 ps (ff_cold) in ``impulse`` with the first-cut delay element stand-in.
 
 Channel jitter
---------------
+~~~~~~~~~~~~~~
+
+Written on commit 7b7fc06.
 
 The jitter bench biases every leading-edge stage at its switching threshold through its own block's input, with b held low in the former (see the review table). With the blocks as first designed the channel gave 265.5 fs at ss_hot against the 250 fs limit, and 171 to 180 fs at the other corners. The largest shares at ss_hot were the line stage (151 fs), the driver's first stage (115 fs), INV2 (98 fs), the NOR (89 fs) and the receiver's first stage (86 fs). The attempts, all at ss_hot on the schematic:
 
@@ -130,7 +226,9 @@ The row is met at every corner, with little margin at ss_hot. The line stage sta
 The first bench biased the third driver stage where its output equalled the output stage's input-equals-output point. With the 50 ohm load the output stage's threshold is its output at half the impulse peak, so the stage ahead of it is now biased at that same point.
 
 Crossings
----------
+~~~~~~~~~
+
+Written on commit 7b7fc06.
 
 Each bench of the finished channel (codes, impulse, jitter, delay_block, driver_block, receiver_block) was run once outside CI at the crossings that the specification's ranges allow, from a scratch configuration that holds the same cells and benches with these corners. Every figure is from the schematic. No block stopped working and no limit was missed, so no crossing row was added.
 
@@ -193,7 +291,9 @@ Each bench of the finished channel (codes, impulse, jitter, delay_block, driver_
      - 25.8
 
 Tool traps met
---------------
+~~~~~~~~~~~~~~
+
+Written on commit 128a445.
 
 - ngspice's per-device noise total of an OSDI device (PSP MOS, r3_cmc rppd) is not the sum of its parts and can exceed the whole output noise. The jitter bench sums the device's component entries instead, and fails when they do not add up to onoise_total within 1 percent.
 - Biasing a deep inverter chain from the trigger alone needs sub-nanovolt resolution at the input, below what the operating point resolves. The jitter bench biases each block through its own input instead.
@@ -201,7 +301,9 @@ Tool traps met
 - The stand-ins used while the blocks were designed in parallel hid interactions (driver narrowing, INV1's input charge), so every block figure is taken again with the real neighbours before it is quoted.
 
 Trigger timing and reset
-------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Written on commit 5651374.
 
 INV2 pulls dly down through three 0.15u NMOS in series, which keeps its trip point high but makes it too slow to reset dly in the trigger's low time. A reset NMOS (xnr, 1u) now pulls dly low while the trigger is low. Its gate inb is made from the delay element's own input by a small N-heavy inverter (0.5u PMOS, 1u NMOS), so inb falls early on the rising edge and the reset is off before the line falls far enough to turn INV2's PMOS on. On the falling edge the reset fights INV2's PMOS until the line has risen, and dly falls as the line passes about 0.7 V.
 
@@ -306,7 +408,9 @@ The other benches met the same sliver. After the line-stage resize, 6 of the 20 
 
 
 Line stage, plate lag and jitter
---------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Written on commit 01b609a.
 
 This pass scaled the gate's NMOS with its unit, degenerated INV1's pull-up, and bought jitter margin in the former and the driver. Every figure in this section is from the schematic, run one bench and one corner at a time with ``signoff sim signoff/kazdel.toml BENCH --corner C -j 1 --samples 0``, unless it is named as a scratch run. "Before" is the first landing of the channel, run with the same benches.
 
@@ -367,7 +471,7 @@ Failures and fixes:
 - INV1's 48u pull-up raised the receiver's edge to 43.5 ps at ss_cold against the 45 ps limit. The receiver's output PMOS went to 60u and the NMOS ahead of it to 24u, which gives 36.9 ps at worst.
 
 Plate gap
-~~~~~~~~~
+^^^^^^^^^
 
 ``delay_block`` prints plate_gap_v, the voltage of one b3 slice's plate less the line's when dly crosses mid-supply at code 15, and plate_lag_ps, the time from the line's fall through 0.6 vdd to the plate's.
 
@@ -415,12 +519,12 @@ The 0.1 vdd target is reached at ff_cold only. When dly crosses, the plates are 
 Because the gap stays near 0.3 vdd at ss_cold, the model's per-code capacitance must come from the charge that leaves the line in a transient at each corner, not from a lumped value.
 
 Line recovery
-~~~~~~~~~~~~~
+^^^^^^^^^^^^^
 
 A scratch deck fires the trigger at code 15 with 2 ns high and reads the line 2 ns after the trigger's falling 50 percent point. At ss_cold the line is 0.21 percent short of vdd (0.008 percent at tt), against the 0.5 percent aim. The first cut was 6.4 percent short and the first landing 0.60 percent.
 
 Jitter by stage
-~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^
 
 Figures in fs, from ``jitter`` with inb held low. The before columns are the first landing's cells, run with the bench as it was then (it differs only in the inb hold, which those cells do not need).
 
@@ -557,7 +661,7 @@ Figures in fs, from ``jitter`` with inb held low. The before columns are the fir
 The channel is at 216.0 fs at ss_hot, inside the 225 fs aim that leaves room for the drawn line. The NOR fell from 97 to 56 fs and driver_1 from 75 to 56 fs at ss_hot, the line stage from 154 to 138 fs. INV2 moved from 81 to 86 fs. The stronger gate NMOS lets the plates discharge into the line while INV2 switches, which slows the line there and dly with it. With the gate NMOS at 0.6u and 1.2u the final cells give INV2 76.7 and 79.9 fs and the channel 210.2 and 212.3 fs, so the NMOS scaling costs about 6 fs of channel jitter at ss_hot for 0.03 V of plate gap at ss_cold (0.346 V at 1.2u). The wider INV2 PMOS took back part of it.
 
 Line stage attempts
-~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^
 
 The line stage is biased at INV2's DC trip (0.74 V at ss_hot, 0.61 vdd at ss_cold), where every plate still follows the line, so its slew there is only 2.4 V/ns at ss_hot. Its noise at ss_hot is 325 uV, made of INV1's PMOS (228 uV), its NMOS (122 uV), the pull-down rppd (115 uV), the pull-up rppd (79 uV) and the 15 gate PMOS (137 uV together). Degeneration took the PMOS from 299 to 228 uV, but the resistor adds its own noise, and the 2 ns recovery bounds it near 70 ohm. The attempts, all at ss_hot with the jitter bench:
 
@@ -604,7 +708,7 @@ The line stage is biased at INV2's DC trip (0.74 V at ss_hot, 0.61 vdd at ss_col
 The first six rows were run before the pull-down and the receiver were changed. The scaled rows had every other change of this pass. For a fixed R x C the stage's jitter falls only as the square root of the line capacitance, so 100 fs at ss_hot needs the line scaled by two, and that run meets it with no room for the drawn wiring. The receiver was left as it is for these runs. Scaled by two, INV1's input gate doubles to 256u, which the receiver would have to be resized to drive within its edge rows, and the element's switching energy and cmim array double too. We keep the present scale. The jitter_line_stage row is met at tt (89.9 fs) and ff_cold (56.7 fs), and missed at ss_hot (137.6 fs) and ss_cold (100.7 fs), so it stays pending with these attempts.
 
 Rows after this pass
-~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^
 
 .. list-table::
    :header-rows: 1
@@ -695,7 +799,7 @@ The 20-sample mismatch run at tt (``signoff sim signoff/kazdel.toml codes --corn
 Adding 40 fF to the line's wire load in a scratch ``delay_block`` at ss_cold left the full scale at 197.5 ps (197.2 without) and moved code 0 by 15 ps, so the drawn wiring should shift the delays and not the window.
 
 Crossing runs
-~~~~~~~~~~~~~
+^^^^^^^^^^^^^
 
 ``codes``, ``impulse`` and ``jitter`` were run once more at the crossings, from copies of their run decks with the corner lines edited. These runs still used pulse sources. The ff, bcs, 1.08 V, 85 C run of ``codes`` stalled at 21 ns as above and is given with chgtol=1e-16. The crossings of the drawn element, with smooth edges, are in the layout section.
 
@@ -746,7 +850,7 @@ Crossing runs
      - 182.9
 
 Waveforms at ss_cold
-~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^
 
 A scratch copy of ``impulse`` at ss_cold saved the line, one plate of each bit, dly, inb and the former's a, d1, d2 and b. What it showed:
 
@@ -757,7 +861,9 @@ A scratch copy of ``impulse`` at ss_cold saved the line, one plate of each bit, 
 
 
 Layout of the delay element
----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Written on commit 3f30170.
 
 The element is drawn by ``layout/kazdel_delay.py`` with the kit's PCells and written to ``build/gds/kazdel_delay.gds`` by ``make build``. Every device size comes from the ``SIZES`` table at the top of the script, one line for each schematic device (the slice devices once for all 15 slices). A new size is a one-line edit there, made together with the schematic, because rows, channels, array and ring are placed from the PCells' computed extents. A resized copy (slice NMOS 2.4u in one and in two fingers, xp1 32u, xr1 20u by 7u, xr2 1u by 2u, xp2 24u, the INV2 stack at 0.3u, reset devices doubled) was drawn with the same script and passed DRC and LVS.
 
@@ -855,12 +961,14 @@ Failures and fixes:
 - INV1's pull-up grew to 48u and the receiver's output stage to 60u after this layout was first drawn (section Line stage, plate lag and jitter). The sizes went into the ``SIZES`` table and the layout passed DRC and LVS with no other edit. The receiver's edge at INV1 is 25.9 ps at tt and 38.4 ps at ss_hot on the extracted element.
 
 Corners closed on the drawn element
------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Written on commit e8456c6.
 
 Every figure in this section is from commit 223d109, with the delay element extracted (Magic, capacitance only) and the other blocks as schematics. The four locked corners come from the whole ``signoff run signoff/kazdel.toml`` on that commit, whose rows are in the README.
 
 Jitter by stage
-~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^
 
 Figures in fs, from ``jitter`` in that run.
 
@@ -916,14 +1024,14 @@ Figures in fs, from ``jitter`` in that run.
 Against the schematic of the previous section, the drawn element adds about 2 fs to the line stage and 4 to 6 fs to INV2 at ss_hot, and the channel moves from 216.0 to 219.8 fs.
 
 Plate gap and INL
-~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^
 
 ``delay_block`` gives the gap between b0's plate and the line when dly crosses mid-supply at code 15 as 0.176 V (tt), 0.256 V (ss_hot), 0.330 V (ss_cold) and 0.117 V (ff_cold), that is 0.15, 0.24, 0.31 and 0.09 vdd. The 0.1 vdd aim is met at ff_cold alone, for the reasons given in the plate gap notes above.
 
 The ``codes`` figure inl_lsb is 0.261 (tt), 0.307 (ss_hot), 0.194 (ss_cold) and 0.140 LSB (ff_cold), against 0.44 and 0.50 LSB at tt and ss_hot at the first landing. To find where the bow comes from, a scratch copy of ``delay_block`` at tt measured, for each code, the time to the line's fall through 0.6 vdd and to dly's rise through mid-supply. The line's own step grows from 5.2 ps (code 0 to 1) to 7.4 ps at code 4 and about 8 ps at the top codes, while INV2 adds a nearly constant 1.1 to 2.4 ps to each step. The bow is therefore in the line, not in INV2. A unit's plate lags the line through its gate, and the slower line of a higher code gives every plate more time to discharge into it before the crossing, so each added unit counts for more. The steps also dip at code 8 (8.6 ps at tt against 9.4 ps on average), where the eight b3 units replace the seven lower ones, so b3's units count for slightly less than b2's.
 
 Trigger timing and waveforms at the slow corners
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The ``timing`` rows are met at every corner (README). A scratch copy of ``impulse`` at ss_hot and at ss_cold saved rx, the line, b0's plate, dly, inb, the former's a, d1, d2 and b, pulse, the driver's mid3 and out. What it showed:
 
@@ -933,7 +1041,7 @@ The ``timing`` rows are met at every corner (README). A scratch copy of ``impuls
 - Short kicks at the edges, through gate-drain capacitance, take rx to -0.05 V and 1.12 V, dly to -0.11 V and a to 1.13 V. They are over within the edge.
 
 Crossings
-~~~~~~~~~
+^^^^^^^^^
 
 Each bench was run once outside CI at the crossings that the specification's ranges allow, with ``signoff sim`` on a scratch configuration that holds the project's cells, layout key and benches with these corners (``codes impulse jitter delay_block driver_block receiver_block timing --samples 0``). No block stopped working and no limit was missed, so no crossing row was added.
 
@@ -1028,7 +1136,7 @@ Each bench was run once outside CI at the crossings that the specification's ran
 The stray output of the timing bench stayed at 0.11 mV or less. The crossings were not run with mismatch.
 
 Mismatch
-~~~~~~~~
+^^^^^^^^
 
 ``make mismatch JOBS=5`` on commit 223d109 ran the codes bench with 100 fixed-seed mismatch samples at tt and at ss_cold, with the element extracted.
 
@@ -1057,7 +1165,9 @@ Mismatch
 Every sample ran and every step was positive at both corners. The worst DNL is a third of the 0.5 LSB limit and inside the 0.25 LSB stretch row.
 
 NMOS-only switch fault
-----------------------
+~~~~~~~~~~~~~~~~~~~~~~
+
+Written on commit dfda377.
 
 ``tests/faults/nmos_only_switch.patch`` plants the slip that the complementary gates were chosen to avoid. Every gate PMOS (xp in kazdel_delay_slice) gets its gate on vdd instead of bitn, so it is held off, and the unit hangs on the line through its NMOS alone. The patch edits the schematic and the layout script together. In the script only the gate net of the slice's PMOS changes, and the device keeps its place and size. The bit complements then run only to their inverters, so their tracks pack into fewer levels and the block is 282.0 um by 79.3 um with 495 fF of wiring, against 82.9 um and 592 fF.
 
@@ -1111,7 +1221,9 @@ The fault shows on the first edge as well. With its gate at vdd the NMOS conduct
 The model bench, run with ``signoff sim signoff/kazdel.toml model --corner ss_cold`` on a copy of commit 23feeff with the patch applied and ``make build`` run, fits an effective unit of 1.3 fF (against 40.7 fF without the fault). The model's full scale is 6.57 ps and the transistors' 5.15 ps, so the project row ``model_full_scale_range`` (80 to 240 ps) fails, and the fault is aimed at it. The model and transistors then differ by 27.6 percent, which fails ``model_full_scale`` as well, but only because 1.4 ps is a large share of 5 ps.
 
 Behavioural model
------------------
+~~~~~~~~~~~~~~~~~
+
+Written on commit 8fe528c.
 
 ``models/kazdel_delay.va`` describes the delay element with the cell's ports in two continuous stages. INV1 is a pull-up and a pull-down drive current, each a function of its gate and drain voltages, into the line capacitance C0 + n Cu + n^2 Cq, where n is read from b0 to b3 as a smooth step about mid-supply. INV2 is the same pair of drive currents set by the line and out voltages, into its own output capacitance and whatever the channel hangs on out. The dly reset is a pull-down on out that turns on as in falls. A drive current is k times a softened overdrive raised to a power, over a knee in its drain voltage that widens with the overdrive, with a small output slope. The bank's charge is counted from vdd, so a code change while the line rests moves no charge, as in the slices, where an idle plate is held at vdd.
 
@@ -1127,7 +1239,7 @@ Three failures on the way:
 
 - We first took the capacitance as the small-signal one. At ss_cold an AC run of the extracted element at codes 0 and 15 gives 72.7 fF a unit at 0.54 V on the line, because the gates' junctions and the plate wiring add to the 60.5 fF cmim. The model with that unit crossed late, with 333.7 ps of full scale against 193.8 ps on the transistors (72 percent). The cause is the plate lag (Line stage, plate lag and jitter). When INV2 crosses, the plates are still well above the line, so the line has given up much less charge than a lumped capacitor would. The charge taken along the transient's own path fixes it. The mean unit from code 0 to 15 is then 40.7 fF at ss_cold, 46.6 fF at ss_hot, 51.4 fF at tt and 53.5 fF at ff_cold, and the slowest corner, with the widest plate gap, has the smallest.
 - A straight line C0 + n Cu met the row (0.27 to 0.83 percent, ``signoff sim`` of the model bench at the four corners on commit b2fcd57), but its steps shrank with the code while the transistors' grow, so ``make skew`` on commit d632a62 showed the model's pair angles falling (23.4, 21.8 and 20.8 degrees at tt) where the transistors' rise (21.3, 22.3 and 22.6). The measured capacitance is convex in the code (steps of 42 fF at the bottom and 57 fF at the top at tt), because the slower line of a higher code gives the lagging plates more time to follow it before INV2 crosses. The square term carries that, and the model's pair angles now rise as the transistors' do (``doc/skew.rst``).
-- The drive current first had its output slope as (1 + lam vd), which changes sign at vd = -1/lam. The operating point found that false rest, with the line at 4.8 V, so the model's first edge started from there, and the bench, which measured only the second edge, did not see it. The slope is now (1 + lam |vd|), which keeps the current odd in vd, a known-answer test holds that, and the bench checks the model's rest.
+- The drive current first had its output slope as (1 + lam vd), which changes sign at vd = -1/lam. The operating point found that false rest, with the line at 4.8 V, so the model's first edge started from there, and the bench, which measured only the second edge, did not see it. The slope is now (1 + lam abs(vd)), which keeps the current odd in vd, a known-answer test holds that, and the bench checks the model's rest.
 
 Figures of the ``model`` bench in the whole ``signoff run signoff/kazdel.toml`` on commit 3cfa08f, element extracted, receiver, former and driver schematic:
 
@@ -1225,14 +1337,18 @@ The table above is from the element at its first drawn size. After the line was 
 The error grew from at most 1.02 to at most 1.80 percent and stays inside 5. The planted NMOS-only fault in the same run takes the model's full scale to between 2.84 ps (ff_cold) and 6.15 ps.
 
 Supply and temperature
-----------------------
+~~~~~~~~~~~~~~~~~~~~~~
+
+Written on commit cd34f7d.
 
 ``make sensitivity`` on commit bf1c4f4 ran ``codes`` at tt over the supply at 27 C and over the temperature at 1.2 V, with the element extracted. The supply slope is what the review of the first landing found on the schematic, about 0.6 ps per mV at code 0 and 0.7 ps per mV at code 15. The temperature result was not expected from the plan's R x C picture. The full scale falls from 148.2 ps at -40 C to 133.8 ps at 85 C (-0.116 ps per kelvin), and the code-0 delay moves by only 4 ps, although the rppd body has a small temperature coefficient (170 ppm per kelvin in the kit's model).
 
 ``delay_block`` at tt with ``--at temp=-40,27,85`` on the same commit shows the cause. At code 15 the line is at 0.493 V (-40 C), 0.527 V (27 C) and 0.565 V (85 C) when dly crosses mid-supply, so INV2 crosses sooner on the slow line edge when hot. The plate gap falls from 0.205 V to 0.150 V over the same range, so the plates follow the line more closely when hot, which alone would lengthen the delay. The crossing point outweighs it. The element's own full scale goes from 141.5 ps to 126.0 ps. Every corner meets its rows, so nothing was changed, and the datasheet gives the slopes.
 
 Line scaled for its jitter
---------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Written on commit 1f78a53.
 
 With the whole specification built, the line stage's own budget (``jitter_line_stage``, 100 fs) was the one row still missed, at 139.4 fs (ss_hot) and 102.8 fs (ss_cold) on the extracted element. For a fixed R x C the stage's jitter falls only as the square root of the line capacitance (Line stage attempts), so the line was scaled by 2.2 and R x C was kept:
 
@@ -1312,3 +1428,29 @@ The model bench's transistor runs at ss_cold and ss_hot were read node by node o
 Two effects of the scaling were seen and left, because no row moved. The unchanged receiver input stage now drives a wider stage, so rx falls 0.50 ns after the falling trigger instead of 0.41 ns, and the former's b crosses mid-supply 0.05 to 0.09 ns after the next rising edge at the slow corners, still 0.36 ns before a falls (0.48 ns before the scaling). At code 0, inb is still at 0.33 V (ss_cold) and 0.46 V (ss_hot) when dly passes 0.1 vdd (0.19 and 0.33 V before), so the reset is not fully off as INV2 switches. Already on the element at its first drawn size, the line passed 0.9 vdd 34 ps before inb crossed mid-supply at code 0, so the reset never turned off before the line fell, as an earlier note in Trigger timing and reset has it.
 
 Not repeated on the scaled line: the 100-sample ``make mismatch`` run (its figures in the datasheet are from commit 223d109, and the whole run's 20 samples at tt give a worst DNL of 0.146 LSB), the crossings outside the four corners, and the element-temperature scratch run of the datasheet's supply and temperature section.
+
+
+Redrawn element, former reset and pull-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Written on commit 0cf3828.
+
+Failures and fixes:
+
+- The drawn element held only on a capacitance-only extraction. Every strap and drop was one via (9 ohm for Via1 to Via4, 15 to 17 ohm for a contact) on a 0.4 um track, so about 86 ohm lay between xr2 and xp1's sources and 79 ohm between xn1's sources and xr1, against 32 and 63 ohm of rppd. On an RC extraction the full scale was 354.1 ps at tt and 457.0 ps at ss_cold, against 134.2 and 184.2 ps. The element was redrawn with via and contact arrays on every current path, INV1 as one stack with its resistors, and the line on a wide trunk. The RC full scale is now within 4.6 percent of the capacitance-only one.
+- The first redraw had shorts that LVS found: in to vdd (a well-tap via stack on the in spine), inb to vdd and to bn3 (a Metal3 crossing and a via box too wide), and out to stack1 and stack1 to stack2 in INV2's stack (crossing Metal3 jumpers). Each was moved apart. DRC found pSD notches between the slice PMOS and keeper, adjacent via arrays read as one large array, missing well taps and a Metal1 gap at the ring ties.
+- The former reset b through the 0.5u xp2 into d2 and the 1u xn3 into the NOR's gates. At the slow corners 1.8 ns low gave +0.14 LSB of history and 1.6 ns low gave no impulse on a code-0 edge after a code-15 edge (14 of 16 edges with the timing bench at 1.6 ns low). A 1u PMOS from dly now resets d2 as soon as dly falls. A 0.5u device failed at 1.6 ns (0.10 LSB at ss_cold, code 0), and a 2u one cost 1.3 ps of delay and 4.7 ps of width. Widening xn3 to 2u alone added 7 ps of width at ss_cold.
+- The faster former reset uncovered the element's own line recovery. Its late reset had added about +5.8 ps on a code-15 edge after a code-15 edge and hidden a -4.3 ps (ss_cold) and -4.8 ps (ss_hot) shift of the line's crossing. At 1.6 ns low the history was 0.338 LSB at ss_cold and 0.389 LSB at ss_hot. In a scratch copy the line was 23.5 and 25.1 mV short of vdd at the next edge with xr2 at l=4u, 11.5 and 13.3 mV at 3u, and 4.4 and 5.7 mV at 2u. xr2 went to l=2u (about 16 ohm), which gives 0.028 and 0.042 LSB. The line stage's jitter at ss_hot rose only from 93.2 to 94.7 fs against its 100 fs budget, so no other change was needed.
+- The rows kept their margins on the redrawn element without re-centring the pull-down (``codes`` on commit 416b82d: full scale 196.0 ps at ss_cold and 108.8 ps at ff_cold; receiver edge 24.6 ps at tt, where it was 25.1 ps).
+
+The former's reset added +0.5 to +0.7 ps to the code-0 delay and +0.9 to +1.2 ps to code 15, and 1.2 to 2.6 ps to the impulse width (``impulse`` and ``codes`` at every corner on commit 478f258, before and after). Its PMOS fights xn2 for about 0.5 ns after dly falls, at about 115 uA peak, 36 fC a cycle or about 3.9 uW at 100 MHz.
+
+Measurement tests
+~~~~~~~~~~~~~~~~~
+
+Written on commit 4e54e49.
+
+One-line breaks planted in a scratch copy of the measurement package passed all 116 tests before this work. The review's seven breaks and 20 more are now caught (table in the design review). Two findings on the way:
+
+- pytest's approx adds an absolute tolerance of 1e-12 even when rel is given, so a figure in seconds or farads passed at almost any value. Every such comparison now has abs=0.
+- doc/datasheet_tables.py put the project root first on the import path, so a scratch copy of the package on PYTHONPATH was not the one tested. The tests now import the package on the path.

@@ -153,3 +153,103 @@ The landed netlists and waveforms were read against the plan, and a few cases we
      - minor
      - The angle comes from a least-squares line of delay against element position, and each residual is given as that element's pointing error.
      - ``make skew`` and ``doc/skew.rst``: the least-squares angle, each element's residual as its pointing error, and the three pair angles, for the model at every corner and the transistors at tt. At tt the transistors give 22.12 degrees with pair angles of 20.76, 22.36 and 23.15, and the model 21.76 degrees (``make skew`` on commit 429d474). Known-answer tests of the fit in ``tests/test_steering.py``.
+
+Review of the drawn element and the model
+-----------------------------------------
+
+The review read the layout, the extracted netlists, the model and the tests, and ran the crossings, an RC extraction, the model away from its fit point and two channels on one supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - Every strap and drop was one via on a 0.4 um track, so 79 to 86 ohm of wiring stood beside 32 and 63 ohm of rppd, and on an RC extraction the element's full scale was 353.9 ps at tt and 456.8 ps at ss_cold.
+     - serious
+     - Redrawn with via and contact arrays on every current path, INV1 as one stack with its resistors, and the line on a wide trunk.
+     - ``make rc``: 3.8 percent at tt and 4.6 percent at ss_cold over the capacitance-only full scale on commit 0cf3828 (design notes, Wiring resistance). Not in CI.
+   * - K2
+     - vdd and vss were single 0.4 um Metal2 tracks, 50 to 60 ohm from their labels to INV1.
+     - serious
+     - Metal5 rails with their pins at INV1's end.
+     - The RC extraction of ``make rc`` includes the rails.
+   * - K3
+     - The element was 354 x 95 um and 58 percent empty.
+     - minor
+     - Slices in two columns beside a line trunk, INV1 and INV2 at its ends. 10,519 um^2 with the guard ring.
+     - ``make build`` prints the area and LVS reports it (figure ``kazdel_delay.area_um2``).
+   * - K4
+     - No dummy units round the array and no fill exclusion.
+     - minor
+     - A ring of 20 dummy units, and the kit's nofill layers. The Activ and GatPoly ones are drawn over the array only, because Magic's extraction reads them as obstructions over the devices.
+     - DRC and LVS of ``signoff/kazdel_delay.toml``. The missing front-end exclusion over INV1, the slices and the line is in the pending list with a reason that starts with 'tool:'. b0's centroid offset is in the design notes.
+   * - K5 to K8
+     - The model takes each code's capacitance from that code's own transient, so its row holds by construction. It is 7.3 percent long at 1.08 V and 7.2 percent short at 1.32 V, its DNL is half the transistors', and fitted parameters end on their bounds.
+     - serious
+     - Not fixed yet. A model built from the slice's devices, compared at 1.08 and 1.32 V from a nominal fit, is later work.
+     - Not covered. ``model_full_scale`` still holds, by construction.
+   * - K9
+     - The documents said the channel steers about 12 degrees, where the skew table gives 22.1 degrees at tt and 16.4 to 30.1 degrees over the corners.
+     - minor
+     - README and datasheet give the angle and the angle per LSB by corner and view, and call the spread a gain error that a skew calibration does not remove.
+     - ``make skew`` (angle per LSB column added). Its last run is on commit 429d474, before the redraw, and it was not run again.
+   * - K10, K11
+     - One-line breaks in the measurement package (a halved slew, an inverted edge, the best peak, a halved model error, the last timing run, the first stage gain, the power sign) passed every test.
+     - serious
+     - Known-answer tests for the jitter arithmetic, end-to-end post tests for impulse and power, model tests on a synthetic RC line.
+     - The table of breaks below.
+   * - K12
+     - With 1 ohm of shared supply, a code-15 channel moves 0.69 to 0.88 LSB when a neighbour fires.
+     - serious
+     - Not fixed yet. The driver's own supply is later work.
+     - Not covered.
+   * - K13
+     - The former reset b through a 0.5 um PMOS into d2, so at the slow corners 1.6 ns low gave no impulse, and the stated 2 ns low had 0.2 ns of margin.
+     - serious
+     - A 1u PMOS from dly resets d2. The faster reset then showed the line's own recovery, so INV1's pull-up resistor went from 32 to 16 ohm.
+     - ``timing`` at every corner with its long-duty run at 8.4 ns high and 1.6 ns low, rows ``timing_edges``, ``timing_stray`` and ``timing_history``.
+   * - K14
+     - The line kicks to 1.27 V and -0.15 V at ss_cold, and a -30 mV dip precedes each impulse.
+     - minor
+     - Recorded, and the dip is printed.
+     - ``timing`` figure ``low_mv``, with its tests in ``tests/test_timing.py`` and ``tests/test_post.py``. The kick figures are the review's, not taken again (design notes, Line kicks and the output dip).
+
+Planted breaks in the measurements
+----------------------------------
+
+Each break is one line changed in a scratch copy of the measurement package, with the whole test suite run against that copy. The first seven are the review's. Every one is now caught.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Break
+     - Caught by
+   * - Jitter slew halved (slope_at)
+     - ``tests/test_jitter.py`` tanh-edge and slope_at tests
+   * - Jitter edge direction inverted
+     - ``tests/test_jitter.py`` direction and wrong-way-edge tests
+   * - Best impulse peak instead of the worst
+     - ``tests/test_post.py`` impulse tests, both orders
+   * - Model error halved, in the error and in the printed line
+     - ``tests/test_model.py`` error tests, model above and below
+   * - Stray from the last timing run instead of the worst
+     - ``tests/test_post.py`` worst-run test
+   * - First stage gain instead of the smallest
+     - ``tests/test_jitter.py`` smallest-gain test, both orders
+   * - Power sign inverted
+     - ``tests/test_post.py`` power tests (a power that is not positive fails)
+   * - Low output or shift from the last run only
+     - ``tests/test_post.py`` worst-run test
+   * - Best impulse width, power of the smaller code
+     - ``tests/test_impulse_power.py``, ``tests/test_post.py``
+   * - Delay to the trailing edge, halved LSB, best DNL, shift sign
+     - ``tests/test_delay.py``, ``tests/test_post.py``, ``tests/test_timing.py``
+   * - Upstream noise added, stage jitter summed as the largest, last edge or last sign change taken
+     - ``tests/test_noise.py``, ``tests/test_jitter.py``
+   * - Charge swing sign, plate gap sign, input capacitance over a short swing
+     - ``tests/test_model.py`` synthetic RC line

@@ -1,18 +1,18 @@
 # KAZDEL
 
-KAZDEL is a 4-bit programmable delay channel for the transmitter of an ultra-wideband timed-array radio, built on IHP SG13G2 with sg13_lv devices at 1.2 V. A rising trigger edge goes in, is delayed by a static 4-bit code, and leaves as one positive impulse into a 50 ohm antenna feed. A full-scale delay of at least 80 ps at the outer element of a four-element, half-wave-spaced array at 4 GHz steers the beam about 12 degrees off broadside.
+KAZDEL is a 4-bit programmable delay channel for the transmitter of an ultra-wideband timed-array radio, built on IHP SG13G2 with sg13_lv devices at 1.2 V. A rising trigger edge goes in, is delayed by a static 4-bit code, and leaves as one positive impulse into a 50 ohm antenna feed. Four channels at codes 0, 5, 10 and 15 on a half-wave-spaced array at 4 GHz steer the beam 22.1 degrees off broadside at tt on transistors, about 4.3 degrees for each LSB of code step from one element to the next (`make skew`, see Steering).
 
 The delay element is a switched-capacitor shunt-load line carried from a 0.18 um, 2 V design ("A CMOS 0.18 um 4-bit Programmable Delay Control for UWB Timed Array Beamforming Radar Application", de Oliveira et al., Section II). INV1 pulls the line down through a kit rppd resistor, and 15 identical slices, each a complementary transmission gate and a 121 fF cmim unit, hang on the line. Bit k switches 2^k slices. INV2 turns the falling line edge into the rising edge (dly) that the former makes into the impulse.
 
-The line is not a pure R x C discharge. The gates' NMOS conducts well only once the line is below about 0.45 V, and their PMOS loses its drive as the plate nears its threshold, so the plates lag the line. When dly crosses mid-supply at code 15, the plate of b0's slice is 0.19 V above the line at tt and 0.34 V (0.32 vdd) at ss_cold (``delay_block``, in the whole run named under Results). About two thirds of that gap at ss_cold is the gates' dead band and not their size (design notes, Line stage, plate lag and jitter). The delay therefore follows the transistors and the supply as well as the resistor and the units.
+The line is not a pure R x C discharge. The gates' NMOS conducts well only once the line is below about 0.45 V, and their PMOS loses its drive as the plate nears its threshold, so the plates lag the line. When dly crosses mid-supply at code 15, the plate of b0's slice still stands above the line, by about a third of vdd at ss_cold (``delay_block`` figure ``plate_gap_v`` in the datasheet's element table). About two thirds of that gap at ss_cold is the gates' dead band and not their size (design notes, Line stage, plate lag and jitter). The delay therefore follows the transistors and the supply as well as the resistor and the units.
 
 ## Signal path
 
 ```
 trig --50R--> receiver --rx--> delay element --dly--> former --pulse--> driver --> out (50 ohm || 0.3 pF)
               4 inverters      INV1 (106 um pull-up    inverter, RC      4 inverters,
-                               over 32 ohm, 176 um     delay, NOR        104 um pull-up
-                               pull-down over 63
+                               over 16 ohm, 176 um     delay, NOR,       104 um pull-up
+                               pull-down over 63       d2 reset
                                ohm), line, 15 slices,
                                INV2, dly reset
                                      ^ b0..b3 (static, b3 is the MSB)
@@ -30,53 +30,88 @@ A reset NMOS holds dly low while the element's input is low, because INV2's pull
 
 ## Trigger timing
 
-The code pins must change only while trig is low. At 100 MHz the channel works with trig at least 2 ns high and at least 2 ns low. The ``timing`` bench proves this at every corner on the extracted element: at 20 percent duty (2 ns high, 300 ps edges from 40 ohm) and at 80 percent duty (8 ns high, 150 ps edges from 50 ohm), with codes 15, 15, 0, 15, 0, 15 and each code change 100 ps after a falling edge. The figures are from the whole run named under Results.
+The code pins must change only while trig is low. At 100 MHz the channel works with trig at least 2 ns high and at least 2 ns low. The ``timing`` bench proves this at every corner on the extracted element, with 20 percent margin on the low time: at 20 percent duty (2 ns high, 300 ps edges from 40 ohm) and at 84 percent duty (8.4 ns high and 1.6 ns low, 150 ps edges from 50 ohm), with codes 15, 15, 0, 15, 0, 15 and each code change 100 ps after a falling edge.
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| Rising edges with exactly one impulse | 16 of 16 | 16 | 16 | 16 | 16 |
-| Output outside the impulses (mV) | 50 | 0.02 | 0.01 | 0.01 | 0.06 |
-| Delay shift against a long low (LSB) | 0.1 | 0.003 | 0.056 | 0.043 | 0.002 |
+The minimum low time is set by the delay element. At code 15 and the slow corners the line must be back within a few millivolts of vdd, through INV1's pull-up and its 16 ohm rppd, before the next rising edge. The former resets d2 directly from dly and is ready about 1.5 ns after the falling trigger edge at ss_cold.
 
-The shift is largest after 2 ns low at the slow corners, where the line is still recovering.
+<!-- begin timing -->
+<!-- generated by doc/datasheet_tables.py (make tables) from the whole runs on commit 0cf3828; regenerate, never edit -->
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Worst | At | Margin |
+|---|---|---|---|---|---|---|---|---|
+| Rising trigger edges with exactly one impulse, 100 MHz with 2 ns high and with 1.6 ns low (20 percent under the stated 2 ns low), eight edges each (`timing_edges`) | at least 16 edges | 16 | 16 | 16 | 16 | 16 | tt | 0 edges (0 percent) |
+| Highest output outside the impulses over both trigger runs (2 ns high, 1.6 ns low), code changes included (`timing_stray`) | at most 50 mV | 0.02 | 0.01 | 0.01 | 0.05 | 0.05 | ff_cold | 49.95 mV (100 percent) |
+| Largest delay change at 100 MHz with 2 ns high or 1.6 ns low against the same code after a long low, endpoint LSB of the long-low delays (`timing_history`) | at most 0.1 LSB | 0.0009 | 0.0424 | 0.0276 | 0.0018 | 0.0424 | ss_hot | 0.0576 LSB (58 percent) |
+<!-- end timing -->
+
+The history row compares each edge's delay with the same code's delay after a long low, in endpoint LSB. The lowest output outside the impulses is printed beside the stray as ``low_mv``. It is the dip of about -30 mV that comes about 30 ps before each impulse, through the driver's gate-drain capacitance.
 
 ## Results
 
-The figures below come from one `signoff run signoff/kazdel.toml` on commit 3692833. The delay element is simulated as extracted from its layout (Magic, capacitance only), and the receiver, former and driver as schematics (kit devices with the kit's junction estimates and cparasitic wire loads). The model row compares the Verilog-A model, fitted at each corner to the extracted element, with that element in the same channel. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs). The margin is the distance to the nearer limit at the worst corner.
+<!-- begin run -->
+<!-- generated by doc/datasheet_tables.py (make tables) from the whole runs on commit 0cf3828; regenerate, never edit -->
+The tables in this section come from the whole `signoff run signoff/kazdel.toml` (verdict PASS) and `signoff run signoff/kazdel_delay.toml` (verdict PASS) on commit 0cf3828.
+<!-- end run -->
+The delay element is simulated as extracted from its layout (Magic, capacitance only), and the receiver, former and driver as schematics (kit devices with the kit's junction estimates and cparasitic wire loads). The model row compares the Verilog-A model, fitted at each corner to the extracted element, with that element in the same channel. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs). The margin is the distance to the nearer limit at the worst corner, and in parentheses as a share of that limit. The mismatch rows give the range over 20 fixed-seed samples at tt.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Worst | Margin |
-|---|---|---|---|---|---|---|---|
-| Good codes (one impulse, later than the code below) | 16 | 16 | 16 | 16 | 16 | 16 | 0 |
-| Full scale, code 15 less code 0 (ps) | 80 to 240 | 141.1 | 185.0 | 192.1 | 105.7 | ff_cold | 25.7 ps |
-| Non-positive steps | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| DNL, endpoint LSB | 0.5 | 0.137 | 0.157 | 0.119 | 0.090 | ss_hot | 0.343 LSB |
-| Impulse width at half peak (ps) | 80 to 240 | 135.3 | 184.0 | 189.8 | 103.1 | ff_cold | 23.1 ps |
-| Impulse peak (V) | at least 0.4 | 0.775 | 0.535 | 0.575 | 1.009 | ss_hot | 0.135 V |
-| Added rms jitter at code 15, estimate from .noise (fs) | 250 | 130.8 | 190.9 | 130.7 | 92.4 | ss_hot | 59.1 fs |
-| Average supply power, 100 MHz (mW) | 1.5 | 0.925 | | | | tt | 0.575 mW |
-| Model full scale against the extracted element (percent) | 5 | 1.39 | 1.75 | 1.80 | 0.12 | ss_cold | 3.20 |
+<!-- begin results -->
+<!-- generated by doc/datasheet_tables.py (make tables) from the whole runs on commit 0cf3828; regenerate, never edit -->
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Worst | At | Margin |
+|---|---|---|---|---|---|---|---|---|
+| Codes whose trigger edge gives exactly one impulse, later than the code below (`function_tt`) | at least 16 codes | 16 | - | - | - | 16 | tt | 0 codes (0 percent) |
+| Codes whose trigger edge gives exactly one impulse, later than the code below (`function`) | at least 16 codes | 16 | 16 | 16 | 16 | 16 | tt | 0 codes (0 percent) |
+| Delay at code 15 less delay at code 0, trigger to impulse (`full_scale`) | 80 to 240 ps | 144.9 | 189.5 | 196.5 | 109.2 | 109.2 | ff_cold | 29.22 ps (37 percent) |
+| Code steps that are zero or negative (`steps_positive`) | at most 0 steps | 0 | 0 | 0 | 0 | 0 | tt | 0 steps |
+| Worst untrimmed DNL magnitude, endpoint LSB (`dnl`) | at most 0.5 LSB | 0.1417 | 0.1568 | 0.1431 | 0.0884 | 0.1568 | ss_hot | 0.3432 LSB (69 percent) |
+| Code steps that are zero or negative, mismatch at typical (`steps_positive_mismatch`) | at most 0 steps | 0 to 0 (20 samples) | - | - | - | 0 | tt sample 1 | 0 steps |
+| Worst untrimmed DNL magnitude, mismatch at typical (`dnl_mismatch`) | at most 0.5 LSB | 0.1289 to 0.1495 (20 samples) | - | - | - | 0.1495 | tt sample 14 | 0.3505 LSB (70 percent) |
+| Impulse width at half its peak, into 50 ohm in parallel with 0.3 pF (`impulse_width`) | 80 to 240 ps | 137.1 | 186.6 | 192.2 | 104.3 | 104.3 | ff_cold | 24.31 ps (30 percent) |
+| Impulse peak into 50 ohm in parallel with 0.3 pF (`impulse_amplitude`) | at least 0.4 V | 0.7752 | 0.5346 | 0.5749 | 1.01 | 0.5346 | ss_hot | 0.1346 V (34 percent) |
+| Added rms jitter at code 15, estimated from .noise of each stage at its threshold, 1 MHz to 20 GHz (`jitter`) | at most 250 fs | 129.9 | 190.7 | 130.5 | 91.88 | 190.7 | ss_hot | 59.31 fs (24 percent) |
+| Average supply power at a 100 MHz trigger rate (`power`) | at most 1.5 mW | 0.9105 | - | - | - | 0.9105 | tt | 0.5895 mW (39 percent) |
+| Verilog-A model full-scale delay against the transistors, magnitude of the difference (`model_full_scale`) | at most 5 % | 1.12 | 1.2 | 1.12 | 0.18 | 1.2 | ss_hot | 3.8 % (76 percent) |
+| Added rms jitter at code 15, estimated from .noise of each stage at its threshold, 1 MHz to 20 GHz (`jitter_stretch`) | at most 100 fs, stretch | 129.9 | 190.7 | 130.5 | 91.88 | 190.7 | ss_hot | missed by 90.69 fs |
+| Worst untrimmed DNL magnitude, endpoint LSB (`dnl_stretch`) | at most 0.25 LSB, stretch | 0.1417 | 0.1568 | 0.1431 | 0.0884 | 0.1568 | ss_hot | 0.0932 LSB (37 percent) |
+<!-- end results -->
 
-Over 20 fixed-seed mismatch samples at tt every step was positive and the worst DNL was 0.146 LSB. The stretch rows give jitter 190.9 fs at ss_hot (stretch limit 100 fs, missed) and DNL 0.157 LSB (stretch limit 0.25 LSB, met).
-
-The steps are not equal. Each step is the line's own step at its crossing plus INV2's, and the line's step grows with the code, because a slower line gives the lagging plates more time to discharge into it. The endpoint INL is therefore a bow of 0.305 LSB at tt, 0.415 at ss_hot, 0.309 at ss_cold and 0.174 at ff_cold (``codes`` figure ``inl_lsb``, same run). INL is not a specification row, but in the array it is the steering error.
+The steps are not equal. Each step is the line's own step at its crossing plus INV2's, and the line's step grows with the code, because a slower line gives the lagging plates more time to discharge into it. The endpoint INL is therefore a bow (``codes`` figure ``inl_lsb``, in the datasheet's codes table). INL is not a specification row, but in the array it is the steering error.
 
 The project's own rows, from the same run:
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| Delay element alone, full scale (ps) | 80 to 240 | 134.2 | 176.3 | 184.2 | 100.0 |
-| Driver rout, large-signal (ohm) | 85 | | 50.9 | 43.8 | |
-| Receiver edge at INV1, 10 to 90 percent (ps) | 30 at tt, 45 | 25.1 | 36.9 | 33.9 | 17.4 |
-| Receiver input charge (fF) | 10 | 8.23 | 7.80 | 7.83 | 8.67 |
-| Smallest stage gain at the jitter bias | at least 1 | 1.36 | 1.07 | 1.28 | 1.76 |
-| Line stage jitter (fs) | 100 | 62.7 | 95.1 | 69.2 | 39.7 |
-| Model's own full scale (ps) | 80 to 240 | 139.17 | 180.97 | 188.09 | 105.89 |
+<!-- begin project -->
+<!-- generated by doc/datasheet_tables.py (make tables) from the whole runs on commit 0cf3828; regenerate, never edit -->
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Worst | At | Margin |
+|---|---|---|---|---|---|---|---|---|
+| Delay element alone, driven by the receiver and loaded by the former, code 15 less code 0 (`delay_block_full_scale`) | 80 to 240 ps | 137.6 | 179.8 | 187.1 | 103.3 | 103.3 | ff_cold | 23.34 ps (29 percent) |
+| Large-signal output resistance, (vdd - v_peak) / i_peak into 50 ohm at the impulse peak (`driver_rout`) | at most 85 ohm | - | 50.93 | 43.82 | - | 50.93 | ss_hot | 34.07 ohm (40 percent) |
+| Smallest small-signal gain magnitude of any leading-edge stage at its jitter bias, so every stage sits in its transition region (`jitter_stages_at_threshold`) | at least 1 V/V | 1.36 | 1.07 | 1.28 | 1.76 | 1.07 | ss_hot | 0.07 V/V (7 percent) |
+| Receiver output edge at INV1, 10 to 90 percent, rising (`receiver_edge_tt`) | at most 30 ps | 24.5 | - | - | - | 24.5 | tt | 5.503 ps (18 percent) |
+| Receiver output edge at INV1, 10 to 90 percent, rising (`receiver_edge`) | at most 45 ps | 24.5 | 35.93 | 33.01 | 17.04 | 35.93 | ss_hot | 9.073 ps (20 percent) |
+| Receiver input charge over the rising trigger edge, as a capacitance (`receiver_input`) | at most 10 fF | 8.225 | 7.802 | 7.833 | 8.674 | 8.674 | ff_cold | 1.326 fF (13 percent) |
+| Line stage alone (INV1, its resistor and the bank) biased at its threshold, rms jitter at code 15 (`jitter_line_stage`) | at most 100 fs | 62.88 | 94.7 | 67.97 | 40.19 | 94.7 | ss_hot | 5.3 fs (5 percent) |
+| The model's own full scale, fitted to the extracted element, second of two edges 2 ns apart (`model_full_scale_range`) | 80 to 240 ps | 143.3 | 187.1 | 194.2 | 109.4 | 109.4 | ff_cold | 29.44 ps (37 percent) |
+<!-- end project -->
 
-The line was scaled by 2.2 for the line stage's own 100 fs budget, which it now meets at every corner (design notes, Line scaled for its jitter). The delay element is drawn in 354.1 um by 95.4 um, and ``signoff run signoff/kazdel_delay.toml`` passes DRC, LVS and the element's own full-scale row (the table's first row, extracted). Its wiring holds 812 fF in all, 149 fF of it on the line.
+The delay element is drawn in 106.1 um by 99.1 um (10,519 um^2 with its guard ring, printed by `make build` and reported by LVS). Every path that carries INV1's, INV2's, the reset's or a slice's current has via and contact arrays, vdd and vss are Metal5 rails with their pins at INV1's end, and the 4 x 4 array of units sits inside a ring of 20 dummy units. Its wiring resistance is checked by `make rc`: on an RC extraction the element's full scale is 142.9 ps at tt and 195.7 ps at ss_cold, 3.8 and 4.6 percent above the capacitance-only 137.6 and 187.1 ps (commit 0cf3828, design notes). The datasheet gives its wiring capacitance by net.
 
-The Verilog-A model (`models/kazdel_delay.va`) is fitted by the `model` bench at each corner from the extracted element, and its full scale is held to the element's within 5 percent and to 80 to 240 ps of its own. `make skew` runs four model channels on one trigger and writes their skew and steering angle to `doc/skew.rst`. Three planted faults are caught in the same runs: an even-length former delay fails the impulse width, the gate PMOS held off in every slice (schematic and layout) collapses the model's own full scale to 2.84 to 6.15 ps, and one unit on the wrong bit in the layout fails LVS.
+The Verilog-A model (`models/kazdel_delay.va`) is fitted by the `model` bench at each corner from the extracted element, and its full scale is held to the element's within 5 percent and to 80 to 240 ps of its own. The fit takes each code's line capacitance from that code's own transient, so the 5 percent row holds largely by construction. A model built from the slice's devices, compared where it was not fitted, is later work. Three planted faults are caught in the same runs: an even-length former delay fails the impulse width, the gate PMOS held off in every slice (schematic and layout) collapses the model's own full scale, and one unit on the wrong bit in the layout fails LVS.
 
 The jitter figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. Each stage is biased at its switching threshold through its block's input, its output noise from 1 MHz to 20 GHz is taken from .noise less the devices upstream of it, and that is divided by the stage's slew in a code-15 transient. The stages are summed in rms.
+
+The channel has no feedback amplifier and no self-biased block, so no stability or start-up row applies.
+
+## Steering
+
+`make skew` runs four model channels on one trigger at codes 0000, 0101, 1010 and 1111 and writes the steering angle to `doc/skew.rst`. Its last run was on commit 429d474, with the line already scaled but before the redrawn element and the former's reset, and it was not run again on this design.
+
+| Corner | View | Angle (deg) | Per LSB of element step (deg) |
+|---|---|---|---|
+| tt | transistors (extracted element) | 22.12 | 4.32 |
+| tt | model | 21.76 | 4.25 |
+| ss_hot | model | 28.83 | 5.53 |
+| ss_cold | model | 30.07 | 5.75 |
+| ff_cold | model | 16.38 | 3.23 |
+
+The angle for one code spreads 1.8 to 1 over the corners, because the full scale does. This is a gain error of the whole array. A skew calibration, which removes each channel's offset, does not remove it; it would need a time reference.
 
 ## Set-up and use
 
@@ -86,7 +121,10 @@ The project needs ngspice, OpenVAF (which compiles the Verilog-A model), KLayout
 - `make` draws the layout, runs the whole channel at tt and prints the delay at each code.
 - `make test` runs what CI runs: the measurement tests (pytest), then `signoff run` on each configuration in `signoff/`.
 - `signoff sim signoff/kazdel.toml BENCH --corner tt` runs one bench at one corner while designing.
-- `make mismatch` runs the codes bench with 100 fixed-seed mismatch samples at tt and at ss_cold and prints the mean, sigma and worst DNL and steps. It takes about 40 minutes on 8 cores and is not part of CI. The last results are in the design notes.
+- `make mismatch` runs the codes bench with 100 fixed-seed mismatch samples at tt and at ss_cold and prints the mean, sigma and worst DNL and steps. It takes about 40 minutes on 8 cores and is not part of CI. The last results, in the design notes, are from commit 223d109, before the line was scaled and the element redrawn. It has not been run on the present design.
+- `make rc` extracts the delay element with resistance as well (a copy of `signoff/kazdel_delay.toml` under build/ with parasitics "rc") and runs `delay_block` at tt and ss_cold beside the capacitance-only element, printing full scale, code-0 delay and DNL. The RC full scale must stay within 5 percent of the capacitance-only one. It takes about 5 minutes and is not part of CI.
+- `make crossings` runs codes, impulse, timing and jitter once at each crossing of the specification's ranges (`benches/crossings.toml`) on a scratch copy of the configuration, and prints every row value. It is not part of CI.
+- `make tables COMMIT=<commit>` writes the datasheet's result tables (`doc/datasheet_results.rst`) and the marked tables of this README from the last whole runs in build/, after checking the runs' inputs against the commit.
 - `make skew` fits the delay element's model at each corner, runs four model channels on one trigger at codes 0000, 0101, 1010 and 1111 (and the same channels on transistors at tt), and writes their delays, skews and steering angle to `doc/skew.rst`, outside CI.
 - `make sensitivity` runs the codes bench at tt over the supply (1.08, 1.2 and 1.32 V at 27 C) and the temperature (-40, 27 and 85 C at 1.2 V), and prints the code-0 and code-15 delays with their slopes in ps per mV and ps per kelvin. It runs six codes simulations and is not part of CI. The last results are in the datasheet.
 - `make plots` draws the datasheet's plots into `doc/` from the last whole `signoff run` and the last `make mismatch` in `build/`, and redraws the layout plot. It needs matplotlib and is not part of CI.
@@ -103,11 +141,11 @@ The project needs ngspice, OpenVAF (which compiles the Verilog-A model), KLayout
 | receiver_block | receiver into the delay element | edge_ps, delay_ps, cin_ff |
 | former_block | the path from trigger to antenna feed at codes 0 and 15 | width_ps, peak_v, stray_v |
 | driver_block | receiver, former and driver into the antenna feed | peak_v, width_ps, rout_ohm |
-| timing | whole channel at 100 MHz, 20 and 80 percent duty, codes changing between edges | good_edges, stray_mv, shift_lsb |
+| timing | whole channel at 100 MHz, 20 and 84 percent duty, codes changing between edges | good_edges, stray_mv, low_mv, shift_lsb |
 | model | fits the Verilog-A model to the element at the corner, then the channel at every code with the element and with the model (command bench) | full_scale_ps, transistor_full_scale_ps, full_scale_error_pct, plate_gap_v |
 
 The trigger comes from a 0 V to vdd source with 150 ps edges (10 to 90 percent) through 50 ohm, and the code pins are driven through 1 kohm. The edges are tanh-shaped (``benches/sources.spice``), because ngspice can step onto a pulse source's corner with a step of about 1e-21 s, on which the supply current does not converge at the slow corners. A delay runs from the trigger source's 50 percent point to the impulse's leading edge at half its own peak. The measurements are in the `kazdel` Python package, with known-answer tests in `tests/`.
 
 ## Open items
 
-`signoff/pending` lists every row not met yet and every part not built yet, and it is empty. The channel has no logic, because the code pins are static, so no logic fault, reset test or flow applies until the serial code register of the four-channel macro exists. The datasheet (`doc/datasheet.rst`) gives the ports, operating conditions, trigger timing, every row at every corner, the budgets as simulated and the changes from the 0.18 um original. The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix, and the review table (`doc/design_review.rst`) names the test or run that covers each review finding.
+`signoff/pending` lists every row not met yet and every part not built yet. It holds one row of the project's own: the kit's Activ and GatPoly fill exclusion is drawn over the array but not over INV1, the slices and the line, because Magic's extraction reads those layers as obstructions. The channel has no logic, because the code pins are static, so no logic fault, reset test or flow applies until the serial code register of the four-channel macro exists. The datasheet (`doc/datasheet.rst`) gives the ports, operating conditions, trigger timing, every row at every corner, the budgets as simulated and the changes from the 0.18 um original. The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix, and the review table (`doc/design_review.rst`) names the test or run that covers each review finding.
