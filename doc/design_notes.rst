@@ -75,6 +75,89 @@ Trigger timing
 
 The minimum low time is set by the delay element's line recovery at code 15 and the slow corners, not by the former. At 1.6 ns low the history shift is 0.028 LSB at ss_cold and 0.042 LSB at ss_hot (``timing`` on commit 260946c, extracted element). The former alone works down to about 1.52 ns at ss_cold.
 
+Crossings
+~~~~~~~~~
+
+``make crossings`` on commit 0cf3828 ran codes, impulse, timing and jitter once at each crossing of the specification's ranges, with the element extracted. Every row is met at every crossing. Only the stretch jitter row is missed, as at the four corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ss, bcs, 1.08 V, -40 C
+     - ss, bcs, 1.08 V, 85 C
+     - ff, wcs, 1.32 V, -40 C
+     - ff, bcs, 1.08 V, 85 C
+     - ff, wcs, 1.08 V, 85 C
+   * - Good codes
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+   * - Full scale (ps)
+     - 144.7
+     - 139.7
+     - 148.3
+     - 116.9
+     - 157.3
+   * - DNL (LSB)
+     - 0.166
+     - 0.127
+     - 0.104
+     - 0.110
+     - 0.135
+   * - Impulse width (ps)
+     - 162.8
+     - 159.8
+     - 122.8
+     - 123.0
+     - 143.9
+   * - Impulse peak (V)
+     - 0.574
+     - 0.534
+     - 1.01
+     - 0.714
+     - 0.715
+   * - Timing edges
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+   * - Timing stray (mV)
+     - 0.02
+     - 0.04
+     - 0.01
+     - 0.09
+     - 0.03
+   * - Timing history (LSB)
+     - 0.0042
+     - 0.0072
+     - 0.0013
+     - 0.0013
+     - 0.0019
+   * - Jitter (fs)
+     - 121.3
+     - 174.6
+     - 102.6
+     - 150.7
+     - 166.9
+   * - Line stage jitter (fs)
+     - 54.7
+     - 74.0
+     - 52.4
+     - 52.1
+     - 67.6
+   * - Smallest stage gain
+     - 1.28
+     - 1.06
+     - 1.76
+     - 1.33
+     - 1.33
+
+The crossings were not run with mismatch.
+
 Line kicks and the output dip
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
