@@ -92,8 +92,7 @@ y = r1["b"].box.top + 0.5 - xn1.frame.bottom
 n1 = place(xn1, x_mid - xn1.frame.width() / 2 - xn1.frame.left, y)
 y = n1["d"].box.top + 1.2 + xp1.frame.top
 p1 = place(xp1, x_mid - xp1.frame.width() / 2 - xp1.frame.left, y, mirror_y=True)
-y = p1["g"].box.top + 0.6 - xr2.frame.bottom + (xr2.pins["a"][0].box.bottom - xr2.frame.bottom) * 0
-r2 = place(xr2, 0, max(y, p1["g"].box.top + 0.6 - xr2.frame.bottom))
+r2 = place(xr2, 0, p1["g"].box.top + 0.6 - xr2.frame.bottom)
 
 # source sheets between each MOS and its resistor
 box("Metal3", n1["s"].box.left, r1["b"].box.bottom, n1["s"].box.right, n1["s"].box.top)
