@@ -1,4 +1,4 @@
-KAZDEL channel, trigger timing at 100 MHz and 20 or 84 percent duty
+KAZDEL channel, trigger timing at 100 MHz and 20 or 84 percent duty, and code setup
 .include $ROOT/cells/kazdel_channel.spice
 .include $ROOT/benches/sources.spice
 
@@ -10,14 +10,15 @@ KAZDEL channel, trigger timing at 100 MHz and 20 or 84 percent duty
 .param high=2n           $ 50 percent points, high time of every edge
 .param edge=300p         $ 10 to 90 percent
 .param rsource=40
+.param codeat=150p      $ code pins' 50 percent point after the falling trigger edge's
 .param taucode={100p / 2.1972246}  $ 2 atanh(0.8), a tanh edge's 10 to 90 percent time in units of tau
 .param r0=2n
 .param r1={r0 + high + 20n}
 .param c0={r0 + high + 150p}
-.param c3={r1 + 20n + high + 150p}
-.param c4={r1 + 30n + high + 150p}
-.param c5={r1 + 40n + high + 150p}
-.param c6={r1 + 50n + high + 150p}
+.param c3={r1 + 20n + high + codeat}
+.param c4={r1 + 30n + high + codeat}
+.param c5={r1 + 40n + high + codeat}
+.param c6={r1 + 50n + high + codeat}
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -29,7 +30,7 @@ xtrain trig_src trig_first smooth_train level={vdd} start={r1} high={high} perio
 rtrig trig_src trig {rsource}
 
 * CODE PINS
-* Smooth steps as in benches/sources.spice, 100 ps from 10 to 90 percent, each starting 100 ps after a falling trigger edge
+* Smooth steps as in benches/sources.spice, 100 ps from 10 to 90 percent
 bcode code_src 0 v = {vdd / 2} * (1
 + + tanh((time - {c0}) / {taucode}) - tanh((time - {c3}) / {taucode})
 + + tanh((time - {c4}) / {taucode}) - tanh((time - {c5}) / {taucode})
@@ -63,5 +64,16 @@ alterparam rsource=50
 reset
 tran 1p 100n 0 2p
 wrdata timing_duty80.txt v(trig_src) v(out) v(vdd)
+
+* Code setup
+* 20 percent duty again, with each change of edges 4 to 7 at 0.8 ns before the rising edge, 80 percent
+* of the stated 1 ns setup.
+alterparam high=2n
+alterparam edge=300p
+alterparam rsource=40
+alterparam codeat=7.2n
+reset
+tran 1p 100n 0 2p
+wrdata timing_setup.txt v(trig_src) v(out) v(vdd)
 .endc
 .end

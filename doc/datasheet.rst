@@ -58,7 +58,7 @@ Operating conditions
    * - Trigger source
      - 50 ohm with 150 ps edges (10 to 90 percent), also verified from 40 ohm with 300 ps edges
    * - Code pins
-     - changed only while trig is low (see Trigger timing), driven through 1 kohm in every bench
+     - changed only while trig is low, at least 0.2 ns after its falling edge and 1 ns before its rising edge (see Trigger timing), driven through 1 kohm in every bench
    * - Load
      - 50 ohm in parallel with 0.3 pF
 
@@ -102,7 +102,28 @@ Trigger timing
 
 The code pins must change only while trig is low. At 100 MHz, trig must stay high for at least 2 ns and low for at least 2 ns.
 
-The ``timing`` bench proves this at every corner with the delay element extracted. It runs the channel at 100 MHz twice, once at 20 percent duty (2 ns high, 300 ps edges from 40 ohm) and once at 84 percent duty (8.4 ns high and 1.6 ns low, 150 ps edges from 50 ohm), so the stated 2 ns low carries 20 percent of margin, with codes 15, 15, 0, 15, 0, 15. Each code change starts 100 ps after a falling trigger edge, with 100 ps edges through 1 kohm, so at 84 percent duty the code pins are settled about 1.4 ns before the next rising edge. A change later in the low time than that is not verified.
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - Proven at
+   * - trig high time
+     - 2 ns
+     - 2 ns
+   * - trig low time
+     - 2 ns
+     - 1.6 ns
+   * - Code setup before the rising trig edge
+     - 1 ns
+     - 0.8 ns
+   * - Code hold after the falling trig edge
+     - 0.2 ns
+     - 0.15 ns
+
+Setup and hold are taken between the 50 percent points of the trigger source and of the code source, which drives each code pin through 1 kohm with 100 ps edges (10 to 90 percent). A stronger drive shortens the setup, because the setup is the time the pin and the bit inverters behind it need to settle before INV1 pulls the line down.
+
+The ``timing`` bench proves these at every corner with the delay element extracted. It runs the channel at 100 MHz three times with codes 15, 15, 0, 15, 0, 15. The first run is at 20 percent duty (2 ns high, 300 ps edges from 40 ohm) and the second at 84 percent duty (8.4 ns high and 1.6 ns low, 150 ps edges from 50 ohm), both with each code change 0.15 ns after a falling trigger edge. The third repeats the first with each code change 0.8 ns before the next rising edge, so that a 0 to 15 and a 15 to 0 change both meet the rising edge at 80 percent of the stated setup.
 
 Three rows of the results hold it: every rising edge gives exactly one impulse (``timing_edges``), the output stays below 50 mV outside the impulses (``timing_stray``), and the delay of a code at 100 MHz is within 0.1 LSB of its delay after a long low (``timing_history``). The minimum low time is set by the delay element. At code 15 and the slow corners the line must be back within a few millivolts of vdd, through INV1's pull-up and its 16 ohm rppd, before the next rising edge. The former resets d2 directly from dly and is ready about 1.5 ns after the falling trigger edge at ss_cold. The lowest output outside the impulses is printed as ``low_mv``, a dip of about -30 mV just before each impulse.
 

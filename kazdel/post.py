@@ -77,9 +77,12 @@ def supply_power(folder):
     print(f"power_mw = {max(figures.values()) * 1e3:.4f}")
 
 
+TIMING_RUNS = ("duty20", "duty80", "setup")
+
+
 def trigger_timing(folder):
-    good, strays, lows, shifts, unmeasured = 0, [], [], [], []
-    for run in ("duty20", "duty80"):
+    good, strays, lows, shifts, quiet, unmeasured = 0, [], [], [], [], []
+    for run in TIMING_RUNS:
         table, time, vdd = _signals(folder / f"timing_{run}.txt")
         source, output = column(table, "v(trig_src)"), column(table, "v(out)")
         delays, counts, windows = timing.edge_delays(time, source, output, vdd, IMPULSE_FLOOR * vdd)
@@ -88,6 +91,10 @@ def trigger_timing(folder):
             if np.isfinite(value):
                 print(f"{run}_delay_edge_{edge}_ps = {value * 1e12:.3f}")
         good += int(np.count_nonzero(counts == 1))
+        # A run with no impulse at all has a quiet output, whose stray and low would pass as measured.
+        if not np.any(counts):
+            quiet.append(run)
+            continue
         strays.append(timing.stray(time, output, timing.impulse_spans(time, output, windows, counts)))
         # An impulse's own edges lie above ground, so the low is taken outside its half-peak span alone, which
         # keeps the dip just ahead of each impulse in the figure.
@@ -102,8 +109,10 @@ def trigger_timing(folder):
         print(f"{run}_lsb_ps = {lsb * 1e12:.3f}")
         print(f"{run}_shift_lsb = {timing.worst(run_shifts):.4f}")
         shifts.extend(run_shifts)
-    print(f"edges = {2 * len(timing.CODES)}")
+    print(f"edges = {len(TIMING_RUNS) * len(timing.CODES)}")
     print(f"good_edges = {good}")
+    if quiet:
+        return f"no edge of {', '.join(quiet)} gave an impulse, so the stray, low and history are not measured"
     print(f"stray_mv = {max(strays) * 1e3:.2f}")
     print(f"low_mv = {min(lows) * 1e3:.2f}")
     if unmeasured:

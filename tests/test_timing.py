@@ -148,32 +148,39 @@ def write_run(path, delays, high, extra=(), dips=()):
         np.savetxt(handle, rows, fmt="%.10e")
 
 
-def test_post_prints_the_worst_of_both_runs(tmp_path):
+def test_post_prints_the_worst_of_the_three_runs(tmp_path):
     write_run(tmp_path / "timing_duty20.txt", reference_delays({3: 0.04}), 2e-9)
     write_run(tmp_path / "timing_duty80.txt", reference_delays({2: -0.2}), 8e-9, extra=[(90e-9, 0.03)])
+    write_run(tmp_path / "timing_setup.txt", reference_delays({5: 0.09}), 2e-9)
     code, figures, _ = run_post(tmp_path, "timing")
     assert code == 0
-    assert float(figures["good_edges"]) == 16
+    assert float(figures["edges"]) == 24
+    assert float(figures["good_edges"]) == 24
     assert float(figures["shift_lsb"]) == pytest.approx(0.2, abs=0.01)
     assert float(figures["duty20_shift_lsb"]) == pytest.approx(0.04, abs=0.01)
+    assert float(figures["setup_shift_lsb"]) == pytest.approx(0.09, abs=0.01)
     assert float(figures["stray_mv"]) == pytest.approx(30, abs=1)
 
 
-# One run with the larger stray, the other with the larger shift and the deeper dip, each dip just ahead of an impulse
+# One run with the larger stray, another with the larger shift and the deeper dip, each dip just ahead of an
+# impulse, and a third with neither
 WORSE_STRAY = dict(delays=reference_delays({3: 0.04, 6: -0.02}), extra=[(45e-9, 0.03)], dips=[(RISES[5] + 450e-12, 0.012)])
 WORSE_SHIFT = dict(delays=reference_delays({2: 0.02, 4: -0.15}), extra=[(90e-9, 0.011)], dips=[(RISES[3] + 450e-12, 0.035)])
+NEITHER = dict(delays=reference_delays({7: 0.01}), extra=[(60e-9, 0.005)], dips=[(RISES[6] + 450e-12, 0.005)])
+RUNS = ("duty20", "duty80", "setup")
 
 
-@pytest.mark.parametrize("first, second", [(WORSE_STRAY, WORSE_SHIFT), (WORSE_SHIFT, WORSE_STRAY)], ids=["stray_first", "stray_last"])
-def test_post_takes_the_worst_run_in_either_order(tmp_path, first, second):
-    write_run(tmp_path / "timing_duty20.txt", high=2e-9, **first)
-    write_run(tmp_path / "timing_duty80.txt", high=8e-9, **second)
+@pytest.mark.parametrize("order", [(WORSE_STRAY, WORSE_SHIFT, NEITHER), (NEITHER, WORSE_SHIFT, WORSE_STRAY),
+                                   (WORSE_SHIFT, NEITHER, WORSE_STRAY)], ids=["stray_first", "stray_last", "shift_first"])
+def test_post_takes_the_worst_run_in_any_order(tmp_path, order):
+    for run, case in zip(RUNS, order):
+        write_run(tmp_path / f"timing_{run}.txt", high=8e-9 if run == "duty80" else 2e-9, **case)
     code, figures, _ = run_post(tmp_path, "timing")
     assert code == 0
     assert float(figures["stray_mv"]) == pytest.approx(30, abs=0.5)
     assert float(figures["shift_lsb"]) == pytest.approx(0.15, abs=0.005)
     assert float(figures["low_mv"]) == pytest.approx(-35, abs=0.5)
-    run = "duty20" if first is WORSE_STRAY else "duty80"
+    run = RUNS[[case is WORSE_STRAY for case in order].index(True)]
     assert float(figures[f"{run}_stray_mv"]) == pytest.approx(30, abs=0.5)
     assert float(figures[f"{run}_low_mv"]) == pytest.approx(-12, abs=0.5)
     assert float(figures[f"{run}_shift_lsb"]) == pytest.approx(0.04, abs=0.005)
@@ -184,12 +191,27 @@ def test_post_without_an_impulse_does_not_measure_shift(tmp_path):
     delays = reference_delays({})
     delays[6] = np.nan
     write_run(tmp_path / "timing_duty80.txt", delays, 8e-9)
+    write_run(tmp_path / "timing_setup.txt", reference_delays({}), 2e-9)
     code, figures, error = run_post(tmp_path, "timing")
-    assert float(figures["good_edges"]) == 15
+    assert float(figures["good_edges"]) == 23
+    assert "stray_mv" in figures
     assert "shift_lsb" not in figures and "not measured" in error
+
+
+def test_post_with_a_quiet_run_measures_no_stray(tmp_path):
+    write_run(tmp_path / "timing_duty20.txt", reference_delays({}), 2e-9)
+    write_run(tmp_path / "timing_duty80.txt", reference_delays({}), 8e-9)
+    write_run(tmp_path / "timing_setup.txt", np.full(8, np.nan), 2e-9)
+    code, figures, error = run_post(tmp_path, "timing")
+    assert float(figures["good_edges"]) == 16
+    assert "setup_stray_mv" not in figures
+    for figure in ("stray_mv", "low_mv", "shift_lsb"):
+        assert figure not in figures
+    assert "setup" in error and "not measured" in error
 
 
 def test_post_with_one_run_missing_fails(tmp_path):
     write_run(tmp_path / "timing_duty20.txt", reference_delays({}), 2e-9)
+    write_run(tmp_path / "timing_duty80.txt", reference_delays({}), 8e-9)
     code, figures, error = run_post(tmp_path, "timing")
     assert code == 1 and "good_edges" not in figures
