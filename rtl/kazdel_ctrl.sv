@@ -90,5 +90,6 @@ module kazdel_ctrl #(
   // Only the reset writes the trims until the calibration is built.
   always_ff @(negedge trig or negedge rst_n)
     if (!rst_n) trim <= {4{TRIM_MID}};
+    else        trim <= trim;
 
 endmodule
