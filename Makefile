@@ -6,8 +6,9 @@ CODES_RUN := build/signoff/kazdel.sim.codes/spec/codes/tt
 PDK_ROOT ?= /opt/pdk
 KLAYOUT ?= klayout
 OPENVAF ?= openvaf
+FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all build channel test unit signoff mismatch crossings skew sensitivity plots tables rc clean
+.PHONY: all build ctrl channel test unit signoff mismatch crossings skew sensitivity plots tables rc clean
 
 all: build channel
 
@@ -17,6 +18,14 @@ build:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/kazdel_delay.py
 	@mkdir -p build/osdi
 	$(OPENVAF) models/kazdel_delay.va -o build/osdi/kazdel_delay.osdi
+	$(MAKE) ctrl
+
+# SERIAL CODE REGISTER, STOCK ORFS FLOW
+# ORFS runs from its own folder and writes only under build/ctrl, with its log in build/ctrl/flow.log.
+ctrl:
+	@mkdir -p build/ctrl
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/ctrl finish > build/ctrl/flow.log 2>&1 \
+	  || { tail -n 40 build/ctrl/flow.log; exit 1; }
 
 # DELAY AT EACH CODE, TYPICAL CORNER
 channel:
