@@ -25,12 +25,13 @@ set_output_delay {*}$serial -max 15 [get_ports sdo]
 set_output_delay {*}$serial -min 0 [get_ports sdo]
 
 # CHANNEL PINS
+# A code must reach the channels 1.5 ns before the rising trig edge, as the channel's timing bench
+# changes it 100 ps into a 1.6 ns low time.
 set_output_delay -clock trig -max 1.5 [get_ports {code[*] trim[*]}]
 set_output_delay -clock trig -min 0 [get_ports {code[*] trim[*]}]
 
 # CROSSINGS
-# Flag, holding register, acknowledge and the trims' read-back cross between sclk and trig, which are
-# asynchronous. Each direction is bounded by one trigger period from launch, and hold is not checked.
+# Flag, holding register and acknowledge cross between sclk and trig, which are asynchronous. Each direction is bounded by one trigger period from launch, and hold is not checked.
 set_max_delay 10 -ignore_clock_latency -from [get_clocks sclk] -to [get_clocks trig]
 set_false_path -hold -from [get_clocks sclk] -to [get_clocks trig]
 set_max_delay 10 -ignore_clock_latency -from [get_clocks trig] -to [get_clocks sclk]
