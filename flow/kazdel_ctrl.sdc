@@ -26,7 +26,7 @@ set_output_delay {*}$serial -min 0 [get_ports sdo]
 
 # CHANNEL PINS
 # A code must reach the channels 1.5 ns before the rising trig edge, as the channel's timing bench
-# changes it 100 ps into a 1.6 ns low time.
+# changes it 100 ps into a 1.6 ns low time. trig is timed at half duty, so this leaves 3.5 ns after its fall.
 set_output_delay -clock trig -max 1.5 [get_ports {code[*] trim[*]}]
 set_output_delay -clock trig -min 0 [get_ports {code[*] trim[*]}]
 

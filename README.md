@@ -118,6 +118,7 @@ The angle for one code spreads 1.8 to 1 over the corners, because the full scale
 The project needs ngspice, OpenVAF (which compiles the Verilog-A model), KLayout, Magic and netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with numpy and pytest, and `signoff`, the project's sign-off command, which runs the benches at every corner and judges each figure against the limits in `signoff/kazdel.limits.toml`. The last line of a `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, which is printed by CI.
 
 - `make build` draws the delay element from `layout/kazdel_delay.py` into `build/gds/kazdel_delay.gds` and compiles its Verilog-A model, `models/kazdel_delay.va`, into `build/osdi/kazdel_delay.osdi`. Every row of `signoff/kazdel.toml` simulates the element as extracted from it, and `signoff/kazdel_delay.toml` adds its DRC, LVS and its own full-scale row.
+- `make ctrl` (part of `make build`) runs the serial code register, `rtl/kazdel_ctrl.sv`, through the stock OpenROAD flow (`flow/config.mk`, `flow/kazdel_ctrl.sdc`) to a routed database and GDS under `build/ctrl/`, and `signoff/kazdel_ctrl.toml` signs it off as a block.
 - `make` draws the layout, runs the whole channel at tt and prints the delay at each code.
 - `make test` runs what CI runs: the measurement tests (pytest), then `signoff run` on each configuration in `signoff/`.
 - `signoff sim signoff/kazdel.toml BENCH --corner tt` runs one bench at one corner while designing.
