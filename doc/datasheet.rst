@@ -422,3 +422,52 @@ The delay element is carried from a 0.18 um, 2 V design ("A CMOS 0.18 um 4-bit P
 - INV2's pull-down is a weak stack of three 0.15 um NMOS that keeps its trip point at 0.6 vdd or above, and it is too slow to reset dly within a 2 ns low time. A reset NMOS therefore holds dly low while the element's input is low. Its gate comes from a small N-heavy inverter on the input, which turns it off as the line falls.
 
 The drawn element is 106.1 um by 99.1 um against the original's 7 um by 16 um (same paper, Section II), mostly because of the 121 fF units and INV1.
+
+Serial code register: implementation
+------------------------------------
+
+The serial code register (``rtl/kazdel_ctrl.sv``) is placed and routed by the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) from one make target, ``make ctrl``, with ``flow/config.mk`` and ``flow/kazdel_ctrl.sdc``. Yosys reads the RTL with its built-in slang frontend, and the flow repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, on 2 cores with a fixed router seed. It takes about 70 s from a clean ``build/`` folder.
+
+The figures below are from ``signoff run signoff/kazdel_ctrl.toml`` on commit 722cd1b. It writes the netlist and extracts parasitics from the routed layout itself, and times it at the slow, typical and fast corners with a 5 percent derate, early and late, on cells and nets. The timing, layout, DRC, LVS, equivalence and crossing checks of that run passed. The bench and everything that runs it (gate simulation, coverage, mutants, power and IR drop) were not run, because the register's bench is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Value
+   * - Die
+     - 150.9 um by 150.9 um (22,769 um^2), core 115.2 um by 113.4 um
+   * - Standard cells
+     - 268 placed cells with 5,216 um^2 of cell area (40 percent of the core), of which 67 are flip-flops; 197 cells after synthesis
+   * - Routing
+     - 5,830 um of signal wire on Metal2 to Metal4, no router violation, DRC clean with the kit's deck, LVS matched
+   * - Worst setup slack at slow, typical and fast
+     - 2.467 ns, 2.780 ns and 2.960 ns
+   * - Worst hold slack at slow, typical and fast
+     - 0.217 ns, 0.120 ns and 0.060 ns
+
+The pins are timed as follows. sclk runs at up to 25 MHz (40 ns) while trig runs at 100 MHz (10 ns), and the two are asynchronous. Times at sdi, load and sdo count from the mean arrival of the rising sclk edge at its registers, which is 0.40 ns after the sclk pin at the slow corner and 0.16 ns at the fast one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Pin
+     - Proven by static timing
+     - Worst slack, slow and fast
+   * - sdi, load
+     - setup 20 ns and hold 0 ns to the rising sclk edge
+     - setup 18.12 and 19.13 ns, hold 0.217 and 0.060 ns
+   * - sdo
+     - valid at most 25 ns after the rising sclk edge, with 15 ns left for the next device
+     - 4.22 and 4.57 ns
+   * - code
+     - valid at most 3.5 ns after the falling trig edge at the pin, 1.5 ns before the next rising edge at half duty
+     - 2.47 and 2.96 ns
+
+While load is high, sdo shows busy through logic from load, so the budgets of load and sdo together leave 5 ns for that path. It sets the worst sdo slack.
+
+The codes settle within 1.03 ns of the falling trig edge at the slow corner (3.5 ns less 2.47 ns of slack). A code change therefore needs trig low for about 2.5 ns if the channels are to see the new code 1.5 ns before the rising edge, which is the code setup that the channel's timing bench proves. That is more than the 2 ns low time the channel itself needs.
+
+Synthesis ties the trims at mid-scale, because only the reset writes them until the calibration is built. The read-back therefore loads constants, and no trim register crosses into the sclk domain yet.

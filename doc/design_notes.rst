@@ -1537,3 +1537,17 @@ One-line breaks planted in a scratch copy of the measurement package passed all 
 
 - pytest's approx adds an absolute tolerance of 1e-12 even when rel is given, so a figure in seconds or farads passed at almost any value. Every such comparison now has abs=0.
 - doc/datasheet_tables.py put the project root first on the import path, so a scratch copy of the package on PYTHONPATH was not the one tested. The tests now import the package on the path.
+
+Serial code register flow
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Written on commit 722cd1b.
+
+Failures and fixes:
+
+- Yosys's slang frontend stopped on the trims' register, an ``always_ff`` on the falling trig edge and the falling rst_n with an ``if`` and no ``else``. It models an asynchronous load only as an if-else pair. The register now holds its value in an explicit ``else``, which changes nothing in simulation.
+- With its next state equal to its own output and the reset as its only load, the trims' register is constant after reset, and synthesis replaces it by tie cells at mid-scale. The 24 trim outputs are listed as constant outputs in ``signoff/kazdel_ctrl.toml``, and its rtl check still proves all 91 registers of the RTL, the trims included, against the netlist. Once the calibration writes the trims they become flip-flops again, and their read-back into the shift register then needs its own crossing entry (quasi-static data).
+
+Seen and left:
+
+- The codes settle 1.03 ns after the falling trig edge at the slow corner, 0.33 ns of it in the trig clock tree. With the 1.5 ns code setup that the channel's timing bench proves, a code change needs trig low for about 2.5 ns. The four-channel macro must either state that low time for the cycles where a code changes or show a shorter code setup on the channel.
