@@ -22,8 +22,9 @@ build:
 
 # SERIAL CODE REGISTER, STOCK ORFS FLOW
 # ORFS runs from its own folder and writes only under build/ctrl, with its log in build/ctrl/flow.log.
+# Every run starts afresh, because ORFS goes by time stamps and a patched copy's outputs may look newer.
 ctrl:
-	@mkdir -p build/ctrl
+	rm -rf build/ctrl; mkdir -p build/ctrl
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/ctrl finish > build/ctrl/flow.log 2>&1 \
 	  || { tail -n 40 build/ctrl/flow.log; exit 1; }
 
