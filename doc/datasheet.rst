@@ -428,7 +428,7 @@ Serial code register: implementation
 
 The serial code register (``rtl/kazdel_ctrl.sv``) is placed and routed by the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) from one make target, ``make ctrl``, with ``flow/config.mk`` and ``flow/kazdel_ctrl.sdc``. Yosys reads the RTL with its built-in slang frontend, and the flow repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, on 2 cores with a fixed router seed. It takes about 70 s from a clean ``build/`` folder.
 
-The figures below are from ``signoff run signoff/kazdel_ctrl.toml`` on commit 722cd1b. It writes the netlist and extracts parasitics from the routed layout itself, and times it at the slow, typical and fast corners with a 5 percent derate, early and late, on cells and nets. The timing, layout, DRC, LVS, equivalence and crossing checks of that run passed. The bench and everything that runs it (gate simulation, coverage, mutants, power and IR drop) were not run, because the register's bench is not built yet.
+The figures below are from ``signoff run signoff/kazdel_ctrl.toml`` on commit 6ae55c6, with the register's bench (``tb/kazdel_ctrl_tb.sv``) added as it stood before it landed. The run writes the netlist and extracts parasitics from the routed layout itself, and times it at the slow, typical and fast corners with a 5 percent derate, early and late, on cells and nets. Every check passed (SIGNOFF PASS), the bench on the RTL and on both netlists, coverage and mutants included. The same figures came from the run on commit 722cd1b, which had no bench.
 
 .. list-table::
    :header-rows: 1
@@ -446,6 +446,8 @@ The figures below are from ``signoff run signoff/kazdel_ctrl.toml`` on commit 72
      - 2.467 ns, 2.780 ns and 2.960 ns
    * - Worst hold slack at slow, typical and fast
      - 0.217 ns, 0.120 ns and 0.060 ns
+   * - Power at the typical corner
+     - 0.249 mW on the bench's first run (sclk at 40 ns, trig at 10 ns), with a static supply drop of 0.16 mV
 
 The pins are timed as follows. sclk runs at up to 25 MHz (40 ns) while trig runs at 100 MHz (10 ns), and the two are asynchronous. Times at sdi, load and sdo count from the mean arrival of the rising sclk edge at its registers, which is 0.40 ns after the sclk pin at the slow corner and 0.16 ns at the fast one.
 
