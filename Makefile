@@ -13,8 +13,11 @@ all: build channel
 
 # LAYOUT AND MODEL
 # Always redrawn and recompiled, because a planted fault patches its sources in a copy whose outputs may look newer.
+# The kit's KLayout library writes fixed-name files in the temporary folder, so each build has its own.
 build:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/kazdel_delay.py
+	@scratch=$$(mktemp -d) || exit 1; \
+	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$$scratch $(KLAYOUT) -zz -r layout/kazdel_delay.py; \
+	  status=$$?; rm -rf $$scratch; exit $$status
 	@mkdir -p build/osdi
 	$(OPENVAF) models/kazdel_delay.va -o build/osdi/kazdel_delay.osdi
 
