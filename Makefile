@@ -62,8 +62,9 @@ sensitivity: build
 	$(PYTHON) -m kazdel.sensitivity build/sensitivity/vdd build/sensitivity/temp
 
 # RESISTANCE CROSS-CHECK, OUTSIDE CI
-# The element's own bench on an rc extraction and on the capacitance-only one, at tt and ss_cold.
-# The rc configuration is written under build/, because every file in signoff/ is signed off.
+# The element's own bench on an rc extraction and on the capacitance-only one, at tt and ss_cold, and at
+# ss_cold on Magic's high-resistance style. The rc configuration is written under build/, because every
+# file in signoff/ is signed off, and the style comes from a Magic start-up file in a linked copy of the kit there.
 rc: build
 	$(PYTHON) -m kazdel.rc
 
