@@ -6,7 +6,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "pSD": (14, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "PolyRes": (128, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
@@ -90,9 +90,23 @@ class Drawing:
     def label(self, cell, metal, text, x, y):
         cell.shapes(self.layer(TEXT[metal])).insert(db.DText(text, db.DTrans(db.DVector(grid(x), grid(y)))))
 
-    def nofill(self, cell, x1, y1, x2, y2, metals_only=False):
-        for layer in NOFILL[2:] if metals_only else NOFILL:
-            self.box(cell, layer, x1, y1, x2, y2)
+    def nofill(self, cell, x1, y1, x2, y2, active_holes=None):
+        """Every nofill layer over the box; active_holes (a Region) is cut out of the Activ one."""
+        for layer in NOFILL:
+            if layer == NOFILL[0] and active_holes is not None:
+                area = db.Region(db.DBox(grid(x1), grid(y1), grid(x2), grid(y2)).to_itype(self.layout.dbu))
+                cell.shapes(self.layer(layer)).insert(area - active_holes)
+            else:
+                self.box(cell, layer, x1, y1, x2, y2)
+
+    def poly_areas(self, cell, grow=0.1):
+        """Every GatPoly and PolyRes shape in the cell with the contacts on it, merged and grown."""
+        def region(name):
+            return db.Region(cell.begin_shapes_rec(self.layer(name)))
+
+        poly = region("GatPoly") + region("PolyRes")
+        areas = poly + region("Cont").interacting(poly)
+        return areas.merged().sized(round(grow / self.layout.dbu))
 
     # CELLS
     def pcell(self, name, **params):

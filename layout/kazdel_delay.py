@@ -36,7 +36,8 @@ SIZES = {
 
 # CAPACITOR ARRAY
 # Bit of each live unit, top row first; "d" is the dummy inside the core. A ring of dummies surrounds it.
-# Every bit is point-symmetric about the centre.
+# b1, b2 and b3 are point-symmetric about the centre. b0's one unit sits half a column pitch left of it
+# and half a row pitch above, 8.48 um away.
 ARRAY = ["2332",
          "3013",
          "31d3",
@@ -48,7 +49,7 @@ GDS = "build/gds/kazdel_delay.gds"
 SLICE_PITCH = 6.65      # slice rows; two of them make one array row
 ACTIVE_TOP = 5.2        # slice active tops above their row's base
 TRUNK = 3.0             # line trunk between the slice columns
-TRACK = 0.3             # bit tracks
+TRACK = 0.39            # bit tracks, bit lines, turns and bus
 TRACK_PITCH = 0.6
 ROUTE = 1.0             # plate routes on Metal4
 COLUMN_GAP = 1.6        # MIM to MIM across a row, for TopMetal1 spacing
@@ -101,7 +102,7 @@ box("Metal3", p1["s"].box.left, p1["s"].box.bottom, p1["s"].box.right, r2["a"].b
 # line sheet between the two drain bars, with Metal4 over it for the trunk
 line_box = hull(n1["d"], p1["d"])
 box("Metal3", line_box.left, n1["d"].box.top, line_box.right, p1["d"].box.bottom)
-d.via(top, "Metal3", "Metal4", p1["d"].box.left, n1["d"].box.bottom, p1["d"].box.right, p1["d"].box.top)
+d.via(top, "Metal3", "Metal4", line_box.left, line_box.bottom, line_box.right, line_box.top)
 
 # well tap of the PMOS beside it, on Metal5 up to the vdd strap of the upper resistor
 p_active = p1["s"].box
@@ -228,9 +229,11 @@ for side in "LR":
 
 # TRUNK
 # Metal4 from the line sheet up over the PMOS and its resistor, then Metal2 and Metal3 between the columns.
-trunk_change = base0 - 0.9
+# The whole bank current changes layer here, so the change is twice the trunk's width and two cuts deep.
+trunk_change = base0 - 1.0
+box("Metal4", x_mid - TRUNK, line_box.bottom, x_mid + TRUNK, r2["b"].box.bottom - 0.3)
 box("Metal4", x_left, line_box.bottom, x_right, base0 - 0.2)
-d.via(top, "Metal2", "Metal4", x_left, trunk_change, x_right, base0 - 0.2)
+d.via(top, "Metal2", "Metal4", x_mid - TRUNK, trunk_change, x_mid + TRUNK, base0 - 0.2)
 for metal in ("Metal2", "Metal3"):
     box(metal, x_left, trunk_change, x_right, column_top)
 
@@ -240,7 +243,8 @@ head = r2["b"].box
 box("Metal5", head.left, head.bottom, head.right, head.top)
 x_inb_cross = grid(x_in - 4.2) + 0.66
 for x1, x2 in ((head.left, x_inb_cross - 1.2), (x_inb_cross + 1.2, x_left - 0.4), (x_right + 0.4, head.right)):
-    d.via(top, "Metal3", "Metal5", x1, head.bottom, x2, head.top)
+    if x2 > x1:
+        d.via(top, "Metal3", "Metal5", x1, head.bottom, x2, head.top)
 
 # LOWER RESISTOR HEAD TO VSS
 foot = r1["a"].box
@@ -402,16 +406,29 @@ box("Metal5", x_vdd, vdd_top.bottom, vdd_top.right, vdd_top.top)
 
 # BIT TRACKS AND BUS
 # Each column has a track for every bit and its complement; a bus over the top row joins them.
+# A bit's track carries the gate kick of all its slices, so every joint on the way from its inverter has
+# two cuts. With one cut each, b3's kick through Magic's high-resistance vias doubled the DNL at ss_cold.
+
+
+def joint(x, y, dx=0, dy=0):
+    """Two Via2 cuts where a Metal2 and a Metal3 wire cross at (x, y), on a pad run 0.4 um out along (dx, dy)."""
+    pad = db.DBox(x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    pad = hull(pad, pad.moved(db.DVector(0.4 * dx, 0.4 * dy)))
+    for metal in ("Metal2", "Metal3"):
+        box(metal, pad.left, pad.bottom, pad.right, pad.top)
+    d.cuts(top, "Metal2", pad.left, pad.bottom, pad.right, pad.top)
+
+
 row_top = out_y.top
 bus = {net: row_top + 0.8 + k * TRACK_PITCH for k, net in enumerate(BITS_ORDER)}
 for side in "LR":
     for net in BITS_ORDER:
         x = track_x(side, net)
         low = column_bottom
-        box("Metal3", x - TRACK / 2, low, x + TRACK / 2, bus[net] + 0.15)
-        d.cuts(top, "Metal2", x - 0.15, bus[net] - 0.15, x + 0.15, bus[net] + 0.15)
+        box("Metal3", x - TRACK / 2, low, x + TRACK / 2, bus[net] + TRACK / 2)
+        joint(x, bus[net], dy=-1)
 for net, y in bus.items():
-    box("Metal2", track_x("L", net) - 0.15, y - 0.15, track_x("R", net) + 0.15, y + 0.15)
+    box("Metal2", track_x("L", net) - TRACK / 2, y - TRACK / 2, track_x("R", net) + TRACK / 2, y + TRACK / 2)
 
 # BIT INVERTERS
 # Below the array, pairs of NMOS and PMOS, each with its own tap. The right column's tracks turn
@@ -461,10 +478,10 @@ for bit, (pn, pp, tn, tp) in pairs.items():
     x_riser = tp.box.right + 0.6
     box("Metal3", drains.right - 0.5, pn["d"].box.bottom, x_riser + 0.15, pn["d"].box.top)
     box("Metal3", x_riser - 0.15, pn["d"].box.bottom, x_riser + 0.15, y_bn + 0.15)
-    for net, x_pin in ((f"b{bit}", x_gate), (f"bn{bit}", x_riser)):
+    for net, x_pin, side in ((f"b{bit}", x_gate, 1), (f"bn{bit}", x_riser, -1)):
         y = bit_lines[net]
-        d.cuts(top, "Metal2", x_pin - 0.15, y - 0.15, x_pin + 0.15, y + 0.15)
-        box("Metal2", x_down[net] - 0.15, y - 0.15, x_pin + 0.15, y + 0.15)
+        joint(x_pin, y, dx=side)
+        box("Metal2", x_down[net] - TRACK / 2, y - TRACK / 2, x_pin + 0.15, y + TRACK / 2)
 box("Metal4", x_array + 7.0, y_vdd, x - 2.0, y_vdd + 0.6)
 
 # vdd strap back along the array's edge and onto the upper resistor's head
@@ -483,11 +500,11 @@ for net in BITS_ORDER:
     k = BITS_ORDER.index(net)
     x_track = track_x("R", net)
     y_turn = base0 + 1.65 + k * TRACK_PITCH
-    d.cuts(top, "Metal2", x_track - 0.15, y_turn - 0.15, x_track + 0.15, y_turn + 0.15)
-    box("Metal2", x_track - 0.15, y_turn - 0.15, x_down[net] + 0.15, y_turn + 0.15)
-    d.cuts(top, "Metal2", x_down[net] - 0.15, y_turn - 0.15, x_down[net] + 0.15, y_turn + 0.15)
-    box("Metal3", x_down[net] - 0.15, bit_lines[net] - 0.15, x_down[net] + 0.15, y_turn + 0.15)
-    d.cuts(top, "Metal2", x_down[net] - 0.15, bit_lines[net] - 0.15, x_down[net] + 0.15, bit_lines[net] + 0.15)
+    joint(x_track, y_turn, dy=1)
+    box("Metal2", x_track - TRACK / 2, y_turn - TRACK / 2, x_down[net] + TRACK / 2, y_turn + TRACK / 2)
+    joint(x_down[net], y_turn, dy=-1)
+    box("Metal3", x_down[net] - TRACK / 2, bit_lines[net] - TRACK / 2, x_down[net] + TRACK / 2, y_turn + TRACK / 2)
+    joint(x_down[net], bit_lines[net], dy=1)
 
 # SUBSTRATE TIES
 # The left column's tap strip climbs to the guard ring, the right one meets the vss sheet by INV2.
@@ -505,18 +522,17 @@ ring = d.ring(top, ring_inner.left, ring_inner.bottom, ring_inner.right, ring_in
 for x1, y1, x2, y2 in ((sheet.right - 3.0, sheet.top - 1.0, sheet.right, sheet.top),
                        (sheet.right - 1.0, sheet.bottom, sheet.right, sheet.bottom + 3.0)):
     d.via(top, "Metal1", "Metal5", x1, y1, x2, y2)
-for corner in ((sheet.right - 3.0, sheet.top - 1.0), (sheet.right - 1.0, sheet.bottom)):
-    pass
 box("Metal1", sheet.right - 3.0, sheet.top - 1.0, ring_inner.right + 0.3, sheet.top)
 box("Metal1", sheet.right - 1.0, sheet.bottom, ring_inner.right + 0.3, sheet.bottom + 3.0)
 d.via(top, "Metal1", "Metal5", foot.left + 1.0, ring_inner.bottom - 0.6, foot.right - 1.0, ring_inner.bottom - 0.1)
 box("Metal5", foot.left + 1.0, ring_inner.bottom - 0.6, foot.right - 1.0, foot.top)
 
 # FILL EXCLUSION
-# Over the array, INV1 and the slice columns with the line. Magic reads the active and poly
-# exclusions as obstructions that replace the devices' own layers, so those two stay off the devices.
+# Over the array, and over INV1, the slices, the line up to INV2 and the plate routes into the array.
+# Magic reads Activ nofill as an obstruction on its active plane, where it takes the place of any poly
+# outside Activ (gate straps, rppd bodies), so that layer has holes over the poly.
 d.nofill(top, sheet.left, sheet.bottom, sheet.right, sheet.top)
-d.nofill(top, xr1.frame.left, 0, xr1.frame.right, column_top, metals_only=True)
+d.nofill(top, xr1.frame.left, 0, sheet.left, row_top, active_holes=d.poly_areas(top))
 
 # PORT LABELS
 # vdd and vss at INV1, the supplies' end of the element
@@ -528,7 +544,7 @@ d.label(top, "Metal3", "out", out_y.center().x, out_y.center().y)
 for bit in range(4):
     d.label(top, "Metal2", f"b{bit}", x_down[f"b{bit}"], bit_lines[f"b{bit}"])
 
-# TRUNK END PINS AND LABELS
+# SIZE AND GDS
 frame = top.dbbox()
 print(f"kazdel_delay {frame.width():.1f} x {frame.height():.1f} um, {frame.width() * frame.height():.0f} um^2")
 d.write(GDS)
