@@ -62,11 +62,25 @@ def figures(log):
 
 
 def wiring_resistors(netlist, cell=CELL):
-    """Number of resistor elements in the cell's subcircuit of a simulated netlist."""
+    """Number of resistor elements in the cell's subcircuit of a simulated netlist.
+
+    A floating piece of the extraction is tied to ground through 1e15 ohm, in the capacitance-only view too,
+    so resistors of a gigaohm or more are not wiring.
+    """
     body = re.search(rf"^\.subckt {cell}\b.*?^\.ends\b", netlist, re.M | re.S | re.I)
     if not body:
         raise ValueError(f"no subcircuit {cell} in the netlist")
-    return len(re.findall(r"^R\S*\s", body.group(0), re.M | re.I))
+    values = re.findall(r"^R\S*\s+\S+\s+\S+\s+(\S+)", body.group(0), re.M | re.I)
+    return sum(1 for value in values if ohms(value) < 1e9)
+
+
+def ohms(value):
+    """A SPICE resistance with its scale suffix, in ohms."""
+    found = re.fullmatch(r"([-+0-9.eE]+)(meg|[tgkmu]?)(ohms?)?", value, re.I)
+    if not found:
+        raise ValueError(f"resistance {value!r} not understood")
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "": 1.0}[found.group(2).lower()]
+    return float(found.group(1)) * scale
 
 
 def extraction_style(log):

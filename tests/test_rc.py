@@ -11,6 +11,7 @@ NETLIST_C = """* kazdel_delay, extracted by Magic
 X0 line in vss vss sg13_lv_nmos w=4u l=0.13u
 X1 vdd pullup vss rppd l=2u w=35.2u b=0
 C0 line vss 1.5e-15
+Rfloat0 net_0_1_08 0 1e15
 .ends
 .subckt kazdel_former in out vdd vss
 R1 in out 1k
@@ -46,6 +47,16 @@ def test_missing_figure_fails():
 def test_resistors_counted_in_the_element_only():
     assert rc.wiring_resistors(NETLIST_C) == 0
     assert rc.wiring_resistors(NETLIST_RC) == 3
+
+
+def test_resistance_suffixes():
+    assert rc.ohms("2.2") == 2.2
+    assert rc.ohms("1.5k") == 1500.0
+    assert rc.ohms("3meg") == 3e6
+    assert rc.ohms("1e15") == 1e15
+    assert rc.ohms("20m") == pytest.approx(0.02, abs=1e-15)
+    with pytest.raises(ValueError):
+        rc.ohms("{rw}")
 
 
 def test_netlist_without_the_element_fails():
