@@ -44,6 +44,7 @@ ARRAY = ["2332",
          "2332"]
 
 GDS = "build/gds/kazdel_delay.gds"
+FILL_GDS = "build/gds/kazdel_delay_nofill.gds"
 
 # PITCHES AND WIDTHS
 SLICE_PITCH = 6.65      # slice rows; two of them make one array row
@@ -490,10 +491,10 @@ box("Metal4", x_vdd_edge - 0.5, y_vdd, x_array + 7.0, y_vdd + 0.6)
 box("Metal4", x_vdd_edge - 0.5, y_vdd, x_vdd_edge + 0.5, r2["b"].box.top)
 box("Metal4", x_right + 0.4, r2["b"].box.bottom, x_vdd_edge + 0.5, r2["b"].box.top)
 
-# vss: the Metal5 sheet reaches down over the bit inverters and across to the lower resistor's foot
+# vss: the Metal5 sheet reaches down over the bit inverters and across the lower resistor, whose foot
+# returns the whole bank current, so the plate covers the resistor's body and not its foot alone
 box("Metal5", x_array, 0.5, sheet.right, sheet.bottom + 0.5)
-box("Metal5", foot.left, foot.bottom, x_array + 1.0, foot.top)
-box("Metal5", foot.right - 1.0, foot.bottom, x_array + 1.0, 0.5 + 1.0)
+box("Metal5", foot.left, foot.bottom, x_array + 1.0, r1["b"].box.bottom - 0.5)
 
 # right column tracks turn under the array's left ring and come down over the bit inverters
 for net in BITS_ORDER:
@@ -527,13 +528,6 @@ box("Metal1", sheet.right - 1.0, sheet.bottom, ring_inner.right + 0.3, sheet.bot
 d.via(top, "Metal1", "Metal5", foot.left + 1.0, ring_inner.bottom - 0.6, foot.right - 1.0, ring_inner.bottom - 0.1)
 box("Metal5", foot.left + 1.0, ring_inner.bottom - 0.6, foot.right - 1.0, foot.top)
 
-# FILL EXCLUSION
-# Over the array, and over INV1, the slices, the line up to INV2 and the plate routes into the array.
-# Magic reads Activ nofill as an obstruction on its active plane, where it takes the place of any poly
-# outside Activ (gate straps, rppd bodies), so that layer has holes over the poly.
-d.nofill(top, sheet.left, sheet.bottom, sheet.right, sheet.top)
-d.nofill(top, xr1.frame.left, 0, sheet.left, row_top, active_holes=d.poly_areas(top))
-
 # PORT LABELS
 # vdd and vss at INV1, the supplies' end of the element
 d.label(top, "Metal5", "vdd", r2["b"].box.left + 1.0, r2["b"].box.center().y)
@@ -548,3 +542,15 @@ for bit in range(4):
 frame = top.dbbox()
 print(f"kazdel_delay {frame.width():.1f} x {frame.height():.1f} um, {frame.width() * frame.height():.0f} um^2")
 d.write(GDS)
+
+# FILL EXCLUSION
+# The kit's Magic technology reads the nofill datatypes as obstruction tiles on the planes they block,
+# and those tiles shield every capacitance across them (the line lost 277 of its 296 fF of wiring).
+# The element itself therefore carries no nofill, and this placement view adds it over the array, over
+# INV1, the slices, the line up to INV2 and the plate routes. Activ nofill keeps holes over the poly,
+# where the obstruction would take the place of a gate strap or an rppd body.
+placed = d.layout.create_cell("kazdel_delay_nofill")
+placed.insert(db.DCellInstArray(top.cell_index(), db.DTrans()))
+d.nofill(placed, sheet.left, sheet.bottom, sheet.right, sheet.top)
+d.nofill(placed, xr1.frame.left, 0, sheet.left, row_top, active_holes=d.poly_areas(top))
+d.write(FILL_GDS)
