@@ -14,8 +14,11 @@ all: build channel
 
 # LAYOUT AND MODEL
 # Always redrawn and recompiled, because a planted fault patches its sources in a copy whose outputs may look newer.
+# The kit's KLayout library writes fixed-name files in the temporary folder, so each build has its own.
 build:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/kazdel_delay.py
+	@scratch=$$(mktemp -d) || exit 1; \
+	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$$scratch $(KLAYOUT) -zz -r layout/kazdel_delay.py; \
+	  status=$$?; rm -rf $$scratch; exit $$status
 	@mkdir -p build/osdi
 	$(OPENVAF) models/kazdel_delay.va -o build/osdi/kazdel_delay.osdi
 	$(MAKE) ctrl
@@ -69,8 +72,9 @@ sensitivity: build
 	$(PYTHON) -m kazdel.sensitivity build/sensitivity/vdd build/sensitivity/temp
 
 # RESISTANCE CROSS-CHECK, OUTSIDE CI
-# The element's own bench on an rc extraction and on the capacitance-only one, at tt and ss_cold.
-# The rc configuration is written under build/, because every file in signoff/ is signed off.
+# The element's own bench on an rc extraction and on the capacitance-only one, at tt and ss_cold, and at
+# ss_cold on Magic's high-resistance style. The rc configuration is written under build/, because every
+# file in signoff/ is signed off, and the style comes from a Magic start-up file in a linked copy of the kit there.
 rc: build
 	$(PYTHON) -m kazdel.rc
 
