@@ -444,6 +444,154 @@ The delay element is carried from a 0.18 um, 2 V design ("A CMOS 0.18 um 4-bit P
 
 The drawn element is 106.1 um by 99.1 um against the original's 7 um by 16 um (same paper, Section II), mostly because of the 121 fF units and INV1.
 
+Serial code register
+--------------------
+
+The serial code register (``kazdel_ctrl``, ``rtl/kazdel_ctrl.sv``) sets the codes and trims of the four channels of the four-channel macro, which is not built yet. It has two clock domains. The host shifts a 25-bit word in on sdi with sclk and hands it over with load. The trigger domain runs on the falling edge of trig, which in the macro comes from a fifth receiver, and it moves a new word to the codes only on that edge. The channels therefore never see a code change while trig is high, and they always see all 16 bits of one word.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Port
+     - Direction
+     - Function
+   * - rst_n
+     - input
+     - Asynchronous reset, active low. Sets the codes to 0 and every trim to 32 (mid-scale).
+   * - sclk
+     - input
+     - Serial clock, rising edge active, at most 25 MHz.
+   * - sdi
+     - input
+     - Serial data, shifted in on the rising sclk edge while load is low.
+   * - load
+     - input
+     - Sampled on the rising sclk edge. Hands the word to the channels (mode 0) or reads the trims back (mode 1).
+   * - sdo
+     - output
+     - The shift register's last bit while load is low, for daisy-chaining and read-back. busy while load is high.
+   * - trig
+     - input
+     - The trigger as the channels receive it. Its falling edge clocks the trigger domain.
+   * - code[15:0]
+     - output
+     - Channel k on code[4k+3:4k], bit 4k+3 the most significant.
+   * - trim[23:0]
+     - output
+     - Channel k on trim[6k+5:6k].
+
+The word is shifted in most significant bit first. While load is low, a bit shifted in on sdi leaves on sdo 25 rising sclk edges later, so registers can be chained.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Bits
+     - Field
+     - Function
+   * - 24
+     - mode
+     - 0 hands the codes to the channels, 1 reads the trims back.
+   * - 23 to 16
+     - unused
+     - Ignored. They keep the trims' place in a read-back.
+   * - 15 to 12
+     - c3
+     - Code of channel 3.
+   * - 11 to 8
+     - c2
+     - Code of channel 2.
+   * - 7 to 4
+     - c1
+     - Code of channel 1.
+   * - 3 to 0
+     - c0
+     - Code of channel 0.
+
+When load is high at a rising sclk edge, the shift register stands still. In mode 0 with busy low, that edge copies bits 15 to 0 into a holding register and toggles a flag, and busy rises. The flag crosses into the trigger domain through two flops on the falling trig edge, and the falling edge after those two copies the holding register to the codes. The trigger domain then toggles an acknowledge, which crosses back through two sclk flops and ends busy. A load while busy is high is refused, so the holding register never changes while the trigger domain may copy it. The host watches sdo while load is high and keeps load high until an edge finds busy low. Keeping it high after that hands the same word over again, which leaves the codes as they are.
+
+In mode 1, load copies a 1 and the 24 trim bits into the shift register, busy or not, with channel 3 in bits 23 to 18 and channel 0 in bits 5 to 0. The next 25 rising sclk edges shift them out on sdo, the 1 first. The mode bit stays 1 until a new word is shifted in, so a code load after a read-back needs a fresh mode-0 word.
+
+The trims have their own register, so a code load never changes them. Only rst_n writes them until the start-up calibration is built.
+
+rst_n clears the shift register, the holding register, the flag, the acknowledge and the codes at once. Its release passes through two flops in each domain. The first two rising sclk edges after the release shift nothing, and the trigger domain takes the flag only from its third falling edge on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Parameter
+     - Value
+   * - sclk period
+     - at least 40 ns (25 MHz)
+   * - sdi and load setup to the rising sclk edge
+     - at least 20 ns
+   * - sdi and load hold after the rising sclk edge
+     - 0 ns
+   * - sdo valid after the rising sclk edge, busy included
+     - at most 25 ns
+   * - trig
+     - up to 100 MHz, at least 2 ns high and 2 ns low, as for the channel
+   * - Latency from load to the codes
+     - the third falling trig edge after the rising sclk edge that takes the word (two edges through the flag's flops, the copy on the next), or the fourth when that sclk edge falls within the setup and hold window of a falling trig edge
+   * - Latency after rst_n is released
+     - two more falling trig edges
+   * - Code outputs
+     - change only at a falling trig edge, all 16 bits together, and settle while trig is low (see Serial code register: implementation)
+   * - busy
+     - high from the edge that takes the word until the second rising sclk edge after the copy
+
+A word loaded while the trigger is idle waits for three falling edges, so the first three rising edges of the next burst fire with the old codes (five after a reset).
+
+Verification
+~~~~~~~~~~~~
+
+The register's bench (``tb/kazdel_ctrl_tb.sv``) runs the RTL with a behavioural model of the four channels. Each channel gives an impulse at the delay of its code and trim at tt: 420.5 ps at code 0 and 565.4 ps at code 15 from the codes table above, the codes between on the endpoint line, and 1 ps for each trim step. trig runs at 100 MHz with 2 ns high in one run and 8 ns high in the other, and sclk at 40 ns, each run with its own fixed seed. At every rising trig edge, every channel's impulse must come at the delay of the word that the bench's own reference expects. The sequence contains:
+
+- loads at least 1 ns from both trig edges, and 0.1 ns either side of each edge and on it;
+- back-to-back loads with one or two bits shifted between them, many refused while busy, and load held high for seven edges;
+- every sdo bit against the reference, busy included whenever the reference knows it;
+- two read-backs of the trims, and random bits passing through to sdo;
+- loads while the trigger is idle, which must reach the codes on exactly the third falling edge of the next burst, or the fifth after a reset;
+- rst_n during a handover with load held high, and in the middle of shifting;
+- assertions that no code moves while trig is high or away from a falling edge, and that no trim moves outside reset.
+
+The reset test (``tb/kazdel_ctrl_reset_tb.sv``) holds every input other than rst_n at x with both clocks still, asserts and releases rst_n, then starts the clocks. It counts every output bit that is x or z at each change and every 0.5 ns, and checks the codes, the trims and sdo at 50 points.
+
+Both run in Icarus as the ``logic_bench`` and ``logic_reset`` command benches of ``signoff/kazdel.toml``. The sign-off of the register as a block (``signoff/kazdel_ctrl.toml``) builds the same bench in Verilator and runs it on the RTL, on both netlists, for coverage and for mutants. A planted fault, one of the flag's two synchroniser flops left out (``logic_single_flop_sync``), must fail the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Figure
+     - Value
+     - Limit
+   * - Bench failures, both runs (``logic_bench_failures``)
+     - 0
+     - at most 0
+   * - Bench checks, both runs (``logic_bench_checks``)
+     - 35,663
+     - at least 34,000
+   * - Output bits x or z in the reset test (``logic_reset_unknown``)
+     - 0
+     - at most 0
+   * - Reset checks failed (``logic_reset_failures``)
+     - 0 of 50
+     - at most 0
+   * - Lines and branches of the RTL covered (Verilator)
+     - 100 and 100 percent
+     - at least 90 percent
+   * - Mutants caught, all and control logic
+     - 30 of 30 and 20 of 20
+     - at least 26 of 30 and 14 of 20
+   * - Bench failures with ``logic_single_flop_sync`` planted
+     - 77
+     - at least 1
+
+The Icarus figures are from ``signoff sim signoff/kazdel.toml logic_bench logic_reset --corner tt`` on commit 4e08c77. The rows run at each of the four corners with the same figures, because no corner bears on a logic simulation. Coverage and mutants are from ``signoff run signoff/kazdel_ctrl.toml --only design,bench,coverage,mutants`` on commit e518d91. The fault was run alone, with ``signoff run --only spec,faults`` on a scratch configuration under ``build/`` that holds only the bench, its failures row and the fault, on commit 4e08c77. None of these is a whole run of ``signoff/kazdel.toml``.
+
 Serial code register: implementation
 ------------------------------------
 
