@@ -16,6 +16,9 @@ trig --50R--> receiver --rx--> delay element --dly--> former --pulse--> driver -
                                ohm), line, 15 slices,
                                INV2, dly reset
                                      ^ b0..b3 (static, b3 is the MSB)
+                                     | code[4k+3:4k] for channel k
+sclk, sdi, load, rst_n --> kazdel_ctrl (serial code register, one for four channels) --> sdo
+                           ^ trig through a fifth receiver, falling edge
 ```
 
 | Block | Ports | File |
@@ -25,6 +28,7 @@ trig --50R--> receiver --rx--> delay element --dly--> former --pulse--> driver -
 | kazdel_former | in out vdd vss | cells/kazdel_former.spice |
 | kazdel_driver | in out vdd vss | cells/kazdel_driver.spice |
 | kazdel_channel | trig out b0 b1 b2 b3 vdd vss | cells/kazdel_channel.spice (wiring and estimated wire loads only) |
+| kazdel_ctrl | rst_n sclk sdi load sdo trig code[15:0] trim[23:0] | rtl/kazdel_ctrl.sv, placed and routed by `make ctrl` |
 
 A reset NMOS holds dly low while the element's input is low, because INV2's pull-down is a weak stack that keeps its trip point high. Its gate comes from a small inverter on the element's input, which turns it off as the line falls. It is not fully off when INV2 switches (inb at 0.33 V at ss_cold, code 0), and no row moves with it (design notes, Line scaled for its jitter).
 
@@ -119,6 +123,18 @@ The channel has no feedback amplifier and no self-biased block, so no stability 
 
 The angle for one code spreads 1.8 to 1 over the corners, because the full scale does. This is a gain error of the whole array. A skew calibration, which removes each channel's offset, does not remove it; it would need a time reference.
 
+## Serial code register
+
+The four-channel macro sets its channels' codes through a serial code register, `kazdel_ctrl`. The host shifts a 25-bit word in on sdi, most significant bit first, and pulses load. The word goes to a holding register in the sclk domain, and a flag crosses to the trigger domain through two flops on the falling trigger edge. The next falling edge copies all 16 code bits at once, so the codes change only while trig is low. The channels therefore take a new word on the third falling trigger edge after the load, and a load made while the trigger is idle leaves the first three impulses of the next burst on the old codes. A load is refused while the last one is still on its way, and sdo shows that busy state while load is high. The trims have their own register, which only rst_n writes (mid-scale, 32) until the start-up calibration is built, and mode 1 reads them back on sdo.
+
+| Bits of the word | Field |
+|---|---|
+| 24 | mode: 0 loads the codes, 1 reads the trims back |
+| 23 to 16 | unused |
+| 15 to 0 | codes of channels 3, 2, 1 and 0, four bits each, most significant bit first |
+
+The register's bench runs the RTL in Icarus with a behavioural model of the four channels, at 100 MHz with 2 ns and with 8 ns high, and checks every channel's impulse at every rising trigger edge against its own reference (`logic_bench`, 0 failures in 35,663 checks). The reset test holds every other input at x with both clocks still and finds no unknown output bit (`logic_reset`). A flag synchroniser with one flop left out is planted as a fault and fails the bench, so far run alone and not in a whole run of `signoff/kazdel.toml`. The datasheet gives the ports, the word, the pin timing and the figures.
+
 ## Set-up and use
 
 The project needs ngspice, OpenVAF (which compiles the Verilog-A model), KLayout, Magic and netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with numpy and pytest, and `signoff`, the project's sign-off command, which runs the benches at every corner and judges each figure against the limits in `signoff/kazdel.limits.toml`. The last line of a `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, which is printed by CI.
@@ -150,9 +166,11 @@ The project needs ngspice, OpenVAF (which compiles the Verilog-A model), KLayout
 | driver_block | receiver, former and driver into the antenna feed | peak_v, width_ps, rout_ohm |
 | timing | whole channel at 100 MHz, 20 and 84 percent duty, codes changing between edges | good_edges, stray_mv, low_mv, shift_lsb |
 | model | fits the Verilog-A model to the element at the corner, then the channel at every code with the element and with the model (command bench) | full_scale_ps, transistor_full_scale_ps, full_scale_error_pct, plate_gap_v |
+| logic_bench | the serial code register's RTL with four model channels in Icarus, both trigger runs (command bench, no corner) | failures, checks |
+| logic_reset | the register's RTL from unknown inputs through reset in Icarus (command bench, no corner) | unknown_outputs, failures, checks |
 
 The trigger comes from a 0 V to vdd source with 150 ps edges (10 to 90 percent) through 50 ohm, and the code pins are driven through 1 kohm. The edges are tanh-shaped (``benches/sources.spice``), because ngspice can step onto a pulse source's corner with a step of about 1e-21 s, on which the supply current does not converge at the slow corners. A delay runs from the trigger source's 50 percent point to the impulse's leading edge at half its own peak. The measurements are in the `kazdel` Python package, with known-answer tests in `tests/`.
 
 ## Open items
 
-`signoff/pending` lists every row not met yet and every part not built yet. It holds one row of the project's own: the kit's Activ and GatPoly fill exclusion is drawn over the array but not over INV1, the slices and the line, because Magic's extraction reads those layers as obstructions. The channel has no logic, because the code pins are static, so no logic fault, reset test or flow applies until the serial code register of the four-channel macro exists. The datasheet (`doc/datasheet.rst`) gives the ports, operating conditions, trigger timing, every row at every corner, the budgets as simulated and the changes from the 0.18 um original. The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix, and the review table (`doc/design_review.rst`) names the test or run that covers each review finding.
+`signoff/pending` lists every row not met yet and every part not built yet. It holds one row of the project's own: the kit's Activ and GatPoly fill exclusion is drawn over the array but not over INV1, the slices and the line, because Magic's extraction reads those layers as obstructions. The serial code register has its bench, its reset test, its flow and a planted fault. The four-channel macro that uses it and the start-up skew calibration are pending, so the register's trims stay at mid-scale. The datasheet (`doc/datasheet.rst`) gives the ports, operating conditions, trigger timing, every row at every corner, the budgets as simulated and the changes from the 0.18 um original. The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix, and the review table (`doc/design_review.rst`) names the test or run that covers each review finding.
