@@ -219,6 +219,31 @@ The review read the layout, the extracted netlists, the model and the tests, and
      - Recorded, and the dip is printed.
      - ``timing`` figure ``low_mv``, with its tests in ``tests/test_timing.py`` and ``tests/test_post.py``. The kick figures are the review's, not taken again (design notes, Line kicks and the output dip).
 
+Review of the plan beyond the specification
+-------------------------------------------
+
+A reader with no part in the plan for the four-channel macro, its serial code register and the start-up skew calibration worked cases through it by hand. Nothing was simulated for these rows. Each finding is listed here once the part it concerns is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The shift register held codes and trims, so the first steering load after the calibration passed the host's trim bits to the channels, the skew went back to about 3.3 ps rms, and sdo could not return the searched trims.
+     - serious
+     - The trims have their own register, written only by rst_n and the calibration. load moves the codes only, and mode 1 of the serial word reads the trims back into the shift register for sdo.
+     - ``logic_bench`` (``tb/kazdel_ctrl_tb.sv``) fails on any trim change outside reset, checks every channel's delay with its trim after each of about 40 code loads a run, and reads the trims back on sdo twice. ``logic_reset`` checks the trims at mid-scale after reset. The macro bench that calibrates, loads a steering word and measures the skew again waits for the macro and the calibration, which are pending.
+   * - N6
+     - A load while the trigger was idle took effect at the next edge, so the first impulse of a burst left with the old code, and a word shifted in before that edge mixed two words. load is asynchronous to trig, so a flag sampled directly could leave some code flops with the new word and some with the old.
+     - moderate
+     - load copies the word into a holding register in the sclk domain and toggles a flag, which crosses on two flops clocked by the falling trigger edge. The next falling edge copies all 16 bits, and a load is refused while busy. The datasheet states the latency as the third falling edge after the load.
+     - ``logic_bench`` rows ``logic_bench_failures`` and ``logic_bench_checks``: loads 1 ns and 0.1 ns either side of both trigger edges and on them, back-to-back loads refused while busy, a whole word at all four channels at every rising edge, loads while the trigger is idle that must arrive on exactly the third falling edge (the fifth after a reset), and no code change while trig is high. The planted ``logic_single_flop_sync`` fault fails it. The macro bench on transistor channels is pending.
+
 Planted breaks in the measurements
 ----------------------------------
 
