@@ -532,7 +532,7 @@ rst_n clears the shift register, the holding register, the flag, the acknowledge
    * - sdo valid after the rising sclk edge, busy included
      - at most 25 ns
    * - trig
-     - up to 100 MHz, at least 2 ns high and 2 ns low, as for the channel
+     - up to 100 MHz, at least 2 ns high and 2 ns low for the register itself. The channels need a longer low time to take the new codes with their full setup (see Serial code register: implementation).
    * - Latency from load to the codes
      - the third falling trig edge after the rising sclk edge that takes the word (two edges through the flag's flops, the copy on the next), or the fourth when that sclk edge falls within the setup and hold window of a falling trig edge
    * - Latency after rst_n is released
@@ -590,7 +590,7 @@ Both run in Icarus as the ``logic_bench`` and ``logic_reset`` command benches of
      - 77
      - at least 1
 
-The Icarus figures are from ``signoff sim signoff/kazdel.toml logic_bench logic_reset --corner tt`` on commit 4e08c77. The rows run at each of the four corners with the same figures, because no corner bears on a logic simulation. Coverage and mutants are from ``signoff run signoff/kazdel_ctrl.toml --only design,bench,coverage,mutants`` on commit e518d91. The fault was run alone, with ``signoff run --only spec,faults`` on a scratch configuration under ``build/`` that holds only the bench, its failures row and the fault, on commit 4e08c77. None of these is a whole run of ``signoff/kazdel.toml``.
+The Icarus figures are from ``signoff sim signoff/kazdel.toml logic_bench logic_reset --corner tt`` on commit 4e08c77. The rows run at each of the four corners with the same figures, because no corner bears on a logic simulation. Coverage and mutants are from the whole ``signoff run signoff/kazdel_ctrl.toml`` on commit e77d3af (SIGNOFF PASS), in which the bench also passed on the synthesised and the final netlist from three random starts and from all ones. The fault was run alone, with ``signoff run --only spec,faults`` on a scratch configuration under ``build/`` that holds only the bench, its failures row and the fault, on commit 4e08c77. None of these is a whole run of ``signoff/kazdel.toml``.
 
 Serial code register: implementation
 ------------------------------------
