@@ -25,9 +25,10 @@ set_output_delay {*}$serial -max 15 [get_ports sdo]
 set_output_delay {*}$serial -min 0 [get_ports sdo]
 
 # CHANNEL PINS
-# A code must reach the channels 1.5 ns before the rising trig edge, as the channel's timing bench
-# changes it 100 ps into a 1.6 ns low time. trig is timed at half duty, so this leaves 3.5 ns after its fall.
-set_output_delay -clock trig -max 1.5 [get_ports {code[*] trim[*]}]
+# A code must reach the channels 1 ns before the rising trig edge (the channel's code setup) and leaves
+# on the falling edge. In the macro trig is low for at least 2.2 ns, so the budget is 1.2 ns after the fall.
+# trig is timed at half duty, so the budget before the next rise is 10 - 5 - 1.2 = 3.8 ns.
+set_output_delay -clock trig -max 3.8 [get_ports {code[*] trim[*]}]
 set_output_delay -clock trig -min 0 [get_ports {code[*] trim[*]}]
 
 # CROSSINGS
