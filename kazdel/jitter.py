@@ -247,6 +247,41 @@ def _direction(gains, index):
     return sign > 0
 
 
+def trigger_start(wave, vdd, stages=STAGES):
+    """The trigger's rising 50 % point in the transient, and half the output's peak after it."""
+    time, source = column(wave, "time"), column(wave, "v(trig_src)")
+    start = crossings(time, source, vdd / 2, rising=True)
+    if len(start) != 1:
+        raise MeasurementError("the transient holds no single rising trigger edge")
+    output = column(wave, f"v({stages[-1][1]})")
+    return start[0], float(output[time > start[0]].max()) / 2
+
+
+def upstream_sets(text, first, end, first_input, stages=STAGES):
+    """Devices ahead of each stage of one block, from the bench's whole netlist as biased for that block."""
+    devices = netlist.flatten(netlist.parse(text))
+    boundary = {"0"} | {net for path, model, nets in devices if model == "v" for net in nets}
+    find = netlist.channel_groups(devices, boundary)
+    sets = []
+    for index in range(first, end):
+        ahead = [first_input] + [stages[other][1] for other in range(first, index)]
+        sets.append(netlist.devices_on(devices, find, ahead, boundary))
+    return sets
+
+
+def figures(wave, start, points, summaries, upstream, stages=STAGES):
+    """Printed lines of the bench, from the code-15 transient and each stage's bias, noise summary and upstream set."""
+    results = stage_jitter(column(wave, "time"), wave, start, points, summaries, upstream, stages)
+    lines = []
+    for result in results:
+        lines += [f"jitter_{result.name}_fs = {result.jitter * 1e15:.2f}",
+                  f"noise_{result.name}_uv = {result.noise * 1e6:.2f}",
+                  f"slew_{result.name}_v_per_ns = {result.slew * 1e-9:.3f}",
+                  f"gain_{result.name} = {result.gain:.2f}",
+                  f"bias_{result.name}_v = {result.level:.4f}"]
+    return lines + [f"min_stage_gain = {min_gain(results):.2f}", f"jitter_fs = {total_jitter(results) * 1e15:.2f}"]
+
+
 def main():
     bench = spice.command()
     folder, header, vdd, cells, channel = bench.folder, bench.header, bench.vdd, bench.cells, bench.channel
@@ -254,12 +289,7 @@ def main():
     # TRANSIENT AT CODE 15
     pulse = "pulse(0 {vdd} 3n 187.5p 187.5p 1.5n 10n)"
     wave = transient(folder, circuit_text(header, cells, rewire(channel, None), pulse))
-    time, source = wave["time"], wave["v(trig_src)"]
-    start = crossings(time, source, vdd / 2, rising=True)
-    if len(start) != 1:
-        raise MeasurementError("the transient holds no single rising trigger edge")
-    output = wave[f"v({STAGES[-1][1]})"]
-    last_level = float(output[time > start[0]].max()) / 2
+    start, last_level = trigger_start(wave, vdd)
 
     # BIAS AT THRESHOLD, NOISE OF EACH STAGE
     held = cells
@@ -276,23 +306,10 @@ def main():
         block_points = bias_points(folder, circuit, label, source, stages, vdd, last_level)
         points += block_points
         summaries += noise_summaries(folder, circuit, label, source, stages, block_points, first_input)
-        devices = netlist.flatten(netlist.parse(held + rewired + BENCH.format(trigger="dc 0")))
-        boundary = {"0"} | {net for path, model, nets in devices if model == "v" for net in nets}
-        find = netlist.channel_groups(devices, boundary)
-        for index in stages:
-            ahead = [first_input] + [STAGES[other][1] for other in range(first, index)]
-            upstream.append(netlist.devices_on(devices, find, ahead, boundary))
+        upstream += upstream_sets(held + rewired + BENCH.format(trigger="dc 0"), first, end, first_input)
 
     # PER-STAGE JITTER
-    results = stage_jitter(time, wave, start[0], points, summaries, upstream)
-    for result in results:
-        print(f"jitter_{result.name}_fs = {result.jitter * 1e15:.2f}")
-        print(f"noise_{result.name}_uv = {result.noise * 1e6:.2f}")
-        print(f"slew_{result.name}_v_per_ns = {result.slew * 1e-9:.3f}")
-        print(f"gain_{result.name} = {result.gain:.2f}")
-        print(f"bias_{result.name}_v = {result.level:.4f}")
-    print(f"min_stage_gain = {min_gain(results):.2f}")
-    print(f"jitter_fs = {total_jitter(results) * 1e15:.2f}")
+    print("\n".join(figures(wave, start, points, summaries, upstream)))
 
 
 if __name__ == "__main__":

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -190,3 +192,98 @@ def test_bias_search_without_a_threshold_fails():
         jitter.zoom(table, 0, None)
     with pytest.raises(MeasurementError):
         jitter.threshold(table, 0, None)
+
+
+# WHOLE BENCH, RUNS TO PRINTED LINES
+# Two blocks of two inverters (tests/cases/jitter_chain.spice), each stage with its own level, slew, gain and
+# noise, so that a figure taken from the wrong stage, a wrong upstream set or a wrong unit shows.
+CHAIN = (Path(__file__).parent / "cases" / "jitter_chain.spice").read_text()
+CHAIN_STAGES = [("front_1", "xdut.xfront.mid"), ("front_2", "xdut.link"), ("back_1", "xdut.xback.mid"), ("back_2", "out")]
+CHAIN_BLOCKS = [(None, 0, "trig"), ("xback", 2, "bias_in")]
+
+# name: gain, level (V), slew (V/s), edge time after the trigger (s), own devices (uV), upstream devices (uV)
+CHAIN_CASE = {
+    "front_1": (-3.0, 0.55, 2e9, 0.3e-9, {"xdut.xfront.xp1": 30, "xdut.xfront.xn1": 40}, {"rtrig": 60}),
+    "front_2": (-4.0, 0.60, 4e9, 0.5e-9, {"xdut.xfront.xp2": 48, "xdut.xfront.xn2": 64},
+                {"rtrig": 20, "xdut.xfront.xp1": 90, "xdut.xfront.xn1": 120}),
+    "back_1": (-2.5, 0.62, 1.25e9, 0.8e-9, {"xdut.xback.xp1": 18, "xdut.xback.xn1": 24}, {}),
+    "back_2": (-6.0, 0.20, 8.5e9, 1.1e-9, {"xdut.xback.xp2": 36, "xdut.xback.xn2": 77},
+               {"xdut.xback.xp1": 100, "xdut.xback.xn1": 75}),
+}
+# own noise over slew: 50 uV / 2 V/ns, 80 / 4, 30 / 1.25 and 85 / 8.5
+CHAIN_EXPECTED = {"front_1": (25.0, 50.0), "front_2": (20.0, 80.0), "back_1": (24.0, 30.0), "back_2": (10.0, 85.0)}
+
+
+def leaf(device):
+    return f"{device}_thermal" if "." not in device else f"n.{device}.nsg13_lv_nmos_id"
+
+
+def chain_wave(start):
+    wave = {"time": TIME, "v(trig_src)": VDD * np.clip((TIME - start) / 187.5e-12 + 0.5, 0, 1)}
+    rising = True
+    for name, net in CHAIN_STAGES:
+        gain, level, slew, after, _, _ = CHAIN_CASE[name]
+        rising = rising == (gain > 0)
+        centre = start + after
+        if net == "out":
+            # an impulse 0.4 V high, so the output stage's level is half its peak
+            tau = 0.2 / slew
+            wave[f"v({net})"] = 0.2 * (np.tanh((TIME - centre) / tau) - np.tanh((TIME - centre - 300e-12) / tau))
+        else:
+            tau = VDD / 2 / slew
+            wave[f"v({net})"] = level + VDD / 2 * np.tanh((TIME - centre) / tau) * (1 if rising else -1)
+    return wave
+
+
+def chain_runs():
+    start = 3e-9 + 187.5e-12 / 2
+    wave = chain_wave(start)
+    found_start, last_level = jitter.trigger_start(wave, VDD, CHAIN_STAGES)
+    upstream = []
+    ends = [first for _, first, _ in CHAIN_BLOCKS[1:]] + [len(CHAIN_STAGES)]
+    for (instance, first, first_input), end in zip(CHAIN_BLOCKS, ends):
+        text = jitter.rewire(CHAIN, instance) + jitter.BENCH.format(trigger="dc 0")
+        upstream += jitter.upstream_sets(text, first, end, first_input, CHAIN_STAGES)
+    points, summaries = [], []
+    for name, _ in CHAIN_STAGES:
+        gain, level, _, _, own, ahead = CHAIN_CASE[name]
+        leaves = [(leaf(device), value * 1e-6) for device, value in {**ahead, **own}.items()]
+        points.append((0.0, level))
+        summaries.append((gain, float(np.sqrt(sum(value ** 2 for _, value in leaves))), leaves))
+    return wave, start, found_start, last_level, points, summaries, upstream
+
+
+def test_chain_upstream_sets_hold_only_the_devices_ahead():
+    _, _, _, _, _, _, upstream = chain_runs()
+    assert upstream == [{"rtrig"}, {"rtrig", "xdut.xfront.xp1", "xdut.xfront.xn1"}, set(),
+                        {"xdut.xback.xp1", "xdut.xback.xn1"}]
+
+
+def test_chain_trigger_and_output_level():
+    _, start, found_start, last_level, _, _, _ = chain_runs()
+    assert found_start == pytest.approx(start, abs=0.5e-12)
+    assert last_level == pytest.approx(0.2, abs=1e-4)
+
+
+def test_chain_prints_every_figure_in_fs():
+    wave, _, start, last_level, points, summaries, upstream = chain_runs()
+    lines = jitter.figures(wave, start, points, summaries, upstream, CHAIN_STAGES)
+    printed = dict(line.split(" = ") for line in lines)
+    assert len(printed) == len(lines) == 5 * len(CHAIN_STAGES) + 2
+    for name, _ in CHAIN_STAGES:
+        gain, level, slew, _, _, _ = CHAIN_CASE[name]
+        expected_jitter, expected_noise = CHAIN_EXPECTED[name]
+        assert float(printed[f"jitter_{name}_fs"]) == pytest.approx(expected_jitter, rel=2e-3), name
+        assert float(printed[f"noise_{name}_uv"]) == pytest.approx(expected_noise, abs=0.01), name
+        assert float(printed[f"slew_{name}_v_per_ns"]) == pytest.approx(slew * 1e-9, rel=2e-3), name
+        assert float(printed[f"gain_{name}"]) == gain
+        assert float(printed[f"bias_{name}_v"]) == pytest.approx(level, abs=1e-4)
+    assert float(printed["min_stage_gain"]) == 2.5
+    assert float(printed["jitter_fs"]) == pytest.approx(np.sqrt(25 ** 2 + 20 ** 2 + 24 ** 2 + 10 ** 2), rel=2e-3)
+
+
+def test_chain_without_its_trigger_fails():
+    wave = chain_wave(3e-9)
+    wave["v(trig_src)"] = np.zeros_like(TIME)
+    with pytest.raises(MeasurementError, match="trigger"):
+        jitter.trigger_start(wave, VDD, CHAIN_STAGES)
