@@ -9,7 +9,7 @@ import pytest
 import kazdel
 from kazdel import post
 from kazdel.waveform import MeasurementError, read_table
-from synthetic import power_mw, write_codes, write_impulse, write_power
+from synthetic import EDGE, impulse, power_mw, trigger, write_codes, write_impulse, write_power, write_table
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.2
@@ -129,3 +129,39 @@ def test_power_needs_ten_edges(tmp_path):
     (tmp_path / "power.txt").write_text("\n".join(lines[: len(lines) * 8 // 10]) + "\n")
     code, figures, error = run_post(tmp_path, "power")
     assert code == 1 and "power_mw" not in figures
+
+
+# CODES, EVERY PRINTED FIGURE
+# A bow of 0.1 n (15 - n) ps on 10 ps steps, code 6 late by 4 ps, code 11 2 ps earlier than code 10, and a second
+# impulse after code 3. Full scale 150 ps, so the steps are 10 ps and the worst DNL is the step of -2 ps.
+BOWED = 300e-12 + 10e-12 * np.arange(16) + 0.1e-12 * np.arange(16) * (15 - np.arange(16))
+BOWED[6] += 4e-12
+BOWED[11] = BOWED[10] - 2e-12
+
+
+def write_bowed_codes(path):
+    time = np.arange(0, 96e-9, 1e-12)
+    rises = 3e-9 + 6e-9 * np.arange(16)
+    output = np.zeros_like(time)
+    for rise, value in zip(rises, BOWED):
+        output = np.maximum(output, impulse(time, rise + EDGE / 2 + value, 0.5, 140e-12))
+    output = np.maximum(output, impulse(time, rises[3] + EDGE / 2 + BOWED[3] + 1.5e-9, 0.4, 140e-12))
+    write_table(path, {"time": time, "v(trig_src)": trigger(time, rises, 1.5e-9, VDD), "v(out)": output,
+                       "v(vdd)": np.full_like(time, VDD)})
+
+
+def test_codes_prints_every_figure(tmp_path):
+    write_bowed_codes(tmp_path / "codes.txt")
+    code, figures, error = run_post(tmp_path, "codes")
+    assert code == 0 and not error
+    assert len(figures) == 2 * 16 + 6
+    for number, value in enumerate(BOWED):
+        assert float(figures[f"impulses_code_{number:02d}"]) == (2 if number == 3 else 1)
+        assert float(figures[f"delay_code_{number:02d}_ps"]) == pytest.approx(value * 1e12, abs=0.01)
+    assert float(figures["good_codes"]) == 14
+    assert float(figures["full_scale_ps"]) == pytest.approx(150, abs=0.01)
+    assert float(figures["lsb_ps"]) == pytest.approx(10, abs=0.001)
+    assert float(figures["nonpositive_steps"]) == 1
+    assert float(figures["dnl_lsb"]) == pytest.approx(1.2, abs=1e-3)
+    # code 6 at 369.4 ps against 360 ps on the endpoint line
+    assert float(figures["inl_lsb"]) == pytest.approx(0.94, abs=1e-3)

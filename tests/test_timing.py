@@ -215,3 +215,46 @@ def test_post_with_one_run_missing_fails(tmp_path):
     write_run(tmp_path / "timing_duty80.txt", reference_delays({}), 8e-9)
     code, figures, error = run_post(tmp_path, "timing")
     assert code == 1 and "good_edges" not in figures
+
+
+# EVERY PRINTED FIGURE
+# Each run with its own LSB, shifts, bump and dip, and the setup run with a second impulse on edge 5, which is
+# counted on that edge, is not a good edge and is the largest stray.
+def lsb_delays(lsb, shifts):
+    base = {0: 400e-12, 15: 400e-12 + 15 * lsb}
+    delays = np.array([base[code] for code in timing.CODES])
+    for edge, shift in shifts.items():
+        delays[edge] += shift * lsb
+    return delays
+
+
+EVERY = {
+    "duty20": dict(lsb=10e-12, shifts={2: 0.04, 4: -0.03}, high=2e-9, extra=[(40e-9, 0.02)], dips=[(RISES[5] + 450e-12, 0.008)],
+                   stray=20, low=-8, shift=0.04),
+    "duty80": dict(lsb=12e-12, shifts={3: -0.12, 6: 0.05}, high=8e-9, extra=[(90e-9, 0.011)], dips=[(RISES[3] + 450e-12, 0.021)],
+                   stray=11, low=-21, shift=-0.12),
+    "setup": dict(lsb=9e-12, shifts={5: 0.07, 7: -0.02}, high=2e-9, extra=[(RISES[5] + 1.2e-9, 0.3)],
+                  dips=[(RISES[7] + 400e-12, 0.004)], stray=300, low=-4, shift=0.07),
+}
+
+
+def test_post_prints_every_timing_figure(tmp_path):
+    for run, case in EVERY.items():
+        write_run(tmp_path / f"timing_{run}.txt", lsb_delays(case["lsb"], case["shifts"]), case["high"], case["extra"], case["dips"])
+    code, figures, error = run_post(tmp_path, "timing")
+    assert code == 0 and not error
+    assert len(figures) == len(EVERY) * (2 * len(timing.CODES) + 4) + 5
+    for run, case in EVERY.items():
+        delays = lsb_delays(case["lsb"], case["shifts"])
+        for edge, value in enumerate(delays):
+            assert float(figures[f"{run}_impulses_edge_{edge}"]) == (2 if (run, edge) == ("setup", 5) else 1)
+            assert float(figures[f"{run}_delay_edge_{edge}_ps"]) == pytest.approx(value * 1e12, abs=0.002)
+        assert float(figures[f"{run}_stray_mv"]) == pytest.approx(case["stray"], abs=0.01), run
+        assert float(figures[f"{run}_low_mv"]) == pytest.approx(case["low"], abs=0.01), run
+        assert float(figures[f"{run}_lsb_ps"]) == pytest.approx(case["lsb"] * 1e12, abs=0.001), run
+        assert float(figures[f"{run}_shift_lsb"]) == pytest.approx(case["shift"], abs=1e-4), run
+    assert float(figures["edges"]) == 24
+    assert float(figures["good_edges"]) == 23
+    assert float(figures["stray_mv"]) == pytest.approx(300, abs=0.01)
+    assert float(figures["low_mv"]) == pytest.approx(-21, abs=0.01)
+    assert float(figures["shift_lsb"]) == pytest.approx(0.12, abs=1e-4)
