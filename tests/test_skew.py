@@ -133,3 +133,78 @@ def test_every_run_failing_still_writes_the_table(tmp_path, monkeypatch):
         assert f"{corner}, model" in text
     assert text.count("run failed") == 2 * (len(skew.CORNERS) + len(skew.TRANSISTOR_CORNERS))
     assert ".spiceinit is missing" in text
+
+
+# WHOLE TABLE FROM KNOWN DELAYS
+# Each corner and view with its own unequal steps, and the model at tt 10 to 1 ps early against the transistors.
+KNOWN = {
+    ("tt", "model"): (400e-12, 447e-12, 503e-12, 551e-12),
+    ("tt", "transistors"): (410e-12, 456e-12, 504e-12, 552e-12),
+    ("ss_hot", "model"): (500e-12, 560e-12, 625e-12, 690e-12),
+    ("ss_cold", "model"): (560e-12, 630e-12, 700e-12, 775e-12),
+    ("ff_cold", "model"): (350e-12, 385e-12, 423e-12, 455e-12),
+}
+LIGHT = 299792458.0
+
+
+def degrees_for(slope):
+    return np.degrees(np.arcsin(LIGHT * slope))
+
+
+def known_line(delays):
+    """Least-squares slope against x_k = k d, and each element's residual, for four elements."""
+    delays = np.array(delays)
+    offsets = np.arange(4) - 1.5
+    slope = float(offsets @ delays) / 5 / skew.SPACING
+    return slope, delays - delays.mean() - slope * skew.SPACING * offsets
+
+
+def list_tables(text):
+    tables, current = [], None
+    for line in text.splitlines():
+        if line.startswith(".. list-table::"):
+            current = []
+            tables.append(current)
+        elif line.startswith("   * - "):
+            current.append([line[7:]])
+        elif line.startswith("     - "):
+            current[-1].append(line[7:])
+    return tables
+
+
+def test_table_from_known_delays(tmp_path, monkeypatch):
+    def simulate(corner, view, run, root):
+        folder = run / "skew" / view
+        folder.mkdir(parents=True, exist_ok=True)
+        return skew.measure(write_run(folder / "skew.txt", KNOWN[corner, view]))
+
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "doc").mkdir()
+    monkeypatch.setattr(skew, "simulate", simulate)
+    assert skew.main(["skew", "--runs", str(tmp_path / "runs")]) == 0
+    text = (tmp_path / "doc" / "skew.rst").read_text()
+    steering_rows, *channel_tables = list_tables(text)
+
+    order = [(corner, view) for corner in skew.CORNERS for view in ("model", "transistors") if (corner, view) in KNOWN]
+    assert [row[:2] for row in steering_rows[1:]] == [[corner, skew.VIEWS[view]] for corner, view in order]
+    assert len(channel_tables) == len(order)
+    for row, rows, key in zip(steering_rows[1:], channel_tables, order):
+        delays = KNOWN[key]
+        slope, residuals = known_line(delays)
+        assert float(row[2]) == pytest.approx(degrees_for(slope), abs=0.006), key
+        assert float(row[3]) == pytest.approx(degrees_for(slope / 5), abs=0.0006), key
+        pairs = [degrees_for((later - earlier) / skew.SPACING) for earlier, later in zip(delays, delays[1:])]
+        assert [float(cell) for cell in row[4:7]] == pytest.approx(pairs, abs=0.006), key
+        assert row[7] == "measured"
+        for number, cells in enumerate(rows[1:]):
+            assert cells[:2] == [str(number), f"{skew.CODES[number]:04b}"]
+            assert float(cells[2]) == pytest.approx(delays[number] * 1e12, abs=0.006)
+            assert float(cells[3]) == pytest.approx((delays[number] - delays[0]) * 1e12, abs=0.006)
+            assert float(cells[4]) == pytest.approx(residuals[number] * 1e12, abs=0.006)
+            assert float(cells[5]) == pytest.approx(360 * 4e9 * residuals[number], abs=0.006)
+
+    model_angle = degrees_for(known_line(KNOWN["tt", "model"])[0])
+    transistor_angle = degrees_for(known_line(KNOWN["tt", "transistors"])[0])
+    assert model_angle - transistor_angle > 0
+    assert (f"differ from the transistors' by -10.00 to -1.00 ps, and its angle by {model_angle - transistor_angle:+.2f} "
+            "degrees") in " ".join(text.split())
