@@ -140,13 +140,22 @@ PROBE_NETS = ["trig_src", "xdut.in_element", "xdut.line", "xdut.dly_element", "o
 PROBE_CURRENTS = ["v.xdut.vprobe_in#branch", "v.xdut.vprobe_out#branch"]
 
 
-def measure_code(folder, header, cells, channel, code, vdd, axis, table, plate):
+def simulate_code(folder, header, cells, channel, code, vdd, plate):
     name = f"element_{code:02d}"
     nets = PROBE_NETS + ([plate] if plate else [])
     vectors = [f"v({net})" for net in nets] + PROBE_CURRENTS
     control = [f"save {' '.join(nets)} {' '.join(PROBE_CURRENTS)}", f"tran 1p {STOP:g} 0 2p", *write_control(vectors, f"{name}.txt")]
     ngspice(folder, name, channel_circuit(header, cells, channel, "probe_channel", code, vdd), "\n".join(control))
-    return analyse_code(read_table(folder / f"{name}.txt"), code, vdd, axis, table, plate)
+    return read_table(folder / f"{name}.txt")
+
+
+def plate_of(code, plate):
+    """b0's plate is probed at code 15 alone, where every slice is on."""
+    return plate if code == 15 else None
+
+
+def measure(waves, vdd, axis, table, plate):
+    return {code: analyse_code(waves[code], code, vdd, axis, table, plate_of(code, plate)) for code in CODES}
 
 
 def analyse_code(wave, code, vdd, axis, table, plate):
@@ -223,14 +232,17 @@ def model_text(parameters):
 
 
 # ONE CODE AS THE MODEL
-def model_delay(folder, header, cells, channel, code, vdd):
+def simulate_model(folder, header, cells, channel, code, vdd):
     name = f"model_{code:02d}"
     vectors = ["v(trig_src)", "v(out)", "v(xdut.line)", "v(xdut.dly)"]
     control = ["save trig_src out xdut.line xdut.dly", f"tran 1p {STOP:g} 0 2p", *write_control(vectors, f"{name}.txt")]
     extra = f".include {folder / 'model.spice'}"
     ngspice(folder, name, channel_circuit(header, cells, channel, "model_channel", code, vdd, extra), "\n".join(control))
-    wave = read_table(folder / f"{name}.txt")
+    return read_table(folder / f"{name}.txt")
 
+
+def model_delay(wave, code, vdd):
+    """The model's delay on the measured edge, after it has fired on the priming edge as the element does."""
     # The model must rest where the element does, or its first edge is not the element's.
     line, dly = column(wave, "v(xdut.line)")[0], column(wave, "v(xdut.dly)")[0]
     if abs(line - vdd) > 0.01 * vdd or abs(dly) > 0.01 * vdd:
@@ -289,13 +301,13 @@ def main():
 
     axis, table = tables(folder, header, cells, vdd)
     probed = probe_channel(channel)
-    measured = {code: measure_code(folder, header, cells, probed, code, vdd, axis, table, plate if code == 15 else None)
-                for code in CODES}
+    waves = {code: simulate_code(folder, header, cells, probed, code, vdd, plate_of(code, plate)) for code in CODES}
+    measured = measure(waves, vdd, axis, table, plate)
     parameters, errors = fit_model(axis, table, measured, vdd)
     (folder / "model.spice").write_text(model_text(parameters))
 
     swapped = model_channel(channel)
-    modelled = {code: model_delay(folder, header, cells, swapped, code, vdd) for code in CODES}
+    modelled = {code: model_delay(simulate_model(folder, header, cells, swapped, code, vdd), code, vdd) for code in CODES}
 
     print("\n".join(report(measured, modelled, parameters, errors)))
 

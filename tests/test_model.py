@@ -259,6 +259,15 @@ def report_figures(model_scale):
     return dict(line.split(" = ") for line in lines)
 
 
+def test_report_prints_each_fit_figure_from_its_own_source():
+    figures = report_figures(156e-12)
+    expected = {"line_c0_ff": 300, "line_cu_ff": 120, "line_cq_ff": 0.2, "line_unit_ff": 123, "line_fit_error_lsb": 0.01,
+                "input_c_ff": 20, "output_c_ff": 35, "stage_one_fit_error_pct": 2, "stage_two_fit_error_pct": 3,
+                "reset_fit_error_pct": 4, "line_crossing_v": 0.55, "plate_gap_v": 0.19}
+    for name, value in expected.items():
+        assert float(figures[name]) == pytest.approx(value, abs=1e-9), name
+
+
 @pytest.mark.parametrize("model_scale", [156e-12, 144e-12])
 def test_report_prints_the_error_either_side(model_scale):
     figures = report_figures(model_scale)
@@ -268,3 +277,137 @@ def test_report_prints_the_error_either_side(model_scale):
     assert float(figures["line_unit_ff"]) == pytest.approx(123, abs=0.001)
     assert float(figures["plate_gap_v"]) == pytest.approx(0.19)
     assert float(figures["model_dnl_lsb"]) == pytest.approx(0, abs=1e-3)
+
+
+# WHOLE BENCH ON A SYNTHETIC ELEMENT
+# INV1, INV2 and the reset are tables of the model's own equations, and each code's line is integrated through
+# INV1's interpolated table into a capacitance that grows by 40 percent of itself over the supply. The line is
+# read from vdd to CROSSING, the same swing at every code, so the fitted line capacitance is the code's own times
+# SWING_SHARE. dly rises where the line reaches CROSSING. Each code's priming edge is that of code 15 - n, with
+# its own delay, so a figure taken from the priming edge shows.
+DOWN_TWO = dict(DOWN, k=2.5e-3)
+RESET_DRIVE = {"k": 4e-4, "vt": 0.5, "s": 0.02, "vk": 0.2, "m": 2.0}
+C0, CU, CQ = 300e-15, 120e-15, 1.5e-15
+BOW, CROSSING, PLATE_GAP = 0.4, 0.6, 0.3
+SWING_SHARE = 1 + BOW * ((VDD + CROSSING) / 2 / VDD - 0.5)
+NUMBERS = np.arange(16)
+ELEMENT_DELAYS = 400e-12 + 12e-12 * NUMBERS + 0.2e-12 * NUMBERS * (15 - NUMBERS)
+ELEMENT_DELAYS[9] += 3e-12
+MODEL_DELAYS = 402e-12 + 11e-12 * NUMBERS
+MODEL_DELAYS[4] -= 2e-12
+PRIMING_SHIFT = 25e-12
+CODES_ALL = list(model.CODES)
+
+
+def element_tables():
+    axis = np.linspace(0, VDD, 25)
+    outer, inner = np.meshgrid(axis, axis, indexing="ij")
+    return axis, {"inv1": fit.inverter(outer, inner, VDD, UP, DOWN),
+                  "inv2": fit.inverter(outer, inner, VDD, UP, DOWN_TWO),
+                  "reset": fit.inverter(np.full_like(outer, VDD), inner, VDD, UP, DOWN_TWO) - fit.reset(outer, inner, **RESET_DRIVE)}
+
+
+def integrated_lines(time, vin, axis, inv1):
+    """Every code's line under INV1's interpolated current, by fourth-order Runge-Kutta on the time grid."""
+    capacitance = C0 + CU * NUMBERS + CQ * NUMBERS ** 2
+    step = time[1] - time[0]
+    middle = np.interp(time[:-1] + step / 2, time, vin)
+
+    def slope(line, level):
+        return fit.bilinear(axis, axis, inv1, line, np.full_like(line, level)) / (capacitance * (1 + BOW * (line / VDD - 0.5)))
+
+    lines = np.empty((time.size, 16))
+    lines[0] = VDD
+    for index in range(time.size - 1):
+        line = lines[index]
+        k1 = slope(line, vin[index])
+        k2 = slope(line + step / 2 * k1, middle[index])
+        k3 = slope(line + step / 2 * k2, middle[index])
+        k4 = slope(line + step * k3, vin[index + 1])
+        lines[index + 1] = line + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+    return lines
+
+
+def element_waves(axis, table):
+    """Each code's probe waveforms over two trigger edges."""
+    # One edge computed on a grid that runs past the stop, so that the priming edge can be cut from it
+    time = np.arange(0, model.MEASURED + model.PERIOD / 2 + 0.5e-12, 1e-12)
+    u = (time - INPUT_AT) / INPUT_TAU
+    vin = VDD / 2 * (1 + np.tanh(u))
+    input_current = INPUT_C * (1 + vin / VDD) * VDD / (2 * INPUT_TAU) / np.cosh(u) ** 2
+    lines = integrated_lines(time, vin, axis, table["inv1"])
+    edges = {}
+    for code in CODES_ALL:
+        line = lines[:, code]
+        at = float(np.interp(-CROSSING, -line, time))
+        w = (time - at) / OUTPUT_TAU
+        vout = VDD / 2 * (1 + np.tanh(w))
+        into_out = OUTPUT_C * VDD / (2 * OUTPUT_TAU) / np.cosh(w) ** 2
+        reset_share = fit.bilinear(axis, axis, table["reset"], vout, vin) - fit.bilinear(axis, axis, table["reset"], vout, np.full_like(vin, VDD))
+        edges[code] = {"v(xdut.in_element)": vin, "v(xdut.line)": line, "v(xdut.dly_element)": vout,
+                       "v(xdut.xdelay.xs0.plate)": line + PLATE_GAP * (VDD - line) / VDD,
+                       model.PROBE_CURRENTS[0]: input_current,
+                       model.PROBE_CURRENTS[1]: fit.bilinear(axis, axis, table["inv2"], vout, line) + reset_share - into_out}
+
+    # The priming edge is the measured one of code 15 - n, one period earlier
+    cut = int(round((model.MEASURED - model.PERIOD / 2) / 1e-12))
+    shift = int(round(model.PERIOD / 1e-12))
+    count = int(round(model.STOP / 1e-12)) + 1
+    stop = time[:count]
+    source = trigger(stop, [model.PRIME, model.MEASURED], 2e-9, VDD)
+    waves = {}
+    for code in CODES_ALL:
+        other = 15 - code
+        wave = {"time": stop, "v(trig_src)": source}
+        for name in edges[code]:
+            wave[name] = np.concatenate([edges[other][name][shift:shift + cut], edges[code][name][cut:count]])
+        wave["v(out)"] = (impulse(stop, model.PRIME + EDGE / 2 + ELEMENT_DELAYS[other], 0.6, 140e-12)
+                          + impulse(stop, model.MEASURED + EDGE / 2 + ELEMENT_DELAYS[code], 0.6, 140e-12))
+        waves[code] = wave
+    return waves
+
+
+def model_waves():
+    time = np.arange(0, model.STOP + 0.5e-12, 1e-12)
+    source = trigger(time, [model.PRIME, model.MEASURED], 2e-9, VDD)
+    waves = {}
+    for code in CODES_ALL:
+        out = (impulse(time, model.PRIME + EDGE / 2 + MODEL_DELAYS[code] + PRIMING_SHIFT, 0.6, 140e-12)
+               + impulse(time, model.MEASURED + EDGE / 2 + MODEL_DELAYS[code], 0.6, 140e-12))
+        waves[code] = {"time": time, "v(trig_src)": source, "v(out)": out,
+                       "v(xdut.line)": np.full_like(time, VDD), "v(xdut.dly)": np.zeros_like(time)}
+    return waves
+
+
+@pytest.fixture(scope="module")
+def bench_lines():
+    axis, table = element_tables()
+    measured = model.measure(element_waves(axis, table), VDD, axis, table, "xdut.xdelay.xs0.plate")
+    parameters, errors = model.fit_model(axis, table, measured, VDD)
+    modelled = {code: model.model_delay(wave, code, VDD) for code, wave in model_waves().items()}
+    return model.report(measured, modelled, parameters, errors)
+
+
+def test_bench_prints_every_figure(bench_lines):
+    printed = dict(line.split(" = ") for line in bench_lines)
+    assert len(printed) == len(bench_lines) == 2 * 16 + 16
+    for code in CODES_ALL:
+        assert float(printed[f"delay_code_{code:02d}_ps"]) == pytest.approx(ELEMENT_DELAYS[code] * 1e12, abs=0.01)
+        assert float(printed[f"model_delay_code_{code:02d}_ps"]) == pytest.approx(MODEL_DELAYS[code] * 1e12, abs=0.01)
+    assert float(printed["line_c0_ff"]) == pytest.approx(SWING_SHARE * C0 * 1e15, rel=2e-4)
+    assert float(printed["line_cu_ff"]) == pytest.approx(SWING_SHARE * CU * 1e15, rel=2e-4)
+    assert float(printed["line_cq_ff"]) == pytest.approx(SWING_SHARE * CQ * 1e15, rel=2e-3)
+    assert float(printed["line_unit_ff"]) == pytest.approx(SWING_SHARE * (CU + 15 * CQ) * 1e15, rel=2e-4)
+    assert float(printed["line_fit_error_lsb"]) == 0
+    assert float(printed["input_c_ff"]) == pytest.approx(1.5 * INPUT_C * 1e15, rel=2e-4)
+    assert float(printed["output_c_ff"]) == pytest.approx(OUTPUT_C * 1e15, rel=2e-4)
+    # The tables are the fitted equations themselves
+    for name in ("stage_one", "stage_two", "reset"):
+        assert float(printed[f"{name}_fit_error_pct"]) == 0
+    assert float(printed["line_crossing_v"]) == pytest.approx(CROSSING, abs=2e-4)
+    assert float(printed["plate_gap_v"]) == pytest.approx(PLATE_GAP * (VDD - CROSSING) / VDD, abs=2e-4)
+    assert float(printed["transistor_full_scale_ps"]) == pytest.approx(180, abs=0.01)
+    assert float(printed["full_scale_ps"]) == pytest.approx(165, abs=0.01)
+    # the model's steps are 11 ps with code 4 2 ps early, 9 and 13 ps against 11
+    assert float(printed["model_dnl_lsb"]) == pytest.approx(2 / 11, abs=2e-4)
+    assert float(printed["full_scale_error_pct"]) == pytest.approx(15 / 180 * 100, abs=0.01)
