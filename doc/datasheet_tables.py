@@ -20,6 +20,9 @@ FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-
 LOGS = ("run.log", "post.log", "command.log")
 MISSING = "not run"
 EXTRACTED_MARK = "kazdel_delay, extracted by Magic"
+# Tracked files that can move a figure of either run, beside the inputs that the runs record. The register's
+# RTL, flow and bench are left out, because neither configuration simulates the register.
+FIGURE_SOURCES = ("Makefile", "kazdel", "benches", "cells", "layout", "models", "signoff", "tests/faults")
 
 
 class RunError(Exception):
@@ -98,7 +101,46 @@ def check_commit(commit, reports):
             checked += 1
         if not checked:
             raise RunError(f"run {name} records no committed input to check against commit {commit}")
+    check_sources(full, commit)
     return full[:7]
+
+
+def git_lines(*arguments):
+    try:
+        result = subprocess.run(["git", *arguments], capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise RunError(f"git {' '.join(arguments)} failed: {getattr(error, 'stderr', '') or error}") from error
+    return [line for line in result.stdout.splitlines() if line]
+
+
+def run_start(name):
+    """The oldest file of a run's folder, which signoff empties before it starts."""
+    times = [path.stat().st_mtime for path in RUNS[name].rglob("*") if path.is_file()]
+    if not times:
+        raise RunError(f"{RUNS[name]} holds no file, so its start is not known")
+    return min(times)
+
+
+def check_sources(full, commit):
+    """The measurement package, benches, cells, layout, model and configurations must be the commit's, and
+    none of them may have changed since the earlier of the two runs began.
+
+    The runs record only the benches, cells and patches that signoff read, so a file that moved a figure in any
+    other way is caught by its time stamp. A checkout that rewrites any of them after the runs fails here too.
+    """
+    sources = list(FIGURE_SOURCES)
+    changed = git_lines("diff", "--name-only", full, "--", *sources)
+    changed += git_lines("ls-files", "--others", "--exclude-standard", "--", *sources)
+    if changed:
+        raise RunError(f"not as in commit {commit}: {', '.join(changed)}")
+    tracked = git_lines("ls-files", "--", *sources)
+    if not tracked:
+        raise RunError(f"commit {commit} tracks no file under {', '.join(sources)}")
+    began = {name: run_start(name) for name in RUNS}
+    first = min(began, key=began.get)
+    newer = [path for path in tracked if Path(path).stat().st_mtime > began[first]]
+    if newer:
+        raise RunError(f"changed after run {first} began, so that run may have read another version: {', '.join(newer)}")
 
 
 def bench_figures(name, bench, corner):

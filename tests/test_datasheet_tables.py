@@ -1,4 +1,8 @@
+import hashlib
 import importlib.util
+import os
+import subprocess
+import time
 from pathlib import Path
 
 import pytest
@@ -143,3 +147,73 @@ def test_readme_blocks_are_replaced_once_and_markers_checked():
     for broken in ("head\n", text + text, "<!-- end results -->\n<!-- begin results -->\n"):
         with pytest.raises(tables.RunError):
             tables.replace_blocks(broken, {"results": ["| a |"]}, "README")
+
+
+# COMMIT CHECK
+def git(folder, *arguments):
+    subprocess.run(["git", "-c", "user.name=tables test", "-c", "user.email=tables@test", *arguments], cwd=folder,
+                   check=True, capture_output=True)
+
+
+def committed_project(monkeypatch, tmp_path):
+    """A repository with one recorded input and one measurement file, and a run made after its commit."""
+    monkeypatch.chdir(tmp_path)
+    for path, text in {"Makefile": "all:\n", "cells/kazdel_delay.spice": "* cell\n", "kazdel/post.py": "SCALE = 1e12\n",
+                       "doc/notes.rst": "Notes\n"}.items():
+        (tmp_path / path).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / path).write_text(text)
+    git(tmp_path, "init", "-q")
+    git(tmp_path, "add", ".")
+    git(tmp_path, "commit", "-qm", "first")
+    past = time.time() - 100
+    for path in tmp_path.rglob("*"):
+        if ".git" not in path.parts:
+            os.utime(path, (past, past))
+    run = tmp_path / "build" / "signoff" / "kazdel"
+    run.mkdir(parents=True)
+    (run / ".signoff").write_text("")
+    os.utime(run / ".signoff", (past + 50, past + 50))
+    monkeypatch.setattr(tables, "RUNS", {"kazdel": run})
+    digest = hashlib.sha256(b"* cell\n").hexdigest()
+    return {"kazdel": {"inputs": {"cells/kazdel_delay.spice": digest, "build/gds/kazdel_delay.gds": "0" * 64}}}
+
+
+def test_commit_check_passes_an_unchanged_tree(monkeypatch, tmp_path):
+    reports = committed_project(monkeypatch, tmp_path)
+    (tmp_path / "doc" / "notes.rst").write_text("Notes, changed after the run\n")
+    assert len(tables.check_commit("HEAD", reports)) == 7
+
+
+@pytest.mark.parametrize("change", ["edited", "committed", "untracked", "touched"])
+def test_commit_check_fails_on_a_moved_measurement(monkeypatch, tmp_path, change):
+    reports = committed_project(monkeypatch, tmp_path)
+    post = tmp_path / "kazdel" / "post.py"
+    if change == "edited":
+        post.write_text("SCALE = 1e9\n")
+    elif change == "committed":
+        post.write_text("SCALE = 1e9\n")
+        git(tmp_path, "commit", "-qam", "second")
+    elif change == "untracked":
+        (tmp_path / "kazdel" / "extra.py").write_text("")
+        os.utime(tmp_path / "kazdel" / "extra.py", (0, 0))
+    else:
+        post.touch()
+    with pytest.raises(tables.RunError, match="post.py|extra.py"):
+        tables.check_commit("HEAD", reports)
+    if change == "committed":
+        with pytest.raises(tables.RunError, match="post.py"):
+            tables.check_commit("HEAD~1", reports)
+
+
+def test_commit_check_fails_on_a_changed_input(monkeypatch, tmp_path):
+    reports = committed_project(monkeypatch, tmp_path)
+    reports["kazdel"]["inputs"]["cells/kazdel_delay.spice"] = "0" * 64
+    with pytest.raises(tables.RunError, match="differs from commit"):
+        tables.check_commit("HEAD", reports)
+
+
+def test_commit_check_fails_on_an_empty_run(monkeypatch, tmp_path):
+    reports = committed_project(monkeypatch, tmp_path)
+    (tables.RUNS["kazdel"] / ".signoff").unlink()
+    with pytest.raises(tables.RunError, match="holds no file"):
+        tables.check_commit("HEAD", reports)
