@@ -217,7 +217,7 @@ The review read the layout, the extracted netlists, the model and the tests, and
      - The line kicks to 1.27 V and -0.15 V at ss_cold, and a -30 mV dip precedes each impulse.
      - minor
      - Recorded, and the dip is printed.
-     - ``timing`` figure ``low_mv``, with its tests in ``tests/test_timing.py`` and ``tests/test_post.py``. The kick figures are the review's, not taken again (design notes, Line kicks and the output dip).
+     - ``timing`` figure ``low_mv``, with its tests in ``tests/test_timing.py``. The kick figures are the review's, not taken again (design notes, Line kicks and the output dip).
 
 Planted breaks in the measurements
 ----------------------------------
@@ -238,13 +238,13 @@ Each break is one line changed in a scratch copy of the measurement package, wit
    * - Model error halved, in the error and in the printed line
      - ``tests/test_model.py`` error tests, model above and below
    * - Stray from the last timing run instead of the worst
-     - ``tests/test_post.py`` worst-run test
+     - ``tests/test_timing.py`` worst-run tests (``test_post_prints_the_worst_of_the_three_runs``, ``test_post_takes_the_worst_run_in_any_order``)
    * - First stage gain instead of the smallest
      - ``tests/test_jitter.py`` smallest-gain test, both orders
    * - Power sign inverted
      - ``tests/test_post.py`` power tests (a power that is not positive fails)
    * - Low output or shift from the last run only
-     - ``tests/test_post.py`` worst-run test
+     - ``tests/test_timing.py`` worst-run tests
    * - Best impulse width, power of the smaller code
      - ``tests/test_impulse_power.py``, ``tests/test_post.py``
    * - Delay to the trailing edge, halved LSB, best DNL, shift sign
@@ -253,3 +253,90 @@ Each break is one line changed in a scratch copy of the measurement package, wit
      - ``tests/test_noise.py``, ``tests/test_jitter.py``
    * - Charge swing sign, plate gap sign, input capacitance over a short swing
      - ``tests/test_model.py`` synthetic RC line
+
+Planted breaks after the redraw
+-------------------------------
+
+The review of the redrawn element planted 34 one-line breaks in the measurement package, and 18 passed every test (P4). Each command bench now has a test that runs from synthetic inputs to every figure it prints, with unequal stages, codes and edges, so that a wrong index, edge or unit shows. The jitter bench runs a two-block chain of inverters through its upstream sets and printed lines, the model bench a synthetic element with a voltage-dependent line capacitance and a priming edge that differs from the measured one, the skew table four channels of known delays at every corner and view, and the post of codes and timing one run of each with every figure known.
+
+The breaks below were planted again, one at a time, each as one line replaced in a scratch copy of ``kazdel/`` outside the project. The whole test suite was run against each copy (201 tests, with the copy first on the path), and a run of the unchanged copy passed. Every break is caught, so there is no listed miss. The break that ran both views of ``make rc`` capacitance-only belongs to ``kazdel/rc.py`` and its own tests, and was not planted in this round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 48
+
+   * - Break
+     - File
+     - Caught by
+   * - Each stage's jitter printed in ps for fs
+     - ``kazdel/jitter.py``
+     - ``tests/test_jitter.py`` ``test_chain_prints_every_figure_in_fs``
+   * - Total jitter printed in ps for fs
+     - ``kazdel/jitter.py``
+     - ``test_chain_prints_every_figure_in_fs``
+   * - A stage's own output counted as upstream of it
+     - ``kazdel/jitter.py``
+     - ``test_chain_upstream_sets_hold_only_the_devices_ahead``, ``test_chain_prints_every_figure_in_fs``
+   * - The upstream set of the stage ahead
+     - ``kazdel/jitter.py``
+     - ``test_chain_prints_every_figure_in_fs``
+   * - The output stage's level at its whole peak and not half of it
+     - ``kazdel/jitter.py``
+     - ``test_chain_trigger_and_output_level``
+   * - A stage's level taken from its bias source
+     - ``kazdel/jitter.py``
+     - ``test_chain_prints_every_figure_in_fs`` and ten stage tests in ``tests/test_jitter.py``
+   * - The element analysed from time 0, so on its priming edge
+     - ``kazdel/model.py``
+     - ``tests/test_model.py`` ``test_bench_prints_every_figure``
+   * - The element's delay from the priming edge's window
+     - ``kazdel/model.py``
+     - ``test_bench_prints_every_figure`` and the four synthetic RC line tests
+   * - The model's delay from its priming edge
+     - ``kazdel/model.py``
+     - ``test_bench_prints_every_figure``
+   * - The line's charge taken up to the input's top and not to dly's crossing
+     - ``kazdel/model.py``
+     - ``test_bench_prints_every_figure``
+   * - The line's charge over the input's swing
+     - ``kazdel/model.py``
+     - ``test_bench_prints_every_figure``, ``test_rc_line_gives_its_capacitances_and_delay``, ``test_rc_line_without_a_plate``
+   * - The input capacitance as the mean of the output capacitances
+     - ``kazdel/model.py``
+     - ``test_bench_prints_every_figure``
+   * - The input capacitance from the output probe's current
+     - ``kazdel/model.py``
+     - ``test_bench_prints_every_figure``, ``test_rc_line_gives_its_capacitances_and_delay``
+   * - The output capacitance as the mean of the input capacitances
+     - ``kazdel/model.py``
+     - ``test_bench_prints_every_figure``
+   * - The model's DNL from the transistor delays
+     - ``kazdel/model.py``
+     - ``test_bench_prints_every_figure``
+   * - b0's plate probed at code 0 and not at code 15
+     - ``kazdel/model.py``
+     - ``test_bench_prints_every_figure`` (the report finds no plate gap)
+   * - The angle per LSB as the angle over the code step
+     - ``kazdel/skew.py``
+     - ``tests/test_skew.py`` ``test_table_from_known_delays``
+   * - The model's delay difference from the transistors with its sign turned
+     - ``kazdel/skew.py``
+     - ``test_table_from_known_delays``
+   * - The model's angle difference from the transistors with its sign turned
+     - ``kazdel/skew.py``
+     - ``test_table_from_known_delays``
+   * - The skew column taken against channel 3
+     - ``kazdel/skew.py``
+     - ``test_table_from_known_delays``, ``test_failed_run_gets_a_row``
+   * - An edge with two impulses counted as good in ``good_edges``
+     - ``kazdel/post.py``
+     - ``tests/test_timing.py`` ``test_post_prints_every_timing_figure``
+   * - A timing run's LSB printed in ns
+     - ``kazdel/post.py``
+     - ``test_post_prints_every_timing_figure``
+   * - The codes bench's LSB printed in ns
+     - ``kazdel/post.py``
+     - ``tests/test_post.py`` ``test_codes_known_delays``, ``test_codes_prints_every_figure``
+   * - The low taken outside the stray's wide spans, which hide the dip ahead of an impulse
+     - ``kazdel/post.py``
+     - ``test_post_prints_every_timing_figure``, ``test_post_takes_the_worst_run_in_any_order``
