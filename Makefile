@@ -86,7 +86,7 @@ plots: build
 
 # RESULT TABLES, OUTSIDE CI
 # The datasheet's tables and the README's, from the last whole runs of both configurations in build/.
-# The runs' recorded inputs are checked against COMMIT.
+# The runs' recorded inputs and every tracked file that can move a figure are checked against COMMIT.
 COMMIT ?= HEAD
 tables:
 	$(PYTHON) doc/datasheet_tables.py --commit $(COMMIT) --readme README.md

@@ -21,8 +21,8 @@ LOGS = ("run.log", "post.log", "command.log")
 MISSING = "not run"
 EXTRACTED_MARK = "kazdel_delay, extracted by Magic"
 # Tracked files that can move a figure of either run, beside the inputs that the runs record. The register's
-# RTL, flow and bench are left out, because neither configuration simulates the register.
-FIGURE_SOURCES = ("Makefile", "kazdel", "benches", "cells", "layout", "models", "signoff", "tests/faults")
+# RTL and benches are in, because the channel configuration runs its logic benches.
+FIGURE_SOURCES = ("Makefile", "kazdel", "benches", "cells", "layout", "models", "signoff", "tests/faults", "rtl", "tb", "flow", "designs")
 
 
 class RunError(Exception):
