@@ -5,12 +5,12 @@ KAZDEL channel, trigger timing at 100 MHz and 20 or 84 percent duty, and code se
 * TIMING
 * Edge 0 (code 0) follows the operating point and edge 1 (code 15) follows 20 ns low. They are the
 * long-low references. Edges 2 to 7 run at 100 MHz with codes 15, 15, 0, 15, 0, 15, and every
-* code change comes 100 ps after a falling trigger edge. The LSB is the references' endpoint LSB,
+* code change comes 0.6 ns after a falling trigger edge, 80 percent of the stated 0.75 ns hold. The LSB is the references' endpoint LSB,
 * (d15 - d0) / 15, and each later edge is compared with the reference of its own code.
 .param high=2n           $ 50 percent points, high time of every edge
 .param edge=300p         $ 10 to 90 percent
 .param rsource=40
-.param codeat=150p      $ code pins' 50 percent point after the falling trigger edge's
+.param codeat=600p      $ code pins' 50 percent point after the falling trigger edge's
 .param taucode={100p / 2.1972246}  $ 2 atanh(0.8), a tanh edge's 10 to 90 percent time in units of tau
 .param r0=2n
 .param r1={r0 + high + 20n}

@@ -58,7 +58,7 @@ Operating conditions
    * - Trigger source
      - 50 ohm with 150 ps edges (10 to 90 percent), also verified from 40 ohm with 300 ps edges
    * - Code pins
-     - changed only while trig is low, at least 0.2 ns after its falling edge and 1 ns before its rising edge (see Trigger timing), driven through 1 kohm in every bench
+     - changed only while trig is low, at least 0.75 ns after its falling edge and 1 ns before its rising edge (see Trigger timing), driven through 1 kohm in every bench
    * - Load
      - 50 ohm in parallel with 0.3 pF
 
@@ -118,12 +118,12 @@ The code pins must change only while trig is low. At 100 MHz, trig must stay hig
      - 1 ns
      - 0.8 ns
    * - Code hold after the falling trig edge
-     - 0.2 ns
-     - 0.15 ns
+     - 0.75 ns
+     - 0.6 ns
 
 Setup and hold are taken between the 50 percent points of the trigger source and of the code source, which drives each code pin through 1 kohm with 100 ps edges (10 to 90 percent). A stronger drive shortens the setup, because the setup is the time the pin and the bit inverters behind it need to settle before INV1 pulls the line down.
 
-The ``timing`` bench proves these at every corner with the delay element extracted. It runs the channel at 100 MHz three times with codes 15, 15, 0, 15, 0, 15. The first run is at 20 percent duty (2 ns high, 300 ps edges from 40 ohm) and the second at 84 percent duty (8.4 ns high and 1.6 ns low, 150 ps edges from 50 ohm), both with each code change 0.15 ns after a falling trigger edge. The third repeats the first with each code change 0.8 ns before the next rising edge, so that a 0 to 15 and a 15 to 0 change both meet the rising edge at 80 percent of the stated setup.
+The ``timing`` bench proves these at every corner with the delay element extracted. It runs the channel at 100 MHz three times with codes 15, 15, 0, 15, 0, 15. The first run is at 20 percent duty (2 ns high, 300 ps edges from 40 ohm) and the second at 84 percent duty (8.4 ns high and 1.6 ns low, 150 ps edges from 50 ohm), both with each code change 0.6 ns after a falling trigger edge. The third repeats the first with each code change 0.8 ns before the next rising edge, so that a 0 to 15 and a 15 to 0 change both meet the rising edge at 80 percent of the stated setup.
 
 Three rows of the results hold it: every rising edge gives exactly one impulse (``timing_edges``), the output stays below 50 mV outside the impulses (``timing_stray``), and the delay of a code at 100 MHz is within 0.1 LSB of its delay after a long low (``timing_history``). The minimum low time is set by the delay element. At code 15 and the slow corners the line must be back within a few millivolts of vdd, through INV1's pull-up and its 16 ohm rppd, before the next rising edge. The former resets d2 directly from dly and is ready about 1.5 ns after the falling trigger edge at ss_cold. The lowest output outside the impulses is printed as ``low_mv``, a dip of about -30 mV just before each impulse.
 
@@ -532,7 +532,7 @@ rst_n clears the shift register, the holding register, the flag, the acknowledge
    * - sdo valid after the rising sclk edge, busy included
      - at most 25 ns
    * - trig
-     - up to 100 MHz, at least 2 ns high and 2 ns low for the register itself. The channels need a longer low time to take the new codes with their full setup (see Serial code register: implementation).
+     - up to 100 MHz, at least 2 ns high and 2.2 ns low, so that a new code reaches the channels with their 1 ns code setup (see Serial code register: implementation)
    * - Latency from load to the codes
      - the third falling trig edge after the rising sclk edge that takes the word (two edges through the flag's flops, the copy on the next), or the fourth when that sclk edge falls within the setup and hold window of a falling trig edge
    * - Latency after rst_n is released
@@ -597,7 +597,7 @@ Serial code register: implementation
 
 The serial code register (``rtl/kazdel_ctrl.sv``) is placed and routed by the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) from one make target, ``make ctrl``, with ``flow/config.mk`` and ``flow/kazdel_ctrl.sdc``. Yosys reads the RTL with its built-in slang frontend, and the flow repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, on 2 cores with a fixed router seed. It takes about 70 s from a clean ``build/`` folder.
 
-The figures below are from ``signoff run signoff/kazdel_ctrl.toml`` on commit 6ae55c6, with the register's bench (``tb/kazdel_ctrl_tb.sv``) added as it stood before it landed. The run writes the netlist and extracts parasitics from the routed layout itself, and times it at the slow, typical and fast corners with a 5 percent derate, early and late, on cells and nets. Every check passed (SIGNOFF PASS), the bench on the RTL and on both netlists, coverage and mutants included. The same figures came from the run on commit 722cd1b, which had no bench.
+The figures below are from ``signoff run signoff/kazdel_ctrl.toml --record`` on commit 926ddc1, with the register's bench. The run writes the netlist and extracts parasitics from the routed layout itself, and times it at the slow, typical and fast corners with a 5 percent derate, early and late, on cells and nets. Every check passed (SIGNOFF PASS), the bench on the RTL and on both netlists, coverage and mutants included.
 
 .. list-table::
    :header-rows: 1
@@ -610,13 +610,13 @@ The figures below are from ``signoff run signoff/kazdel_ctrl.toml`` on commit 6a
    * - Standard cells
      - 268 placed cells with 5,216 um^2 of cell area (40 percent of the core), of which 67 are flip-flops; 197 cells after synthesis
    * - Routing
-     - 5,830 um of signal wire on Metal2 to Metal4, no router violation, DRC clean with the kit's deck, LVS matched
+     - 5,893 um of signal wire on Metal2 to Metal4, no router violation, DRC clean with the kit's deck, LVS matched
    * - Worst setup slack at slow, typical and fast
-     - 2.467 ns, 2.780 ns and 2.960 ns
+     - 0.182 ns, 0.490 ns and 0.666 ns, each on a code output
    * - Worst hold slack at slow, typical and fast
-     - 0.217 ns, 0.120 ns and 0.060 ns
+     - 0.212 ns, 0.117 ns and 0.058 ns
    * - Power at the typical corner
-     - 0.249 mW on the bench's first run (sclk at 40 ns, trig at 10 ns), with a static supply drop of 0.16 mV
+     - 0.251 mW on the bench's first run (sclk at 40 ns, trig at 10 ns)
 
 The pins are timed as follows. sclk runs at up to 25 MHz (40 ns) while trig runs at 100 MHz (10 ns), and the two are asynchronous. Times at sdi, load and sdo count from the mean arrival of the rising sclk edge at its registers, which is 0.40 ns after the sclk pin at the slow corner and 0.16 ns at the fast one.
 
@@ -629,16 +629,16 @@ The pins are timed as follows. sclk runs at up to 25 MHz (40 ns) while trig runs
      - Worst slack, slow and fast
    * - sdi, load
      - setup 20 ns and hold 0 ns to the rising sclk edge
-     - setup 18.12 and 19.13 ns, hold 0.217 and 0.060 ns
+     - setup 18.12 and 19.13 ns, hold 0.212 and 0.058 ns
    * - sdo
      - valid at most 25 ns after the rising sclk edge, with 15 ns left for the next device
      - 4.22 and 4.57 ns
    * - code
-     - valid at most 3.5 ns after the falling trig edge at the pin, 1.5 ns before the next rising edge at half duty
-     - 2.47 and 2.96 ns
+     - valid at most 1.2 ns after the falling trig edge at the pin
+     - 0.182 and 0.666 ns
 
 While load is high, sdo shows busy through logic from load, so the budgets of load and sdo together leave 5 ns for that path. It sets the worst sdo slack.
 
-The codes settle within 1.03 ns of the falling trig edge at the slow corner (3.5 ns less 2.47 ns of slack). A code change therefore needs trig low for about 2.5 ns if the channels are to see the new code 1.5 ns before the rising edge, which is the code setup that the channel's timing bench proves. That is more than the 2 ns low time the channel itself needs.
+The codes settle 1.02 ns after the falling trig edge at the slow corner (1.2 ns less 0.18 ns of slack), 0.53 ns at the fast one. A channel needs its code 1 ns before the rising edge (its code setup, which the timing bench proves at 0.8 ns), so the macro needs trig low for 2.2 ns, 0.2 ns more than a channel alone. The budget was first set at 1 ns after the fall, for the channel's own 2 ns low time. The flow missed it by 6 ps at the slow corner, because the trigger's clock tree (0.35 ns), the setup uncertainty (0.2 ns), the flop and the output buffer use it up, and the repair of timing could not close it.
 
 Synthesis ties the trims at mid-scale, because only the reset writes them until the calibration is built. The read-back therefore loads constants, and no trim register crosses into the sclk domain yet.

@@ -19,20 +19,20 @@ Blocks
 Layout of the delay element
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The element is drawn by ``layout/kazdel_delay.py`` on the shared drawing steps of ``layout/drawing.py`` (device placement, via and contact arrays, straps, ring, labels). It is 106.1 um by 99.1 um, 10,519 um^2 with its guard ring.
+The element is drawn by ``layout/kazdel_delay.py`` on the shared drawing steps of ``layout/drawing.py`` (device placement, via and contact arrays, straps, ring, labels). It is 106.1 um by 99.2 um, 10,528 um^2 with its guard ring (``make build``).
 
-- INV1 is one stack of xr1, xn1, the line, xp1 and xr2, joined by short, wide Metal3 sheets. Every source and drain strip has its via column, and the resistors' heads are strapped across their full width.
+- INV1 is one stack of xr1, xn1, the line, xp1 and xr2, joined by short, wide Metal3 sheets. Every source and drain strip has its via column, and the resistors' heads are strapped across their full width. INV2's NMOS stack and the reset inverter keep single cuts, because a via's 9 to 20 ohm is nothing against their own channel resistance of several kilo-ohms.
 - vdd and vss are Metal5 rails with their pins at INV1's end.
 - The slices stand in two columns of eight rows either side of a 3 um Metal2 and Metal3 line trunk. INV2 and the reset NMOS sit at the trunk's top, the reset inverter beside INV1 and the bit inverters under the array.
 - The 4 x 4 core of units keeps its common-centroid assignment inside a ring of 20 dummy units with both plates on vss. Each top plate reaches its slice on a 1 um Metal4 route with via arrays, and no two routes cross.
-- Every metal nofill layer of the kit is drawn over the array, INV1, the slices and the line, and the Activ and GatPoly nofill layers over the array only. Magic's extraction reads those two layers as obstructions that replace the devices' own layers (the rppd vanished from LVS), so front-end fill is not excluded over the devices. This is listed in the pending list.
-- Extraction gives 432 fF of wiring capacitance in all and 23 fF on the line, against 812 fF and 149 fF before the redraw.
-- b0's single unit cannot sit at the centre of a 4 x 4 core, and its centroid is 8.48 um from the array centre. Every other bit is centred. Under a linear capacitance gradient g, b0 alone is off by g x 8.48 um, which moves the worst DNL by about 1.07 times that. The kit gives no gradient. At an assumed 1 percent per mm it is about 0.0009 LSB, which is nothing against the 0.5 LSB limit.
+- The element itself carries no nofill. The kit's Magic technology reads every nofill datatype as an obstruction tile on the plane it blocks, and such a tile shields every capacitance that crosses it. ``make build`` therefore writes a placement view, ``build/gds/kazdel_delay_nofill.gds``, that adds every nofill layer over the array and over INV1, the slices, the line up to INV2 and the plate routes, with holes in the Activ one over the poly. ``tests/test_fill_view.py`` holds that view to the signed element plus nofill alone. signoff does not check it, which is listed in the pending list.
+- Extraction gives 1,255 fF of wiring capacitance in all and 296 fF on the line (capacitance only, ``make rc`` on commit a6fbb63). 93 fF of the line's is to INV1's source and pull-up nodes beside it, and about 10 fF to each plate route of the left column.
+- b0's single unit cannot sit at the centre of a 4 x 4 core, and its centroid is 8.48 um from the array centre. Every other bit is centred. Under a linear capacitance gradient g, b0 alone is off by g x 8.48 um, which moves the worst DNL by about 1.07 times that. The kit gives no gradient. At an assumed 1 percent per mm it is about 0.00009 LSB, which is nothing against the 0.5 LSB limit.
 
 Wiring resistance
 ~~~~~~~~~~~~~~~~~
 
-``make rc`` on commit 0cf3828 (the present circuit):
+``make rc`` on commit a6fbb63 (the present layout). RC is Magic's typical extraction style and the high-resistance style is the kit's hrhc one (20 ohm vias instead of 9).
 
 .. list-table::
    :header-rows: 1
@@ -45,30 +45,36 @@ Wiring resistance
      - RC over C
    * - tt
      - C
-     - 137.6
-     - 250.5
-     - 0.168
-     -
+     - 134.5
+     - 274.7
+     - 0.155
+     - -
    * - tt
      - RC
-     - 142.9
-     - 251.8
-     - 0.143
-     - 1.038
+     - 138.5
+     - 276.9
+     - 0.144
+     - 1.030
    * - ss_cold
      - C
-     - 187.1
-     - 375.6
-     - 0.134
-     -
+     - 183.9
+     - 414.3
+     - 0.119
+     - -
    * - ss_cold
      - RC
-     - 195.7
-     - 378.0
-     - 0.131
-     - 1.046
+     - 190.2
+     - 417.5
+     - 0.117
+     - 1.034
+   * - ss_cold
+     - RC, high-resistance style
+     - 195.0
+     - 425.1
+     - 0.135
+     - 1.060
 
-The target of 5 percent is met at both corners, at ss_cold with 0.4 percent to spare.
+The target of 5 percent is met with the typical style at both corners. With the high-resistance style at ss_cold the full scale is 6.0 percent over, a miss of 1.0 percent, and the DNL is within 0.016 LSB of the capacitance-only one (the limit is 0.05). The miss is listed in the pending list. Three changes were tried (history, Wiring resistance on the high-resistance style). In the extracted networks, from one of INV1's drain terminals to each gate terminal on the line is 8.5 ohm on average at the typical style and 12.8 ohm at the high one, and from xr1's head to each of xn1's source terminals at most 4.1 and 7.1 ohm. These are point-to-point figures, which the many parallel terminals divide, against 63 ohm of rppd and the NMOS. A further step needs Metal4 along the whole trunk, where the left column's plate routes now cross it.
 
 Trigger timing
 ~~~~~~~~~~~~~~

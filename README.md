@@ -34,13 +34,13 @@ A reset NMOS holds dly low while the element's input is low, because INV2's pull
 
 ## Trigger timing
 
-The code pins must change only while trig is low, at least 0.2 ns after its falling edge (hold) and at least 1 ns before its next rising edge (setup), both taken between the 50 percent points of the trigger source and of the code source, which drives each pin through 1 kohm with 100 ps edges. At 100 MHz the channel works with trig at least 2 ns high and at least 2 ns low. The ``timing`` bench proves this at every corner on the extracted element in three runs of codes 15, 15, 0, 15, 0, 15:
+The code pins must change only while trig is low, at least 0.75 ns after its falling edge (hold) and at least 1 ns before its next rising edge (setup), both taken between the 50 percent points of the trigger source and of the code source, which drives each pin through 1 kohm with 100 ps edges. At 100 MHz the channel works with trig at least 2 ns high and at least 2 ns low. The ``timing`` bench proves this at every corner on the extracted element in three runs of codes 15, 15, 0, 15, 0, 15:
 
-- 20 percent duty (2 ns high, 300 ps edges from 40 ohm), each code change 0.15 ns after a falling edge;
-- 84 percent duty (8.4 ns high and 1.6 ns low, 150 ps edges from 50 ohm), so the low time carries 20 percent of margin, each code change 0.15 ns after a falling edge;
+- 20 percent duty (2 ns high, 300 ps edges from 40 ohm), each code change 0.6 ns after a falling edge;
+- 84 percent duty (8.4 ns high and 1.6 ns low, 150 ps edges from 50 ohm), so the low time carries 20 percent of margin, each code change 0.6 ns after a falling edge;
 - 20 percent duty again, each code change 0.8 ns before the next rising edge, 20 percent under the stated setup.
 
-The hold is proven at 0.15 ns, 25 percent under the stated 0.2 ns. The setup is set by the 1 kohm pin drive and the bit inverters' input, which must be settled before INV1 pulls the line down. A change from 0 to 15 only 0.1 ns before the rising edge gives a code-15 delay about 1.7 LSB early at ss_cold (design review, P1). In the four-channel macro the register moves the codes on the falling trigger edge, so every code has the whole low time as its setup.
+The hold is proven at 0.6 ns, 20 percent under the stated 0.75 ns. It is set at the slow corners by the slices that a code change turns off: changed only 0.15 ns after the falling edge, their plates are still low and their keepers recharge them slowly, and the next edge at code 0 comes 0.19 LSB late at ss_hot. At the fast corners 0.15 ns is enough. The setup is set by the 1 kohm pin drive and the bit inverters' input, which must be settled before INV1 pulls the line down. A change from 0 to 15 only 0.1 ns before the rising edge gives a code-15 delay about 1.7 LSB early at ss_cold (design review, P1). In the four-channel macro the register moves the codes on the falling trigger edge, so every code has the whole low time as its setup.
 
 The minimum low time is set by the delay element. At code 15 and the slow corners the line must be back within a few millivolts of vdd, through INV1's pull-up and its 16 ohm rppd, before the next rising edge. The former resets d2 directly from dly and is ready about 1.5 ns after the falling trigger edge at ss_cold.
 
