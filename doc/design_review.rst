@@ -279,12 +279,67 @@ Each break is one line changed in a scratch copy of the measurement package, wit
    * - Charge swing sign, plate gap sign, input capacitance over a short swing
      - ``tests/test_model.py`` synthetic RC line
 
+Review of the redrawn element
+-----------------------------
+
+The review read the redrawn layout and its extraction, ran timing cases on the extracted element that the benches did not hold, and planted one-line breaks in the measurements.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A code change from 0 to 15 only 100 ps before a rising trigger edge gave a code-15 delay 1.69 LSB early at ss_cold, because the pins, driven through 1 kohm, were still at 0.44 V. The README let the codes change whenever trig was low.
+     - serious
+     - README and datasheet state a code setup of 1 ns before the rising edge and a hold of 0.75 ns after the falling edge, at 1 kohm with 100 ps edges. The hold was first stated at 0.2 ns. On the extraction without nofill (P2) a change 0.15 ns after the fall left the turned-off plates low and the next code-0 edge 0.19 LSB late at ss_hot, so it moved to 0.75 ns.
+     - ``timing`` at every corner: its third run changes each code 0.8 ns before the rising edge, and the first two change each code 0.6 ns after the falling edge, both held to ``timing_edges``, ``timing_stray`` and ``timing_history``. The register's codes leave 0.53 to 1.02 ns after the falling edge (``signoff run signoff/kazdel_ctrl.toml``), so the macro needs trig low for 2.2 ns.
+   * - P2
+     - The pending row that called the front-end fill exclusion a tool fault was not true for DRC and LVS, and the metal nofill left a gap where the plate routes cross.
+     - moderate
+     - The fill exclusion was drawn with holes over the poly and the gap closed, and DRC and LVS passed. Its extraction then showed a true tool fault: Magic's obstruction tiles shield every capacitance across them, and the line's extracted wiring fell from 296 to 19 fF with nofill drawn. The signed element carries no nofill, and a placement view written by ``make build`` carries all of it.
+     - ``tests/test_fill_view.py``: the signed GDS holds no nofill, the placement view adds only nofill to the same element, and every nofill layer covers the array and the rppd bodies (Activ with holes). The pending row ``layout:fill_exclusion`` says that signoff does not check the placement view.
+   * - P3
+     - With the kit's high-resistance extraction style the element's full scale at ss_cold was 8.5 percent over the capacitance-only one and its DNL doubled, through one row of cuts at the line trunk's layer change.
+     - moderate
+     - The layer change is twice as wide and two cuts deep, INV1's drain connection is wider, every joint of the bit wiring has two cuts, and the vss plate covers the lower resistor's body. ``make rc`` also runs ss_cold on the high-resistance style.
+     - ``make rc`` on commit a6fbb63: 3.0 and 3.4 percent over at tt and ss_cold on the typical style, 6.0 percent on the high-resistance style (a miss of 1.0 percent, in the pending list) with the DNL within 0.016 LSB. ``tests/test_rc.py`` holds the limits both ways.
+   * - P4
+     - 18 of 34 one-line breaks in the measurements passed every test.
+     - serious
+     - End-to-end tests of each command bench's printed figures on synthetic inputs with unequal edges and stages.
+     - Planted breaks after the redraw, below. Every break planted there is caught.
+   * - P5
+     - ``make rc`` ignored its simulations' exit status and read an earlier run's logs, nothing checked that its RC view held resistors, a timing run with no impulse printed stray and low figures of zero, and the tables' commit check skipped the measurements, the model, the layout and the configurations.
+     - moderate
+     - Each now fails.
+     - ``tests/test_rc.py`` (``test_failed_command_fails_despite_an_earlier_log``, ``test_earlier_log_is_never_read``, ``test_capacitance_only_run_fails_as_rc_view``), ``tests/test_timing.py`` ``test_post_with_a_quiet_run_measures_no_stray``, and ``tests/test_datasheet_tables.py``, whose check now covers every tracked file that can move a figure.
+   * - P6
+     - The layout plot predated the 16 ohm pull-up, the notes gave stale wiring capacitance and a gradient error ten times too large, README claimed via arrays on every current path, and the review table credited two timing tests to the wrong file.
+     - minor
+     - The documents follow the design. INV2's stack and the reset inverter keep single cuts, which the notes and datasheet say and explain. The layout script's dead loop, empty heading and backwards via are gone, and its comment says that b0 is not point-symmetric.
+     - The design notes' layout section, with the wiring capacitance from ``make rc`` on commit a6fbb63. The layout plot is redrawn from the GDS of commit a6fbb63 by ``doc/plot_layout.py``. The line kicks were not measured again on the present design.
+   * - P7
+     - LVS passed any rearrangement of the units.
+     - moderate
+     - A test traces each unit's bit through the GDS and holds every bit's centroid to the script's table.
+     - ``tests/test_placement.py``, with a rearranged copy that LVS passes and the test fails.
+   * - P8
+     - The kit's KLayout library writes fixed-name files in /tmp, so two builds at once collided.
+     - minor
+     - Each layout run has its own TMPDIR.
+     - The Makefile's build target.
+
 Planted breaks after the redraw
 -------------------------------
 
 The review of the redrawn element planted 34 one-line breaks in the measurement package, and 18 passed every test (P4). Each command bench now has a test that runs from synthetic inputs to every figure it prints, with unequal stages, codes and edges, so that a wrong index, edge or unit shows. The jitter bench runs a two-block chain of inverters through its upstream sets and printed lines, the model bench a synthetic element with a voltage-dependent line capacitance and a priming edge that differs from the measured one, the skew table four channels of known delays at every corner and view, and the post of codes and timing one run of each with every figure known.
 
-The breaks below were planted again, one at a time, each as one line replaced in a scratch copy of ``kazdel/`` outside the project. The whole test suite was run against each copy (201 tests, with the copy first on the path), and a run of the unchanged copy passed. Every break is caught, so there is no listed miss. The break that ran both views of ``make rc`` capacitance-only belongs to ``kazdel/rc.py`` and its own tests, and was not planted in this round.
+The breaks below were planted again, one at a time, each as one line replaced in a scratch copy of ``kazdel/`` outside the project. The whole test suite was run against each copy (201 tests, with the copy first on the path), and a run of the unchanged copy passed. Every break is caught, so there is no listed miss. The break that runs both views of ``make rc`` capacitance-only (the configuration's parasitics key left at "c") was planted the same way in ``kazdel/rc.py`` and is caught by ``tests/test_rc.py`` ``test_config_takes_resistance``. A view run without resistors also fails ``test_capacitance_only_run_fails_as_rc_view``.
 
 .. list-table::
    :header-rows: 1
