@@ -40,7 +40,7 @@ The code pins must change only while trig is low, at least 0.75 ns after its fal
 - 84 percent duty (8.4 ns high and 1.6 ns low, 150 ps edges from 50 ohm), so the low time carries 20 percent of margin, each code change 0.6 ns after a falling edge;
 - 20 percent duty again, each code change 0.8 ns before the next rising edge, 20 percent under the stated setup.
 
-The hold is proven at 0.6 ns, 20 percent under the stated 0.75 ns. It is set at the slow corners by the slices that a code change turns off: changed only 0.15 ns after the falling edge, their plates are still low and their keepers recharge them slowly, and the next edge at code 0 comes 0.19 LSB late at ss_hot. At the fast corners 0.15 ns is enough. The setup is set by the 1 kohm pin drive and the bit inverters' input, which must be settled before INV1 pulls the line down. A change from 0 to 15 only 0.1 ns before the rising edge gives a code-15 delay about 1.7 LSB early at ss_cold (design review, P1). In the four-channel macro the register moves the codes on the falling trigger edge, so every code has the whole low time as its setup.
+The hold is proven at 0.6 ns, 20 percent under the stated 0.75 ns. It is set at the slow corners by the slices that a code change turns off: changed only 0.15 ns after the falling edge, their plates are still low and their keepers recharge them slowly, and the next edge at code 0 comes 0.19 LSB late at ss_hot. At the fast corners 0.15 ns is enough. The setup is set by the 1 kohm pin drive and the bit inverters' input, which must be settled before INV1 pulls the line down. A change from 0 to 15 only 0.1 ns before the rising edge gives a code-15 delay about 1.7 LSB early at ss_cold (design review, P1). In the four-channel macro the register moves the codes on the falling trigger edge, and they reach its pins 0.53 ns (fast corner) to 1.02 ns (slow corner) after it, so the macro needs trig low for at least 2.2 ns.
 
 The minimum low time is set by the delay element. At code 15 and the slow corners the line must be back within a few millivolts of vdd, through INV1's pull-up and its 16 ohm rppd, before the next rising edge. The former resets d2 directly from dly and is ready about 1.5 ns after the falling trigger edge at ss_cold.
 
@@ -101,7 +101,7 @@ The project's own rows, from the same run:
 | The model's own full scale, fitted to the extracted element, second of two edges 2 ns apart (`model_full_scale_range`) | 80 to 240 ps | 143.3 | 187.1 | 194.2 | 109.4 | 109.4 | ff_cold | 29.44 ps (37 percent) |
 <!-- end project -->
 
-The delay element is drawn in 106.1 um by 99.1 um (10,519 um^2 with its guard ring, printed by `make build` and reported by LVS). Every path that carries INV1's, INV2's, the reset's or a slice's current has via and contact arrays, vdd and vss are Metal5 rails with their pins at INV1's end, and the 4 x 4 array of units sits inside a ring of 20 dummy units. Its wiring resistance is checked by `make rc`: on an RC extraction the element's full scale is 142.9 ps at tt and 195.7 ps at ss_cold, 3.8 and 4.6 percent above the capacitance-only 137.6 and 187.1 ps (commit 0cf3828, design notes). The datasheet gives its wiring capacitance by net.
+The delay element is drawn in 106.1 um by 99.2 um (10,528 um^2 with its guard ring, printed by `make build`). Every path that carries INV1's, the slices' or the pull-up's current has via and contact arrays. INV2's NMOS stack and the reset inverter keep single cuts, which are nothing against their own resistance. vdd and vss are Metal5 rails with their pins at INV1's end, and the 4 x 4 array of units sits inside a ring of 20 dummy units. Its wiring resistance is checked by `make rc`: on an RC extraction the element's full scale is 138.5 ps at tt and 190.2 ps at ss_cold, 3.0 and 3.4 percent above the capacitance-only 134.5 and 183.9 ps, and 195.0 ps (6.0 percent above) at ss_cold on the kit's high-resistance style (commit a6fbb63, design notes). The element carries no nofill, because Magic's obstruction tiles would hide its wiring capacitance. `make build` writes a placement view with the fill exclusion beside it. The design notes give its wiring capacitance.
 
 The Verilog-A model (`models/kazdel_delay.va`) is fitted by the `model` bench at each corner from the extracted element, and its full scale is held to the element's within 5 percent and to 80 to 240 ps of its own. The fit takes each code's line capacitance from that code's own transient, so the 5 percent row holds largely by construction. A model built from the slice's devices, compared where it was not fitted, is later work. Three planted faults are caught in the same runs: an even-length former delay fails the impulse width, the gate PMOS held off in every slice (schematic and layout) collapses the model's own full scale, and one unit on the wrong bit in the layout fails LVS.
 
@@ -133,7 +133,7 @@ The four-channel macro sets its channels' codes through a serial code register, 
 | 23 to 16 | unused |
 | 15 to 0 | codes of channels 3, 2, 1 and 0, four bits each, most significant bit first |
 
-The register's bench runs the RTL in Icarus with a behavioural model of the four channels, at 100 MHz with 2 ns and with 8 ns high, and checks every channel's impulse at every rising trigger edge against its own reference (`logic_bench`, 0 failures in 35,663 checks). The reset test holds every other input at x with both clocks still and finds no unknown output bit (`logic_reset`). A flag synchroniser with one flop left out is planted as a fault and fails the bench, so far run alone and not in a whole run of `signoff/kazdel.toml`. The datasheet gives the ports, the word, the pin timing and the figures.
+The register's bench runs the RTL in Icarus with a behavioural model of the four channels, at 100 MHz with 2 ns and with 8 ns high, and checks every channel's impulse at every rising trigger edge against its own reference (`logic_bench`, 0 failures in 35,663 checks). The reset test holds every other input at x with both clocks still and finds no unknown output bit (`logic_reset`). A flag synchroniser with one flop left out is planted as a fault and fails the bench in the whole run of `signoff/kazdel.toml`. The datasheet gives the ports, the word, the pin timing and the figures.
 
 ## Set-up and use
 
@@ -173,4 +173,4 @@ The trigger comes from a 0 V to vdd source with 150 ps edges (10 to 90 percent) 
 
 ## Open items
 
-`signoff/pending` lists every row not met yet and every part not built yet. It holds one row of the project's own: the kit's Activ and GatPoly fill exclusion is drawn over the array but not over INV1, the slices and the line, because Magic's extraction reads those layers as obstructions. The serial code register has its bench, its reset test, its flow and a planted fault. The four-channel macro that uses it and the start-up skew calibration are pending, so the register's trims stay at mid-scale. The datasheet (`doc/datasheet.rst`) gives the ports, operating conditions, trigger timing, every row at every corner, the budgets as simulated and the changes from the 0.18 um original. The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix, and the review table (`doc/design_review.rst`) names the test or run that covers each review finding.
+`signoff/pending` lists every row not met yet and every part not built yet. It holds two rows of the project's own. The fill exclusion is drawn only in a placement view that signoff does not check, because the kit's Magic technology reads the nofill layers as obstructions that shield the wiring's capacitance. On the kit's high-resistance extraction style the element's full scale is 6.0 percent over the capacitance-only figure at ss_cold, against a 5 percent target (`make rc`). The serial code register has its bench, its reset test, its flow and a planted fault. The four-channel macro that uses it and the start-up skew calibration are pending, so the register's trims stay at mid-scale. The datasheet (`doc/datasheet.rst`) gives the ports, operating conditions, trigger timing, every row at every corner, the budgets as simulated and the changes from the 0.18 um original. The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix, and the review table (`doc/design_review.rst`) names the test or run that covers each review finding.
