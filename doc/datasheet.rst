@@ -7,7 +7,7 @@ The channel is four blocks in series. The receiver is four tapered inverters. In
 
 The line is not a pure R x C discharge. The plates lag the line through their gates, and INV2's crossing depends on its transistors, so the delay follows the supply and the transistors as well as the resistor and the units.
 
-Only the delay element is drawn (106.1 um by 99.1 um, 10,519 um^2 with its guard ring). The receiver, former and driver exist as schematics, and the channel carries estimated wire loads between the blocks: 5 fF on rx, 3 fF on dly, 5 fF on pulse and 20 fF on out. A layout of the whole channel must keep within these loads, or the channel must be run again on it.
+Only the delay element is drawn (106.1 um by 99.2 um, 10,528 um^2 with its guard ring). The receiver, former and driver exist as schematics, and the channel carries estimated wire loads between the blocks: 5 fF on rx, 3 fF on dly, 5 fF on pulse and 20 fF on out. A layout of the whole channel must keep within these loads, or the channel must be run again on it.
 
 Ports
 -----
@@ -442,7 +442,7 @@ The delay element is carried from a 0.18 um, 2 V design ("A CMOS 0.18 um 4-bit P
 - An rppd resistor sets the line. INV1 pulls the line down through about 63 ohm of rppd in series with a 176 um NMOS, because the capacitor corners alone use up most of the 3 to 1 window that an inverter's own spread would need. The pull-up is a 105.6 um PMOS over about 32 ohm of rppd, which lowers its noise and still lets the line recover within 2 ns at ss_cold.
 - INV2's pull-down is a weak stack of three 0.15 um NMOS that keeps its trip point at 0.6 vdd or above, and it is too slow to reset dly within a 2 ns low time. A reset NMOS therefore holds dly low while the element's input is low. Its gate comes from a small N-heavy inverter on the input, which turns it off as the line falls.
 
-The drawn element is 106.1 um by 99.1 um against the original's 7 um by 16 um (same paper, Section II), mostly because of the 121 fF units and INV1.
+The drawn element is 106.1 um by 99.2 um against the original's 7 um by 16 um (same paper, Section II), mostly because of the 121 fF units and INV1.
 
 Serial code register
 --------------------

@@ -181,7 +181,7 @@ The review read the layout, the extracted netlists, the model and the tests, and
    * - K3
      - The element was 354 x 95 um and 58 percent empty.
      - minor
-     - Slices in two columns beside a line trunk, INV1 and INV2 at its ends. 10,519 um^2 with the guard ring.
+     - Slices in two columns beside a line trunk, INV1 and INV2 at its ends. 10,519 um^2 with the guard ring, and 10,528 um^2 after the repairs of P3.
      - ``make build`` prints the area and LVS reports it (figure ``kazdel_delay.area_um2``).
    * - K4
      - No dummy units round the array and no fill exclusion.
