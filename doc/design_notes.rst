@@ -1566,7 +1566,7 @@ Written on commit ce8acfe, for the layout of commit a6fbb63.
 Failures and fixes:
 
 - The kit's nofill layers hid most of the element's wiring capacitance. Magic reads each nofill datatype as an obstruction tile on the plane it blocks, and such a tile shields every capacitance that crosses it. With nofill over the array and over INV1, the slices and the line, the line's extracted wiring was 18.8 fF and ``out``'s 1.5 fF; with the same GDS stripped of nofill they are 296.4 and 17.0 fF, and the code-0 delay of ``delay_block`` at tt went from 246.1 to 274.7 ps (full scale 133.0 and 134.5 ps). Stripping only the Activ and GatPoly nofill changed little (line 19.3 fF), so the metal obstructions did most of it. The same fault is described for this kit as "Magic conflates fill block and obstruction layers" in the IHP Open PDK's issues. Every whole run since the array first carried nofill was extracted this way, so their figures were too optimistic on the code-0 delay and on the line's load. The element now carries no nofill, and ``make build`` writes the fill exclusion into a placement view around it. The pending list says that signoff does not check that view.
-- On the honest extraction the timing bench at ss_hot gave 0.185 LSB of history at 1.6 ns low, where 0.042 had been seen. The code-0 edge after a code-15 edge came 2.3 ps late. Each code change came 0.15 ns after the falling edge, while the plates were still low, and the slices that turned off were left to their 1.32u keepers, which recharge them slowly. About 10 fF from each left-column plate to the line, hidden before, carries that late recovery onto the line. With the change at 0.6 ns the shift is 0.63 ps, so the stated hold went from 0.2 ns to 0.75 ns and the bench changes the codes at 0.6 ns. ``timing`` at the four corners then gives 0.0151 (tt), 0.096 (ss_hot), 0.0836 (ss_cold) and 0.0425 LSB (ff_cold). At ss_hot the worst is a code-15 edge after a code-15 edge at 1.6 ns low, 1.2 ps early, so it comes from the line's recovery and not from the hold. With 1.76 ns low (a 2.2 ns low time less 20 percent) it is 0.051 LSB at ss_hot and 0.060 at ss_cold (scratch copies of the bench).
+- On the honest extraction the timing bench at ss_hot gave 0.185 LSB of history at 1.6 ns low, where 0.042 had been seen. The code-0 edge after a code-15 edge came 2.3 ps late. Each code change came 0.15 ns after the falling edge, while the plates were still low, and the slices that turned off were left to their 1.32u keepers, which recharge them slowly. The likely path onto the line is the 10 fF or so from each left-column plate to it, which the nofill had hidden. No run isolated it. With the change at 0.6 ns the shift is 0.63 ps, so the stated hold went from 0.2 ns to 0.75 ns and the bench changes the codes at 0.6 ns. ``timing`` at the four corners then gives 0.0151 (tt), 0.096 (ss_hot), 0.0836 (ss_cold) and 0.0425 LSB (ff_cold). At ss_hot the worst is a code-15 edge after a code-15 edge at 1.6 ns low, 1.2 ps early, so it comes from the line's recovery and not from the hold. With 1.76 ns low (a 2.2 ns low time less 20 percent) it is 0.051 LSB at ss_hot and 0.060 at ss_cold (scratch copies of the bench).
 - The high-resistance style's miss in ``make rc`` was worked on twice. The trunk's layer change was made twice as wide and two cuts deep, INV1's drain connection wider and every joint of the bit wiring two cuts (commit 9f585fc), and the vss plate was spread over the lower resistor's body (commit a6fbb63). Together they took the full scale at ss_cold from 8.5 to 6.2 percent over the capacitance-only figure and the DNL from 0.233 to 0.154 LSB. Without nofill the figures are 6.0 percent and 0.135 LSB. The next step is Metal4 along the whole trunk, which needs the left column's plate routes moved off it. The miss stays in the pending list.
 
 Seen and left:
