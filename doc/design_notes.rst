@@ -84,7 +84,7 @@ The minimum low time is set by the delay element's line recovery at code 15 and 
 Crossings
 ~~~~~~~~~
 
-``make crossings`` on commit 0cf3828 ran codes, impulse, timing and jitter once at each crossing of the specification's ranges, with the element extracted. Every row is met at every crossing. Only the stretch jitter row is missed, as at the four corners.
+``make crossings`` on commit 926ddc1 ran codes, impulse, timing and jitter once at each crossing of the specification's ranges, with the element extracted without nofill. Timing was run again at each crossing on commit ce8acfe, with the 0.6 ns code hold, because at 0.15 ns it missed its history row at both ss crossings (0.227 and 0.181 LSB). Every row is met at every crossing. Only the stretch jitter row is missed, as at the four corners.
 
 .. list-table::
    :header-rows: 1
@@ -102,21 +102,21 @@ Crossings
      - 16
      - 16
    * - Full scale (ps)
-     - 144.7
-     - 139.7
-     - 148.3
-     - 116.9
-     - 157.3
+     - 140.6
+     - 135.9
+     - 144.6
+     - 113.0
+     - 152.5
    * - DNL (LSB)
-     - 0.166
-     - 0.127
-     - 0.104
-     - 0.110
      - 0.135
+     - 0.121
+     - 0.098
+     - 0.113
+     - 0.127
    * - Impulse width (ps)
      - 162.8
      - 159.8
-     - 122.8
+     - 122.7
      - 123.0
      - 143.9
    * - Impulse peak (V)
@@ -126,35 +126,35 @@ Crossings
      - 0.714
      - 0.715
    * - Timing edges
-     - 16
-     - 16
-     - 16
-     - 16
-     - 16
+     - 24
+     - 24
+     - 24
+     - 24
+     - 24
    * - Timing stray (mV)
      - 0.02
-     - 0.04
+     - 0.05
      - 0.01
      - 0.09
      - 0.03
    * - Timing history (LSB)
-     - 0.0042
-     - 0.0072
-     - 0.0013
-     - 0.0013
-     - 0.0019
+     - 0.0460
+     - 0.0441
+     - 0.0520
+     - 0.0246
+     - 0.0282
    * - Jitter (fs)
-     - 121.3
-     - 174.6
-     - 102.6
-     - 150.7
-     - 166.9
+     - 124.3
+     - 179.2
+     - 106.2
+     - 155.8
+     - 172.7
    * - Line stage jitter (fs)
-     - 54.7
-     - 74.0
-     - 52.4
-     - 52.1
-     - 67.6
+     - 59.1
+     - 79.0
+     - 55.7
+     - 55.4
+     - 71.2
    * - Smallest stage gain
      - 1.28
      - 1.06
