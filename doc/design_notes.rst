@@ -79,7 +79,7 @@ The target of 5 percent is met with the typical style at both corners. With the 
 Trigger timing
 ~~~~~~~~~~~~~~
 
-The minimum low time is set by the delay element's line recovery at code 15 and the slow corners, not by the former. At 1.6 ns low the history shift is 0.028 LSB at ss_cold and 0.042 LSB at ss_hot (``timing`` on commit 260946c, extracted element). The former alone works down to about 1.52 ns at ss_cold.
+The minimum low time is set by the delay element's line recovery at code 15 and the slow corners, not by the former. At 1.6 ns low the history is 0.0836 LSB at ss_cold and 0.096 LSB at ss_hot (``timing`` on commit ce8acfe, element extracted without nofill), close to the 0.1 LSB row. The former alone works down to about 1.52 ns at ss_cold. The code hold of 0.75 ns is set by the slices that a code change turns off, whose plates must be recharged through the gates before they open, and the code setup of 1 ns by the 1 kohm pin drive.
 
 Crossings
 ~~~~~~~~~
@@ -175,7 +175,8 @@ Open points
 - The model takes each code's line capacitance from that code's own transient, so its 5 percent row holds largely by construction, and it is 7 percent off at 1.08 V and 1.32 V from a nominal fit. A model built from the slice's devices is later work.
 - Channels on one supply couple through it, mostly through the driver's impulse current. The driver has no supply of its own yet.
 - The receiver, former and driver are not drawn yet.
-- The 100-sample mismatch sweep and the skew table were last run before the redraw (commits 223d109 and 429d474).
+- At 1.6 ns low, 20 percent under the stated 2 ns, the history row at ss_hot has 4 percent of margin. The macro's 2.2 ns low time gives it about 50 percent.
+- The fill exclusion exists only in the placement view, which signoff does not check.
 
 History
 -------
