@@ -28,8 +28,10 @@ build:
 # Every run starts afresh, because ORFS goes by time stamps and a patched copy's outputs may look newer.
 ctrl:
 	rm -rf build/ctrl; mkdir -p build/ctrl
-	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/ctrl finish > build/ctrl/flow.log 2>&1 \
-	  || { tail -n 40 build/ctrl/flow.log; exit 1; }
+	@start=$$(date +%s); \
+	  $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/ctrl finish > build/ctrl/flow.log 2>&1 \
+	  || { tail -n 40 build/ctrl/flow.log; exit 1; }; \
+	  echo "ctrl: flow took $$(( $$(date +%s) - start )) s"
 
 # DELAY AT EACH CODE, TYPICAL CORNER
 channel:
@@ -94,10 +96,11 @@ tables:
 test: build unit signoff
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	@start=$$(date +%s); $(PYTHON) -m pytest -q tests && echo "unit: tests took $$(( $$(date +%s) - start )) s"
 
 signoff:
-	@set -e; for config in $(CONFIGS); do echo "== $$config"; $(SIGNOFF) run $$config; done
+	@set -e; for config in $(CONFIGS); do echo "== $$config"; start=$$(date +%s); $(SIGNOFF) run $$config; \
+	  echo "== $$config took $$(( $$(date +%s) - start )) s"; done
 
 clean:
 	rm -rf build
