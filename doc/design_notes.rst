@@ -1570,6 +1570,8 @@ Failures and fixes:
 - On the honest extraction the timing bench at ss_hot gave 0.185 LSB of history at 1.6 ns low, where 0.042 had been seen. The code-0 edge after a code-15 edge came 2.3 ps late. Each code change came 0.15 ns after the falling edge, while the plates were still low, and the slices that turned off were left to their 1.32u keepers, which recharge them slowly. The likely path onto the line is the 10 fF or so from each left-column plate to it, which the nofill had hidden. No run isolated it. With the change at 0.6 ns the shift is 0.63 ps, so the stated hold went from 0.2 ns to 0.75 ns and the bench changes the codes at 0.6 ns. ``timing`` at the four corners then gives 0.0151 (tt), 0.096 (ss_hot), 0.0836 (ss_cold) and 0.0425 LSB (ff_cold). At ss_hot the worst is a code-15 edge after a code-15 edge at 1.6 ns low, 1.2 ps early, so it comes from the line's recovery and not from the hold. With 1.76 ns low (a 2.2 ns low time less 20 percent) it is 0.051 LSB at ss_hot and 0.060 at ss_cold (scratch copies of the bench).
 - The high-resistance style's miss in ``make rc`` was worked on twice. The trunk's layer change was made twice as wide and two cuts deep, INV1's drain connection wider and every joint of the bit wiring two cuts (commit 9f585fc), and the vss plate was spread over the lower resistor's body (commit a6fbb63). Together they took the full scale at ss_cold from 8.5 to 6.2 percent over the capacitance-only figure and the DNL from 0.233 to 0.154 LSB. Without nofill the figures are 6.0 percent and 0.135 LSB. The next step is Metal4 along the whole trunk, which needs the left column's plate routes moved off it. The miss stays in the pending list.
 
+The internal nodes were read at ss_hot in the 1.6 ns low run, in a scratch copy of the timing bench that also writes the line, dly, rx, bn0, b3, a left and a right plate, inb, INV1's source and pull-up nodes and the former's a, d2 and pulse (commit ce8acfe). 100 ps before each rising rx edge, the line is 3.5 mV short of vdd after a code-15 edge at code 15, which is the -1.2 ps of the worst history figure. After a change to code 0, the turned-off plates stand 92 mV (left column) and 86 mV (right column) below vdd, recharged by their keepers only, and they reach vdd about 2 ns later. The former's a and d2 are within 25 mV of vdd before every dly edge, and every other node switches rail to rail.
+
 Seen and left:
 
 - The serial code register's codes reach its pins 1.02 ns after the falling trig edge at the slow Liberty corner (``signoff run signoff/kazdel_ctrl.toml`` on commit 926ddc1), 0.35 ns of it in the trigger's clock tree and 0.2 ns in the setup uncertainty. A first budget of 1 ns after the fall, for a 2 ns low time, was missed by 6 ps, and a tighter repair margin could not close it. The SDC now gives the codes 1.2 ns, and the macro states 2.2 ns of low time.
