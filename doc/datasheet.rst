@@ -1,7 +1,7 @@
 KAZDEL delay channel
 ====================
 
-KAZDEL is one channel of the transmitter of an ultra-wideband timed-array radio, built on IHP SG13G2 with sg13_lv devices and one 1.2 V supply. A rising edge on trig is delayed by a static 4-bit code and leaves as a single positive impulse into a 50 ohm antenna feed with 0.3 pF in parallel. Four channels at codes 0, 5, 10 and 15 on a half-wave-spaced array at 4 GHz steer the beam 22.7 degrees off broadside at tt on transistors (see Steering).
+KAZDEL is one channel of the transmitter of an ultra-wideband timed-array radio, built on IHP SG13G2 with sg13_lv devices and one 1.2 V supply. A rising edge on trig is delayed by a static 4-bit code and leaves as a single positive impulse into a 50 ohm antenna feed with 0.3 pF in parallel. Four channels at codes 0, 5, 10 and 15 on a half-wave-spaced array at 4 GHz steer the beam 22.2 degrees off broadside at tt on transistors (see Steering).
 
 The channel is four blocks in series. The receiver is four tapered inverters. In the delay element, INV1 pulls a line down through a kit rppd resistor, and 15 identical slices hang on the line, each a complementary transmission gate and a 121 fF cap_cmim unit. Bit k switches 2^k slices, so every code is a sum of units. INV2 turns the falling line edge into a rising edge (dly). The former makes the impulse from dly with an inverter, a three-inverter delay with one RC stage and a NOR, and the driver is four inverters into the antenna feed. Only the rising trigger edge makes an impulse. The falling edge resets the channel.
 
@@ -399,7 +399,7 @@ The inter-channel skew table of four model channels at codes 0000, 0101, 1010 an
 Steering
 --------
 
-``make skew`` on commit a2584b5, whose circuits and layout are those of the whole runs under Results, gives these angles for four channels at codes 0, 5, 10 and 15. The angle per LSB is that of the same least-squares line for one code step from element to element.
+``make skew`` on commit e9d56ad, with the element extracted without nofill, gives these angles for four channels at codes 0, 5, 10 and 15. The angle per LSB is that of the same least-squares line for one code step from element to element.
 
 .. list-table::
    :header-rows: 1
@@ -410,24 +410,24 @@ Steering
      - Per LSB (deg)
    * - tt
      - transistors, extracted element
-     - 22.74
-     - 4.44
+     - 22.19
+     - 4.33
    * - tt
      - model
-     - 22.44
-     - 4.38
+     - 21.85
+     - 4.27
    * - ss_hot
      - model
-     - 29.91
-     - 5.72
+     - 28.91
+     - 5.55
    * - ss_cold
      - model
-     - 31.17
-     - 5.94
+     - 30.05
+     - 5.75
    * - ff_cold
      - model
-     - 16.94
-     - 3.34
+     - 16.46
+     - 3.25
 
 The angle of one code spreads 1.8 to 1 over the corners, as the full scale does. This is a gain error of the whole array, which a skew calibration does not remove, because it takes out each channel's offset only.
 

@@ -1,6 +1,6 @@
 # KAZDEL
 
-KAZDEL is a 4-bit programmable delay channel for the transmitter of an ultra-wideband timed-array radio, built on IHP SG13G2 with sg13_lv devices at 1.2 V. A rising trigger edge goes in, is delayed by a static 4-bit code, and leaves as one positive impulse into a 50 ohm antenna feed. Four channels at codes 0, 5, 10 and 15 on a half-wave-spaced array at 4 GHz steer the beam 22.7 degrees off broadside at tt on transistors, about 4.4 degrees for each LSB of code step from one element to the next (`make skew`, see Steering).
+KAZDEL is a 4-bit programmable delay channel for the transmitter of an ultra-wideband timed-array radio, built on IHP SG13G2 with sg13_lv devices at 1.2 V. A rising trigger edge goes in, is delayed by a static 4-bit code, and leaves as one positive impulse into a 50 ohm antenna feed. Four channels at codes 0, 5, 10 and 15 on a half-wave-spaced array at 4 GHz steer the beam 22.2 degrees off broadside at tt on transistors, about 4.3 degrees for each LSB of code step from one element to the next (`make skew`, see Steering).
 
 The delay element is a switched-capacitor shunt-load line carried from a 0.18 um, 2 V design ("A CMOS 0.18 um 4-bit Programmable Delay Control for UWB Timed Array Beamforming Radar Application", de Oliveira et al., Section II). INV1 pulls the line down through a kit rppd resistor, and 15 identical slices, each a complementary transmission gate and a 121 fF cmim unit, hang on the line. Bit k switches 2^k slices. INV2 turns the falling line edge into the rising edge (dly) that the former makes into the impulse.
 
@@ -111,15 +111,15 @@ The channel has no feedback amplifier and no self-biased block, so no stability 
 
 ## Steering
 
-`make skew` runs four model channels on one trigger at codes 0000, 0101, 1010 and 1111 and writes the steering angle to `doc/skew.rst`. Its last run was on commit a2584b5, whose circuits and layout are those of the whole runs on 0cf3828.
+`make skew` runs four model channels on one trigger at codes 0000, 0101, 1010 and 1111 and writes the steering angle to `doc/skew.rst`. Its last run was on commit e9d56ad, with the element extracted without nofill.
 
 | Corner | View | Angle (deg) | Per LSB of element step (deg) |
 |---|---|---|---|
-| tt | transistors (extracted element) | 22.74 | 4.44 |
-| tt | model | 22.44 | 4.38 |
-| ss_hot | model | 29.91 | 5.72 |
-| ss_cold | model | 31.17 | 5.94 |
-| ff_cold | model | 16.94 | 3.34 |
+| tt | transistors (extracted element) | 22.19 | 4.33 |
+| tt | model | 21.85 | 4.27 |
+| ss_hot | model | 28.91 | 5.55 |
+| ss_cold | model | 30.05 | 5.75 |
+| ff_cold | model | 16.46 | 3.25 |
 
 The angle for one code spreads 1.8 to 1 over the corners, because the full scale does. This is a gain error of the whole array. A skew calibration, which removes each channel's offset, does not remove it; it would need a time reference.
 
