@@ -324,7 +324,7 @@ The plan aimed at a gap of 0.1 vdd, which is met at ff_cold alone. At 1.08 V and
 Mismatch
 ~~~~~~~~
 
-``make mismatch JOBS=5`` on commit 223d109 ran the ``codes`` bench with 100 fixed-seed mismatch samples at tt and at ss_cold. That commit is before the line was scaled by 2.2 (55 fF units), and the 100-sample run was not repeated on the scaled line. On the scaled line, the whole run's 20 fixed-seed samples at tt give a worst DNL of 0.146 LSB with every step positive. The DNL and step figures are those that ``make mismatch`` printed. The full-scale, code-0 and smallest-step figures are printed by ``make plots`` from the same run's per-sample delays.
+``make mismatch JOBS=3`` on commit 926ddc1 ran the ``codes`` bench with 100 fixed-seed mismatch samples at tt and at ss_cold, with the element extracted without nofill. The DNL and step figures are those that ``make mismatch`` printed. The full-scale, code-0 and smallest-step figures come from the same run's per-sample delays, printed by ``doc/plot_datasheet.py`` as it drew the figure below.
 
 .. list-table::
    :header-rows: 1
@@ -339,29 +339,29 @@ Mismatch
      - 0
      - 0
    * - Worst DNL, mean (LSB)
+     - 0.134
      - 0.120
-     - 0.121
    * - Worst DNL, sigma (LSB)
-     - 0.006
-     - 0.020
+     - 0.004
+     - 0.014
    * - Worst DNL, worst sample (LSB)
-     - 0.135 (sample 95)
-     - 0.165 (sample 26)
+     - 0.144 (sample 1)
+     - 0.148 (sample 74)
    * - Full scale, mean and sigma (ps)
-     - 140.9, 0.43
-     - 194.7, 0.71
+     - 141.7, 0.36
+     - 192.1, 0.57
    * - Code-0 delay, mean and sigma (ps)
-     - 410.1, 2.19
-     - 624.0, 3.07
+     - 445.9, 2.92
+     - 674.8, 4.18
    * - Smallest step in any sample (ps)
-     - 8.09
-     - 10.86
+     - 8.05
+     - 10.90
 
-On that commit the worst DNL is mostly systematic (0.124 LSB at tt without mismatch). The step to code 8 spreads the most, by 0.013 LSB (tt) and 0.022 LSB (ss_cold) in sigma. The code-0 delay spreads by about 0.2 LSB in sigma from channel to channel, which the start-up calibration must take out with the supply skew.
+The worst DNL is mostly systematic. The step to code 8 spreads the most, by 0.010 LSB (tt) and 0.015 LSB (ss_cold) in sigma. The code-0 delay spreads by about 0.3 LSB in sigma from channel to channel, which the start-up calibration must take out with the supply skew.
 
 .. figure:: datasheet_mismatch.png
 
-   Worst DNL of each sample and DNL of every step over the 100 samples at tt and at ss_cold, from the same mismatch run on commit 223d109, before the line was scaled.
+   Worst DNL of each sample and DNL of every step over the 100 samples at tt and at ss_cold, from the same mismatch run on commit 926ddc1.
 
 Extracted wiring
 ~~~~~~~~~~~~~~~~

@@ -177,6 +177,7 @@ Open points
 - The receiver, former and driver are not drawn yet.
 - At 1.6 ns low, 20 percent under the stated 2 ns, the history row at ss_hot has 4 percent of margin. The macro's 2.2 ns low time gives it about 50 percent.
 - The fill exclusion exists only in the placement view, which signoff does not check.
+- ``make mismatch`` on commit 926ddc1 gives a worst DNL of 0.144 LSB at tt and 0.148 LSB at ss_cold over 100 samples each, every step positive. The code-0 delay spreads by 2.92 ps (tt) and 4.18 ps (ss_cold) in sigma, which the start-up calibration must take out.
 
 History
 -------
@@ -1570,7 +1571,7 @@ Failures and fixes:
 - On the honest extraction the timing bench at ss_hot gave 0.185 LSB of history at 1.6 ns low, where 0.042 had been seen. The code-0 edge after a code-15 edge came 2.3 ps late. Each code change came 0.15 ns after the falling edge, while the plates were still low, and the slices that turned off were left to their 1.32u keepers, which recharge them slowly. The likely path onto the line is the 10 fF or so from each left-column plate to it, which the nofill had hidden. No run isolated it. With the change at 0.6 ns the shift is 0.63 ps, so the stated hold went from 0.2 ns to 0.75 ns and the bench changes the codes at 0.6 ns. ``timing`` at the four corners then gives 0.0151 (tt), 0.096 (ss_hot), 0.0836 (ss_cold) and 0.0425 LSB (ff_cold). At ss_hot the worst is a code-15 edge after a code-15 edge at 1.6 ns low, 1.2 ps early, so it comes from the line's recovery and not from the hold. With 1.76 ns low (a 2.2 ns low time less 20 percent) it is 0.051 LSB at ss_hot and 0.060 at ss_cold (scratch copies of the bench).
 - The high-resistance style's miss in ``make rc`` was worked on twice. The trunk's layer change was made twice as wide and two cuts deep, INV1's drain connection wider and every joint of the bit wiring two cuts (commit 9f585fc), and the vss plate was spread over the lower resistor's body (commit a6fbb63). Together they took the full scale at ss_cold from 8.5 to 6.2 percent over the capacitance-only figure and the DNL from 0.233 to 0.154 LSB. Without nofill the figures are 6.0 percent and 0.135 LSB. The next step is Metal4 along the whole trunk, which needs the left column's plate routes moved off it. The miss stays in the pending list.
 
-The internal nodes were read at ss_hot in the 1.6 ns low run, in a scratch copy of the timing bench that also writes the line, dly, rx, bn0, b3, a left and a right plate, inb, INV1's source and pull-up nodes and the former's a, d2 and pulse (commit ce8acfe). 100 ps before each rising rx edge, the line is 3.5 mV short of vdd after a code-15 edge at code 15, which is the -1.2 ps of the worst history figure. After a change to code 0, the turned-off plates stand 92 mV (left column) and 86 mV (right column) below vdd, recharged by their keepers only, and they reach vdd about 2 ns later. The former's a and d2 are within 25 mV of vdd before every dly edge, and every other node switches rail to rail.
+The internal nodes were read at ss_hot in the 1.6 ns low run, in a scratch copy of the timing bench that also writes the line, dly, rx, bn0, b3, a left and a right plate, inb, INV1's source and pull-up nodes and the former's a, d2 and pulse (commit ce8acfe). 100 ps before each rising rx edge, the line is 3.5 mV short of vdd after a code-15 edge at code 15, which is the -1.2 ps of the worst history figure. After a change to code 0, the turned-off plates stand 92 mV (left column) and 86 mV (right column) below vdd, recharged by their keepers only, and they reach vdd about 2 ns later. The former's a and d2 are within 25 mV of vdd before every dly edge, and every other node switches rail to rail. The same copy at ss_cold gives 2.5 mV on the line and 106 and 99 mV on the plates. There the line swings from -0.139 to 1.246 V, and bn0 from -0.259 to 1.416 V, kicked through the gates of its slice as the line moves, which forward-biases its inverter's drain junctions for a moment.
 
 Seen and left:
 

@@ -144,7 +144,7 @@ The project needs ngspice, OpenVAF (which compiles the Verilog-A model), KLayout
 - `make` draws the layout, runs the whole channel at tt and prints the delay at each code.
 - `make test` runs what CI runs: the measurement tests (pytest), then `signoff run` on each configuration in `signoff/`.
 - `signoff sim signoff/kazdel.toml BENCH --corner tt` runs one bench at one corner while designing.
-- `make mismatch` runs the codes bench with 100 fixed-seed mismatch samples at tt and at ss_cold and prints the mean, sigma and worst DNL and steps. It takes about 40 minutes on 8 cores and is not part of CI. The last results, in the design notes, are from commit 223d109, before the line was scaled and the element redrawn. It has not been run on the present design.
+- `make mismatch` runs the codes bench with 100 fixed-seed mismatch samples at tt and at ss_cold and prints the mean, sigma and worst DNL and steps. It took about 2 hours with 3 jobs beside other runs and is not part of CI. Its last run, on commit 926ddc1 with the element extracted without nofill, gave a worst DNL of 0.144 LSB at tt and 0.148 LSB at ss_cold over 100 samples each, with every step positive (datasheet, Mismatch).
 - `make rc` extracts the delay element with resistance as well (a copy of `signoff/kazdel_delay.toml` under build/ with parasitics "rc") and runs `delay_block` at tt and ss_cold beside the capacitance-only element, printing full scale, code-0 delay and DNL. The RC full scale must stay within 5 percent of the capacitance-only one. It took about 11 minutes beside a CI run on 8 cores and is not part of CI.
 - `make crossings` runs codes, impulse, timing and jitter once at each crossing of the specification's ranges (`benches/crossings.toml`) on a scratch copy of the configuration, and prints every row value. It is not part of CI.
 - `make tables COMMIT=<commit>` writes the datasheet's result tables (`doc/datasheet_results.rst`) and the marked tables of this README from the last whole runs in build/, after checking the runs' inputs against the commit.
