@@ -1575,5 +1575,6 @@ The internal nodes were read at ss_hot in the 1.6 ns low run, in a scratch copy 
 
 Seen and left:
 
+- On the honest extraction the line stage's jitter at ss_hot is 100.06 fs against the project's 100 fs budget (whole run on commit e9d56ad), where 94.7 fs had been seen. The 277 fF of wiring that the nofill had hidden are on the line, 14 percent more than the bank at code 15, and the stage's jitter grows about as the square root of its capacitance. The pull-up's resistor would lower it, but a longer xr2 slows the line's recovery, and the history row at 1.6 ns low keeps only 4 percent at ss_hot, so both rows sit at one corner of the same trade. The line's 93 fF of coupling to INV1's source and pull-up nodes is the part to draw away. No change was tried in this round, and the row is in the pending list.
 - The serial code register's codes reach its pins 1.02 ns after the falling trig edge at the slow Liberty corner (``signoff run signoff/kazdel_ctrl.toml`` on commit 926ddc1), 0.35 ns of it in the trigger's clock tree and 0.2 ns in the setup uncertainty. A first budget of 1 ns after the fall, for a 2 ns low time, was missed by 6 ps, and a tighter repair margin could not close it. The SDC now gives the codes 1.2 ns, and the macro states 2.2 ns of low time.
 - At the fast Liberty corner the codes leave 0.53 ns after the fall, earlier than the channel's 0.75 ns hold, which is set at the slow corners. At ff_wcs_cold a change 0.15 ns after the fall gave 0.052 LSB (``make crossings`` on commit 926ddc1, before the hold changed), so a die at the fast corner holds. The macro bench must show this with the register and the channels on one corner.
