@@ -590,7 +590,7 @@ Both run in Icarus as the ``logic_bench`` and ``logic_reset`` command benches of
      - 77
      - at least 1
 
-The Icarus figures are from ``signoff sim signoff/kazdel.toml logic_bench logic_reset --corner tt`` on commit 4e08c77. The rows run at each of the four corners with the same figures, because no corner bears on a logic simulation. Coverage and mutants are from the whole ``signoff run signoff/kazdel_ctrl.toml`` on commit e77d3af (SIGNOFF PASS), in which the bench also passed on the synthesised and the final netlist from three random starts and from all ones. The fault was run alone, with ``signoff run --only spec,faults`` on a scratch configuration under ``build/`` that holds only the bench, its failures row and the fault, on commit 4e08c77. None of these is a whole run of ``signoff/kazdel.toml``.
+The Icarus figures and the fault are from the whole ``signoff run signoff/kazdel.toml`` on commit e9d56ad, in which the planted fault gave 77 failures at every corner. The rows run at each of the four corners with the same figures, because no corner bears on a logic simulation. Coverage and mutants are from the whole ``signoff run signoff/kazdel_ctrl.toml`` on commit e77d3af (SIGNOFF PASS), in which the bench also passed on the synthesised and the final netlist from three random starts and from all ones. The run on commit 926ddc1, with the 1.2 ns code budget, passed them again.
 
 Serial code register: implementation
 ------------------------------------
