@@ -93,7 +93,7 @@ The specification rows are held at these four corners. Slow transistors are pair
      - 1.32 V
      - -40 C
 
-The other combinations that the ranges allow (slow and cold with fast passives, fast and hot at 1.08 V, passives against transistors) were run once outside CI with ``make crossings`` on commit 0cf3828, and every row is met there (design notes, Crossings).
+The other combinations that the ranges allow (slow and cold with fast passives, fast and hot at 1.08 V, passives against transistors) were run once outside CI with ``make crossings`` on commit 926ddc1 (timing again on ce8acfe, with the 0.6 ns hold), and every row is met there but the stretch jitter row (design notes, Crossings).
 
 A delay runs from the trigger source's 50 percent point to the impulse's leading edge at half its own peak. The full scale is the code-15 delay less the code-0 delay, and the LSB is the endpoint LSB, a fifteenth of the full scale.
 
