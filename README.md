@@ -150,7 +150,7 @@ The project needs ngspice, OpenVAF (which compiles the Verilog-A model), KLayout
 
   | Step | Time (s) |
   |---|---|
-  | Tools, layout, model (before the flow and tests) | 58 |
+  | Tools, layout and model | 6 |
   | Register flow (`make ctrl`) | 52 |
   | Tests (pytest, with the logic benches in Icarus and the Verilator lint) | 34 |
   | `signoff/kazdel.toml`: rows at four corners, logic benches included | 1,068 |
