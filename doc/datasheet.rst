@@ -547,7 +547,7 @@ A word loaded while the trigger is idle waits for three falling edges, so the fi
 Verification
 ~~~~~~~~~~~~
 
-The register's bench (``tb/kazdel_ctrl_tb.sv``) runs the RTL with a behavioural model of the four channels. Each channel gives an impulse at the delay of its code and trim at tt: 420.5 ps at code 0 and 565.4 ps at code 15 from the codes table above, the codes between on the endpoint line, and 1 ps for each trim step. trig runs at 100 MHz with 2 ns high in one run and 8 ns high in the other, and sclk at 40 ns, each run with its own fixed seed. At every rising trig edge, every channel's impulse must come at the delay of the word that the bench's own reference expects. The sequence contains:
+The register's bench (``tb/kazdel_ctrl_tb.sv``) runs the RTL with a behavioural model of the four channels. Each channel gives an impulse at the delay of its code and trim at tt: 420.5 ps at code 0 and 565.4 ps at code 15 from the tt codes table of the whole run on commit 0cf3828 (the element then extracted with nofill, about 25 ps earlier than now; the bench checks timing of codes, not their absolute delay), the codes between on the endpoint line, and 1 ps for each trim step. trig runs at 100 MHz with 2 ns high in one run and 8 ns high in the other, and sclk at 40 ns, each run with its own fixed seed. At every rising trig edge, every channel's impulse must come at the delay of the word that the bench's own reference expects. The sequence contains:
 
 - loads at least 1 ns from both trig edges, and 0.1 ns either side of each edge and on it;
 - back-to-back loads with one or two bits shifted between them, many refused while busy, and load held high for seven edges;
