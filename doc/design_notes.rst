@@ -25,7 +25,7 @@ The element is drawn by ``layout/kazdel_delay.py`` on the shared drawing steps o
 - vdd and vss are Metal5 rails with their pins at INV1's end.
 - The slices stand in two columns of eight rows either side of a 3 um Metal2 and Metal3 line trunk. INV2 and the reset NMOS sit at the trunk's top, the reset inverter beside INV1 and the bit inverters under the array.
 - The 4 x 4 core of units keeps its common-centroid assignment inside a ring of 20 dummy units with both plates on vss. Each top plate reaches its slice on a 1 um Metal4 route with via arrays, and no two routes cross.
-- The element itself carries no nofill. The kit's Magic technology reads every nofill datatype as an obstruction tile on the plane it blocks, and such a tile shields every capacitance that crosses it. ``make build`` therefore writes a placement view, ``build/gds/kazdel_delay_nofill.gds``, that adds every nofill layer over the array and over INV1, the slices, the line up to INV2 and the plate routes, with holes in the Activ one over the poly. ``tests/test_fill_view.py`` holds that view to the signed element plus nofill alone. signoff does not check it, which is listed in the pending list.
+- The kit's Activ nofill (with holes over the poly) and GatPoly nofill are drawn over the array, INV1, the slices, the line up to INV2 and the plate routes. They cost 3 fF on the line. The metal nofill layers are not in the signed element, because the kit's Magic technology reads each as obstruction tiles on that metal's plane, and such tiles shield every capacitance that crosses them. ``make build`` writes a placement view, ``build/gds/kazdel_delay_nofill.gds``, that adds every metal nofill layer over the same areas. ``tests/test_fill_view.py`` holds that view to the signed element plus the metal nofill alone. signoff does not check it, which is listed in the pending list.
 - Extraction gives 1,255 fF of wiring capacitance in all and 296 fF on the line (capacitance only, ``make rc`` on commit a6fbb63). 93 fF of the line's is to INV1's source and pull-up nodes beside it, and about 10 fF to each plate route of the left column.
 - b0's single unit cannot sit at the centre of a 4 x 4 core, and its centroid is 8.48 um from the array centre. Every other bit is centred. Under a linear capacitance gradient g, b0 alone is off by g x 8.48 um, which moves the worst DNL by about 1.07 times that. The kit gives no gradient. At an assumed 1 percent per mm it is about 0.00009 LSB, which is nothing against the 0.5 LSB limit.
 
@@ -1567,7 +1567,7 @@ Written on commit ce8acfe, for the layout of commit a6fbb63.
 
 Failures and fixes:
 
-- The kit's nofill layers hid most of the element's wiring capacitance. Magic reads each nofill datatype as an obstruction tile on the plane it blocks, and such a tile shields every capacitance that crosses it. With nofill over the array and over INV1, the slices and the line, the line's extracted wiring was 18.8 fF and ``out``'s 1.5 fF; with the same GDS stripped of nofill they are 296.4 and 17.0 fF, and the code-0 delay of ``delay_block`` at tt went from 246.1 to 274.7 ps (full scale 133.0 and 134.5 ps). Stripping only the Activ and GatPoly nofill changed little (line 19.3 fF), so the metal obstructions did most of it. The same fault is described for this kit as "Magic conflates fill block and obstruction layers" in the IHP Open PDK's issues. Every whole run since the array first carried nofill was extracted this way, so their figures were too optimistic on the code-0 delay and on the line's load. The element now carries no nofill, and ``make build`` writes the fill exclusion into a placement view around it. The pending list says that signoff does not check that view.
+- The kit's nofill layers hid most of the element's wiring capacitance. Magic reads each nofill datatype as an obstruction tile on the plane it blocks, and such a tile shields every capacitance that crosses it. With nofill over the array and over INV1, the slices and the line, the line's extracted wiring was 18.8 fF and ``out``'s 1.5 fF; with the same GDS stripped of nofill they are 296.4 and 17.0 fF, and the code-0 delay of ``delay_block`` at tt went from 246.1 to 274.7 ps (full scale 133.0 and 134.5 ps). Stripping only the Activ and GatPoly nofill changed little (line 19.3 fF), and those two alone over the same areas give 293.2 fF (code 0 at 274.3 ps), so the metal obstructions did it all. The same fault is described for this kit as "Magic conflates fill block and obstruction layers" in the IHP Open PDK's issues. Every whole run since the array first carried nofill was extracted this way, so their figures were too optimistic on the code-0 delay and on the line's load. The element now carries the Activ and GatPoly nofill (commit after 940b414), and ``make build`` writes the metal nofill into a placement view around it. The pending list says that signoff does not check that view.
 - On the honest extraction the timing bench at ss_hot gave 0.185 LSB of history at 1.6 ns low, where 0.042 had been seen. The code-0 edge after a code-15 edge came 2.3 ps late. Each code change came 0.15 ns after the falling edge, while the plates were still low, and the slices that turned off were left to their 1.32u keepers, which recharge them slowly. The likely path onto the line is the 10 fF or so from each left-column plate to it, which the nofill had hidden. No run isolated it. With the change at 0.6 ns the shift is 0.63 ps, so the stated hold went from 0.2 ns to 0.75 ns and the bench changes the codes at 0.6 ns. ``timing`` at the four corners then gives 0.0151 (tt), 0.096 (ss_hot), 0.0836 (ss_cold) and 0.0425 LSB (ff_cold). At ss_hot the worst is a code-15 edge after a code-15 edge at 1.6 ns low, 1.2 ps early, so it comes from the line's recovery and not from the hold. With 1.76 ns low (a 2.2 ns low time less 20 percent) it is 0.051 LSB at ss_hot and 0.060 at ss_cold (scratch copies of the bench).
 - The high-resistance style's miss in ``make rc`` was worked on twice. The trunk's layer change was made twice as wide and two cuts deep, INV1's drain connection wider and every joint of the bit wiring two cuts (commit 9f585fc), and the vss plate was spread over the lower resistor's body (commit a6fbb63). Together they took the full scale at ss_cold from 8.5 to 6.2 percent over the capacitance-only figure and the DNL from 0.233 to 0.154 LSB. Without nofill the figures are 6.0 percent and 0.135 LSB. The next step is Metal4 along the whole trunk, which needs the left column's plate routes moved off it. The miss stays in the pending list.
 

@@ -301,8 +301,8 @@ The review read the redrawn layout and its extraction, ran timing cases on the e
    * - P2
      - The pending row that called the front-end fill exclusion a tool fault was not true for DRC and LVS, and the metal nofill left a gap where the plate routes cross.
      - moderate
-     - The fill exclusion was drawn with holes over the poly and the gap closed, and DRC and LVS passed. Its extraction then showed a true tool fault: Magic's obstruction tiles shield every capacitance across them, and the line's extracted wiring fell from 296 to 19 fF with nofill drawn. The signed element carries no nofill, and a placement view written by ``make build`` carries all of it.
-     - ``tests/test_fill_view.py``: the signed GDS holds no nofill, the placement view adds only nofill to the same element, and every nofill layer covers the array and the rppd bodies (Activ with holes). The pending row ``layout:fill_exclusion`` says that signoff does not check the placement view.
+     - The fill exclusion was drawn with holes over the poly and the gap closed, and DRC and LVS passed. Its extraction then showed a true tool fault: Magic's obstruction tiles shield every capacitance across them, and the line's extracted wiring fell from 296 to 19 fF with nofill drawn. The signed element carries the Activ nofill with holes and the GatPoly nofill, which cost 3 fF on the line, and a placement view written by ``make build`` adds the metal nofill.
+     - ``tests/test_fill_view.py``: the signed GDS holds the Activ and GatPoly nofill and no metal nofill, the placement view adds only the metal nofill to the same element, and every nofill layer covers the array and the rppd bodies (Activ with holes). signoff's DRC and LVS of the element. The pending row ``layout:fill_exclusion`` is narrowed to the metal nofill and says that signoff does not check the placement view.
    * - P3
      - With the kit's high-resistance extraction style the element's full scale at ss_cold was 8.5 percent over the capacitance-only one and its DNL doubled, through one row of cuts at the line trunk's layer change.
      - moderate

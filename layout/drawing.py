@@ -20,7 +20,9 @@ CUTS = {
 }
 
 # fill exclusion, the kit's nofill datatype on every layer that chip fill adds
-NOFILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
+FRONT_NOFILL = [(1, 23), (5, 23)]
+METAL_NOFILL = [(8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
+NOFILL = FRONT_NOFILL + METAL_NOFILL
 TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25), "TopMetal1": (126, 25)}
 
 
@@ -90,9 +92,9 @@ class Drawing:
     def label(self, cell, metal, text, x, y):
         cell.shapes(self.layer(TEXT[metal])).insert(db.DText(text, db.DTrans(db.DVector(grid(x), grid(y)))))
 
-    def nofill(self, cell, x1, y1, x2, y2, active_holes=None):
-        """Every nofill layer over the box; active_holes (a Region) is cut out of the Activ one."""
-        for layer in NOFILL:
+    def nofill(self, cell, x1, y1, x2, y2, layers=NOFILL, active_holes=None):
+        """The nofill layers over the box; active_holes (a Region) is cut out of the Activ one."""
+        for layer in layers:
             if layer == NOFILL[0] and active_holes is not None:
                 area = db.Region(db.DBox(grid(x1), grid(y1), grid(x2), grid(y2)).to_itype(self.layout.dbu))
                 cell.shapes(self.layer(layer)).insert(area - active_holes)

@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import Drawing, Pin, grid  # noqa: E402
+from drawing import FRONT_NOFILL, METAL_NOFILL, Drawing, Pin, grid  # noqa: E402
 
 # DEVICE SIZES
 # um: (w, l, ng) for MOS, (w, l) for rppd and cmim. Slice devices apply to all 15 slices.
@@ -538,19 +538,25 @@ d.label(top, "Metal3", "out", out_y.center().x, out_y.center().y)
 for bit in range(4):
     d.label(top, "Metal2", f"b{bit}", x_down[f"b{bit}"], bit_lines[f"b{bit}"])
 
+# FILL EXCLUSION
+# Activ and GatPoly nofill over the array, INV1, the slices, the line up to INV2 and the plate routes.
+# Magic reads Activ nofill as an obstruction that takes the place of any poly outside Activ (gate straps,
+# rppd bodies), so that layer has holes over the poly.
+holes = d.poly_areas(top)
+d.nofill(top, sheet.left, sheet.bottom, sheet.right, sheet.top, layers=FRONT_NOFILL, active_holes=holes)
+d.nofill(top, xr1.frame.left, 0, sheet.left, row_top, layers=FRONT_NOFILL, active_holes=holes)
+
 # SIZE AND GDS
 frame = top.dbbox()
 print(f"kazdel_delay {frame.width():.1f} x {frame.height():.1f} um, {frame.width() * frame.height():.0f} um^2")
 d.write(GDS)
 
-# FILL EXCLUSION
-# The kit's Magic technology reads the nofill datatypes as obstruction tiles on the planes they block,
-# and those tiles shield every capacitance across them (the line lost 277 of its 296 fF of wiring).
-# The element itself therefore carries no nofill, and this placement view adds it over the array, over
-# INV1, the slices, the line up to INV2 and the plate routes. Activ nofill keeps holes over the poly,
-# where the obstruction would take the place of a gate strap or an rppd body.
+# METAL FILL EXCLUSION
+# The kit's Magic technology reads each metal nofill layer as obstruction tiles on that metal's plane,
+# and they shield every capacitance across them (the line's extracted wiring fell from 293 to 19 fF).
+# The signed element leaves them out, and this placement view adds them over the same areas.
 placed = d.layout.create_cell("kazdel_delay_nofill")
 placed.insert(db.DCellInstArray(top.cell_index(), db.DTrans()))
-d.nofill(placed, sheet.left, sheet.bottom, sheet.right, sheet.top)
-d.nofill(placed, xr1.frame.left, 0, sheet.left, row_top, active_holes=d.poly_areas(top))
+d.nofill(placed, sheet.left, sheet.bottom, sheet.right, sheet.top, layers=METAL_NOFILL)
+d.nofill(placed, xr1.frame.left, 0, sheet.left, row_top, layers=METAL_NOFILL)
 d.write(FILL_GDS)

@@ -5,7 +5,7 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
-from drawing import NOFILL  # noqa: E402
+from drawing import FRONT_NOFILL, METAL_NOFILL, NOFILL  # noqa: E402
 
 ELEMENT = ROOT / "build" / "gds" / "kazdel_delay.gds"
 PLACED = ROOT / "build" / "gds" / "kazdel_delay_nofill.gds"
@@ -39,12 +39,12 @@ def shapes_by_layer(layout, cell):
 
 
 # SIGNED VIEW
-def test_element_has_no_nofill():
+def test_element_has_no_metal_nofill():
     layout = read(ELEMENT)
     (top,) = layout.top_cells()
     assert top.name == "kazdel_delay"
     drawn = shapes_by_layer(layout, top)
-    assert not [layer for layer in drawn if layer[1] == 23]
+    assert sorted(layer for layer in drawn if layer[1] == 23) == sorted(FRONT_NOFILL)
 
 
 # PLACEMENT VIEW
@@ -56,7 +56,7 @@ def test_placement_view_adds_only_nofill():
     assert children == [("kazdel_delay", "r0 0,0")]
 
     own = [placed.get_info(index) for index in placed.layer_indexes() if not top.shapes(index).is_empty()]
-    assert own and all(info.datatype == 23 for info in own)
+    assert sorted((info.layer, info.datatype) for info in own) == sorted(METAL_NOFILL)
 
     # the element inside the view is the element that is signed
     inner = placed.cell("kazdel_delay")
@@ -75,7 +75,7 @@ def test_nofill_covers_array_and_front_end():
     bodies = region(placed, inner, POLYRES)
     assert not array.is_empty() and not bodies.is_empty()
     for layer in NOFILL:
-        cover = region(placed, top, layer, recursive=False)
+        cover = region(placed, top, layer)
         assert (array - cover).is_empty(), f"{layer} leaves part of the array open"
         if layer == (1, 23):
             # holes over the poly, so the rppd bodies stay outside the obstruction

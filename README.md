@@ -105,7 +105,7 @@ The project's own rows, from the same run:
 | Reset checks of the same test that did not find codes 0, trims at mid-scale and sdo low (`logic_reset_failures`) | at most 0 failures | 0 | 0 | 0 | 0 | 0 | tt | 0 failures |
 <!-- end project -->
 
-The delay element is drawn in 106.1 um by 99.2 um (10,528 um^2 with its guard ring, printed by `make build`). Every path that carries INV1's, the slices' or the pull-up's current has via and contact arrays. INV2's NMOS stack and the reset inverter keep single cuts, which are nothing against their own resistance. vdd and vss are Metal5 rails with their pins at INV1's end, and the 4 x 4 array of units sits inside a ring of 20 dummy units. Its wiring resistance is checked by `make rc`: on an RC extraction the element's full scale is 138.5 ps at tt and 190.2 ps at ss_cold, 3.0 and 3.4 percent above the capacitance-only 134.5 and 183.9 ps, and 195.0 ps (6.0 percent above) at ss_cold on the kit's high-resistance style (commit a6fbb63, design notes). The element carries no nofill, because Magic's obstruction tiles would hide its wiring capacitance. `make build` writes a placement view with the fill exclusion beside it. The design notes give its wiring capacitance.
+The delay element is drawn in 106.1 um by 99.2 um (10,528 um^2 with its guard ring, printed by `make build`). Every path that carries INV1's, the slices' or the pull-up's current has via and contact arrays. INV2's NMOS stack and the reset inverter keep single cuts, which are nothing against their own resistance. vdd and vss are Metal5 rails with their pins at INV1's end, and the 4 x 4 array of units sits inside a ring of 20 dummy units. Its wiring resistance is checked by `make rc`: on an RC extraction the element's full scale is 138.5 ps at tt and 190.2 ps at ss_cold, 3.0 and 3.4 percent above the capacitance-only 134.5 and 183.9 ps, and 195.0 ps (6.0 percent above) at ss_cold on the kit's high-resistance style (commit a6fbb63, design notes). The element carries the kit's Activ and GatPoly nofill over the array and the front end. Its metal nofill is in a placement view that `make build` writes beside it, because Magic's obstruction tiles for those layers would hide the wiring capacitance. The design notes give its wiring capacitance.
 
 The Verilog-A model (`models/kazdel_delay.va`) is fitted by the `model` bench at each corner from the extracted element, and its full scale is held to the element's within 5 percent and to 80 to 240 ps of its own. The fit takes each code's line capacitance from that code's own transient, so the 5 percent row holds largely by construction. A model built from the slice's devices, compared where it was not fitted, is later work. Four planted faults are caught in the same runs: an even-length former delay fails the impulse width, the gate PMOS held off in every slice (schematic and layout) collapses the model's own full scale, one unit on the wrong bit in the layout fails LVS, and a flag synchroniser with one flop left out fails the register's bench.
 
@@ -189,4 +189,4 @@ The trigger comes from a 0 V to vdd source with 150 ps edges (10 to 90 percent) 
 
 ## Open items
 
-`signoff/pending` lists every row not met yet and every part not built yet. The line stage's jitter is 100.06 fs at ss_hot against the project's 100 fs budget, so `signoff run signoff/kazdel.toml` ends SIGNOFF OPEN. The list also holds two rows of the project's own. The fill exclusion is drawn only in a placement view that signoff does not check, because the kit's Magic technology reads the nofill layers as obstructions that shield the wiring's capacitance. On the kit's high-resistance extraction style the element's full scale is 6.0 percent over the capacitance-only figure at ss_cold, against a 5 percent target (`make rc`). The serial code register has its bench, its reset test, its flow and a planted fault. The four-channel macro that uses it and the start-up skew calibration are pending, so the register's trims stay at mid-scale. The datasheet (`doc/datasheet.rst`) gives the ports, operating conditions, trigger timing, every row at every corner, the budgets as simulated and the changes from the 0.18 um original. The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix, and the review table (`doc/design_review.rst`) names the test or run that covers each review finding.
+`signoff/pending` lists every row not met yet and every part not built yet. The line stage's jitter is 100.06 fs at ss_hot against the project's 100 fs budget, so `signoff run signoff/kazdel.toml` ends SIGNOFF OPEN. The list also holds two rows of the project's own. The metal fill exclusion is drawn only in a placement view that signoff does not check, because the kit's Magic technology reads the metal nofill layers as obstructions that shield the wiring's capacitance. On the kit's high-resistance extraction style the element's full scale is 6.0 percent over the capacitance-only figure at ss_cold, against a 5 percent target (`make rc`). The serial code register has its bench, its reset test, its flow and a planted fault. The four-channel macro that uses it and the start-up skew calibration are pending, so the register's trims stay at mid-scale. The datasheet (`doc/datasheet.rst`) gives the ports, operating conditions, trigger timing, every row at every corner, the budgets as simulated and the changes from the 0.18 um original. The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix, and the review table (`doc/design_review.rst`) names the test or run that covers each review finding.
