@@ -5,8 +5,9 @@ KAZDEL channel, trigger timing at 100 MHz and 20 or 84 percent duty, and code se
 * TIMING
 * Edge 0 (code 0) follows the operating point and edge 1 (code 15) follows 20 ns low. They are the
 * long-low references. Edges 2 to 7 run at 100 MHz with codes 15, 15, 0, 15, 0, 15, and every
-* code change comes 0.6 ns after a falling trigger edge, 80 percent of the stated 0.75 ns hold. The LSB is the references' endpoint LSB,
-* (d15 - d0) / 15, and each later edge is compared with the reference of its own code.
+* code change comes 0.6 ns after a falling trigger edge, 80 percent of the stated 0.75 ns hold.
+* The LSB is the references' endpoint LSB, (d15 - d0) / 15, and each later edge is compared with the
+* reference of its own code.
 .param high=2n           $ 50 percent points, high time of every edge
 .param edge=300p         $ 10 to 90 percent
 .param rsource=40

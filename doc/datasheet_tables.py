@@ -22,7 +22,9 @@ MISSING = "not run"
 EXTRACTED_MARK = "kazdel_delay, extracted by Magic"
 # Tracked files that can move a figure of either run, beside the inputs that the runs record. The register's
 # RTL and benches are in, because the channel configuration runs its logic benches.
-FIGURE_SOURCES = ("Makefile", "kazdel", "benches", "cells", "layout", "models", "signoff", "tests/faults", "rtl", "tb", "flow", "designs")
+# The pending list only names what is open, so it moves no figure.
+FIGURE_SOURCES = ("Makefile", "kazdel", "benches", "cells", "layout", "models", "signoff", "tests/faults", "rtl", "tb", "flow", "designs",
+                  ":(exclude)signoff/pending")
 
 
 class RunError(Exception):
@@ -135,7 +137,7 @@ def check_sources(full, commit):
         raise RunError(f"not as in commit {commit}: {', '.join(changed)}")
     tracked = git_lines("ls-files", "--", *sources)
     if not tracked:
-        raise RunError(f"commit {commit} tracks no file under {', '.join(sources)}")
+        raise RunError(f"commit {commit} tracks no file under {', '.join(FIGURE_SOURCES[:-1])}")
     began = {name: run_start(name) for name in RUNS}
     first = min(began, key=began.get)
     newer = [path for path in tracked if Path(path).stat().st_mtime > began[first]]

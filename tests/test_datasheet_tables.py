@@ -205,6 +205,21 @@ def test_commit_check_fails_on_a_moved_measurement(monkeypatch, tmp_path, change
             tables.check_commit("HEAD~1", reports)
 
 
+def test_commit_check_takes_the_pending_list_but_not_a_configuration(monkeypatch, tmp_path):
+    reports = committed_project(monkeypatch, tmp_path)
+    (tmp_path / "signoff").mkdir()
+    for name in ("pending", "kazdel.toml"):
+        (tmp_path / "signoff" / name).write_text("first\n")
+        os.utime(tmp_path / "signoff" / name, (0, 0))
+    git(tmp_path, "add", "signoff")
+    git(tmp_path, "commit", "-qm", "second")
+    (tmp_path / "signoff" / "pending").write_text("first\nrow  a reason\n")
+    assert len(tables.check_commit("HEAD", reports)) == 7
+    (tmp_path / "signoff" / "kazdel.toml").write_text("changed\n")
+    with pytest.raises(tables.RunError, match="kazdel.toml"):
+        tables.check_commit("HEAD", reports)
+
+
 def test_commit_check_fails_on_a_changed_input(monkeypatch, tmp_path):
     reports = committed_project(monkeypatch, tmp_path)
     reports["kazdel"]["inputs"]["cells/kazdel_delay.spice"] = "0" * 64
