@@ -1567,7 +1567,7 @@ Written on commit ce8acfe, for the layout of commit a6fbb63.
 
 Failures and fixes:
 
-- The kit's nofill layers hid most of the element's wiring capacitance. Magic reads each nofill datatype as an obstruction tile on the plane it blocks, and such a tile shields every capacitance that crosses it. With nofill over the array and over INV1, the slices and the line, the line's extracted wiring was 18.8 fF and ``out``'s 1.5 fF; with the same GDS stripped of nofill they are 296.4 and 17.0 fF, and the code-0 delay of ``delay_block`` at tt went from 246.1 to 274.7 ps (full scale 133.0 and 134.5 ps). Stripping only the Activ and GatPoly nofill changed little (line 19.3 fF), and those two alone over the same areas give 293.2 fF (code 0 at 274.3 ps), so the metal obstructions did it all. The same fault is described for this kit as "Magic conflates fill block and obstruction layers" in the IHP Open PDK's issues. Every whole run since the array first carried nofill was extracted this way, so their figures were too optimistic on the code-0 delay and on the line's load. The element now carries the Activ and GatPoly nofill (commit after 940b414), and ``make build`` writes the metal nofill into a placement view around it. The pending list says that signoff does not check that view.
+- The kit's nofill layers hid most of the element's wiring capacitance. Magic reads each nofill datatype as an obstruction tile on the plane it blocks, and such a tile shields every capacitance that crosses it. With nofill over the array and over INV1, the slices and the line, the line's extracted wiring was 18.8 fF and ``out``'s 1.5 fF; with the same GDS stripped of nofill they are 296.4 and 17.0 fF, and the code-0 delay of ``delay_block`` at tt went from 246.1 to 274.7 ps (full scale 133.0 and 134.5 ps). Stripping only the Activ and GatPoly nofill changed little (line 19.3 fF), and those two alone over the same areas give 293.2 fF (code 0 at 274.3 ps), so the metal obstructions did it all. The same fault is described for this kit as "Magic conflates fill block and obstruction layers" in the IHP Open PDK's issues. Every whole run since the array first carried nofill was extracted this way, so their figures were too optimistic on the code-0 delay and on the line's load. The element now carries the Activ and GatPoly nofill (commit f419b65), and ``make build`` writes the metal nofill into a placement view around it. The pending list says that signoff does not check that view.
 - On the honest extraction the timing bench at ss_hot gave 0.185 LSB of history at 1.6 ns low, where 0.042 had been seen. The code-0 edge after a code-15 edge came 2.3 ps late. Each code change came 0.15 ns after the falling edge, while the plates were still low, and the slices that turned off were left to their 1.32u keepers, which recharge them slowly. The likely path onto the line is the 10 fF or so from each left-column plate to it, which the nofill had hidden. No run isolated it. With the change at 0.6 ns the shift is 0.63 ps, so the stated hold went from 0.2 ns to 0.75 ns and the bench changes the codes at 0.6 ns. ``timing`` at the four corners then gives 0.0151 (tt), 0.096 (ss_hot), 0.0836 (ss_cold) and 0.0425 LSB (ff_cold). At ss_hot the worst is a code-15 edge after a code-15 edge at 1.6 ns low, 1.2 ps early, so it comes from the line's recovery and not from the hold. With 1.76 ns low (a 2.2 ns low time less 20 percent) it is 0.051 LSB at ss_hot and 0.060 at ss_cold (scratch copies of the bench).
 - The high-resistance style's miss in ``make rc`` was worked on twice. The trunk's layer change was made twice as wide and two cuts deep, INV1's drain connection wider and every joint of the bit wiring two cuts (commit 9f585fc), and the vss plate was spread over the lower resistor's body (commit a6fbb63). Together they took the full scale at ss_cold from 8.5 to 6.2 percent over the capacitance-only figure and the DNL from 0.233 to 0.154 LSB. Without nofill the figures are 6.0 percent and 0.135 LSB. The next step is Metal4 along the whole trunk, which needs the left column's plate routes moved off it. The miss stays in the pending list.
 
@@ -1575,6 +1575,6 @@ The internal nodes were read at ss_hot in the 1.6 ns low run, in a scratch copy 
 
 Seen and left:
 
-- On the honest extraction the line stage's jitter at ss_hot is 100.06 fs against the project's 100 fs budget (whole run on commit e9d56ad), where 94.7 fs had been seen. The 277 fF of wiring that the nofill had hidden are on the line, 14 percent more than the bank at code 15, and the stage's jitter grows about as the square root of its capacitance. The pull-up's resistor would lower it, but a longer xr2 slows the line's recovery, and the history row at 1.6 ns low keeps only 4 percent at ss_hot, so both rows sit at one corner of the same trade. The line's 93 fF of coupling to INV1's source and pull-up nodes is the part to draw away. No change was tried in this round, and the row is in the pending list.
+- On the honest extraction the line stage's jitter at ss_hot was 100.06 fs against the project's 100 fs budget (whole run on commit e9d56ad), where 94.7 fs had been seen, and with the Activ and GatPoly nofill back in the element (3 fF less on the line) it is 100.00 fs as printed, met with no margin (``jitter`` at ss_hot on commit f419b65). The 274 fF of wiring that the metal nofill had hidden are on the line, and the stage's jitter grows about as the square root of its capacitance. The pull-up's resistor would lower it, but a longer xr2 slows the line's recovery, and the history row at 1.6 ns low keeps only 4 percent at ss_hot, so both rows sit at one corner of the same trade. The line's 93 fF of coupling to INV1's source and pull-up nodes is the part to draw away.
 - The serial code register's codes reach its pins 1.02 ns after the falling trig edge at the slow Liberty corner (``signoff run signoff/kazdel_ctrl.toml`` on commit 926ddc1), 0.35 ns of it in the trigger's clock tree and 0.2 ns in the setup uncertainty. A first budget of 1 ns after the fall, for a 2 ns low time, was missed by 6 ps, and a tighter repair margin could not close it. The SDC now gives the codes 1.2 ns, and the macro states 2.2 ns of low time.
 - At the fast Liberty corner the codes leave 0.53 ns after the fall, earlier than the channel's 0.75 ns hold, which is set at the slow corners. At ff_wcs_cold a change 0.15 ns after the fall gave 0.052 LSB (``make crossings`` on commit 926ddc1, before the hold changed), so a die at the fast corner holds. The macro bench must show this with the register and the channels on one corner.
