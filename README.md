@@ -40,7 +40,7 @@ The code pins must change only while trig is low, at least 0.75 ns after its fal
 - 84 percent duty (8.4 ns high and 1.6 ns low, 150 ps edges from 50 ohm), so the low time carries 20 percent of margin, each code change 0.6 ns after a falling edge;
 - 20 percent duty again, each code change 0.8 ns before the next rising edge, 20 percent under the stated setup.
 
-The hold is proven at 0.6 ns, 20 percent under the stated 0.75 ns. It is set at the slow corners by the slices that a code change turns off: changed only 0.15 ns after the falling edge, their plates are still low and their keepers recharge them slowly, and the next edge at code 0 comes 0.19 LSB late at ss_hot. At the fast corners 0.15 ns is enough. The setup is set by the 1 kohm pin drive and the bit inverters' input, which must be settled before INV1 pulls the line down. A change from 0 to 15 only 0.1 ns before the rising edge gives a code-15 delay about 1.7 LSB early at ss_cold (design review, P1). In the four-channel macro the register moves the codes on the falling trigger edge, and they reach its pins 0.53 ns (fast corner) to 1.02 ns (slow corner) after it, so the macro needs trig low for at least 2.2 ns.
+The hold is proven at 0.6 ns, 20 percent under the stated 0.75 ns. It is set at the slow corners by the slices that a code change turns off: changed only 0.15 ns after the falling edge, their plates are still low and their keepers recharge them slowly, and the next edge at code 0 comes 0.19 LSB late at ss_hot (`timing` at ss_hot on commit 926ddc1, extracted element). At the fast corners 0.15 ns is enough (`make crossings` at ff_wcs_cold on the same commit, 0.052 LSB). The setup is set by the 1 kohm pin drive and the bit inverters' input, which must be settled before INV1 pulls the line down. A change from 0 to 15 only 0.1 ns before the rising edge gives a code-15 delay about 1.7 LSB early at ss_cold (design review, P1). In the four-channel macro the register moves the codes on the falling trigger edge, and they reach its pins 0.53 ns (fast corner) to 1.02 ns (slow corner) after it (`signoff run signoff/kazdel_ctrl.toml` on commit 926ddc1), so the macro needs trig low for at least 2.2 ns.
 
 The minimum low time is set by the delay element. At code 15 and the slow corners the line must be back within a few millivolts of vdd, through INV1's pull-up and its 16 ohm rppd, before the next rising edge. The former resets d2 directly from dly and is ready about 1.5 ns after the falling trigger edge at ss_cold.
 
