@@ -13,7 +13,17 @@ STARTS = ((0.35, 1.3, 0.1), (0.3, 1.8, 0.2), (0.4, 1.1, 0.03))
 # Bounds keep a parameter that the table hardly constrains (the weak stack's threshold, say) from
 # running to a value whose exponential overflows in the simulator.
 BOUNDS = {"vt": (-0.5, 1.5), "s": (0.015, 0.2), "alpha": (0.5, 3.0), "vk0": (0.001, 1.0), "vk1": (0.0, 2.0),
-          "m": (1.0, 8.0), "lam": (-0.2, 1.0), "vk": (0.01, 1.0)}
+          "m": (1.0, 8.0), "lam": (-0.2, 1.0), "vk": (0.01, 1.0), "body": (-0.2, 1.0)}
+# The reset's width is that of the inverter in front of it, whose gain makes it far steeper than a
+# device's subthreshold slope.
+RESET_BOUNDS = dict(BOUNDS, s=(0.001, 0.2))
+# A device's knee at zero overdrive and its subthreshold width show only where it carries almost
+# nothing, so a light pull towards typical values keeps them off their bounds where the table is silent.
+TYPICAL = {"vk0": 0.1, "s": 0.05}
+PRIOR_WEIGHT = 1e-2
+RELATIVE_WEIGHT = 0.03
+RELATIVE_FLOOR = 1e-3
+BODY = DRIVE + ("body",)
 
 
 def softplus(x):
@@ -79,12 +89,16 @@ def levenberg_marquardt(residual, start, iterations=200, tolerance=1e-10):
     return p, cost
 
 
-def _pack(names, values):
+def _prior(*devices):
+    return np.array([PRIOR_WEIGHT * np.log(values[name] / typical) for values in devices for name, typical in TYPICAL.items()])
+
+
+def _pack(names, values, bounds=BOUNDS):
     """Fit coordinates: log k, and the others mapped from their bounds onto the whole line."""
     vector = []
     for name in names:
-        if name in BOUNDS:
-            low, high = BOUNDS[name]
+        if name in bounds:
+            low, high = bounds[name]
             share = np.clip((values[name] - low) / (high - low), 1e-6, 1 - 1e-6)
             vector.append(np.log(share / (1 - share)))
         else:
@@ -92,11 +106,11 @@ def _pack(names, values):
     return np.array(vector)
 
 
-def _unpack(names, vector):
+def _unpack(names, vector, bounds=BOUNDS):
     values = {}
     for name, value in zip(names, vector):
-        if name in BOUNDS:
-            low, high = BOUNDS[name]
+        if name in bounds:
+            low, high = bounds[name]
             values[name] = float(low + (high - low) / (1 + np.exp(-np.clip(value, -500, 500))))
         else:
             values[name] = float(np.exp(value))
@@ -134,21 +148,25 @@ def fit_inverter(vin, vout, current, vdd):
                                "are its columns swapped?")
     # The weaker side of INV2 carries a hundredth of the stronger one's current, so each side is
     # fitted on its own rail first, on its own scale, then the pull-up over the whole table, then both.
-    # The fit can stop in a local minimum, so it starts from a few shapes and keeps the best.
-    high = vin > 0.9 * vdd
+    # The pull-down alone conducts with the input near vdd, and over every input with the output at vdd,
+    # where the pull-up has no drain voltage. The fit can stop in a local minimum, so it starts from a
+    # few shapes and keeps the best.
+    high = (vin > 0.9 * vdd) | (vout >= vdd * (1 - 1e-9))
 
     def residual_down(vector):
+        values = _unpack(DRIVE, vector)
         with np.errstate(all="ignore"):
-            return (drive(vin[high], vout[high], **_unpack(DRIVE, vector)) + current[high]) / down.max()
+            return np.append((drive(vin[high], vout[high], **values) + current[high]) / down.max(), _prior(values))
 
     def residual_both(vector):
         up_values, down_values = _unpack(DRIVE, vector[: len(DRIVE)]), _unpack(DRIVE, vector[len(DRIVE):])
         with np.errstate(all="ignore"):
             whole = (inverter(vin, vout, vdd, up_values, down_values) - current) / scale
             rail = (drive(vin[high], vout[high], **down_values) + current[high]) / down.max()
-        return np.concatenate([whole, rail])
+        return np.concatenate([whole, rail, _prior(up_values, down_values)])
 
-    best_cost, best = np.inf, None
+    # A start whose fit leaves no parameter on a bound is preferred to a closer one that does.
+    best_rank, best = (True, np.inf), None
     for threshold, alpha, knee_voltage in STARTS:
         guess = {"vt": threshold * vdd, "s": 0.04, "alpha": alpha, "vk0": knee_voltage, "vk1": 0.5, "m": 2.0, "lam": 0.05}
         guess_down = dict(guess, k=down.max() / (vdd - guess["vt"]) ** alpha)
@@ -157,14 +175,16 @@ def fit_inverter(vin, vout, current, vdd):
         sinks = drive(vin, vout, **pull_down)
 
         def residual_up(vector):
+            values = _unpack(DRIVE, vector)
             with np.errstate(all="ignore"):
-                return (drive(vdd - vin, vdd - vout, **_unpack(DRIVE, vector)) - sinks - current) / scale
+                return np.append((drive(vdd - vin, vdd - vout, **values) - sinks - current) / scale, _prior(values))
 
         pull_up = _unpack(DRIVE, levenberg_marquardt(residual_up, _pack(DRIVE, guess_up), iterations=400)[0])
         vector, cost = levenberg_marquardt(residual_both, np.concatenate([_pack(DRIVE, pull_up), _pack(DRIVE, pull_down)]),
                                            iterations=400)
-        if cost < best_cost:
-            best_cost, best = cost, vector
+        ended = bool(on_bounds(_unpack(DRIVE, vector[: len(DRIVE)])) or on_bounds(_unpack(DRIVE, vector[len(DRIVE):])))
+        if (ended, cost) < best_rank:
+            best_rank, best = (ended, cost), vector
     if best is None:
         raise MeasurementError("the inverter fit did not converge from any start")
     pull_up, pull_down = _unpack(DRIVE, best[: len(DRIVE)]), _unpack(DRIVE, best[len(DRIVE):])
@@ -187,10 +207,76 @@ def fit_reset(vin, vout, current):
 
     def residual(vector):
         with np.errstate(all="ignore"):
-            return (reset(vin, vout, **_unpack(RESET, vector)) - current) / scale
+            return (reset(vin, vout, **_unpack(RESET, vector, RESET_BOUNDS)) - current) / scale
 
-    best, _ = levenberg_marquardt(residual, _pack(RESET, guess))
-    return _unpack(RESET, best), float(np.max(np.abs(residual(best))))
+    best, _ = levenberg_marquardt(residual, _pack(RESET, guess, RESET_BOUNDS))
+    return _unpack(RESET, best, RESET_BOUNDS), float(np.max(np.abs(residual(best))))
+
+
+def fit_device(vg, vd, current, vsb=None):
+    """Drive parameters of one device from its current over its own gate and drain voltages.
+
+    With vsb given, the gate drive is lowered by body * vsb, for a switch whose source rises off its rail.
+    Returns the parameters and the largest error as a share of the largest current.
+    """
+    vg, vd, current = (np.asarray(x, dtype=float).ravel() for x in (vg, vd, current))
+    names = DRIVE if vsb is None else BODY
+    lift = np.zeros_like(vg) if vsb is None else np.asarray(vsb, dtype=float).ravel()
+    if not (vg.size == vd.size == current.size == lift.size) or vg.size < 2 * len(names):
+        raise MeasurementError("a device fit needs equal columns of at least 18 points")
+    if not np.all(np.isfinite(current)):
+        raise MeasurementError("the device's current table holds a value that is not finite")
+    scale = float(np.max(np.abs(current)))
+    if scale <= 0:
+        raise MeasurementError("the device's current table is all zero")
+    # A device conducts along its drain voltage, so the current's sign must follow vd where it is on.
+    on = (vg - lift > 0.8 * vg.max()) & (np.abs(vd) > 0.2 * np.abs(vd).max())
+    if not np.any(on) or np.mean(np.sign(current[on]) == np.sign(vd[on])) < 0.9:
+        raise MeasurementError("the device's current does not follow its drain voltage; are its columns swapped?")
+
+    # A small share of relative error lets the subthreshold tail set the device's width, which the
+    # absolute error alone leaves to run to a sharp and unphysical onset.
+    def residual(vector):
+        values = _unpack(names, vector)
+        body = values.pop("body", 0.0)
+        with np.errstate(all="ignore"):
+            error = drive(vg - body * lift, vd, **values) - current
+            relative = RELATIVE_WEIGHT * error / (np.abs(current) + RELATIVE_FLOOR * scale)
+            return np.concatenate([error / scale, relative, _prior(values)])
+
+    best_rank, best = (True, np.inf), None
+    for threshold, alpha, knee_voltage in STARTS:
+        guess = {"vt": threshold * vg.max(), "s": 0.04, "alpha": alpha, "vk0": knee_voltage, "vk1": 0.5, "m": 2.0,
+                 "lam": 0.05, "body": 0.2}
+        guess["k"] = scale / (vg.max() - guess["vt"]) ** alpha
+        vector, cost = levenberg_marquardt(residual, _pack(names, guess), iterations=400)
+        rank = (bool(on_bounds(_unpack(names, vector))), cost)
+        if rank < best_rank:
+            best_rank, best = rank, vector
+    if best is None or not np.isfinite(best_rank[1]):
+        raise MeasurementError("the device fit did not converge from any start")
+    return _unpack(names, best), float(np.max(np.abs(residual(best)[: current.size])))
+
+
+def gate(vline, vplate, vgate, vgate_bar, vdd, nmos, pmos):
+    """Current from the line into a plate through one transmission gate, each device on its own source."""
+    low, high = np.minimum(vline, vplate), np.maximum(vline, vplate)
+    n_values, p_values = dict(nmos), dict(pmos)
+    n_body, p_body = n_values.pop("body"), p_values.pop("body")
+    through_n = drive(vgate - low - n_body * low, vline - vplate, **n_values)
+    through_p = drive(high - vgate_bar - p_body * (vdd - high), vline - vplate, **p_values)
+    return through_n + through_p
+
+
+def on_bounds(parameters, bounds=BOUNDS, share=1e-3):
+    """Names of fitted parameters within a share of their range from a bound."""
+    ended = []
+    for name, value in parameters.items():
+        if name in bounds:
+            low, high = bounds[name]
+            if min(value - low, high - value) <= share * (high - low):
+                ended.append(name)
+    return ended
 
 
 # CHARGE OVER A SWING

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -5,27 +6,30 @@ import numpy as np
 
 from . import delay, fit, netlist, spice
 from .post import IMPULSE_FLOOR
-from .waveform import MeasurementError, column, crossings, read_table
+from .waveform import MeasurementError, column, read_table
 
 CODES = range(16)
+BITS = range(4)
 GRID = 24  # DC steps over the supply
-
+BIASES = 13  # bias points of each capacitance sweep
+FREQUENCY = 1e6  # low enough that every plate follows the line through its gate
+# Gate drives of the switch tables, as shares of vdd, so that the gate and source voltages are told apart
+GATE_DRIVES = (1.0, 0.85, 0.7)
 
 # TRIGGER
-# One edge to leave every plate where the gate leaves it, 2 ns high and 2 ns low as at the fastest use,
-# then the measured edge.
+# Two edges 10 ns apart (100 MHz) with 2 ns high; the second is measured, so every plate starts from
+# where the first edge left it.
 PRIME = 0.5e-9
-PERIOD = 4e-9
-STOP = 6e-9
+PERIOD = 10e-9
+STOP = PRIME + PERIOD + 1.5e-9
 MEASURED = PRIME + PERIOD
+WINDOWS = [(0.0, MEASURED - PERIOD / 2), (MEASURED - PERIOD / 2, STOP)]
 
-ELEMENT_BENCH = """\
-vdd vdd 0 {{vdd}}
-vin in 0 0
-vline line 0 0
-vout out 0 0
-xelement in out line 0 0 0 0 vdd 0 kazdel_delay
-"""
+# SUPPLY AND TEMPERATURE COMPARISONS
+# The nominal fit is run beside the transistors at these points, at codes 0 and 15.
+SUPPLIES = (1.08, 1.32)
+TEMPERATURES = (-40, 85)
+ENDS = (0, 15)
 
 CHANNEL_BENCH = """\
 vdd vdd 0 {{vdd}}
@@ -36,10 +40,6 @@ xdut trig out b0 b1 b2 b3 vdd 0 {channel}
 rload out 0 50
 cload out 0 0.3p
 """
-
-# Current probes on the element's input and output, outside it, so that the receiver's and former's
-# wire loads stay with their nets.
-PROBES = ("vprobe_in rx in_element 0", "vprobe_out dly_element dly 0")
 
 
 def ngspice(folder, name, circuit, control):
@@ -71,9 +71,8 @@ def rewired(channel, name, element=None, ports=None, around=()):
     return "\n".join(out) + "\n"
 
 
-def probe_channel(channel):
-    """A 0 V source on each side of the delay element, as subcircuit probe_channel."""
-    return rewired(channel, "probe_channel", ports=["in_element", "dly_element"], around=PROBES)
+def element_channel(channel):
+    return rewired(channel, "element_channel")
 
 
 def model_channel(channel, name="model_channel"):
@@ -83,7 +82,7 @@ def model_channel(channel, name="model_channel"):
 
 def code_sources(code, vdd):
     lines = []
-    for bit in range(4):
+    for bit in BITS:
         level = vdd if code >> bit & 1 else 0.0
         lines += [f"vb{bit} b{bit}_src 0 {level:g}", f"rb{bit} b{bit}_src b{bit} 1k"]
     return "\n".join(lines)
@@ -95,7 +94,26 @@ def channel_circuit(header, cells, channel, name, code, vdd, extra=""):
     return f".include {header}\n{cells}\n{extra}\n{channel}\n.include {sources}\n{bench}"
 
 
+def plate_node(cells):
+    """b0's plate: its slice is the only one on its bit, so the net keeps a name through extraction."""
+    return "xs0_plate" if re.search(r"\bxs0_plate\b", cells) else "xs0.plate"
+
+
 # DC TABLES
+ELEMENT = """\
+vdd vdd 0 {vdd:.6g}
+vin in 0 0
+vout out 0 0
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
+vplate xelement.{plate} 0 {vdd:.6g}
+vbn0 xelement.bn0 0 {vdd:.6g}
+xelement in out line b0 b1 b2 b3 vdd 0 kazdel_delay
+"""
+
+
 def read_sweep(path):
     """The current column of a nested DC sweep, whose scale restarts with each outer step."""
     try:
@@ -115,112 +133,200 @@ def read_sweep(path):
 
 
 def tables(folder, header, cells, vdd):
-    """INV1's current into the line over (in, line), INV2's into out over (line, out) with in high, and
-    the same with the line high over (in, out), which holds the reset."""
+    """DC currents of the element's devices, each table [outer sweep, inner sweep] over 0 to vdd.
+
+    inv1: INV1 into the line over (in, line). inv2: INV2 into out over (line, out) with in high. reset:
+    into out over (in, out) with the line high. gate_N: b0's gate from the line into its plate over
+    (line, plate), with b0 at vdd and bn0 at GATE_DRIVES[N] of vdd below it. nmos_N: the same with bn0 at vdd,
+    so the gate's PMOS is off, and b0 at GATE_DRIVES[N] of vdd. keeper: from vdd into b0's plate over
+    (b0, plate), with the line following the plate so that the gate carries nothing.
+    """
     step = vdd / GRID
-    circuit = f".include {header}\n{cells}\n" + ELEMENT_BENCH.format()
-    control = [f"dc vline 0 {vdd:.6g} {step:.6g} vin 0 {vdd:.6g} {step:.6g}", *write_control(["i(vline)"], "inv1.txt"),
+    plate = plate_node(cells)
+    sweep = f"0 {vdd:.6g} {step:.6g}"
+    circuit = f".include {header}\n{cells}\n" + ELEMENT.format(vdd=vdd, plate=plate) + f"vline line 0 {vdd:.6g}\n"
+    control = [f"dc vline {sweep} vin {sweep}", *write_control(["i(vline)"], "inv1.txt"),
                f"alter vin dc = {vdd:.6g}",
-               f"dc vout 0 {vdd:.6g} {step:.6g} vline 0 {vdd:.6g} {step:.6g}", *write_control(["i(vout)"], "inv2.txt"),
+               f"dc vout {sweep} vline {sweep}", *write_control(["i(vout)"], "inv2.txt"),
                f"alter vline dc = {vdd:.6g}",
-               f"dc vout 0 {vdd:.6g} {step:.6g} vin 0 {vdd:.6g} {step:.6g}", *write_control(["i(vout)"], "reset.txt")]
+               f"dc vout {sweep} vin {sweep}", *write_control(["i(vout)"], "reset.txt"),
+               f"alter vb0 dc = {vdd:.6g}"]
+    for index, share in enumerate(GATE_DRIVES):
+        control += [f"alter vbn0 dc = {(1 - share) * vdd:.6g}",
+                    f"dc vplate {sweep} vline {sweep}", *write_control(["i(vplate)"], f"gate_{index}.txt")]
+    control.append(f"alter vbn0 dc = {vdd:.6g}")
+    for index, share in enumerate(GATE_DRIVES):
+        control += [f"alter vb0 dc = {share * vdd:.6g}",
+                    f"dc vplate {sweep} vline {sweep}", *write_control(["i(vplate)"], f"nmos_{index}.txt")]
     ngspice(folder, "tables", circuit, "\n".join(control))
+
+    circuit = (f".include {header}\n{cells}\n" + ELEMENT.format(vdd=vdd, plate=plate)
+               + f"eline line 0 xelement.{plate} 0 1\n")
+    control = [f"dc vplate {sweep} vb0 {sweep}", *write_control(["i(vplate)"], "keeper.txt")]
+    ngspice(folder, "keeper", circuit, "\n".join(control))
+
     axis = np.linspace(0, vdd, GRID + 1)
     found = {}
-    for name in ("inv1", "inv2", "reset"):
+    names = ["inv1", "inv2", "reset", "keeper"] + [f"{kind}_{index}" for kind in ("gate", "nmos") for index in range(len(GATE_DRIVES))]
+    for name in names:
         values = read_sweep(folder / f"{name}.txt")
         if values.size != axis.size ** 2:
             raise MeasurementError(f"{name}.txt holds {values.size} points, not {axis.size ** 2}")
-        found[name] = values.reshape(axis.size, axis.size)  # [outer sweep, inner sweep]
+        found[name] = values.reshape(axis.size, axis.size)
     return axis, found
 
 
-# ONE CODE AS TRANSISTORS
-PROBE_NETS = ["trig_src", "xdut.in_element", "xdut.line", "xdut.dly_element", "out"]
-PROBE_CURRENTS = ["v.xdut.vprobe_in#branch", "v.xdut.vprobe_out#branch"]
+# CAPACITANCES AT FIXED BIAS
+# Small-signal charge at DC bias points, one source driven at a time, every other node held.
+AC_ELEMENT = """\
+vdd vdd 0 {vdd:.6g}
+vin in 0 dc {vdd:.6g} ac 0
+vline line 0 dc {vdd:.6g} ac 0
+vout out 0 dc 0 ac 0
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
+xelement in out line b0 b1 b2 b3 vdd 0 kazdel_delay
+"""
+SWEEPS = {
+    # name: driven source, its partners, bias of the others
+    "line": ("vline", ("vin", "vout"), {"vin": 1.0, "vout": 0.0}),
+    "input": ("vin", ("vline", "vout"), {"vline": 1.0, "vout": 0.0}),
+    "output": ("vout", ("vline", "vin"), {"vin": 1.0, "vline": 0.45}),
+}
 
 
-def simulate_code(folder, header, cells, channel, code, vdd, plate):
-    name = f"element_{code:02d}"
-    nets = PROBE_NETS + ([plate] if plate else [])
-    vectors = [f"v({net})" for net in nets] + PROBE_CURRENTS
-    control = [f"save {' '.join(nets)} {' '.join(PROBE_CURRENTS)}", f"tran 1p {STOP:g} 0 2p", *write_control(vectors, f"{name}.txt")]
-    ngspice(folder, name, channel_circuit(header, cells, channel, "probe_channel", code, vdd), "\n".join(control))
-    return read_table(folder / f"{name}.txt")
+def capacitance_sweeps(folder, header, cells, vdd):
+    """Capacitance of each node and its coupling to the others, in F, over its bias from 0 to vdd.
+
+    The line is swept at code 0 and with each bit alone on; its plates follow it through their gates.
+    """
+    biases = np.linspace(0, vdd, BIASES)
+    control = ["set wr_singlescale", "set wr_vecnames", "set numdgt=12", "set appendwrite"]
+    runs = [(name, 0) for name in SWEEPS] + [("line", 1 << bit) for bit in BITS]
+    for name, code in runs:
+        driven, partners, held = SWEEPS[name]
+        control += [f"alter vb{bit} dc = {vdd if code >> bit & 1 else 0:.6g}" for bit in BITS]
+        control += [f"alter {source} dc = {share * vdd:.6g}" for source, share in held.items()]
+        control += [f"alter {source} acmag = 0" for source in ("vin", "vline", "vout")]
+        control.append(f"alter {driven} acmag = 1")
+        for bias in biases:
+            control += [f"alter {driven} dc = {bias:.6g}", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                        f"wrdata {name}_{code:02d}.txt i({driven}) {' '.join(f'i({p})' for p in partners)}"]
+    # The points are appended, so a file left by an earlier run must go first.
+    for name, code in runs:
+        (folder / f"{name}_{code:02d}.txt").unlink(missing_ok=True)
+    circuit = f".include {header}\n{cells}\n" + AC_ELEMENT.format(vdd=vdd)
+    ngspice(folder, "capacitances", circuit, "\n".join(control))
+
+    found = {}
+    for name, code in runs:
+        rows = read_ac(folder / f"{name}_{code:02d}.txt", 1 + len(SWEEPS[name][1]))
+        if rows.shape[0] != BIASES:
+            raise MeasurementError(f"{name}_{code:02d}.txt holds {rows.shape[0]} bias points, not {BIASES}")
+        omega = 2 * np.pi * FREQUENCY
+        # Current into the driven node is -i(source); a coupling pushes +i(partner) into its partner.
+        found[name, code] = {"own": -rows[:, 0] / omega,
+                             **{partner: rows[:, 1 + index] / omega for index, partner in enumerate(SWEEPS[name][1])}}
+    return biases, found
 
 
-def plate_of(code, plate):
-    """b0's plate is probed at code 15 alone, where every slice is on."""
-    return plate if code == 15 else None
-
-
-def measure(waves, vdd, axis, table, plate):
-    return {code: analyse_code(waves[code], code, vdd, axis, table, plate_of(code, plate)) for code in CODES}
-
-
-def analyse_code(wave, code, vdd, axis, table, plate):
-    """Delay of the measured edge, and the line, input and output capacitances along it."""
-    currents = PROBE_CURRENTS
-    time = column(wave, "time")
-    source, vin, line, vout = (column(wave, f"v({net})") for net in PROBE_NETS[:4])
-    after = time > MEASURED - PERIOD / 2
-
-    def edge(value, level, what):
-        found = crossings(time[after], value[after], level, rising=True)
-        if found.size == 0:
-            raise MeasurementError(f"code {code}: {what} never rises through {level:.3f} V on the measured edge")
-        return found[0]
-
-    start = edge(vin, 0.05 * vdd, "in")
-    input_top = edge(vin, 0.95 * vdd, "in")
-    cross = edge(vout, vdd / 2, "dly")
-
-    # Charge that INV1 takes from the line, from its DC current along the transient's own path
-    into_line = fit.bilinear(axis, axis, table["inv1"], line, vin)
-    line_capacitance = fit.charge_capacitance(time, into_line, line, start, cross)
-
-    # INV2's current less what the former takes, with the reset's share as it turns off
-    reset_share = fit.bilinear(axis, axis, table["reset"], vout, vin) - fit.bilinear(axis, axis, table["reset"], vout, np.full_like(vin, vdd))
-    into_out = fit.bilinear(axis, axis, table["inv2"], vout, line) + reset_share - column(wave, currents[1])
-    output_capacitance = fit.charge_capacitance(time, into_out, vout, start, cross)
-    input_capacitance = fit.charge_capacitance(time, column(wave, currents[0]), vin, start, input_top)
-
-    delays, counts = delay.code_delays(time, source, column(wave, "v(out)"), [(MEASURED - PERIOD / 2, STOP)], vdd, IMPULSE_FLOOR * vdd)
-    if counts[0] != 1:
-        raise MeasurementError(f"code {code}: the measured edge gives {counts[0]} impulses, not one")
-    result = {"delay": delays[0], "line": line_capacitance, "input": input_capacitance, "output": output_capacitance,
-              "crossing": float(np.interp(cross, time, line))}
-    if plate:
-        result["plate_gap"] = float(np.interp(cross, time, column(wave, f"v({plate})")) - result["crossing"])
-    return result
+def read_ac(path, currents):
+    """Imaginary parts of each AC point's currents, from a wrdata file appended once per point."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    rows = []
+    for line in lines:
+        words = line.split()
+        if not words or words[0] == "frequency":
+            continue
+        if len(words) != 1 + 2 * currents:
+            raise MeasurementError(f"{path}: a line of {len(words)} columns, not {1 + 2 * currents}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError as error:
+            raise MeasurementError(f"{path} has a line that is not numbers: {error}") from error
+        rows.append(values[2::2])
+    if not rows:
+        raise MeasurementError(f"{path} holds no AC point")
+    rows = np.array(rows)
+    if not np.all(np.isfinite(rows)):
+        raise MeasurementError(f"{path} holds a value that is not finite")
+    return rows
 
 
 # FITS
-def fit_model(axis, table, measured, vdd):
-    vin, vline = np.meshgrid(axis, axis, indexing="ij")
-    stage_one = fit.fit_inverter(vin, vline, table["inv1"], vdd)
-    vline_outer, vout = np.meshgrid(axis, axis, indexing="ij")
-    stage_two = fit.fit_inverter(vline_outer, vout, table["inv2"], vdd)
-    reset_in, reset_out = np.meshgrid(axis, axis, indexing="ij")
-    sunk = -(table["reset"] - table["reset"][-1])
-    reset, reset_error = fit.fit_reset(reset_in, reset_out, sunk)
+def fit_model(axis, table, biases, capacitance, vdd):
+    """Model parameters from the DC tables and the capacitance sweeps, and each fit's largest error."""
+    outer, inner = np.meshgrid(axis, axis, indexing="ij")
+    parameters, errors = {}, {}
 
-    codes = np.array(sorted(measured))
-    lines = np.array([measured[code]["line"] for code in codes])
-    if np.any(lines <= 0):
-        raise MeasurementError("a code's line capacitance is not positive")
-    # The plates lag less behind a slower line, so the unit grows with the code, and a square term
-    # carries that bow.
-    square, unit, base = np.polyfit(codes, lines, 2)
-    parameters = {"c0": base, "cu": unit, "cq": square,
-                  "cin": float(np.mean([measured[code]["input"] for code in codes])),
-                  "cout": float(np.mean([measured[code]["output"] for code in codes]))}
-    for prefix, values in (("p1", stage_one[0]), ("n1", stage_one[1]), ("p2", stage_two[0]), ("n2", stage_two[1])):
-        parameters.update({f"{prefix}_{name}": value for name, value in values.items()})
-    parameters.update({f"r_{name}": value for name, value in reset.items()})
-    errors = {"stage_one": stage_one[2], "stage_two": stage_two[2], "reset": reset_error,
-              "line": float(np.max(np.abs(base + unit * codes + square * codes ** 2 - lines)) / unit)}
+    pull_up, pull_down, errors["stage_one"] = fit.fit_inverter(outer, inner, table["inv1"], vdd)
+    parameters.update(prefixed("p1", pull_up), **prefixed("n1", pull_down))
+    pull_up, pull_down, errors["stage_two"] = fit.fit_inverter(outer, inner, table["inv2"], vdd)
+    parameters.update(prefixed("p2", pull_up), **prefixed("n2", pull_down))
+    reset, errors["reset"] = fit.fit_reset(outer, inner, -(table["reset"] - table["reset"][-1]))
+    parameters.update(prefixed("r", reset))
+
+    # Gate: tables over (line, plate), current from the line into the plate
+    line, plate = outer, inner
+    low, high = np.minimum(line, plate), np.maximum(line, plate)
+    drives = [share * vdd for share in GATE_DRIVES]
+    nmos, errors["gate_nmos"] = fit.fit_device(np.concatenate([drive - low for drive in drives]), np.concatenate([line - plate] * len(drives)),
+                                               np.concatenate([table[f"nmos_{index}"] for index in range(len(drives))]),
+                                               vsb=np.concatenate([low] * len(drives)))
+    # The PMOS alone: the whole gate less its NMOS at full drive
+    pmos, errors["gate_pmos"] = fit.fit_device(np.concatenate([high - (vdd - drive) for drive in drives]),
+                                               np.concatenate([line - plate] * len(drives)),
+                                               np.concatenate([table[f"gate_{index}"] - table["nmos_0"] for index in range(len(drives))]),
+                                               vsb=np.concatenate([vdd - high] * len(drives)))
+    parameters.update(prefixed("gn", nmos), **prefixed("gp", pmos))
+    both = fit.gate(line, plate, vdd, 0.0, vdd, nmos, pmos)
+    errors["gate"] = float(np.max(np.abs(both - table["gate_0"])) / np.max(np.abs(table["gate_0"])))
+
+    # Keeper: table over (b0, plate), current from vdd into the plate
+    gate_voltage, plate = outer, inner
+    keeper, errors["keeper"] = fit.fit_device(vdd - gate_voltage, vdd - plate, table["keeper"])
+    parameters.update(prefixed("kp", keeper))
+
+    parameters.update(capacitances(biases, capacitance, vdd))
     return parameters, errors
+
+
+def prefixed(prefix, values):
+    return {f"{prefix}_{name}": value for name, value in values.items()}
+
+
+def capacitances(biases, found, vdd):
+    """Node and coupling capacitances, each the mean over its sweep, and the line's as a square in its voltage."""
+    line, coupling_in, coupling_out = (found["line", 0][key] for key in ("own", "vin", "vout"))
+    input_own, input_line = found["input", 0]["own"], found["input", 0]["vline"]
+    output_own, output_line = found["output", 0]["own"], found["output", 0]["vline"]
+    values = {"cil": float(np.mean(input_line)), "clo": float(np.mean(output_line))}
+    values["cin"] = float(np.mean(input_own)) - values["cil"]
+    values["cout"] = float(np.mean(output_own)) - values["clo"]
+    square, slope, base = np.polyfit(biases, line - values["cil"] - values["clo"], 2)
+    values.update(cl0=float(base), cl1=float(slope), cl2=float(square))
+    for bit in BITS:
+        plate = found["line", 1 << bit]["own"] - line
+        values[f"cp{bit}"] = float(np.mean(plate))
+    for name, value in values.items():
+        if not value > 0 and name not in ("cl1", "cl2"):
+            raise MeasurementError(f"the fitted capacitance {name} is {value:g} F, not positive")
+    return values
+
+
+def bound_failures(parameters):
+    """Fitted drive parameters that ended on a bound, as 'name = value'."""
+    ended = []
+    for prefix in ("p1", "n1", "p2", "n2", "gn", "gp", "kp", "r"):
+        values = {name[len(prefix) + 1:]: value for name, value in parameters.items() if name.startswith(prefix + "_")}
+        bounds = fit.RESET_BOUNDS if prefix == "r" else fit.BOUNDS
+        ended += [f"{prefix}_{name} = {values[name]:.4g}" for name in fit.on_bounds(values, bounds)]
+    return ended
 
 
 def model_text(parameters):
@@ -231,29 +337,50 @@ def model_text(parameters):
             ".ends kazdel_delay_model\n")
 
 
-# ONE CODE AS THE MODEL
-def simulate_model(folder, header, cells, channel, code, vdd):
-    name = f"model_{code:02d}"
-    vectors = ["v(trig_src)", "v(out)", "v(xdut.line)", "v(xdut.dly)"]
-    control = ["save trig_src out xdut.line xdut.dly", f"tran 1p {STOP:g} 0 2p", *write_control(vectors, f"{name}.txt")]
-    extra = f".include {folder / 'model.spice'}"
-    ngspice(folder, name, channel_circuit(header, cells, channel, "model_channel", code, vdd, extra), "\n".join(control))
+def characterise(folder, header, cells, vdd):
+    axis, table = tables(folder, header, cells, vdd)
+    biases, capacitance = capacitance_sweeps(folder, header, cells, vdd)
+    parameters, errors = fit_model(axis, table, biases, capacitance, vdd)
+    ended = bound_failures(parameters)
+    if ended:
+        raise MeasurementError(f"fitted parameters ended on a bound: {', '.join(ended)}")
+    (folder / "model.spice").write_text(model_text(parameters))
+    return parameters, errors
+
+
+# RUNS
+def simulate(folder, name, circuit):
+    vectors = ["v(trig_src)", "v(out)", "v(xdut.line)"]
+    control = ["save trig_src out xdut.line", f"tran 1p {STOP:g} 0 2p", *write_control(vectors, f"{name}.txt")]
+    ngspice(folder, name, circuit, "\n".join(control))
     return read_table(folder / f"{name}.txt")
 
 
-def model_delay(wave, code, vdd):
-    """The model's delay on the measured edge, after it has fired on the priming edge as the element does."""
-    # The model must rest where the element does, or its first edge is not the element's.
-    line, dly = column(wave, "v(xdut.line)")[0], column(wave, "v(xdut.dly)")[0]
-    if abs(line - vdd) > 0.01 * vdd or abs(dly) > 0.01 * vdd:
-        raise MeasurementError(f"model at code {code} rests with the line at {line:.3f} V and dly at {dly:.3f} V")
-
-    windows = [(0.0, MEASURED - PERIOD / 2), (MEASURED - PERIOD / 2, STOP)]
+def edge_delay(wave, code, vdd, what):
+    """The delay of the second edge, after checking one impulse on each edge and a rest at vdd."""
+    line = column(wave, "v(xdut.line)")[0]
+    if abs(line - vdd) > 0.01 * vdd:
+        raise MeasurementError(f"{what} at code {code} rests with the line at {line:.3f} V, not vdd")
     delays, counts = delay.code_delays(column(wave, "time"), column(wave, "v(trig_src)"), column(wave, "v(out)"),
-                                       windows, vdd, IMPULSE_FLOOR * vdd)
+                                       WINDOWS, vdd, IMPULSE_FLOOR * vdd)
     if list(counts) != [1, 1]:
-        raise MeasurementError(f"model at code {code}: the two edges give {list(counts)} impulses, not one each")
-    return delays[1]
+        raise MeasurementError(f"{what} at code {code}: the two edges give {list(counts)} impulses, not one each")
+    return float(delays[1])
+
+
+def run_codes(folder, header, cells, channel, vdd, codes, suffix=""):
+    """Delays of the element and of the model at each code, as two dicts."""
+    element, model = element_channel(channel), model_channel(channel)
+    extra = f".include {folder / 'model.spice'}"
+    measured, modelled = {}, {}
+    for code in codes:
+        name = f"element_{code:02d}{suffix}"
+        circuit = channel_circuit(header, cells, element, "element_channel", code, vdd)
+        measured[code] = edge_delay(simulate(folder, name, circuit), code, vdd, "element")
+        name = f"model_{code:02d}{suffix}"
+        circuit = channel_circuit(header, cells, model, "model_channel", code, vdd, extra)
+        modelled[code] = edge_delay(simulate(folder, name, circuit), code, vdd, "model")
+    return measured, modelled
 
 
 # FIGURES
@@ -264,51 +391,101 @@ def full_scale_error(model, transistor):
     return abs(model - transistor) / transistor
 
 
+def code_error(measured, modelled):
+    """Largest per-code delay difference, model less transistors, in s, with its sign."""
+    differences = np.array([modelled[code] - measured[code] for code in sorted(measured)])
+    return float(differences[np.argmax(np.abs(differences))])
+
+
 def report(measured, modelled, parameters, errors):
-    """Printed figures of the bench, from each code's measurement and model delay and the fit."""
-    transistor = delay.full_scale([measured[code]["delay"] for code in CODES])
-    model = delay.full_scale([modelled[code] for code in CODES])
+    """Printed figures of the corner bench, from each code's delays and the fit."""
+    transistor_delays = [measured[code] for code in CODES]
+    model_delays = [modelled[code] for code in CODES]
+    transistor = delay.full_scale(transistor_delays)
+    model = delay.full_scale(model_delays)
     lines = []
     for code in CODES:
-        lines.append(f"delay_code_{code:02d}_ps = {measured[code]['delay'] * 1e12:.2f}")
+        lines.append(f"delay_code_{code:02d}_ps = {measured[code] * 1e12:.2f}")
         lines.append(f"model_delay_code_{code:02d}_ps = {modelled[code] * 1e12:.2f}")
+    lines += [f"{name}_ff = {parameters[name] * 1e15:.2f}" for name in ("cin", "cil", "cl0", "clo", "cout")]
+    lines += [f"plate_{bit}_ff = {parameters[f'cp{bit}'] * 1e15:.2f}" for bit in BITS]
+    lines += [f"{name}_fit_error_pct = {value * 100:.2f}" for name, value in errors.items()]
+    transistor_dnl, model_dnl = delay.dnl(transistor_delays), delay.dnl(model_delays)
     return lines + [
-        f"line_c0_ff = {parameters['c0'] * 1e15:.2f}",
-        f"line_cu_ff = {parameters['cu'] * 1e15:.3f}",
-        f"line_cq_ff = {parameters['cq'] * 1e15:.4f}",
-        f"line_unit_ff = {(parameters['cu'] + 15 * parameters['cq']) * 1e15:.3f}",
-        f"line_fit_error_lsb = {errors['line']:.3f}",
-        f"input_c_ff = {parameters['cin'] * 1e15:.2f}",
-        f"output_c_ff = {parameters['cout'] * 1e15:.2f}",
-        f"stage_one_fit_error_pct = {errors['stage_one'] * 100:.2f}",
-        f"stage_two_fit_error_pct = {errors['stage_two'] * 100:.2f}",
-        f"reset_fit_error_pct = {errors['reset'] * 100:.2f}",
-        f"line_crossing_v = {measured[15]['crossing']:.4f}",
-        f"plate_gap_v = {measured[15]['plate_gap']:.4f}",
         f"transistor_full_scale_ps = {transistor * 1e12:.2f}",
         f"full_scale_ps = {model * 1e12:.2f}",
-        f"model_dnl_lsb = {delay.dnl([modelled[code] for code in CODES]):.4f}",
+        f"transistor_dnl_lsb = {transistor_dnl:.4f}",
+        f"model_dnl_lsb = {model_dnl:.4f}",
+        f"dnl_difference_lsb = {abs(model_dnl - transistor_dnl):.4f}",
+        f"code_error_ps = {code_error(measured, modelled) * 1e12:.2f}",
         f"full_scale_error_pct = {full_scale_error(model, transistor) * 100:.2f}",
     ]
+
+
+def condition_header(header, folder, name, vdd=None, temperature=None):
+    """A copy of the corner's header at another supply or temperature."""
+    text = Path(header).read_text()
+    if vdd is not None:
+        text, found = re.subn(r"^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:g}", text, flags=re.M | re.I)
+        if found != 1:
+            raise MeasurementError(f"the header sets vdd {found} times, not once")
+    if temperature is not None:
+        text, found = re.subn(r"^\.temp\s+\S+", f".temp {temperature:g}", text, flags=re.M | re.I)
+        if found != 1:
+            raise MeasurementError(f"the header sets the temperature {found} times, not once")
+    path = folder / f"header_{name}.spice"
+    path.write_text(text)
+    return path
+
+
+def condition_report(results, vdd):
+    """Figures of the nominal fit beside the transistors at each supply and temperature."""
+    lines, full_scale = [], {}
+    for name, (measured, modelled) in results.items():
+        transistor = measured[15] - measured[0]
+        model = modelled[15] - modelled[0]
+        full_scale[name] = transistor, model
+        lines += [f"transistor_full_scale_{name}_ps = {transistor * 1e12:.2f}",
+                  f"full_scale_{name}_ps = {model * 1e12:.2f}",
+                  f"code_error_{name}_ps = {code_error(measured, modelled) * 1e12:.2f}",
+                  f"full_scale_error_{name}_pct = {full_scale_error(model, transistor) * 100:.2f}"]
+    low, high = (supply_name(supply) for supply in SUPPLIES)
+    span = (SUPPLIES[1] - SUPPLIES[0]) * 1e3
+    for index, view in enumerate(("transistor", "model")):
+        slope = (full_scale[high][index] - full_scale[low][index]) / span
+        lines.append(f"{view}_supply_slope_ps_per_mv = {slope * 1e12:.4f}")
+    return lines
+
+
+def supply_name(vdd):
+    return f"{vdd:.2f}".replace(".", "v")
+
+
+def temperature_name(temperature):
+    return f"{'m' if temperature < 0 else ''}{abs(temperature):g}c"
 
 
 def main():
     bench = spice.command()
     folder, header, vdd, cells, channel = bench.folder, bench.header, bench.vdd, bench.cells, bench.channel
+    parameters, errors = characterise(folder, header, cells, vdd)
 
-    # b0's slice is the only one on its bit, so its plate keeps a name through extraction.
-    plate = "xdut.xdelay.xs0_plate" if "xs0_plate" in cells else "xdut.xdelay.xs0.plate"
+    if sys.argv[1:] == ["conditions"]:
+        results = {}
+        for supply in SUPPLIES:
+            name = supply_name(supply)
+            moved = condition_header(header, folder, name, vdd=supply)
+            results[name] = run_codes(folder, moved, cells, channel, supply, ENDS, f"_{name}")
+        for temperature in TEMPERATURES:
+            name = temperature_name(temperature)
+            moved = condition_header(header, folder, name, temperature=temperature)
+            results[name] = run_codes(folder, moved, cells, channel, vdd, ENDS, f"_{name}")
+        print("\n".join(condition_report(results, vdd)))
+        return
+    if sys.argv[1:]:
+        raise MeasurementError(f"unknown arguments {sys.argv[1:]}; give none, or 'conditions'")
 
-    axis, table = tables(folder, header, cells, vdd)
-    probed = probe_channel(channel)
-    waves = {code: simulate_code(folder, header, cells, probed, code, vdd, plate_of(code, plate)) for code in CODES}
-    measured = measure(waves, vdd, axis, table, plate)
-    parameters, errors = fit_model(axis, table, measured, vdd)
-    (folder / "model.spice").write_text(model_text(parameters))
-
-    swapped = model_channel(channel)
-    modelled = {code: model_delay(simulate_model(folder, header, cells, swapped, code, vdd), code, vdd) for code in CODES}
-
+    measured, modelled = run_codes(folder, header, cells, channel, vdd, CODES)
     print("\n".join(report(measured, modelled, parameters, errors)))
 
 

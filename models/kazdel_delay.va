@@ -1,12 +1,13 @@
-// KAZDEL delay element: line stage and INV2 as drive currents into their capacitances.
+// KAZDEL delay element: INV1 into the line and its plates, INV2 into out.
 `include "constants.vams"
 `include "disciplines.vams"
 
 module kazdel_delay_va(in, out, line, b0, b1, b2, b3, vdd, vss);
   inout in, out, line, b0, b1, b2, b3, vdd, vss;
   electrical in, out, line, b0, b1, b2, b3, vdd, vss;
+  electrical plate0, plate1, plate2, plate3;
 
-  // INV1 pull-up and pull-down
+  // INV1 pull-up and pull-down, each with its resistor
   parameter real p1_vt = 0.4, p1_s = 0.05, p1_k = 4m, p1_alpha = 1.4, p1_vk0 = 0.1, p1_vk1 = 0.3, p1_m = 3, p1_lam = 0.1;
   parameter real n1_vt = 0.4, n1_s = 0.05, n1_k = 4m, n1_alpha = 1.3, n1_vk0 = 0.02, n1_vk1 = 0.5, n1_m = 5, n1_lam = 0.1;
 
@@ -17,13 +18,19 @@ module kazdel_delay_va(in, out, line, b0, b1, b2, b3, vdd, vss);
   // dly reset, on while in is low
   parameter real r_k = 0.4m, r_vt = 0.5, r_s = 0.02, r_vk = 0.2, r_m = 2;
 
-  // line, input and output capacitance; the line's per code, with a square term for the plates' lag
-  parameter real c0 = 200f, cu = 30f, cq = 0, cin = 150f, cout = 30f;
+  // One slice's transmission gate, each device with its body effect, and its keeper
+  parameter real gn_vt = 0.4, gn_s = 0.05, gn_k = 0.5m, gn_alpha = 1.3, gn_vk0 = 0.05, gn_vk1 = 0.5, gn_m = 2, gn_lam = 0.1, gn_body = 0.2;
+  parameter real gp_vt = 0.4, gp_s = 0.05, gp_k = 0.3m, gp_alpha = 1.3, gp_vk0 = 0.05, gp_vk1 = 0.5, gp_m = 2, gp_lam = 0.1, gp_body = 0.2;
+  parameter real kp_vt = 0.4, kp_s = 0.05, kp_k = 0.1m, kp_alpha = 1.3, kp_vk0 = 0.05, kp_vk1 = 0.5, kp_m = 2, kp_lam = 0.1;
 
-  // Code pins read as a smooth step about mid-supply, over this width
+  // Capacitances: the line's own as a square in its voltage, couplings to in and out, and each bit's plates
+  parameter real cl0 = 500f, cl1 = 0, cl2 = 0, cil = 50f, clo = 20f, cin = 150f, cout = 30f;
+  parameter real cp0 = 121f, cp1 = 242f, cp2 = 484f, cp3 = 968f;
+
+  // The complement of a code pin is a smooth step about mid-supply, over this width
   parameter real bit_width = 20m;
 
-  real vsup, vi, vl, vo, count, cline;
+  real vsup, vi, vl, vo;
   real i_p1, i_n1, i_p2, i_n2, i_reset;
 
   analog function real softplus;
@@ -57,11 +64,36 @@ module kazdel_delay_va(in, out, line, b0, b1, b2, b3, vdd, vss);
     end
   endfunction
 
-  analog function real bit;
-    input v, threshold, width;
-    real v, threshold, width;
+  analog function real complement;
+    input v, vsup, width;
+    real v, vsup, width;
     begin
-      bit = 0.5 * (1 + tanh((v - threshold) / width));
+      complement = vsup * 0.5 * (1 - tanh((v - vsup / 2) / width));
+    end
+  endfunction
+
+  // Line into one plate through one gate, each device referred to its own source
+  analog function real gate;
+    input vl, vp, vg, vgb, vsup;
+    input gn_vt, gn_s, gn_k, gn_alpha, gn_vk0, gn_vk1, gn_m, gn_lam, gn_body;
+    input gp_vt, gp_s, gp_k, gp_alpha, gp_vk0, gp_vk1, gp_m, gp_lam, gp_body;
+    real vl, vp, vg, vgb, vsup;
+    real gn_vt, gn_s, gn_k, gn_alpha, gn_vk0, gn_vk1, gn_m, gn_lam, gn_body;
+    real gp_vt, gp_s, gp_k, gp_alpha, gp_vk0, gp_vk1, gp_m, gp_lam, gp_body;
+    real low, high;
+    begin
+      low = min(vl, vp);
+      high = max(vl, vp);
+      gate = drive(vg - low - gn_body * low, vl - vp, gn_vt, gn_s, gn_k, gn_alpha, gn_vk0, gn_vk1, gn_m, gn_lam)
+           + drive(high - vgb - gp_body * (vsup - high), vl - vp, gp_vt, gp_s, gp_k, gp_alpha, gp_vk0, gp_vk1, gp_m, gp_lam);
+    end
+  endfunction
+
+  analog function real keeper;
+    input vp, vg, vsup, kp_vt, kp_s, kp_k, kp_alpha, kp_vk0, kp_vk1, kp_m, kp_lam;
+    real vp, vg, vsup, kp_vt, kp_s, kp_k, kp_alpha, kp_vk0, kp_vk1, kp_m, kp_lam;
+    begin
+      keeper = drive(vsup - vg, vsup - vp, kp_vt, kp_s, kp_k, kp_alpha, kp_vk0, kp_vk1, kp_m, kp_lam);
     end
   endfunction
 
@@ -71,20 +103,37 @@ module kazdel_delay_va(in, out, line, b0, b1, b2, b3, vdd, vss);
     vl = V(line, vss);
     vo = V(out, vss);
 
-    // CODE
-    count = bit(V(b0, vss), vsup / 2, bit_width) + 2 * bit(V(b1, vss), vsup / 2, bit_width)
-          + 4 * bit(V(b2, vss), vsup / 2, bit_width) + 8 * bit(V(b3, vss), vsup / 2, bit_width);
-    cline = c0 + count * cu + count * count * cq;
-
     // STAGE ONE
     i_p1 = drive(vsup - vi, vsup - vl, p1_vt, p1_s, p1_k, p1_alpha, p1_vk0, p1_vk1, p1_m, p1_lam);
     i_n1 = drive(vi, vl, n1_vt, n1_s, n1_k, n1_alpha, n1_vk0, n1_vk1, n1_m, n1_lam);
     I(vdd, line) <+ i_p1;
     I(line, vss) <+ i_n1;
+    I(line, vss) <+ ddt(cl0 * vl + cl1 * vl * vl / 2 + cl2 * vl * vl * vl / 3);
+    I(in, line) <+ ddt(cil * V(in, line));
+    I(in, vss) <+ ddt(cin * vi);
 
-    // The bank's charge is counted from vdd, where an idle plate rests, so a code change at rest moves none.
-    I(line, vdd) <+ ddt(cline * V(line, vdd));
-    I(in, vss) <+ ddt(cin * V(in, vss));
+    // BANK
+    // Bit k has 2^k slices in parallel, each a gate from the line to the plate and a keeper from vdd.
+    I(line, plate0) <+ gate(vl, V(plate0, vss), V(b0, vss), complement(V(b0, vss), vsup, bit_width), vsup,
+                            gn_vt, gn_s, gn_k, gn_alpha, gn_vk0, gn_vk1, gn_m, gn_lam, gn_body,
+                            gp_vt, gp_s, gp_k, gp_alpha, gp_vk0, gp_vk1, gp_m, gp_lam, gp_body);
+    I(line, plate1) <+ 2 * gate(vl, V(plate1, vss), V(b1, vss), complement(V(b1, vss), vsup, bit_width), vsup,
+                                gn_vt, gn_s, gn_k, gn_alpha, gn_vk0, gn_vk1, gn_m, gn_lam, gn_body,
+                                gp_vt, gp_s, gp_k, gp_alpha, gp_vk0, gp_vk1, gp_m, gp_lam, gp_body);
+    I(line, plate2) <+ 4 * gate(vl, V(plate2, vss), V(b2, vss), complement(V(b2, vss), vsup, bit_width), vsup,
+                                gn_vt, gn_s, gn_k, gn_alpha, gn_vk0, gn_vk1, gn_m, gn_lam, gn_body,
+                                gp_vt, gp_s, gp_k, gp_alpha, gp_vk0, gp_vk1, gp_m, gp_lam, gp_body);
+    I(line, plate3) <+ 8 * gate(vl, V(plate3, vss), V(b3, vss), complement(V(b3, vss), vsup, bit_width), vsup,
+                                gn_vt, gn_s, gn_k, gn_alpha, gn_vk0, gn_vk1, gn_m, gn_lam, gn_body,
+                                gp_vt, gp_s, gp_k, gp_alpha, gp_vk0, gp_vk1, gp_m, gp_lam, gp_body);
+    I(vdd, plate0) <+ keeper(V(plate0, vss), V(b0, vss), vsup, kp_vt, kp_s, kp_k, kp_alpha, kp_vk0, kp_vk1, kp_m, kp_lam);
+    I(vdd, plate1) <+ 2 * keeper(V(plate1, vss), V(b1, vss), vsup, kp_vt, kp_s, kp_k, kp_alpha, kp_vk0, kp_vk1, kp_m, kp_lam);
+    I(vdd, plate2) <+ 4 * keeper(V(plate2, vss), V(b2, vss), vsup, kp_vt, kp_s, kp_k, kp_alpha, kp_vk0, kp_vk1, kp_m, kp_lam);
+    I(vdd, plate3) <+ 8 * keeper(V(plate3, vss), V(b3, vss), vsup, kp_vt, kp_s, kp_k, kp_alpha, kp_vk0, kp_vk1, kp_m, kp_lam);
+    I(plate0, vss) <+ ddt(cp0 * V(plate0, vss));
+    I(plate1, vss) <+ ddt(cp1 * V(plate1, vss));
+    I(plate2, vss) <+ ddt(cp2 * V(plate2, vss));
+    I(plate3, vss) <+ ddt(cp3 * V(plate3, vss));
 
     // STAGE TWO
     i_p2 = drive(vsup - vl, vsup - vo, p2_vt, p2_s, p2_k, p2_alpha, p2_vk0, p2_vk1, p2_m, p2_lam);
@@ -92,6 +141,7 @@ module kazdel_delay_va(in, out, line, b0, b1, b2, b3, vdd, vss);
     i_reset = r_k * 0.5 * (1 - tanh((vi - r_vt) / (2 * r_s))) * knee(vo, r_vk, r_m);
     I(vdd, out) <+ i_p2;
     I(out, vss) <+ i_n2 + i_reset;
-    I(out, vss) <+ ddt(cout * V(out, vss));
+    I(line, out) <+ ddt(clo * V(line, out));
+    I(out, vss) <+ ddt(cout * vo);
   end
 endmodule
