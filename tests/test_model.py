@@ -1,15 +1,27 @@
+import re
 import shutil
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from kazdel import fit, model
-from kazdel.waveform import MeasurementError
+from kazdel import fit, model, spice
+from kazdel.waveform import MeasurementError, read_table
 from synthetic import EDGE, impulse, trigger
 
+ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.2
 UP = {"vt": 0.42, "s": 0.05, "k": 4e-3, "alpha": 1.4, "vk0": 0.1, "vk1": 0.35, "m": 2.8, "lam": 0.15}
 DOWN = {"vt": 0.38, "s": 0.05, "k": 4.2e-3, "alpha": 1.25, "vk0": 0.05, "vk1": 0.5, "m": 4.0, "lam": 0.1}
+SWITCH = {"vt": 0.38, "s": 0.045, "k": 0.6e-3, "alpha": 1.35, "vk0": 0.06, "vk1": 0.45, "m": 2.2, "lam": 0.08}
+KEEPER = {"vt": 0.41, "s": 0.05, "k": 0.12e-3, "alpha": 1.3, "vk0": 0.08, "vk1": 0.5, "m": 2.0, "lam": 0.1}
+
+
+def single_threaded(folder):
+    # model.ngspice sets no thread count, so ngspice reads one from the folder's .spiceinit
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    return folder
 
 
 def grid():
@@ -52,7 +64,7 @@ def test_bilinear_is_exact_on_a_plane():
     assert fit.bilinear(x, y, table, np.array([0.33, 0.9]), np.array([1.7, 0.2])) == pytest.approx([0.99 - 3.4 + 1, 2.7 - 0.4 + 1])
 
 
-# INVERTER FITS
+# INVERTER AND RESET FITS
 def test_inverter_fit_gives_back_its_own_table():
     vin, vout = grid()
     current = fit.inverter(vin, vout, VDD, UP, DOWN)
@@ -88,6 +100,7 @@ def test_reset_fit_gives_back_its_own_table():
     current = fit.reset(vin, vout, **known)
     found, error = fit.fit_reset(vin, vout, current)
     assert error < 0.02
+    assert found["k"] == pytest.approx(known["k"], rel=0.05)
 
 
 def test_reset_with_swapped_columns_is_caught():
@@ -101,6 +114,299 @@ def test_least_squares_finds_a_line():
     x = np.linspace(0, 1, 20)
     found, cost = fit.levenberg_marquardt(lambda p: p[0] * x + p[1] - (2 * x - 0.5), [0.0, 0.0])
     assert found == pytest.approx([2, -0.5], abs=1e-6)
+
+
+def test_drive_is_odd_in_its_drain_voltage():
+    vd = np.linspace(0, 5, 51)
+    forward = fit.drive(VDD, vd, **UP)
+    assert np.allclose(fit.drive(VDD, -vd, **UP), -forward)
+    assert np.all(forward[1:] > 0)
+
+
+# DEVICE FITS
+def switch_table(body):
+    """One switch over (line, plate) at the bench's three gate drives, its source on the lower of the two."""
+    line, plate = grid()
+    low = np.minimum(line, plate)
+    vg = np.concatenate([share * VDD - low for share in model.GATE_DRIVES])
+    vd = np.concatenate([line - plate] * len(model.GATE_DRIVES))
+    vsb = np.concatenate([low] * len(model.GATE_DRIVES))
+    return vg, vd, vsb, fit.drive(vg - body * vsb, vd, **SWITCH)
+
+
+@pytest.mark.parametrize("body", [0.22, 0.0])
+def test_switch_fit_gives_back_its_own_table(body):
+    vg, vd, vsb, current = switch_table(body)
+    found, error = fit.fit_device(vg, vd, current, vsb=vsb)
+    values = dict(found)
+    fitted_body = values.pop("body")
+    assert error < 0.01
+    assert np.max(np.abs(fit.drive(vg - fitted_body * vsb, vd, **values) - current)) < 0.01 * np.max(np.abs(current))
+    assert found["k"] == pytest.approx(SWITCH["k"], rel=0.03)
+    assert fitted_body == pytest.approx(body, abs=0.02)
+    assert not fit.on_bounds(found)
+
+
+def test_keeper_fit_gives_back_its_own_table():
+    gate_voltage, plate = grid()
+    current = fit.drive(VDD - gate_voltage, VDD - plate, **KEEPER)
+    found, error = fit.fit_device(VDD - gate_voltage, VDD - plate, current)
+    assert "body" not in found
+    assert error < 0.01
+    assert found["k"] == pytest.approx(KEEPER["k"], rel=0.03)
+
+
+def test_device_table_of_the_wrong_sign_is_caught():
+    vg, vd, vsb, current = switch_table(0.22)
+    with pytest.raises(MeasurementError, match="drain voltage"):
+        fit.fit_device(vg, vd, -current, vsb=vsb)
+
+
+def test_device_table_with_a_nan_is_caught():
+    vg, vd, vsb, current = switch_table(0.22)
+    current[40] = np.nan
+    with pytest.raises(MeasurementError):
+        fit.fit_device(vg, vd, current, vsb=vsb)
+
+
+def test_device_tables_of_unequal_length_are_caught():
+    vg, vd, vsb, current = switch_table(0.22)
+    with pytest.raises(MeasurementError):
+        fit.fit_device(vg, vd, current, vsb=vsb[:-1])
+
+
+# The fit of a swapped table overflows on its way to the bounds.
+@pytest.mark.filterwarnings("ignore::RuntimeWarning")
+@pytest.mark.parametrize("prefix", ["gn", "kp"])
+def test_device_table_with_swapped_columns_is_refused_by_the_bounds(prefix):
+    if prefix == "gn":
+        vg, vd, vsb, current = switch_table(0.22)
+        found, error = fit.fit_device(vd, vg, current, vsb=vsb)
+    else:
+        gate_voltage, plate = grid()
+        found, error = fit.fit_device(VDD - plate, VDD - gate_voltage, fit.drive(VDD - gate_voltage, VDD - plate, **KEEPER))
+    assert error > 0.5
+    assert model.bound_failures(model.prefixed(prefix, found))
+
+
+@pytest.mark.filterwarnings("ignore::RuntimeWarning")
+@pytest.mark.xfail(strict=True, reason="fit_device checks only that the current's sign follows vd where the device "
+                                       "is on, which a swapped table with both columns non-negative passes; the "
+                                       "bench refuses it later only through bound_failures")
+def test_device_table_with_swapped_columns_fails_in_the_fit():
+    gate_voltage, plate = grid()
+    current = fit.drive(VDD - gate_voltage, VDD - plate, **KEEPER)
+    with pytest.raises(MeasurementError):
+        fit.fit_device(VDD - plate, VDD - gate_voltage, current)
+
+
+# TRANSMISSION GATE
+GATE_N = dict(SWITCH, body=0.2)
+GATE_P = {"vt": 0.36, "s": 0.052, "k": 0.32e-3, "alpha": 1.27, "vk0": 0.065, "vk1": 0.44, "m": 2.4, "lam": 0.13, "body": 0.25}
+
+
+def test_gate_is_odd_in_line_less_plate():
+    line, plate = grid()
+    forward = fit.gate(line, plate, VDD, 0.0, VDD, GATE_N, GATE_P)
+    assert np.allclose(fit.gate(plate, line, VDD, 0.0, VDD, GATE_N, GATE_P), -forward, rtol=0, atol=1e-15)
+    assert np.all(forward[line > plate] > 0)
+
+
+def test_gate_carries_nothing_with_line_and_plate_equal():
+    axis = np.linspace(0, VDD, 25)
+    assert np.all(fit.gate(axis, axis, VDD, 0.0, VDD, GATE_N, GATE_P) == 0)
+
+
+def test_gate_with_its_pmos_off_is_the_nmos_alone():
+    line, plate = grid()
+    low = np.minimum(line, plate)
+    nmos = dict(GATE_N)
+    body = nmos.pop("body")
+    alone = fit.drive(VDD - low - body * low, line - plate, **nmos)
+    both = fit.gate(line, plate, VDD, VDD, VDD, GATE_N, GATE_P)
+    assert np.max(np.abs(both - alone)) < 1e-4 * np.max(np.abs(alone))
+
+
+def test_gate_at_one_point():
+    # line 0.8 V, plate 0.3 V: the NMOS source is the plate, the PMOS source is the line
+    nmos, pmos = dict(GATE_N), dict(GATE_P)
+    del nmos["body"], pmos["body"]
+    expected = fit.drive(0.9 - 0.2 * 0.3, 0.5, **nmos) + fit.drive(0.8 - 0.25 * 0.4, 0.5, **pmos)
+    assert fit.gate(0.8, 0.3, VDD, 0.0, VDD, GATE_N, GATE_P) == pytest.approx(expected, rel=1e-12, abs=0)
+    assert fit.gate(0.3, 0.8, VDD, 0.0, VDD, GATE_N, GATE_P) == pytest.approx(-expected, rel=1e-12, abs=0)
+    # The caller's parameter sets keep their body terms
+    assert "body" in GATE_N and "body" in GATE_P
+
+
+# BOUNDS
+def fitted_parameters():
+    parameters = {}
+    for prefix, values in (("p1", UP), ("n1", DOWN), ("p2", UP), ("n2", DOWN), ("gn", GATE_N), ("gp", GATE_P), ("kp", KEEPER)):
+        parameters.update(model.prefixed(prefix, values))
+    parameters.update(model.prefixed("r", {"k": 4e-4, "vt": 0.5, "s": 0.02, "vk": 0.2, "m": 2.0}))
+    parameters.update(cl0=480e-15, cl1=-20e-15, cl2=15e-15, cil=45e-15, clo=22e-15, cin=140e-15, cout=28e-15)
+    return parameters
+
+
+def test_parameter_on_its_bound_is_named():
+    assert fit.on_bounds({"vt": 0.4, "s": 0.015, "m": 8.0, "k": 1e-9}) == ["s", "m"]
+    low, high = fit.BOUNDS["lam"]
+    share = 1e-3 * (high - low)
+    assert fit.on_bounds({"lam": low + 0.9 * share}) == ["lam"]
+    assert fit.on_bounds({"lam": low + 1.1 * share}) == []
+
+
+def test_bench_names_each_parameter_on_a_bound():
+    parameters = fitted_parameters()
+    assert model.bound_failures(parameters) == []
+    parameters.update(gp_body=1.0, n2_alpha=0.5, kp_vk0=0.001)
+    assert sorted(model.bound_failures(parameters)) == ["gp_body = 1", "kp_vk0 = 0.001", "n2_alpha = 0.5"]
+
+
+@pytest.mark.parametrize("width, named", [(0.001, True), (0.0011, True), (0.01, False), (0.2, True)])
+def test_reset_width_has_its_own_bounds(width, named):
+    # 0.01 V lies below a device's lower bound on s, but inside the reset's
+    parameters = dict(fitted_parameters(), r_s=width)
+    assert model.bound_failures(parameters) == ([f"r_s = {width:.4g}"] if named else [])
+
+
+def test_device_width_below_its_bound_is_named():
+    parameters = dict(fitted_parameters(), gn_s=0.015)
+    assert model.bound_failures(parameters) == ["gn_s = 0.015"]
+
+
+# AC POINTS
+def write_ac(path, points):
+    """Rows of complex currents, each appended as ngspice's wrdata writes one AC point."""
+    with open(path, "a") as handle:
+        for row in points:
+            handle.write(" frequency " + " ".join(f"i(v{index}) i(v{index})" for index in range(len(row))) + "\n")
+            handle.write(f" {model.FREQUENCY:.12e} " + " ".join(f"{value.real:.12e} {value.imag:.12e}" for value in row) + "\n")
+
+
+def test_ac_points_give_their_imaginary_parts(tmp_path):
+    path = tmp_path / "line_00.txt"
+    points = [[complex(1e-9, -7.5e-7), complex(0, 1.25e-7), complex(-2e-10, 3.0e-8)],
+              [complex(3e-9, -8.0e-7), complex(0, 1.5e-7), complex(0, 2.5e-8)]]
+    write_ac(path, points)
+    rows = model.read_ac(path, 3)
+    assert rows.shape == (2, 3)
+    assert rows == pytest.approx(np.array([[-7.5e-7, 1.25e-7, 3.0e-8], [-8.0e-7, 1.5e-7, 2.5e-8]]), rel=1e-12, abs=0)
+
+
+def test_missing_ac_file_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        model.read_ac(tmp_path / "line_00.txt", 3)
+
+
+def test_ac_file_without_points_fails(tmp_path):
+    path = tmp_path / "line_00.txt"
+    path.write_text(" frequency i(vline) i(vline)\n")
+    with pytest.raises(MeasurementError, match="no AC point"):
+        model.read_ac(path, 1)
+
+
+def test_ac_line_of_the_wrong_column_count_fails(tmp_path):
+    path = tmp_path / "line_00.txt"
+    write_ac(path, [[complex(0, -7.5e-7), complex(0, 1.25e-7)]])
+    with pytest.raises(MeasurementError, match="columns"):
+        model.read_ac(path, 3)
+
+
+def test_ac_line_that_is_not_numbers_fails(tmp_path):
+    path = tmp_path / "line_00.txt"
+    write_ac(path, [[complex(0, -7.5e-7)]])
+    path.write_text(path.read_text().replace("-7.5", "-7.5x"))
+    with pytest.raises(MeasurementError, match="not numbers"):
+        model.read_ac(path, 1)
+
+
+@pytest.mark.parametrize("value", ["nan", "inf"])
+def test_ac_value_that_is_not_finite_fails(tmp_path, value):
+    path = tmp_path / "line_00.txt"
+    write_ac(path, [[complex(0, -7.5e-7), complex(0, 1.25e-7)]] * 2)
+    text = path.read_text().split("\n")
+    text[3] = text[3].replace("1.250000000000e-07", value)
+    path.write_text("\n".join(text))
+    with pytest.raises(MeasurementError, match="not finite"):
+        model.read_ac(path, 2)
+
+
+# CAPACITANCES
+# Known capacitors laid out as capacitance_sweeps returns them: the line's own C(V), its couplings to in and out,
+# in and out to ground, and each bit's plates, which add to the line's own while the bit is on.
+LINE_C = (480e-15, -20e-15, 15e-15)
+COUPLINGS = {"cil": 45e-15, "clo": 22e-15, "cin": 140e-15, "cout": 28e-15}
+PLATES = (118e-15, 236e-15, 472e-15, 944e-15)
+
+
+def synthetic_sweeps(plates=PLATES, couplings=COUPLINGS):
+    biases = np.linspace(0, VDD, model.BIASES)
+    cil, clo, cin, cout = (couplings[name] for name in ("cil", "clo", "cin", "cout"))
+    line = LINE_C[0] + LINE_C[1] * biases + LINE_C[2] * biases ** 2 + cil + clo
+    flat = np.ones_like(biases)
+    found = {("line", 0): {"own": line, "vin": cil * flat, "vout": clo * flat},
+             ("input", 0): {"own": (cin + cil) * flat, "vline": cil * flat, "vout": 0 * flat},
+             ("output", 0): {"own": (cout + clo) * flat, "vline": clo * flat, "vin": 0 * flat}}
+    for bit, plate in zip(model.BITS, plates):
+        found["line", 1 << bit] = {"own": line + plate, "vin": cil * flat, "vout": clo * flat}
+    return biases, found
+
+
+@pytest.mark.parametrize("plates", [PLATES, PLATES[::-1]])
+def test_capacitances_are_given_back(plates):
+    biases, found = synthetic_sweeps(plates)
+    values = model.capacitances(biases, found, VDD)
+    expected = dict(COUPLINGS, cl0=LINE_C[0], cl1=LINE_C[1], cl2=LINE_C[2],
+                    **{f"cp{bit}": plate for bit, plate in zip(model.BITS, plates)})
+    assert sorted(values) == sorted(expected)
+    for name, value in expected.items():
+        assert values[name] == pytest.approx(value, rel=1e-9, abs=1e-24), name
+
+
+def test_negative_capacitance_fails():
+    biases, found = synthetic_sweeps(couplings=dict(COUPLINGS, cin=-5e-15))
+    with pytest.raises(MeasurementError, match="cin"):
+        model.capacitances(biases, found, VDD)
+
+
+def test_plate_of_no_capacitance_fails():
+    biases, found = synthetic_sweeps(plates=(118e-15, 0.0, 472e-15, 944e-15))
+    with pytest.raises(MeasurementError, match="cp1"):
+        model.capacitances(biases, found, VDD)
+
+
+# The same capacitors as a netlist run through ngspice's small-signal sweep. Each plate hangs from the line
+# through a conductance of v(b) siemens. An sw switch is not used because ngspice's AC analysis leaves it open.
+# The line's C(V) is given as a charge, so its small-signal value is the polynomial itself.
+SWEPT_ELEMENT = """\
+.subckt kazdel_delay in out line b0 b1 b2 b3 vdd vss
+cline line vss q='{cl0:g}*v(line,vss) + {cl1:g}*v(line,vss)*v(line,vss)/2 + {cl2:g}*v(line,vss)*v(line,vss)*v(line,vss)/3'
+cil in line {cil:g}
+clo line out {clo:g}
+cin in vss {cin:g}
+cout out vss {cout:g}
+{plates}
+.ends kazdel_delay
+"""
+
+
+def test_capacitance_sweeps_give_back_a_netlist_of_capacitors(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the PATH, so the capacitance sweeps cannot be run")
+    plates = "\n".join(f"bgate{bit} line plate{bit} i='v(line,plate{bit})*v(b{bit},vss)'\ncp{bit} plate{bit} vss {plate:g}"
+                       for bit, plate in zip(model.BITS, PLATES))
+    cells = SWEPT_ELEMENT.format(cl0=LINE_C[0], cl1=LINE_C[1], cl2=LINE_C[2], plates=plates, **COUPLINGS)
+    header = tmp_path / "header.spice"
+    header.write_text(".option rshunt=1e15\n")
+    # A file from an earlier run must not add its points
+    write_ac(tmp_path / "line_00.txt", [[complex(0, 1.0), complex(0, 1.0), complex(0, 1.0)]])
+    biases, found = model.capacitance_sweeps(single_threaded(tmp_path), header, cells, VDD)
+    values = model.capacitances(biases, found, VDD)
+    expected = dict(COUPLINGS, cl0=LINE_C[0], cl1=LINE_C[1], cl2=LINE_C[2],
+                    **{f"cp{bit}": plate for bit, plate in zip(model.BITS, PLATES)})
+    for name, value in expected.items():
+        assert values[name] == pytest.approx(value, rel=1e-4, abs=1e-19), name
 
 
 # RUNS
@@ -123,120 +429,91 @@ def test_sweep_without_a_current_fails(tmp_path):
         model.read_sweep(path)
 
 
+def test_sweep_gives_its_current_column(tmp_path):
+    path = tmp_path / "inv1.txt"
+    path.write_text(" v-sweep i(vline)\n 0.0 1e-3\n 0.6 -2e-4\n 0.0 3e-3\n 0.6 4e-4\n")
+    assert model.read_sweep(path) == pytest.approx([1e-3, -2e-4, 3e-3, 4e-4], rel=1e-12, abs=0)
+
+
 def test_failed_simulation_fails(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the PATH, so the failing run cannot be made")
     with pytest.raises(MeasurementError, match="ngspice failed"):
-        model.ngspice(tmp_path, "broken", "r1 a 0 1k\nx1 a b nosuchcell", "op")
+        model.ngspice(single_threaded(tmp_path), "broken", "r1 a 0 1k\nx1 a b nosuchcell", "op")
 
 
 def test_channel_variants_swap_only_the_element():
-    channel = (".subckt kazdel_channel trig out b0 b1 b2 b3 vdd vss\n"
-               "xreceiver trig rx vdd vss kazdel_receiver\n"
-               "xdelay rx dly line b0 b1 b2 b3 vdd vss kazdel_delay\n"
-               "xformer dly pulse vdd vss kazdel_former\n.ends kazdel_channel\n")
+    channel = (ROOT / "cells" / "kazdel_channel.spice").read_text()
+    element = model.element_channel(channel)
     swapped = model.model_channel(channel)
-    assert "xdelay rx dly line b0 b1 b2 b3 vdd vss kazdel_delay_model" in swapped
-    assert "xformer dly pulse vdd vss kazdel_former" in swapped
-    probed = model.probe_channel(channel)
-    assert "xdelay in_element dly_element line b0 b1 b2 b3 vdd vss kazdel_delay" in probed
-    assert "vprobe_in rx in_element 0" in probed and "vprobe_out dly_element dly 0" in probed
+    assert ".subckt element_channel trig out b0 b1 b2 b3 vdd vss" in element
+    assert "xdelay rx dly line b0 b1 b2 b3 vdd vss kazdel_delay\n" in element
+    assert ".subckt model_channel trig out b0 b1 b2 b3 vdd vss" in swapped
+    assert "xdelay rx dly line b0 b1 b2 b3 vdd vss kazdel_delay_model\n" in swapped
+    for line in ("xformer dly pulse vdd vss kazdel_former", "xwdly dly vss cparasitic c=3f"):
+        assert line in element and line in swapped
+    assert "kazdel_delay_model" not in element
+
+
+@pytest.mark.parametrize("change", [("xdelay", "xother"), ("vss kazdel_delay", "vss kazdel_delay_old"),
+                                    ("xformer dly pulse vdd vss kazdel_former",
+                                     "xformer dly pulse vdd vss kazdel_former\nxdelay rx dly2 line2 b0 b1 b2 b3 vdd vss kazdel_delay")],
+                         ids=["none", "other cell", "two"])
+def test_channel_without_one_delay_element_fails(change):
+    channel = (ROOT / "cells" / "kazdel_channel.spice").read_text()
+    changed = channel.replace(*change)
+    assert changed != channel
     with pytest.raises(MeasurementError):
-        model.model_channel(channel.replace("xdelay", "xother"))
+        model.model_channel(changed)
 
 
-def test_drive_is_odd_in_its_drain_voltage():
-    vd = np.linspace(0, 5, 51)
-    forward = fit.drive(VDD, vd, **UP)
-    assert np.allclose(fit.drive(VDD, -vd, **UP), -forward)
-    assert np.all(forward[1:] > 0)
+# EDGE DELAY
+def channel_wave(first=580e-12, second=640e-12, line=VDD, peak=0.6):
+    """Two trigger edges with an impulse after each, at the delay given (None for no impulse)."""
+    time = np.arange(0, model.STOP + 0.5e-12, 1e-12)
+    out = np.zeros_like(time)
+    for rise, edge_delay in ((model.PRIME, first), (model.MEASURED, second)):
+        if edge_delay is not None:
+            out = np.maximum(out, impulse(time, rise + EDGE / 2 + edge_delay, peak, 140e-12))
+    return {"time": time, "v(trig_src)": trigger(time, [model.PRIME, model.MEASURED], 2e-9, VDD), "v(out)": out,
+            "v(xdut.line)": np.full_like(time, line)}
 
 
-# ONE CODE ON A SYNTHETIC RC LINE
-# INV1 is a conductance switched by its input, (CONDUCTANCE / vdd) * vin * (line + OFFSET), and INV2 and the reset
-# are bilinear too, so the tables interpolate exactly and the line's waveform is known in closed form.
-LINE_C, INPUT_C, OUTPUT_C = 500e-15, 20e-15, 35e-15
-CONDUCTANCE, OFFSET = 1 / 300, 0.6
-INPUT_AT, INPUT_TAU = 4.65e-9, 20e-12
-OUTPUT_AT, OUTPUT_TAU = 4.71e-9, 15e-12
-DELAY = 700e-12
+def test_delay_is_taken_from_the_second_edge():
+    assert model.edge_delay(channel_wave(), 15, VDD, "element") == pytest.approx(640e-12, abs=1e-15)
+    assert model.edge_delay(channel_wave(first=700e-12, second=520e-12), 3, VDD, "model") == pytest.approx(520e-12, abs=1e-15)
 
 
-def rc_tables():
-    axis = np.linspace(0, VDD, 25)
-    outer, inner = np.meshgrid(axis, axis, indexing="ij")
-    inv1 = -CONDUCTANCE / VDD * outer * (inner + OFFSET)  # [in, line]
-    inv2 = 2e-3 * (VDD - outer) * (VDD - inner) / VDD - 1e-4 * inner  # [line, out]
-    reset = -5e-4 * (VDD - outer) * inner / VDD  # [in, out]
-    return axis, {"inv1": inv1, "inv2": inv2, "reset": reset}
+def test_line_just_inside_its_rest_is_accepted():
+    assert model.edge_delay(channel_wave(line=0.995 * VDD), 15, VDD, "element") == pytest.approx(640e-12, abs=1e-15)
 
 
-def rc_line(plate_gap=0.3):
-    time = np.arange(0, model.STOP, 1e-12)
-    u = (time - INPUT_AT) / INPUT_TAU
-    vin = VDD / 2 * (1 + np.tanh(u))
-    # The input's capacitance grows with its voltage, so the swing it is taken over matters
-    input_current = INPUT_C * (1 + vin / VDD) * VDD / (2 * INPUT_TAU) / np.cosh(u) ** 2
-    # integral of vin / vdd from the start
-    share = INPUT_TAU * (u + np.logaddexp(u, -u)) / 2
-    line = (VDD + OFFSET) * np.exp(-CONDUCTANCE / LINE_C * share) - OFFSET
-    w = (time - OUTPUT_AT) / OUTPUT_TAU
-    vout = VDD / 2 * (1 + np.tanh(w))
-    into_out = OUTPUT_C * VDD / (2 * OUTPUT_TAU) / np.cosh(w) ** 2
-    inv2 = 2e-3 * (VDD - line) * (VDD - vout) / VDD - 1e-4 * vout
-    reset = -5e-4 * (VDD - vin) * vout / VDD
-    source = trigger(time, [model.MEASURED], 1.5e-9, VDD)
-    return {"time": time, "v(trig_src)": source, "v(xdut.in_element)": vin, "v(xdut.line)": line,
-            "v(xdut.dly_element)": vout, "v(out)": impulse(time, model.MEASURED + EDGE / 2 + DELAY, 0.6, 140e-12),
-            "v(xdut.xdelay.xs0.plate)": line + plate_gap * (VDD - line) / VDD,
-            model.PROBE_CURRENTS[0]: input_current, model.PROBE_CURRENTS[1]: inv2 + reset - into_out}
+@pytest.mark.parametrize("edge", [model.PRIME, model.MEASURED])
+def test_two_impulses_on_one_edge_fail(edge):
+    wave = channel_wave()
+    wave["v(out)"] = np.maximum(wave["v(out)"], impulse(wave["time"], edge + 1.2e-9, 0.6, 140e-12))
+    with pytest.raises(MeasurementError, match="impulses"):
+        model.edge_delay(wave, 15, VDD, "element")
 
 
-def test_rc_line_gives_its_capacitances_and_delay():
-    axis, tables = rc_tables()
-    wave = rc_line()
-    found = model.analyse_code(wave, 15, VDD, axis, tables, "xdut.xdelay.xs0.plate")
-    crossing = float(np.interp(OUTPUT_AT, wave["time"], wave["v(xdut.line)"]))
-    assert found["line"] == pytest.approx(LINE_C, rel=2e-3, abs=0)
-    # 5 to 95 percent of the swing, so the mean of 1 + v / vdd is 1.5
-    assert found["input"] == pytest.approx(1.5 * INPUT_C, rel=2e-3, abs=0)
-    assert found["output"] == pytest.approx(OUTPUT_C, rel=2e-3, abs=0)
-    assert found["delay"] == pytest.approx(DELAY, abs=0.1e-12)
-    assert found["crossing"] == pytest.approx(crossing, abs=1e-4)
-    assert 0.3 < crossing < 0.9
-    assert found["plate_gap"] == pytest.approx(0.3 * (VDD - crossing) / VDD, abs=1e-4)
+@pytest.mark.parametrize("changes", [{"second": None}, {"first": None}, {"peak": 0.1}])
+def test_edge_without_an_impulse_fails(changes):
+    with pytest.raises(MeasurementError, match="impulses"):
+        model.edge_delay(channel_wave(**changes), 15, VDD, "element")
 
 
-def test_rc_line_without_a_plate():
-    axis, tables = rc_tables()
-    found = model.analyse_code(rc_line(), 3, VDD, axis, tables, None)
-    assert "plate_gap" not in found and found["line"] == pytest.approx(LINE_C, rel=2e-3, abs=0)
+def test_line_that_does_not_rest_at_vdd_fails():
+    with pytest.raises(MeasurementError, match="rests with the line"):
+        model.edge_delay(channel_wave(line=0.97 * VDD), 15, VDD, "model")
 
 
-def test_rc_line_with_swapped_tables_is_not_its_capacitance():
-    axis, tables = rc_tables()
-    swapped = {name: table.T for name, table in tables.items()}
-    found = model.analyse_code(rc_line(), 15, VDD, axis, swapped, None)
-    assert abs(found["line"] / LINE_C - 1) > 0.05
+# FIGURES
+@pytest.mark.parametrize("modelled, expected", [((10e-12, 14e-12, 7e-12), 4e-12), ((10e-12, 13e-12, 5e-12), -5e-12)])
+def test_code_error_keeps_its_sign(modelled, expected):
+    measured = {0: 10e-12, 1: 10e-12, 2: 10e-12}
+    assert model.code_error(measured, dict(enumerate(modelled))) == pytest.approx(expected, abs=1e-18)
 
 
-def test_rc_line_whose_output_never_rises_fails():
-    axis, tables = rc_tables()
-    wave = rc_line()
-    wave["v(xdut.dly_element)"] = np.zeros_like(wave["time"])
-    with pytest.raises(MeasurementError, match="dly never rises"):
-        model.analyse_code(wave, 15, VDD, axis, tables, None)
-
-
-def test_rc_line_with_two_impulses_fails():
-    axis, tables = rc_tables()
-    wave = rc_line()
-    wave["v(out)"] = wave["v(out)"] + impulse(wave["time"], model.STOP - 200e-12, 0.6, 140e-12)
-    with pytest.raises(MeasurementError, match="2 impulses"):
-        model.analyse_code(wave, 15, VDD, axis, tables, None)
-
-
-# FULL-SCALE ERROR
 @pytest.mark.parametrize("model_scale, expected", [(156e-12, 0.04), (144e-12, 0.04), (150e-12, 0.0), (75e-12, 0.5)])
 def test_full_scale_error_is_a_magnitude(model_scale, expected):
     assert model.full_scale_error(model_scale, 150e-12) == pytest.approx(expected, abs=1e-12)
@@ -250,164 +527,212 @@ def test_full_scale_error_needs_a_positive_reference():
 
 
 def report_figures(model_scale):
-    transistor = 400e-12 + 10e-12 * np.arange(16)
-    modelled = 400e-12 + model_scale / 15 * np.arange(16)
-    measured = {code: {"delay": value, "crossing": 0.55, "plate_gap": 0.19} for code, value in enumerate(transistor)}
-    parameters = {"c0": 300e-15, "cu": 120e-15, "cq": 0.2e-15, "cin": 20e-15, "cout": 35e-15}
-    errors = {"line": 0.01, "stage_one": 0.02, "stage_two": 0.03, "reset": 0.04}
-    lines = model.report(measured, dict(enumerate(modelled)), parameters, errors)
-    return dict(line.split(" = ") for line in lines)
+    """Transistor steps of 10 ps with code 9 3 ps late; the model's ends model_scale apart with code 4 2 ps early."""
+    codes = np.arange(16)
+    measured = 400e-12 + 10e-12 * codes
+    measured[9] += 3e-12
+    modelled = 400e-12 + model_scale / 15 * codes
+    modelled[4] -= 2e-12
+    parameters = dict(fitted_parameters(), cp0=118e-15, cp1=236e-15, cp2=472e-15, cp3=944e-15)
+    errors = {"stage_one": 0.012, "keeper": 0.003}
+    lines = model.report(dict(enumerate(measured)), dict(enumerate(modelled)), parameters, errors)
+    figures = dict(line.split(" = ") for line in lines)
+    assert len(figures) == len(lines)
+    return figures
 
 
-def test_report_prints_each_fit_figure_from_its_own_source():
-    figures = report_figures(156e-12)
-    expected = {"line_c0_ff": 300, "line_cu_ff": 120, "line_cq_ff": 0.2, "line_unit_ff": 123, "line_fit_error_lsb": 0.01,
-                "input_c_ff": 20, "output_c_ff": 35, "stage_one_fit_error_pct": 2, "stage_two_fit_error_pct": 3,
-                "reset_fit_error_pct": 4, "line_crossing_v": 0.55, "plate_gap_v": 0.19}
-    for name, value in expected.items():
-        assert float(figures[name]) == pytest.approx(value, abs=1e-9), name
-
-
-@pytest.mark.parametrize("model_scale", [156e-12, 144e-12])
-def test_report_prints_the_error_either_side(model_scale):
+@pytest.mark.parametrize("model_scale, model_dnl, difference, code_error",
+                         [(156e-12, "0.1923", "0.1077", "6.00"), (144e-12, "0.2083", "0.0917", "-6.60")])
+def test_report_prints_the_error_either_side(model_scale, model_dnl, difference, code_error):
     figures = report_figures(model_scale)
-    assert float(figures["transistor_full_scale_ps"]) == pytest.approx(150, abs=0.01)
-    assert float(figures["full_scale_ps"]) == pytest.approx(model_scale * 1e12, abs=0.01)
-    assert float(figures["full_scale_error_pct"]) == pytest.approx(4.0, abs=0.01)
-    assert float(figures["line_unit_ff"]) == pytest.approx(123, abs=0.001)
-    assert float(figures["plate_gap_v"]) == pytest.approx(0.19)
-    assert float(figures["model_dnl_lsb"]) == pytest.approx(0, abs=1e-3)
+    assert figures["transistor_full_scale_ps"] == "150.00"
+    assert figures["full_scale_ps"] == f"{model_scale * 1e12:.2f}"
+    assert figures["full_scale_error_pct"] == "4.00"
+    assert figures["transistor_dnl_lsb"] == "0.3000"
+    assert figures["model_dnl_lsb"] == model_dnl
+    assert figures["dnl_difference_lsb"] == difference
+    assert figures["code_error_ps"] == code_error
 
 
-# WHOLE BENCH ON A SYNTHETIC ELEMENT
-# INV1, INV2 and the reset are tables of the model's own equations, and each code's line is integrated through
-# INV1's interpolated table into a capacitance that grows by 40 percent of itself over the supply. The line is
-# read from vdd to CROSSING, the same swing at every code, so the fitted line capacitance is the code's own times
-# SWING_SHARE. dly rises where the line reaches CROSSING. Each code's priming edge is that of code 15 - n, with
-# its own delay, so a figure taken from the priming edge shows.
-DOWN_TWO = dict(DOWN, k=2.5e-3)
-RESET_DRIVE = {"k": 4e-4, "vt": 0.5, "s": 0.02, "vk": 0.2, "m": 2.0}
-C0, CU, CQ = 300e-15, 120e-15, 1.5e-15
-BOW, CROSSING, PLATE_GAP = 0.4, 0.6, 0.3
-SWING_SHARE = 1 + BOW * ((VDD + CROSSING) / 2 / VDD - 0.5)
-NUMBERS = np.arange(16)
-ELEMENT_DELAYS = 400e-12 + 12e-12 * NUMBERS + 0.2e-12 * NUMBERS * (15 - NUMBERS)
-ELEMENT_DELAYS[9] += 3e-12
-MODEL_DELAYS = 402e-12 + 11e-12 * NUMBERS
-MODEL_DELAYS[4] -= 2e-12
-PRIMING_SHIFT = 25e-12
-CODES_ALL = list(model.CODES)
+def test_report_prints_each_delay_and_capacitance():
+    figures = report_figures(156e-12)
+    assert figures["delay_code_09_ps"] == "493.00"
+    assert figures["model_delay_code_04_ps"] == "439.60"
+    expected = {"cin_ff": "140.00", "cil_ff": "45.00", "cl0_ff": "480.00", "clo_ff": "22.00", "cout_ff": "28.00",
+                "plate_0_ff": "118.00", "plate_3_ff": "944.00", "stage_one_fit_error_pct": "1.20", "keeper_fit_error_pct": "0.30"}
+    for name, value in expected.items():
+        assert figures[name] == value, name
 
 
-def element_tables():
-    axis = np.linspace(0, VDD, 25)
-    outer, inner = np.meshgrid(axis, axis, indexing="ij")
-    return axis, {"inv1": fit.inverter(outer, inner, VDD, UP, DOWN),
-                  "inv2": fit.inverter(outer, inner, VDD, UP, DOWN_TWO),
-                  "reset": fit.inverter(np.full_like(outer, VDD), inner, VDD, UP, DOWN_TWO) - fit.reset(outer, inner, **RESET_DRIVE)}
+# SUPPLY AND TEMPERATURE
+HEADER = "* tt\n.option seed=1 method=gear reltol=1e-4\n.temp 27\n.param vdd=1.2\n.param vdd_io=3.3\n"
 
 
-def integrated_lines(time, vin, axis, inv1):
-    """Every code's line under INV1's interpolated current, by fourth-order Runge-Kutta on the time grid."""
-    capacitance = C0 + CU * NUMBERS + CQ * NUMBERS ** 2
-    step = time[1] - time[0]
-    middle = np.interp(time[:-1] + step / 2, time, vin)
-
-    def slope(line, level):
-        return fit.bilinear(axis, axis, inv1, line, np.full_like(line, level)) / (capacitance * (1 + BOW * (line / VDD - 0.5)))
-
-    lines = np.empty((time.size, 16))
-    lines[0] = VDD
-    for index in range(time.size - 1):
-        line = lines[index]
-        k1 = slope(line, vin[index])
-        k2 = slope(line + step / 2 * k1, middle[index])
-        k3 = slope(line + step / 2 * k2, middle[index])
-        k4 = slope(line + step * k3, vin[index + 1])
-        lines[index + 1] = line + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
-    return lines
+def test_condition_header_moves_the_supply_and_the_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    supply = model.condition_header(header, tmp_path, "1v08", vdd=1.08)
+    assert supply == tmp_path / "header_1v08.spice"
+    assert supply.read_text() == HEADER.replace(".param vdd=1.2", ".param vdd=1.08")
+    cold = model.condition_header(header, tmp_path, "m40c", temperature=-40)
+    assert cold.read_text() == HEADER.replace(".temp 27", ".temp -40")
+    assert header.read_text() == HEADER
 
 
-def element_waves(axis, table):
-    """Each code's probe waveforms over two trigger edges."""
-    # One edge computed on a grid that runs past the stop, so that the priming edge can be cut from it
-    time = np.arange(0, model.MEASURED + model.PERIOD / 2 + 0.5e-12, 1e-12)
-    u = (time - INPUT_AT) / INPUT_TAU
-    vin = VDD / 2 * (1 + np.tanh(u))
-    input_current = INPUT_C * (1 + vin / VDD) * VDD / (2 * INPUT_TAU) / np.cosh(u) ** 2
-    lines = integrated_lines(time, vin, axis, table["inv1"])
-    edges = {}
-    for code in CODES_ALL:
-        line = lines[:, code]
-        at = float(np.interp(-CROSSING, -line, time))
-        w = (time - at) / OUTPUT_TAU
-        vout = VDD / 2 * (1 + np.tanh(w))
-        into_out = OUTPUT_C * VDD / (2 * OUTPUT_TAU) / np.cosh(w) ** 2
-        reset_share = fit.bilinear(axis, axis, table["reset"], vout, vin) - fit.bilinear(axis, axis, table["reset"], vout, np.full_like(vin, VDD))
-        edges[code] = {"v(xdut.in_element)": vin, "v(xdut.line)": line, "v(xdut.dly_element)": vout,
-                       "v(xdut.xdelay.xs0.plate)": line + PLATE_GAP * (VDD - line) / VDD,
-                       model.PROBE_CURRENTS[0]: input_current,
-                       model.PROBE_CURRENTS[1]: fit.bilinear(axis, axis, table["inv2"], vout, line) + reset_share - into_out}
-
-    # The priming edge is the measured one of code 15 - n, one period earlier
-    cut = int(round((model.MEASURED - model.PERIOD / 2) / 1e-12))
-    shift = int(round(model.PERIOD / 1e-12))
-    count = int(round(model.STOP / 1e-12)) + 1
-    stop = time[:count]
-    source = trigger(stop, [model.PRIME, model.MEASURED], 2e-9, VDD)
-    waves = {}
-    for code in CODES_ALL:
-        other = 15 - code
-        wave = {"time": stop, "v(trig_src)": source}
-        for name in edges[code]:
-            wave[name] = np.concatenate([edges[other][name][shift:shift + cut], edges[code][name][cut:count]])
-        wave["v(out)"] = (impulse(stop, model.PRIME + EDGE / 2 + ELEMENT_DELAYS[other], 0.6, 140e-12)
-                          + impulse(stop, model.MEASURED + EDGE / 2 + ELEMENT_DELAYS[code], 0.6, 140e-12))
-        waves[code] = wave
-    return waves
+@pytest.mark.parametrize("text, moved", [(HEADER.replace(".param vdd=1.2\n", ""), "vdd"),
+                                         (HEADER + ".param vdd = 1.2\n", "vdd"),
+                                         (HEADER.replace(".temp 27\n", ""), "temperature"),
+                                         (HEADER + ".TEMP 85\n", "temperature")])
+def test_condition_header_needs_exactly_one_setting(tmp_path, text, moved):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    arguments = {"vdd": 1.32} if moved == "vdd" else {"temperature": 85}
+    with pytest.raises(MeasurementError, match="times, not once"):
+        model.condition_header(header, tmp_path, "moved", **arguments)
 
 
-def model_waves():
-    time = np.arange(0, model.STOP + 0.5e-12, 1e-12)
-    source = trigger(time, [model.PRIME, model.MEASURED], 2e-9, VDD)
-    waves = {}
-    for code in CODES_ALL:
-        out = (impulse(time, model.PRIME + EDGE / 2 + MODEL_DELAYS[code] + PRIMING_SHIFT, 0.6, 140e-12)
-               + impulse(time, model.MEASURED + EDGE / 2 + MODEL_DELAYS[code], 0.6, 140e-12))
-        waves[code] = {"time": time, "v(trig_src)": source, "v(out)": out,
-                       "v(xdut.line)": np.full_like(time, VDD), "v(xdut.dly)": np.zeros_like(time)}
-    return waves
+def condition_results(low=(500e-12, 700e-12, 505e-12, 715e-12), high=(450e-12, 620e-12, 452e-12, 615.2e-12)):
+    """Delays at codes 0 and 15, transistors then model, at each supply and temperature."""
+    points = {"1v08": low, "1v32": high, "m40c": (400e-12, 550e-12, 401e-12, 554e-12),
+              "85c": (480e-12, 670e-12, 470e-12, 656.2e-12)}
+    return {name: ({0: start, 15: stop}, {0: model_start, 15: model_stop})
+            for name, (start, stop, model_start, model_stop) in points.items()}
+
+
+def test_condition_report_gives_errors_and_slopes():
+    lines = model.condition_report(condition_results(), VDD)
+    figures = dict(line.split(" = ") for line in lines)
+    assert len(figures) == len(lines) == 4 * 4 + 2
+    expected = {"transistor_full_scale_1v08_ps": "200.00", "full_scale_1v08_ps": "210.00", "full_scale_error_1v08_pct": "5.00",
+                "code_error_1v08_ps": "15.00", "full_scale_error_1v32_pct": "4.00", "code_error_1v32_ps": "-4.80",
+                "full_scale_error_m40c_pct": "2.00", "code_error_m40c_ps": "4.00",
+                "full_scale_error_85c_pct": "2.00", "code_error_85c_ps": "-13.80",
+                "transistor_supply_slope_ps_per_mv": "-0.1250", "model_supply_slope_ps_per_mv": "-0.1950"}
+    for name, value in expected.items():
+        assert figures[name] == value, name
+
+
+def test_swapped_supplies_flip_the_slopes():
+    results = condition_results(low=(450e-12, 620e-12, 452e-12, 615.2e-12), high=(500e-12, 700e-12, 505e-12, 715e-12))
+    figures = dict(line.split(" = ") for line in model.condition_report(results, VDD))
+    assert figures["transistor_supply_slope_ps_per_mv"] == "0.1250"
+    assert figures["model_supply_slope_ps_per_mv"] == "0.1950"
+
+
+def test_condition_names():
+    assert [model.supply_name(supply) for supply in model.SUPPLIES] == ["1v08", "1v32"]
+    assert [model.temperature_name(temperature) for temperature in model.TEMPERATURES] == ["m40c", "85c"]
+
+
+# VERILOG-A AGAINST THE FIT'S EQUATIONS
+# Every value differs from the module's default, so a parameter that never reaches the model shows.
+DEVICES = {
+    "p1": {"vt": 0.43, "s": 0.052, "k": 3.1e-3, "alpha": 1.37, "vk0": 0.11, "vk1": 0.33, "m": 2.7, "lam": 0.12},
+    "n1": {"vt": 0.37, "s": 0.047, "k": 4.4e-3, "alpha": 1.22, "vk0": 0.035, "vk1": 0.52, "m": 4.3, "lam": 0.09},
+    "p2": {"vt": 0.46, "s": 0.071, "k": 9.5e-3, "alpha": 1.55, "vk0": 0.09, "vk1": 0.41, "m": 2.3, "lam": 0.17},
+    "n2": {"vt": 0.44, "s": 0.083, "k": 6.2e-5, "alpha": 1.85, "vk0": 0.045, "vk1": 0.28, "m": 2.6, "lam": 0.07},
+    "r": {"k": 3.6e-4, "vt": 0.52, "s": 0.024, "vk": 0.17, "m": 2.2},
+    "gn": {"vt": 0.39, "s": 0.046, "k": 0.55e-3, "alpha": 1.31, "vk0": 0.055, "vk1": 0.47, "m": 2.1, "lam": 0.11, "body": 0.18},
+    "gp": {"vt": 0.36, "s": 0.052, "k": 0.32e-3, "alpha": 1.27, "vk0": 0.065, "vk1": 0.44, "m": 2.4, "lam": 0.13, "body": 0.24},
+    "kp": {"vt": 0.42, "s": 0.049, "k": 0.085e-3, "alpha": 1.33, "vk0": 0.048, "vk1": 0.52, "m": 2.05, "lam": 0.09},
+}
+SLICES = (1, 2, 4, 8)
+BIT_WIDTH = 20e-3  # the module's default, which the bench never sets
+MIDDLE = VDD / 2
+# A bit pin at mid-supply leaves its plate between the line and vdd, where the gate hands the keeper's current
+# to the line. Each bit alone then shows its own slice count, and the gate, keeper, body and complement terms
+# all move the plate or the line current.
+# name: in, line, out, b0 to b3
+POINTS = {
+    "inverters": (0.55, 0.7, 0.4, (0.0, 0.0, 0.0, 0.0)),
+    "bit0": (VDD, 0.3, 0.4, (MIDDLE, 0.0, 0.0, 0.0)),
+    "bit1": (VDD, 0.3, 0.4, (0.0, MIDDLE, 0.0, 0.0)),
+    "bit2": (VDD, 0.3, 0.4, (0.0, 0.0, MIDDLE, 0.0)),
+    "bit3": (VDD, 0.3, 0.4, (0.0, 0.0, 0.0, MIDDLE)),
+    "pmos": (0.0, 0.9, 0.8, (MIDDLE, MIDDLE, MIDDLE, MIDDLE)),
+    "on": (0.3, 0.5, 0.2, (VDD, VDD, VDD, VDD)),
+}
+PLATE_NODES = [f"n.xdut.nmodel#plate{bit}" for bit in model.BITS]
+VECTORS = ["i(vline)", "i(vout)", "i(vin)", "i(vdd)", *(f"i(vb{bit})" for bit in model.BITS), *PLATE_NODES]
+
+
+def complement(pin):
+    return VDD * 0.5 * (1 - np.tanh((pin - VDD / 2) / BIT_WIDTH))
+
+
+def keeper_current(pin, plate):
+    return fit.drive(VDD - pin, VDD - plate, **DEVICES["kp"])
+
+
+def plate_voltage(line, pin):
+    """Where the plate's gate current from the line and its keeper current from vdd cancel, by bisection."""
+    def into_plate(plate):
+        return fit.gate(line, plate, pin, complement(pin), VDD, DEVICES["gn"], DEVICES["gp"]) + keeper_current(pin, plate)
+
+    low, high = line, VDD
+    for _ in range(80):
+        middle = (low + high) / 2
+        low, high = (middle, high) if into_plate(middle) > 0 else (low, middle)
+    return (low + high) / 2
+
+
+def expected_point(vin, line, out, pins):
+    plates = [plate_voltage(line, pin) for pin in pins]
+    bank = sum(count * fit.gate(line, plate, pin, complement(pin), VDD, DEVICES["gn"], DEVICES["gp"])
+               for count, plate, pin in zip(SLICES, plates, pins))
+    keepers = sum(count * keeper_current(pin, plate) for count, plate, pin in zip(SLICES, plates, pins))
+    pull_ups = fit.drive(VDD - vin, VDD - line, **DEVICES["p1"]) + fit.drive(VDD - line, VDD - out, **DEVICES["p2"])
+    return {"i(vline)": fit.inverter(vin, line, VDD, DEVICES["p1"], DEVICES["n1"]) - bank,
+            "i(vout)": fit.inverter(line, out, VDD, DEVICES["p2"], DEVICES["n2"]) - fit.reset(vin, out, **DEVICES["r"]),
+            "i(vdd)": -(pull_ups + keepers), "plates": plates}
+
+
+def compile_model(folder):
+    if shutil.which("openvaf") is None:
+        pytest.fail("openvaf is not on the PATH, so the Verilog-A model cannot be compiled")
+    source = ROOT / "models" / "kazdel_delay.va"
+    target = folder / "kazdel_delay.osdi"
+    # OpenVAF can exit 0 with an error printed and no library written, so both are checked.
+    result = subprocess.run(["openvaf", str(source), "-o", str(target)], capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or not target.is_file() or re.search(r"\berror\b", output, re.I):
+        pytest.fail(f"openvaf failed on {source.name} (exit {result.returncode}): {output}")
+    return target
 
 
 @pytest.fixture(scope="module")
-def bench_lines():
-    axis, table = element_tables()
-    measured = model.measure(element_waves(axis, table), VDD, axis, table, "xdut.xdelay.xs0.plate")
-    parameters, errors = model.fit_model(axis, table, measured, VDD)
-    modelled = {code: model.model_delay(wave, code, VDD) for code, wave in model_waves().items()}
-    return model.report(measured, modelled, parameters, errors)
+def operating_points(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("agreement")
+    osdi = compile_model(folder)
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the PATH, so the Verilog-A model cannot be run")
+    parameters = {}
+    for prefix, values in DEVICES.items():
+        parameters.update(model.prefixed(prefix, values))
+    parameters.update(cl0=480e-15, cl1=-20e-15, cl2=15e-15, cil=45e-15, clo=22e-15, cin=140e-15, cout=28e-15,
+                      cp0=118e-15, cp1=236e-15, cp2=472e-15, cp3=944e-15)
+    sources = [f"vdd vdd 0 {VDD:g}", "vin in 0 0", "vline line 0 0", "vout out 0 0", *(f"vb{bit} b{bit} 0 0" for bit in model.BITS),
+               "xdut in out line b0 b1 b2 b3 vdd 0 kazdel_delay_model"]
+    # Tight tolerances, so that the plates settle far inside the comparison below
+    circuit = model.model_text(parameters) + "\n".join(sources) + "\n.option reltol=1e-6 abstol=1e-15 vntol=1e-9"
+    control = [f"pre_osdi {osdi.name}", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
+    for name, (vin, line, out, pins) in POINTS.items():
+        control += [f"alter vin dc = {vin:.6g}", f"alter vline dc = {line:.6g}", f"alter vout dc = {out:.6g}"]
+        control += [f"alter vb{bit} dc = {pin:.6g}" for bit, pin in zip(model.BITS, pins)]
+        control += ["op", f"wrdata {name}.txt {' '.join(VECTORS)}"]
+    spice.run(folder, "agreement", "kazdel_delay_va at fixed bias", circuit, "\n".join(control))
+    return {name: read_table(folder / f"{name}.txt") for name in POINTS}
 
 
-def test_bench_prints_every_figure(bench_lines):
-    printed = dict(line.split(" = ") for line in bench_lines)
-    assert len(printed) == len(bench_lines) == 2 * 16 + 16
-    for code in CODES_ALL:
-        assert float(printed[f"delay_code_{code:02d}_ps"]) == pytest.approx(ELEMENT_DELAYS[code] * 1e12, abs=0.01)
-        assert float(printed[f"model_delay_code_{code:02d}_ps"]) == pytest.approx(MODEL_DELAYS[code] * 1e12, abs=0.01)
-    assert float(printed["line_c0_ff"]) == pytest.approx(SWING_SHARE * C0 * 1e15, rel=2e-4)
-    assert float(printed["line_cu_ff"]) == pytest.approx(SWING_SHARE * CU * 1e15, rel=2e-4)
-    assert float(printed["line_cq_ff"]) == pytest.approx(SWING_SHARE * CQ * 1e15, rel=2e-3)
-    assert float(printed["line_unit_ff"]) == pytest.approx(SWING_SHARE * (CU + 15 * CQ) * 1e15, rel=2e-4)
-    assert float(printed["line_fit_error_lsb"]) == 0
-    assert float(printed["input_c_ff"]) == pytest.approx(1.5 * INPUT_C * 1e15, rel=2e-4)
-    assert float(printed["output_c_ff"]) == pytest.approx(OUTPUT_C * 1e15, rel=2e-4)
-    # The tables are the fitted equations themselves
-    for name in ("stage_one", "stage_two", "reset"):
-        assert float(printed[f"{name}_fit_error_pct"]) == 0
-    assert float(printed["line_crossing_v"]) == pytest.approx(CROSSING, abs=2e-4)
-    assert float(printed["plate_gap_v"]) == pytest.approx(PLATE_GAP * (VDD - CROSSING) / VDD, abs=2e-4)
-    assert float(printed["transistor_full_scale_ps"]) == pytest.approx(180, abs=0.01)
-    assert float(printed["full_scale_ps"]) == pytest.approx(165, abs=0.01)
-    # the model's steps are 11 ps with code 4 2 ps early, 9 and 13 ps against 11
-    assert float(printed["model_dnl_lsb"]) == pytest.approx(2 / 11, abs=2e-4)
-    assert float(printed["full_scale_error_pct"]) == pytest.approx(15 / 180 * 100, abs=0.01)
+@pytest.mark.parametrize("name", list(POINTS))
+def test_model_currents_follow_the_fit_equations(operating_points, name):
+    found = {vector: float(values[0]) for vector, values in operating_points[name].items()}
+    expected = expected_point(*POINTS[name])
+    for bit, plate in zip(model.BITS, expected["plates"]):
+        assert found[PLATE_NODES[bit]] == pytest.approx(plate, abs=1e-7), f"plate {bit}"
+    for vector in ("i(vline)", "i(vout)", "i(vdd)"):
+        assert found[vector] == pytest.approx(expected[vector], rel=1e-7, abs=1e-12), vector
+    # No DC current into in or the code pins
+    for vector in ("i(vin)", *(f"i(vb{bit})" for bit in model.BITS)):
+        assert found[vector] == 0, vector
+
