@@ -8,20 +8,27 @@ KLAYOUT ?= klayout
 OPENVAF ?= openvaf
 FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all build ctrl channel test unit signoff mismatch crossings skew sensitivity plots tables rc clean
+.PHONY: all build element ctrl channel test unit signoff mismatch crossings skew sensitivity plots tables rc clean
 
 all: build channel
 
 # LAYOUT AND MODEL
 # Always redrawn and recompiled, because a planted fault patches its sources in a copy whose outputs may look newer.
 # The kit's KLayout library writes fixed-name files in the temporary folder, so each build has its own.
-build:
+# OpenVAF exits with 0 when it cannot link and leaves an older output in place, so the output goes first
+# and its log is searched for errors.
+build: element
+	$(MAKE) ctrl
+
+element:
 	@scratch=$$(mktemp -d) || exit 1; \
 	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$$scratch $(KLAYOUT) -zz -r layout/kazdel_delay.py; \
 	  status=$$?; rm -rf $$scratch; exit $$status
-	@mkdir -p build/osdi
-	$(OPENVAF) models/kazdel_delay.va -o build/osdi/kazdel_delay.osdi
-	$(MAKE) ctrl
+	@mkdir -p build/osdi; rm -f build/osdi/kazdel_delay.osdi
+	@$(OPENVAF) models/kazdel_delay.va -o build/osdi/kazdel_delay.osdi > build/osdi/openvaf.log 2>&1; status=$$?; \
+	  cat build/osdi/openvaf.log; \
+	  if [ $$status -ne 0 ] || grep -qi "error" build/osdi/openvaf.log || [ ! -s build/osdi/kazdel_delay.osdi ]; then \
+	    echo "openvaf did not build build/osdi/kazdel_delay.osdi" >&2; exit 1; fi
 
 # SERIAL CODE REGISTER, STOCK ORFS FLOW
 # ORFS runs from its own folder and writes only under build/ctrl, with its log in build/ctrl/flow.log.

@@ -5,7 +5,7 @@ from .waveform import MeasurementError
 # DRIVE CURRENT
 # The same equations as models/kazdel_delay.va. A device (or a device over its resistor) gives
 # isat = k * ov^alpha above a softened threshold, reached over a knee voltage vk that grows with ov.
-DRIVE = ("vt", "s", "k", "alpha", "vk0", "vk1", "m", "lam")
+DRIVE = ("vt", "s", "k", "alpha", "vk0", "vk1", "m", "lam", "dibl", "theta")
 RESET = ("k", "vt", "s", "vk", "m")
 # Starting shapes of a drive fit: threshold as a share of the supply, power law, knee voltage
 STARTS = ((0.35, 1.3, 0.1), (0.3, 1.8, 0.2), (0.4, 1.1, 0.03))
@@ -13,7 +13,7 @@ STARTS = ((0.35, 1.3, 0.1), (0.3, 1.8, 0.2), (0.4, 1.1, 0.03))
 # Bounds keep a parameter that the table hardly constrains (the weak stack's threshold, say) from
 # running to a value whose exponential overflows in the simulator.
 BOUNDS = {"vt": (-0.5, 1.5), "s": (0.015, 0.2), "alpha": (0.5, 3.0), "vk0": (0.001, 1.0), "vk1": (0.0, 2.0),
-          "m": (1.0, 8.0), "lam": (-0.2, 1.0), "vk": (0.01, 1.0), "body": (-0.2, 1.0)}
+          "m": (1.0, 8.0), "vk": (0.01, 1.0), "body": (-0.2, 1.0)}
 # The reset's width is that of the inverter in front of it, whose gain makes it far steeper than a
 # device's subthreshold slope.
 RESET_BOUNDS = dict(BOUNDS, s=(0.001, 0.2))
@@ -35,14 +35,14 @@ def knee(vd, vk, m):
     return u * (1.0 + np.abs(u) ** m) ** (-1.0 / m)
 
 
-def drive(vg, vd, vt, s, k, alpha, vk0, vk1, m, lam):
+def drive(vg, vd, vt, s, k, alpha, vk0, vk1, m, lam, dibl=0.0, theta=0.0):
     """Channel current of one pull-up or pull-down, gate and drain voltages taken from its own rail.
 
     It is odd in vd, so a node driven past its rail is pulled back. With lam * vd in place of
     lam * |vd| the current would vanish again at vd = -1/lam, a false rest point (4.8 V on the line).
     """
-    overdrive = s * softplus((vg - vt) / s)
-    return k * overdrive ** alpha * knee(vd, vk0 + vk1 * overdrive, m) * (1.0 + lam * np.abs(vd))
+    overdrive = s * softplus((vg + dibl * np.abs(vd) - vt) / s)
+    return k * overdrive ** alpha / (1.0 + theta * overdrive) * knee(vd, vk0 + vk1 * overdrive, m) * (1.0 + lam * np.abs(vd))
 
 
 def reset(vin, vout, k, vt, s, vk, m):
@@ -94,7 +94,13 @@ def _prior(*devices):
 
 
 def _pack(names, values, bounds=BOUNDS):
-    """Fit coordinates: log k, and the others mapped from their bounds onto the whole line."""
+    """Fit coordinates: the log of a parameter that has no bounds, and the others mapped from their
+    bounds onto the whole line.
+
+    The output slope (lam), drain-induced barrier lowering (dibl) and mobility loss (theta) stay positive,
+    because a negative one turns the current over at a drain voltage far outside the supply, where the
+    simulator can find a false rest point (the line at -30 V).
+    """
     vector = []
     for name in names:
         if name in bounds:
@@ -102,7 +108,7 @@ def _pack(names, values, bounds=BOUNDS):
             share = np.clip((values[name] - low) / (high - low), 1e-6, 1 - 1e-6)
             vector.append(np.log(share / (1 - share)))
         else:
-            vector.append(np.log(values[name]))
+            vector.append(np.log(max(values[name], 1e-30)))
     return np.array(vector)
 
 
@@ -113,7 +119,7 @@ def _unpack(names, vector, bounds=BOUNDS):
             low, high = bounds[name]
             values[name] = float(low + (high - low) / (1 + np.exp(-np.clip(value, -500, 500))))
         else:
-            values[name] = float(np.exp(value))
+            values[name] = float(np.exp(np.clip(value, -70.0, 10.0)))
     return values
 
 
@@ -158,17 +164,19 @@ def fit_inverter(vin, vout, current, vdd):
         with np.errstate(all="ignore"):
             return np.append((drive(vin[high], vout[high], **values) + current[high]) / down.max(), _prior(values))
 
+    # A small share of relative error lets the subthreshold tails set each side's width.
     def residual_both(vector):
         up_values, down_values = _unpack(DRIVE, vector[: len(DRIVE)]), _unpack(DRIVE, vector[len(DRIVE):])
         with np.errstate(all="ignore"):
-            whole = (inverter(vin, vout, vdd, up_values, down_values) - current) / scale
+            error = inverter(vin, vout, vdd, up_values, down_values) - current
+            relative = RELATIVE_WEIGHT * error / (np.abs(current) + RELATIVE_FLOOR * scale)
             rail = (drive(vin[high], vout[high], **down_values) + current[high]) / down.max()
-        return np.concatenate([whole, rail, _prior(up_values, down_values)])
+        return np.concatenate([error / scale, relative, rail, _prior(up_values, down_values)])
 
     # A start whose fit leaves no parameter on a bound is preferred to a closer one that does.
     best_rank, best = (True, np.inf), None
     for threshold, alpha, knee_voltage in STARTS:
-        guess = {"vt": threshold * vdd, "s": 0.04, "alpha": alpha, "vk0": knee_voltage, "vk1": 0.5, "m": 2.0, "lam": 0.05}
+        guess = {"vt": threshold * vdd, "s": 0.04, "alpha": alpha, "vk0": knee_voltage, "vk1": 0.5, "m": 2.0, "lam": 0.05, "dibl": 0.05, "theta": 0.3}
         guess_down = dict(guess, k=down.max() / (vdd - guess["vt"]) ** alpha)
         guess_up = dict(guess, k=up.max() / (vdd - guess["vt"]) ** alpha)
         pull_down = _unpack(DRIVE, levenberg_marquardt(residual_down, _pack(DRIVE, guess_down), iterations=400)[0])
@@ -236,26 +244,34 @@ def fit_device(vg, vd, current, vsb=None):
 
     # A small share of relative error lets the subthreshold tail set the device's width, which the
     # absolute error alone leaves to run to a sharp and unphysical onset.
-    def residual(vector):
-        values = _unpack(names, vector)
-        body = values.pop("body", 0.0)
-        with np.errstate(all="ignore"):
-            error = drive(vg - body * lift, vd, **values) - current
-            relative = RELATIVE_WEIGHT * error / (np.abs(current) + RELATIVE_FLOOR * scale)
-            return np.concatenate([error / scale, relative, _prior(values)])
+    def residual_of(free, fixed):
+        def residual(vector):
+            values = dict(fixed, **_unpack(free, vector))
+            body = values.pop("body", 0.0)
+            with np.errstate(all="ignore"):
+                error = drive(vg - body * lift, vd, **values) - current
+                relative = RELATIVE_WEIGHT * error / (np.abs(current) + RELATIVE_FLOOR * scale)
+                return np.concatenate([error / scale, relative, _prior(values)])
+        return residual
 
+    # Each start is fitted first with the barrier lowering and mobility loss held small, then with all
+    # parameters free, because the two trade against the threshold and power law and can stall the fit.
+    held = {"dibl": 1e-3, "theta": 1e-3}
+    first = tuple(name for name in names if name not in held)
     best_rank, best = (True, np.inf), None
     for threshold, alpha, knee_voltage in STARTS:
         guess = {"vt": threshold * vg.max(), "s": 0.04, "alpha": alpha, "vk0": knee_voltage, "vk1": 0.5, "m": 2.0,
                  "lam": 0.05, "body": 0.2}
         guess["k"] = scale / (vg.max() - guess["vt"]) ** alpha
-        vector, cost = levenberg_marquardt(residual, _pack(names, guess), iterations=400)
+        vector, _ = levenberg_marquardt(residual_of(first, held), _pack(first, guess), iterations=400)
+        start = dict(held, **_unpack(first, vector))
+        vector, cost = levenberg_marquardt(residual_of(names, {}), _pack(names, start), iterations=400)
         rank = (bool(on_bounds(_unpack(names, vector))), cost)
         if rank < best_rank:
             best_rank, best = rank, vector
     if best is None or not np.isfinite(best_rank[1]):
         raise MeasurementError("the device fit did not converge from any start")
-    return _unpack(names, best), float(np.max(np.abs(residual(best)[: current.size])))
+    return _unpack(names, best), float(np.max(np.abs(residual_of(names, {})(best)[: current.size])))
 
 
 def gate(vline, vplate, vgate, vgate_bar, vdd, nmos, pmos):
@@ -266,6 +282,38 @@ def gate(vline, vplate, vgate, vgate_bar, vdd, nmos, pmos):
     through_n = drive(vgate - low - n_body * low, vline - vplate, **n_values)
     through_p = drive(high - vgate_bar - p_body * (vdd - high), vline - vplate, **p_values)
     return through_n + through_p
+
+
+def step(v, level, rise, middle, width):
+    """A capacitance that steps by twice rise about middle."""
+    return level + rise * np.tanh((np.asarray(v, dtype=float) - middle) / width)
+
+
+STEP_BOUNDS = {"middle": (-1.5, 1.5), "width": (0.005, 1.0)}
+
+
+def fit_step(v, capacitance):
+    """Parameters of step() through a capacitance sweep, and the largest error as a share of its largest value."""
+    v, capacitance = (np.asarray(x, dtype=float).ravel() for x in (v, capacitance))
+    if v.size != capacitance.size or v.size < 8 or not np.all(np.isfinite(capacitance)):
+        raise MeasurementError("a step fit needs equal finite columns of at least 8 points")
+    scale = float(np.max(np.abs(capacitance)))
+    if not scale > 0:
+        raise MeasurementError("the capacitance sweep is all zero")
+    names = ("level", "rise", "middle", "width")
+    low, high = float(np.min(capacitance)), float(np.max(capacitance))
+    guess = {"level": (low + high) / 2, "rise": max((high - low) / 2, 1e-3 * scale),
+             "middle": float(v[np.argmin(np.abs(capacitance - (low + high) / 2))]), "width": 0.1}
+
+    def residual(vector):
+        values = _unpack(names, vector, STEP_BOUNDS)
+        return (step(v, **values) - capacitance) / scale
+
+    best, _ = levenberg_marquardt(residual, _pack(names, guess, STEP_BOUNDS), iterations=400)
+    values = _unpack(names, best, STEP_BOUNDS)
+    if on_bounds(values, STEP_BOUNDS):
+        raise MeasurementError(f"the capacitance step ended on a bound: {values}")
+    return values, float(np.max(np.abs(residual(best))))
 
 
 def on_bounds(parameters, bounds=BOUNDS, share=1e-3):

@@ -183,17 +183,19 @@ vdd vdd 0 {vdd:.6g}
 vin in 0 dc {vdd:.6g} ac 0
 vline line 0 dc {vdd:.6g} ac 0
 vout out 0 dc 0 ac 0
-vb0 b0 0 0
-vb1 b1 0 0
-vb2 b2 0 0
-vb3 b3 0 0
+vb0 b0 0 dc 0 ac 0
+vb1 b1 0 dc 0 ac 0
+vb2 b2 0 dc 0 ac 0
+vb3 b3 0 dc 0 ac 0
 xelement in out line b0 b1 b2 b3 vdd 0 kazdel_delay
 """
+SOURCES = ("vin", "vline", "vout", "vb0", "vb1", "vb2", "vb3")
 SWEEPS = {
     # name: driven source, its partners, bias of the others
-    "line": ("vline", ("vin", "vout"), {"vin": 1.0, "vout": 0.0}),
+    "line": ("vline", ("vin", "vout", "vb0", "vb1", "vb2", "vb3"), {"vin": 1.0, "vout": 0.0}),
     "input": ("vin", ("vline", "vout"), {"vline": 1.0, "vout": 0.0}),
     "output": ("vout", ("vline", "vin"), {"vin": 1.0, "vline": 0.45}),
+    **{f"pin{bit}": (f"vb{bit}", ("vline",), {"vin": 1.0, "vout": 0.0, "vline": 1.0}) for bit in BITS},
 }
 
 
@@ -201,6 +203,7 @@ def capacitance_sweeps(folder, header, cells, vdd):
     """Capacitance of each node and its coupling to the others, in F, over its bias from 0 to vdd.
 
     The line is swept at code 0 and with each bit alone on; its plates follow it through their gates.
+    Each bit pin is swept at code 0.
     """
     biases = np.linspace(0, vdd, BIASES)
     control = ["set wr_singlescale", "set wr_vecnames", "set numdgt=12", "set appendwrite"]
@@ -209,7 +212,7 @@ def capacitance_sweeps(folder, header, cells, vdd):
         driven, partners, held = SWEEPS[name]
         control += [f"alter vb{bit} dc = {vdd if code >> bit & 1 else 0:.6g}" for bit in BITS]
         control += [f"alter {source} dc = {share * vdd:.6g}" for source, share in held.items()]
-        control += [f"alter {source} acmag = 0" for source in ("vin", "vline", "vout")]
+        control += [f"alter {source} acmag = 0" for source in SOURCES]
         control.append(f"alter {driven} acmag = 1")
         for bias in biases:
             control += [f"alter {driven} dc = {bias:.6g}", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
@@ -220,15 +223,31 @@ def capacitance_sweeps(folder, header, cells, vdd):
     circuit = f".include {header}\n{cells}\n" + AC_ELEMENT.format(vdd=vdd)
     ngspice(folder, "capacitances", circuit, "\n".join(control))
 
+    # b0's plate driven with the line held beside it at the same bias, so that the plate's coupling to
+    # the line is told apart from its capacitance to ground. Then b0's pin driven with both held, which
+    # splits its coupling between the plate and the line.
+    control = ["set wr_singlescale", "set wr_vecnames", "set numdgt=12", "set appendwrite", f"alter vb0 dc = {vdd:.6g}"]
+    for driven, name, partners in (("vplate", "plate_01", ("vline",)), ("vb0", "split_01", ("vline", "vplate"))):
+        control += [f"alter {source} acmag = 0" for source in SOURCES + ("vplate",)]
+        control.append(f"alter {driven} acmag = 1")
+        for bias in biases:
+            control += [f"alter vline dc = {bias:.6g}", f"alter vplate dc = {bias:.6g}", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                        f"wrdata {name}.txt i({driven}) {' '.join(f'i({p})' for p in partners)}"]
+        (folder / f"{name}.txt").unlink(missing_ok=True)
+    circuit += f"vplate xelement.{plate_node(cells)} 0 dc {vdd:.6g} ac 0\n"
+    ngspice(folder, "plate_capacitance", circuit, "\n".join(control))
+
     found = {}
-    for name, code in runs:
-        rows = read_ac(folder / f"{name}_{code:02d}.txt", 1 + len(SWEEPS[name][1]))
+    partners = {run: SWEEPS[run[0]][1] for run in runs}
+    partners["plate", 1] = ("vline",)
+    partners["split", 1] = ("vline", "vplate")
+    for (name, code), names in partners.items():
+        rows = read_ac(folder / f"{name}_{code:02d}.txt", 1 + len(names))
         if rows.shape[0] != BIASES:
             raise MeasurementError(f"{name}_{code:02d}.txt holds {rows.shape[0]} bias points, not {BIASES}")
         omega = 2 * np.pi * FREQUENCY
         # Current into the driven node is -i(source); a coupling pushes +i(partner) into its partner.
-        found[name, code] = {"own": -rows[:, 0] / omega,
-                             **{partner: rows[:, 1 + index] / omega for index, partner in enumerate(SWEEPS[name][1])}}
+        found[name, code] = {"own": -rows[:, 0] / omega, **{partner: rows[:, 1 + index] / omega for index, partner in enumerate(names)}}
     return biases, found
 
 
@@ -292,7 +311,9 @@ def fit_model(axis, table, biases, capacitance, vdd):
     keeper, errors["keeper"] = fit.fit_device(vdd - gate_voltage, vdd - plate, table["keeper"])
     parameters.update(prefixed("kp", keeper))
 
-    parameters.update(capacitances(biases, capacitance, vdd))
+    values, found = capacitances(biases, capacitance, vdd)
+    parameters.update(values)
+    errors.update(found)
     return parameters, errors
 
 
@@ -301,22 +322,54 @@ def prefixed(prefix, values):
 
 
 def capacitances(biases, found, vdd):
-    """Node and coupling capacitances, each the mean over its sweep, and the line's as a square in its voltage."""
-    line, coupling_in, coupling_out = (found["line", 0][key] for key in ("own", "vin", "vout"))
-    input_own, input_line = found["input", 0]["own"], found["input", 0]["vline"]
-    output_own, output_line = found["output", 0]["own"], found["output", 0]["vline"]
-    values = {"cil": float(np.mean(input_line)), "clo": float(np.mean(output_line))}
-    values["cin"] = float(np.mean(input_own)) - values["cil"]
-    values["cout"] = float(np.mean(output_own)) - values["clo"]
-    square, slope, base = np.polyfit(biases, line - values["cil"] - values["clo"], 2)
-    values.update(cl0=float(base), cl1=float(slope), cl2=float(square))
+    """Node and coupling capacitances from the sweeps, most as means over their sweep.
+
+    INV1's coupling from in to the line grows as its NMOS leaves saturation, so it is a step in
+    v(in, line) fitted over both the line's and the input's sweeps. The line's own capacitance is what
+    is left at code 0 after every coupling, as a square in its voltage. Each bit pin couples to the line
+    more while its gates are on, as a step in v(b, line) for each slice, and a bit's plates are what the
+    line gains with that bit on, less that step. The coupling between plate and line carries nothing
+    while the plates follow the line, so it is measured apart, on b0's plate.
+    """
+    line = found["line", 0]
+    across = np.concatenate([vdd - biases, biases - vdd])
+    coupling = np.concatenate([line["vin"], found["input", 0]["vline"]])
+    errors = {}
+    values, errors["in_line_coupling"] = fit.fit_step(across, coupling)
+    values = {"cil0": values["level"], "cil1": values["rise"], "vil": values["middle"], "wil": values["width"]}
+    in_line = fit.step(biases - vdd, values["cil0"], values["cil1"], values["vil"], values["wil"])
+    values["clo"] = float(np.mean(found["output", 0]["vline"]))
+    values["cin"] = float(np.mean(found["input", 0]["own"] - in_line))
+    values["cout"] = float(np.mean(found["output", 0]["own"])) - values["clo"]
+    # While a slice is on, its pin gains a coupling to the plate (b0's split, a mean) and to the line, a
+    # step in v(b, line) as the gate's NMOS turns on.
+    values["cbp"] = float(np.mean(found["split", 1]["vplate"]))
+    gained = {bit: found["line", 1 << bit][f"vb{bit}"] - line[f"vb{bit}"] for bit in BITS}
+    step, errors["bit_coupling"] = fit.fit_step(np.concatenate([vdd - biases] * len(BITS)),
+                                                np.concatenate([gained[bit] / (1 << bit) - values["cbp"] for bit in BITS]))
+    values.update(cbs=step["level"], cbr=step["rise"], vbl=step["middle"], wbl=step["width"])
     for bit in BITS:
-        plate = found["line", 1 << bit]["own"] - line
+        values[f"cbo{bit}"] = float(np.mean(line[f"vb{bit}"]))
+        # The pin's own load at vdd, where a bit that is on rests: mostly its complement inverter's gates
+        pin = found[f"pin{bit}", 0]
+        values[f"cpin{bit}"] = float(pin["own"][-1] - pin["vline"][-1])
+    # The plates couple to the line across their gates whether these are on or not (b0's plate shows
+    # the same coupling with its gate off), so at code 0 that coupling is part of the line's load.
+    across = float(np.mean(found["plate", 1]["vline"]))
+    for bit in BITS:
+        values[f"clp{bit}"] = across * (1 << bit)
+    own = (line["own"] - fit.step(vdd - biases, values["cil0"], values["cil1"], values["vil"], values["wil"])
+           - values["clo"] - sum(values[f"cbo{bit}"] + values[f"clp{bit}"] for bit in BITS))
+    square, slope, base = np.polyfit(biases, own, 2)
+    values.update(cl0=float(base), cl1=float(slope), cl2=float(square))
+    # A bit turned on takes its plates' coupling off the line's load, so the gain understates the plates by it.
+    for bit in BITS:
+        plate = found["line", 1 << bit]["own"] - line["own"] - gained[bit] + values[f"clp{bit}"]
         values[f"cp{bit}"] = float(np.mean(plate))
     for name, value in values.items():
-        if not value > 0 and name not in ("cl1", "cl2"):
+        if not value > 0 and name not in ("cl1", "cl2", "vil", "vbl"):
             raise MeasurementError(f"the fitted capacitance {name} is {value:g} F, not positive")
-    return values
+    return values, errors
 
 
 def bound_failures(parameters):
@@ -407,7 +460,7 @@ def report(measured, modelled, parameters, errors):
     for code in CODES:
         lines.append(f"delay_code_{code:02d}_ps = {measured[code] * 1e12:.2f}")
         lines.append(f"model_delay_code_{code:02d}_ps = {modelled[code] * 1e12:.2f}")
-    lines += [f"{name}_ff = {parameters[name] * 1e15:.2f}" for name in ("cin", "cil", "cl0", "clo", "cout")]
+    lines += [f"{name}_ff = {parameters[name] * 1e15:.2f}" for name in ("cin", "cil0", "cil1", "cl0", "clo", "cout")]
     lines += [f"plate_{bit}_ff = {parameters[f'cp{bit}'] * 1e15:.2f}" for bit in BITS]
     lines += [f"{name}_fit_error_pct = {value * 100:.2f}" for name, value in errors.items()]
     transistor_dnl, model_dnl = delay.dnl(transistor_delays), delay.dnl(model_delays)

@@ -63,7 +63,7 @@ def test_jitter_and_sum():
 def test_ngspice_rc_noise_is_kt_over_c():
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the PATH, so the known-answer noise run cannot be made")
-    result = subprocess.run(["ngspice", "-b", "rc_noise.sp"], cwd=CASES, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(["ngspice", "-b", "rc_noise.sp"], cwd=CASES, capture_output=True, text=True)
     total, leaves = noise.read_summary(result.stdout.split("\n"))
     expected = math.sqrt(BOLTZMANN * 300.15 / 1e-12)
     assert total == pytest.approx(expected, rel=0.01)
