@@ -23,6 +23,7 @@ TYPICAL = {"vk0": 0.1, "s": 0.05}
 PRIOR_WEIGHT = 1e-2
 RELATIVE_WEIGHT = 0.03
 RELATIVE_FLOOR = 1e-3
+WORST_FIT = 0.1  # largest error of a drive fit, as a share of its table's largest current
 BODY = DRIVE + ("body",)
 
 
@@ -197,8 +198,8 @@ def fit_inverter(vin, vout, current, vdd):
         raise MeasurementError("the inverter fit did not converge from any start")
     pull_up, pull_down = _unpack(DRIVE, best[: len(DRIVE)]), _unpack(DRIVE, best[len(DRIVE):])
     error = float(np.max(np.abs(inverter(vin, vout, vdd, pull_up, pull_down) - current)) / scale)
-    if not np.isfinite(error):
-        raise MeasurementError("the inverter fit did not converge")
+    if not np.isfinite(error) or error > WORST_FIT:
+        raise MeasurementError(f"the inverter fit misses its table by {error:.0%} of its largest current")
     return pull_up, pull_down, error
 
 
@@ -271,7 +272,10 @@ def fit_device(vg, vd, current, vsb=None):
             best_rank, best = rank, vector
     if best is None or not np.isfinite(best_rank[1]):
         raise MeasurementError("the device fit did not converge from any start")
-    return _unpack(names, best), float(np.max(np.abs(residual_of(names, {})(best)[: current.size])))
+    error = float(np.max(np.abs(residual_of(names, {})(best)[: current.size])))
+    if error > WORST_FIT:
+        raise MeasurementError(f"the device fit misses its table by {error:.0%} of its largest current; are its columns swapped?")
+    return _unpack(names, best), error
 
 
 def gate(vline, vplate, vgate, vgate_bar, vdd, nmos, pmos):
