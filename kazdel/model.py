@@ -6,7 +6,7 @@ import numpy as np
 
 from . import delay, fit, netlist, spice
 from .post import IMPULSE_FLOOR
-from .waveform import MeasurementError, column, read_table
+from .waveform import MeasurementError, column, crossings, read_table
 
 CODES = range(16)
 BITS = range(4)
@@ -15,6 +15,7 @@ BIASES = 13  # bias points of each capacitance sweep
 FREQUENCY = 1e6  # low enough that every plate follows the line through its gate
 # Gate drives of the switch tables, as shares of vdd, so that the gate and source voltages are told apart
 GATE_DRIVES = (1.0, 0.85, 0.7)
+OFF_SHARE = 0.01  # a gate device below this share of the other's largest current is taken as off
 
 # TRIGGER
 # Two edges 10 ns apart (100 MHz) with 2 ns high; the second is measured, so every plate starts from
@@ -297,11 +298,15 @@ def fit_model(axis, table, biases, capacitance, vdd):
     nmos, errors["gate_nmos"] = fit.fit_device(np.concatenate([drive - low for drive in drives]), np.concatenate([line - plate] * len(drives)),
                                                np.concatenate([table[f"nmos_{index}"] for index in range(len(drives))]),
                                                vsb=np.concatenate([low] * len(drives)))
-    # The PMOS alone: the whole gate less its NMOS at full drive
-    pmos, errors["gate_pmos"] = fit.fit_device(np.concatenate([high - (vdd - drive) for drive in drives]),
-                                               np.concatenate([line - plate] * len(drives)),
-                                               np.concatenate([table[f"gate_{index}"] - table["nmos_0"] for index in range(len(drives))]),
-                                               vsb=np.concatenate([vdd - high] * len(drives)))
+    # The PMOS alone: the whole gate less its NMOS at full drive. A PMOS that carries next to nothing
+    # (its gate held off) is taken as off, with no current, since its leakage has no shape to fit.
+    through_pmos = np.concatenate([table[f"gate_{index}"] - table["nmos_0"] for index in range(len(drives))])
+    if np.max(np.abs(through_pmos)) < OFF_SHARE * np.max(np.abs(table["nmos_0"])):
+        pmos, errors["gate_pmos"] = dict(nmos, k=0.0), 0.0
+    else:
+        pmos, errors["gate_pmos"] = fit.fit_device(np.concatenate([high - (vdd - drive) for drive in drives]),
+                                                   np.concatenate([line - plate] * len(drives)), through_pmos,
+                                                   vsb=np.concatenate([vdd - high] * len(drives)))
     parameters.update(prefixed("gn", nmos), **prefixed("gp", pmos))
     both = fit.gate(line, plate, vdd, 0.0, vdd, nmos, pmos)
     errors["gate"] = float(np.max(np.abs(both - table["gate_0"])) / np.max(np.abs(table["gate_0"])))
@@ -402,11 +407,27 @@ def characterise(folder, header, cells, vdd):
 
 
 # RUNS
-def simulate(folder, name, circuit):
-    vectors = ["v(trig_src)", "v(out)", "v(xdut.line)"]
-    control = ["save trig_src out xdut.line", f"tran 1p {STOP:g} 0 2p", *write_control(vectors, f"{name}.txt")]
+# b0's plate in the channel, on the element and inside the model
+ELEMENT_PLATE = "xdut.xdelay.{}"
+MODEL_PLATE = "n.xdut.xdelay.nmodel#plate0"
+
+
+def simulate(folder, name, circuit, plate):
+    nets = ["trig_src", "out", "xdut.line", "xdut.dly", plate]
+    control = [f"save {' '.join(nets)}", f"tran 1p {STOP:g} 0 2p", *write_control([f"v({net})" for net in nets], f"{name}.txt")]
     ngspice(folder, name, circuit, "\n".join(control))
     return read_table(folder / f"{name}.txt")
+
+
+def plate_gap(wave, vdd, plate):
+    """b0's plate less the line where dly crosses mid-supply on the measured edge, and the line there."""
+    time, line, dly = (column(wave, name) for name in ("time", "v(xdut.line)", "v(xdut.dly)"))
+    after = time > MEASURED - PERIOD / 2
+    found = crossings(time[after], dly[after], vdd / 2, rising=True)
+    if found.size == 0:
+        raise MeasurementError("dly never rises through mid-supply on the measured edge")
+    crossing = float(np.interp(found[0], time, line))
+    return float(np.interp(found[0], time, column(wave, f"v({plate})"))) - crossing, crossing
 
 
 def edge_delay(wave, code, vdd, what):
@@ -429,11 +450,19 @@ def run_codes(folder, header, cells, channel, vdd, codes, suffix=""):
     for code in codes:
         name = f"element_{code:02d}{suffix}"
         circuit = channel_circuit(header, cells, element, "element_channel", code, vdd)
-        measured[code] = edge_delay(simulate(folder, name, circuit), code, vdd, "element")
+        measured[code] = edge_delay(simulate(folder, name, circuit, ELEMENT_PLATE.format(plate_node(cells))), code, vdd, "element")
         name = f"model_{code:02d}{suffix}"
         circuit = channel_circuit(header, cells, model, "model_channel", code, vdd, extra)
-        modelled[code] = edge_delay(simulate(folder, name, circuit), code, vdd, "model")
+        modelled[code] = edge_delay(simulate(folder, name, circuit, MODEL_PLATE), code, vdd, "model")
     return measured, modelled
+
+
+def plate_gaps(folder, vdd, cells):
+    """b0's plate gap and the line at INV2's crossing at code 15, on the element and on the model."""
+    gaps = {}
+    for view, plate in (("element", ELEMENT_PLATE.format(plate_node(cells))), ("model", MODEL_PLATE)):
+        gaps[view] = plate_gap(read_table(folder / f"{view}_15.txt"), vdd, plate)
+    return gaps
 
 
 # FIGURES
@@ -539,7 +568,10 @@ def main():
         raise MeasurementError(f"unknown arguments {sys.argv[1:]}; give none, or 'conditions'")
 
     measured, modelled = run_codes(folder, header, cells, channel, vdd, CODES)
+    gaps = plate_gaps(folder, vdd, cells)
     print("\n".join(report(measured, modelled, parameters, errors)))
+    print(f"plate_gap_v = {gaps['element'][0]:.4f}\nmodel_plate_gap_v = {gaps['model'][0]:.4f}\n"
+          f"line_crossing_v = {gaps['element'][1]:.4f}\nmodel_line_crossing_v = {gaps['model'][1]:.4f}")
 
 
 if __name__ == "__main__":

@@ -28,7 +28,7 @@ CODE_STEP = CODES[1] - CODES[0]  # codes from one element to the next, the same 
 VIEWS = {"model": "model", "transistors": "transistors (extracted element)"}
 
 # FOUR CHANNELS ON ONE TRIGGER
-# Edges at 1 ns and 5 ns with 2 ns low between them. Only the second edge is measured, so every bank
+# Edges at 1 ns and 11 ns (100 MHz) with 2 ns high. Only the second edge is measured, so every bank
 # starts from the state its first edge left, as in use.
 BENCH = """\
 KAZDEL skew, four channels on one trigger, {view} at {corner}
@@ -42,7 +42,7 @@ KAZDEL skew, four channels on one trigger, {view} at {corner}
 vdd vdd 0 {{vdd}}
 
 * TRIGGER
-xtrig trig_src 0 smooth_train level={{vdd}} start=1n high=2n period=4n edge=150p count=2
+xtrig trig_src 0 smooth_train level={{vdd}} start=1n high=2n period=10n edge=150p count=2
 rtrig trig_src trig 50
 
 * CODE PINS
@@ -54,7 +54,7 @@ vhigh high 0 {{vdd}}
 
 .control
 save trig_src {outputs} vdd
-tran 1p 7n 0 2p
+tran 1p 13n 0 2p
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
@@ -217,7 +217,7 @@ def render(results, note):
         "view, run at tt only, the element is extracted from its layout (Magic, capacitance only). The "
         "receiver, former and driver are schematics in both views.",
         "",
-        "The trigger fires twice with 2 ns low between the edges (150 ps tanh edges), and only the second "
+        "The trigger fires twice, 10 ns apart with 2 ns high (150 ps tanh edges), and only the second "
         "edge is measured, so every bank starts where its first edge left it. A delay runs from the trigger "
         "source's 50 percent point to the impulse's leading edge at half its own peak, and a skew is a "
         "channel's delay less channel 0's.",
@@ -225,7 +225,7 @@ def render(results, note):
         f"Channel k is the element at x_k = k d of a linear array with d = {SPACING * 1e3:g} mm, half a "
         f"wavelength at {FREQUENCY * 1e-9:g} GHz. The steering angle is asin(c s), where s is the slope of "
         "a least-squares line of delay against x_k. Each element's residual from that line is also given "
-        f"as its pointing error, which is the residual as a phase at {FREQUENCY * 1e-9:g} GHz in degrees "
+        f"as its phase error at {FREQUENCY * 1e-9:g} GHz, in degrees "
         f"(1 ps is {360 * FREQUENCY * 1e-12:.2f} degrees). A pair angle is the angle that two adjacent "
         "elements alone would give. Pair angles differ where the code steps are unequal, which on the "
         "transistors is mostly the INL bow. The angle per LSB is asin(c s / "
@@ -266,8 +266,8 @@ def render(results, note):
         rows = []
         for number, (code, value) in enumerate(zip(CODES, result.delays)):
             rows.append([str(number), f"{code:04b}", f"{value * 1e12:.2f}", f"{(value - result.delays[0]) * 1e12:.2f}",
-                         f"{result.fit.residuals[number] * 1e12:+.2f}", f"{result.fit.pointing_deg[number]:+.2f}"])
-        lines += _table(["Channel", "Code", "Delay (ps)", "Skew (ps)", "Residual (ps)", "Pointing error (deg)"], rows)
+                         f"{result.fit.residuals[number] * 1e12:+.2f}", f"{result.fit.phase_deg[number]:+.2f}"])
+        lines += _table(["Channel", "Code", "Delay (ps)", "Skew (ps)", "Residual (ps)", f"Phase error at {FREQUENCY * 1e-9:g} GHz (deg)"], rows)
     return "\n".join(lines)
 
 

@@ -14,7 +14,7 @@ class Steering:
     angle_deg: float
     slope: float  # s/m
     residuals: np.ndarray  # s
-    pointing_deg: np.ndarray
+    phase_deg: np.ndarray
     pair_angles_deg: np.ndarray
 
 
@@ -28,7 +28,7 @@ def slope_angle(slope):
 def steering(delays, spacing=SPACING, frequency=FREQUENCY):
     """Beam angle of a linear array from a least-squares line of delay against position x_k = k spacing.
 
-    Each residual from the line is also given as a pointing error, the phase it makes at the frequency.
+    Each residual from the line is also given as a phase error, the phase it makes at the frequency.
     """
     delays = np.asarray(delays, dtype=float)
     if delays.ndim != 1 or delays.size < 2:
@@ -47,6 +47,6 @@ def steering(delays, spacing=SPACING, frequency=FREQUENCY):
         angle_deg=slope_angle(slope),
         slope=float(slope),
         residuals=residuals,
-        pointing_deg=360 * frequency * residuals,
+        phase_deg=360 * frequency * residuals,
         pair_angles_deg=np.array([slope_angle(pair) for pair in pairs]),
     )

@@ -18,7 +18,7 @@ def test_exact_line_gives_its_angle_and_no_residual():
     assert result.angle_deg == pytest.approx(angle, abs=1e-9)
     assert result.slope == pytest.approx(step / SPACING, rel=1e-12, abs=0)
     assert np.allclose(result.residuals, 0, atol=1e-18)
-    assert np.allclose(result.pointing_deg, 0, atol=1e-6)
+    assert np.allclose(result.phase_deg, 0, atol=1e-6)
     assert result.pair_angles_deg == pytest.approx([angle] * 3, abs=1e-9)
 
 
@@ -29,7 +29,7 @@ def test_bent_set_known_residuals():
     assert result.angle_deg == pytest.approx(math.degrees(math.asin(LIGHT * 50e-12 / SPACING)), abs=1e-9)
     assert result.angle_deg == pytest.approx(23.561, abs=1e-3)
     assert result.residuals == pytest.approx(np.array([5, -5, -5, 5]) * 1e-12, abs=1e-18)
-    assert result.pointing_deg == pytest.approx([7.2, -7.2, -7.2, 7.2], abs=1e-9)
+    assert result.phase_deg == pytest.approx([7.2, -7.2, -7.2, 7.2], abs=1e-9)
     assert result.pair_angles_deg == pytest.approx([18.650, 23.561, 28.664], abs=1e-3)
 
 
