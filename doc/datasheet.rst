@@ -319,7 +319,7 @@ From the ``delay_block`` bench (the element driven by the receiver and loaded by
    :start-after: .. begin element
    :end-before: .. end element
 
-The plan aimed at a gap of 0.1 vdd, which is met at ff_cold alone. At 1.08 V and -40 C neither device of the gate conducts well between about 0.45 and 0.58 V, so about two thirds of the gap at ss_cold is this dead band and not the gates' size (design notes, section Line stage, plate lag and jitter). Every unit lags alike, so DNL still passes, but a lumped capacitance does not describe the line. The behavioural model takes each code's capacitance from the charge that leaves the line in a transient instead.
+The plan aimed at a gap of 0.1 vdd, which is met at ff_cold alone. At 1.08 V and -40 C neither device of the gate conducts well between about 0.45 and 0.58 V, so about two thirds of the gap at ss_cold is this dead band and not the gates' size (design notes, section Line stage, plate lag and jitter). Every unit lags alike, so DNL still passes, but a lumped capacitance does not describe the line. The behavioural model therefore keeps each bit's plates behind the gate's DC conductance, as a node of their own.
 
 Mismatch
 ~~~~~~~~
@@ -386,13 +386,43 @@ The element is 106.1 um by 99.2 um, 10,528 um^2 with its guard ring. INV1 stands
 Behavioural model
 -----------------
 
-The Verilog-A model of the delay element is written as continuous equations and compiled with OpenVAF. A drive current, a function of the element's input and the line voltage, charges the line's capacitance for the code, and a second drive current, set by the line voltage, charges INV2's load, so that INV2's slope-dependent delay is in the model. Both are taken from block simulations at the same corner through the line port. Because the plates lag the line (see the plate gap above), each code's capacitance must come from the charge that leaves the line in a transient at that corner, and not from a lumped value.
+The Verilog-A model of the delay element (``models/kazdel_delay.va``) is written as continuous equations and compiled with OpenVAF. Its states are the line, one plate node for each bit and dly. INV1 and INV2 are pairs of drive currents. Each bit's plates hang on the line through 2^k copies of one slice's gate and are held at vdd by 2^k keepers, so a code change at rest moves no charge. Every charge is referred to vss.
 
-Two rows hold the model. ``model_full_scale`` (locked) holds its full scale within 5 percent of the extracted transistors at every corner. A project row, ``model_full_scale_range``, holds the model's own full scale (``model.full_scale_ps``) to 80 to 240 ps, and the planted NMOS-only switch fault fails it. The ``model`` bench fits the model at each corner from the extracted element. DC tables give the two stages' drive currents, and a transient of the channel at each code gives the line capacitance as the charge that INV1 takes from the line before INV2 crosses, over that swing. Each code fires once (2 ns high, 2 ns low) before the measured edge, so every plate starts where its gate last left it. The mean unit from code 0 to 15 is 84 to 112 fF over the corners against the 121 fF drawn. At the element's first drawn size a small-signal run gave 72.7 fF a unit at ss_cold, against 40.7 fF from the charge, and a model built on it crossed 72 percent late (design notes, Behavioural model). The bench then runs the channel with the model in place of the element, and its full scale is that of the second of two edges 2 ns apart. From the model bench of the whole run:
+A drive current is k times a softened overdrive raised to a power, divided by a mobility term, over a knee in its drain voltage, with barrier lowering and an output slope. It is a function of its device's own gate-source and drain-source voltages, with a PMOS referred to its source at vdd, so the model follows the supply. The gate's NMOS and PMOS each also carry a body term, because their sources move with the line.
+
+The ``model`` bench builds the model at each corner from the extracted element, with no parameter taken from a transient delay:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Taken from
+   * - INV1, INV2 (pull-up and pull-down), the dly reset
+     - DC tables of the element over input and output, 25 by 25 points
+   * - The gate's NMOS and PMOS, with body terms
+     - DC tables of b0's slice over line and plate in both directions, at three gate drives
+   * - The keeper
+     - A DC table of b0's keeper over its gate and plate, with the line held at the plate
+   * - The line's own capacitance (a square in its voltage), INV1's coupling from in to the line (a step as its NMOS leaves saturation), the couplings to out and to each bit pin
+     - Small-signal charge at 13 DC biases, the line driven with every other node held
+   * - Each bit's plates, the plates' coupling to the line, each pin's load and its coupling to its plates and, through the gates' channels, to the line
+     - The same with each bit on alone, with b0's plate driven, and with b0's pin driven
+   * - Input and output capacitances
+     - The same on in and on out
+
+The bench fails when a fitted parameter ends on a bound, when a drive fit misses its table by more than a tenth of its largest current, when the model does not rest with the line at vdd, or when either edge gives other than one impulse. The output slope, barrier lowering and mobility terms are kept positive, because a negative one turns a current over far outside the supply and gave a false rest with the line at -30 V (design notes, Behavioural model from the devices).
+
+The channel is then run at every code with the element and with the model in its place. Both edges come 10 ns apart (100 MHz), and the second is measured. Three rows hold the model. ``model_full_scale`` (locked) holds its full scale within 5 percent of the extracted element's at every corner, with the model built at that corner. ``model_full_scale_range`` holds the model's own full scale to 80 to 240 ps, and the planted NMOS-only switch fault fails it, because the gate's DC table then has no PMOS current. ``model_full_scale_low_supply`` and ``model_full_scale_high_supply`` hold the model built at tt, 1.2 V and 27 C within 5 percent of the element at 1.08 V and at 1.32 V (``model_conditions`` bench). These are comparisons that the build never saw. From the model benches of the whole run:
 
 .. include:: datasheet_results.rst
    :start-after: .. begin model
    :end-before: .. end model
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin model conditions
+   :end-before: .. end model conditions
+
+The model's tables carry no temperature, so temperature is covered by building the model at each corner. The nominal build does not predict -40 C or 85 C, and its errors there are printed only to show it. The plate gap at INV2's crossing and the DNL, which the build never saw either, are in the table beside the transistors'. The model has not been compared with the transistors on the ``timing_history`` row or on the line's recovery after an edge, so history figures come from the transistors.
 
 The inter-channel skew table of four model channels at codes 0000, 0101, 1010 and 1111, with the steering angle it gives, is in ``doc/skew.rst``.
 

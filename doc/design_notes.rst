@@ -172,7 +172,7 @@ At code 0 the line kicks to 1.27 V and -0.15 V at ss_cold (1.56 and -0.20 V at f
 Open points
 ~~~~~~~~~~~
 
-- The model takes each code's line capacitance from that code's own transient, so its 5 percent row holds largely by construction, and it is 7 percent off at 1.08 V and 1.32 V from a nominal fit. A model built from the slice's devices is later work.
+- The model is built from the element's devices (history, Model from the element's devices). Its DNL comes within 0.05 LSB of the transistors' at tt but not at every corner, because its steps grow with the code a little faster than the transistors'. It has not been compared on history or on the line's recovery.
 - Channels on one supply couple through it, mostly through the driver's impulse current. The driver has no supply of its own yet.
 - The receiver, former and driver are not drawn yet.
 - At 1.6 ns low, 20 percent under the stated 2 ns, the history row at ss_hot has 4 percent of margin. The macro's 2.2 ns low time gives it about 50 percent.
@@ -1578,3 +1578,56 @@ Seen and left:
 - On the honest extraction the line stage's jitter at ss_hot was 100.06 fs against the project's 100 fs budget (whole run on commit e9d56ad), where 94.7 fs had been seen, and with the Activ and GatPoly nofill back in the element (3 fF less on the line) it is 100.00 fs as printed, met with no margin (``jitter`` at ss_hot on commit f419b65). The 274 fF of wiring that the metal nofill had hidden are on the line, and the stage's jitter grows about as the square root of its capacitance. The pull-up's resistor would lower it, but a longer xr2 slows the line's recovery, and the history row at 1.6 ns low keeps only 4 percent at ss_hot, so both rows sit at one corner of the same trade. The line's 93 fF of coupling to INV1's source and pull-up nodes is the part to draw away.
 - The serial code register's codes reach its pins 1.02 ns after the falling trig edge at the slow Liberty corner (``signoff run signoff/kazdel_ctrl.toml`` on commit 926ddc1), 0.35 ns of it in the trigger's clock tree and 0.2 ns in the setup uncertainty. A first budget of 1 ns after the fall, for a 2 ns low time, was missed by 6 ps, and a tighter repair margin could not close it. The SDC now gives the codes 1.2 ns, and the macro states 2.2 ns of low time.
 - At the fast Liberty corner the codes leave 0.53 ns after the fall, earlier than the channel's 0.75 ns hold, which is set at the slow corners. At ff_wcs_cold a change 0.15 ns after the fall gave 0.052 LSB (``make crossings`` on commit 926ddc1, before the hold changed), so a die at the fast corner holds. The macro bench must show this with the register and the channels on one corner.
+
+Model from the element's devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Written on commit 42a75ca.
+
+The model no longer takes anything from a transient delay, so its full-scale row is a prediction (datasheet, Behavioural model). The figures below come from scratch runs of the model bench's functions on the extracted netlists and headers that the CI run on commit 22a6b13 left at each corner (the element has not changed since), with the channel at codes 0, 7, 8 and 15 or at all 16 codes, and ``signoff sim signoff/kazdel.toml model --corner tt`` on commit 43365ae (1.21 percent) for the last check.
+
+Failures and fixes on the way:
+
+- The first cut had the plates and the gate's DC table but no pin loads and a constant coupling from in to the line. It was 3.7 percent long at tt and 5.2 percent long at ss_hot, slow at every code 15. b3's pin dipped to 1.10 V at tt as the line fell, against 1.13 V on the element, because the pin's own load (mostly its complement inverter, 232 fF for b3) was missing and the coupling to the pin was all on the line. The pins now carry their measured loads, and b0's pin is driven with line and plate held, which shows that 3.3 to 4.5 fF of each slice's coupling goes to the plate and only the step as the NMOS turns on goes to the line.
+- INV1's coupling from in to the line runs from 133 to 296 fF at tt as its NMOS leaves saturation, so a mean put 20 to 28 fF too much on the line between 0.6 and 0.8 V. It is now a step in v(in, line), fitted over the line's and the input's sweeps.
+- b0's plate driven with the line held showed 7.9 to 8.7 fF to the line, and 8.7 fF with the gate off as well, so it is wiring and not the gate's channel. Taken as the channel, on only while the gate is on, it put the code-0 delay 12 to 19 ps late. Taken as always there but also subtracted from the plates, it made code 15 6 to 12 ps early. A bit turned on takes that coupling off the line's load, because its plate then follows the line, so the gain in line capacitance understates the plate by it. With the plates corrected by it, an AC run of the model and of the element at code 15 agree within 2 fF above 0.8 V at tt, and code 0 is within 0.3 ps at every corner.
+- INV2's pull-up was 10 to 17 percent weak at ff_cold where out starts to rise (line 0.66 to 0.83 V), because a power law with a knee could not follow both its onset and its strong inversion. The drive now has barrier lowering (the gate drive grows with the drain voltage) and a mobility term, and INV2's fit error fell from 1.1 to 0.5 percent.
+- With the output slope and barrier lowering free to go negative, the current turned over at drain voltages far outside the supply, and the operating point found a false rest with the line at -30 V (tt) and -81 V (ff_cold). Those terms are now fitted as logs and stay positive, as the output slope alone had been since the false rest at 4.8 V of the first model.
+- At ss_cold the gate's NMOS fit stopped with its width on the 15 mV bound and a 4.8 percent error, the mobility and barrier terms trading against the threshold. Each start is now fitted with those two held small and then with everything free, and a share of relative error lets the subthreshold tail set the width. The gate's fit error is then 1.1 percent and no parameter is on a bound.
+- The gate tables at three gate drives were first stacked with their voltages in another order than their currents, so every fit with more than one drive failed at 68 to 90 percent. It was a slip in the bench and not in the element. The tests now build known tables with unequal drives.
+
+Figures at the last step, all 16 codes (scratch runs as above):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Full scale, model against element (percent)
+     - -1.21
+     - -1.86
+     - -1.86
+     - -1.08
+   * - DNL, element (LSB)
+     - 0.135
+     - 0.145
+     - 0.118
+     - 0.091
+   * - DNL, model (LSB)
+     - 0.177
+     - 0.184
+     - 0.180
+     - 0.142
+   * - Largest per-code difference (ps)
+     - 2.69
+     - 4.46
+     - 4.44
+     - 1.96
+
+The model's steps grow with the code from 0.82 to 1.10 LSB at tt where the element's grow from 0.87 to 1.06, so the DNL misses the 0.05 LSB target at ss_cold (0.062). The plate gap at INV2's crossing at code 15 and tt is 0.191 V on the model against 0.183 V on the element, and the line crosses at 0.506 against 0.511 V. The model's kick at the input edge is 10 to 15 mV lower than the element's at every corner, because the step in v(in, line) is fitted mostly where the line falls. Built at tt and run at 1.08 and 1.32 V, the full scale is 1.5 and 1.1 percent short, and its supply slope is -0.095 ps/mV against -0.099 on the element. At -40 C and 85 C the nominal build is 5.5 and 3.4 percent off, which the build at each corner covers.
+
+With the gate PMOS held off (the planted fault, ``signoff sim`` at tt on a patched copy of commit c6efb63 with the handling of a gate device that does not conduct, which commit 42a75ca added), the gate's PMOS table carries under 1 percent of the NMOS's, the bench takes it as off, and the model's codes step by about 0.2 ps, as the element's do by 0.3 ps.
+

@@ -188,11 +188,26 @@ The review read the layout, the extracted netlists, the model and the tests, and
      - minor
      - A ring of 20 dummy units, and the kit's nofill layers. The Activ and GatPoly ones are drawn over the array only, because Magic's extraction reads them as obstructions over the devices.
      - DRC and LVS of ``signoff/kazdel_delay.toml``. The missing front-end exclusion over INV1, the slices and the line is in the pending list with a reason that starts with 'tool:'. b0's centroid offset is in the design notes.
-   * - K5 to K8
-     - The model takes each code's capacitance from that code's own transient, so its row holds by construction. It is 7.3 percent long at 1.08 V and 7.2 percent short at 1.32 V, its DNL is half the transistors', and fitted parameters end on their bounds.
+   * - K5
+     - The model took each code's capacitance from that code's own transient, so its row held by construction.
      - serious
-     - Not fixed yet. A model built from the slice's devices, compared at 1.08 and 1.32 V from a nominal fit, is later work.
-     - Not covered. ``model_full_scale`` still holds, by construction.
+     - The model is built from the element's devices. Each bit's plates are a node behind 2^k copies of one slice's gate, a DC table in both directions, with the keeper. Drive currents are DC tables on each device's own gate and drain voltages, and every capacitance is small-signal charge at fixed bias. No parameter comes from a transient delay (datasheet, Behavioural model).
+     - ``model_full_scale`` at every corner, now a prediction. ``tests/test_model.py`` compiles the ``.va`` and checks its DC currents and plate voltages against the build's equations at seven bias points, and ``tests/test_openvaf.py`` checks an OpenVAF RC against R C ln 2.
+   * - K6
+     - Built at 1.2 V and 27 C, the model was 7.3 percent long at 1.08 V and 7.2 percent short at 1.32 V.
+     - serious
+     - As K5. The plates' lag through the gate now follows the supply, and the PMOS drives are referred to vdd.
+     - Project rows ``model_full_scale_low_supply`` and ``model_full_scale_high_supply`` (``model_conditions`` bench at tt), with both supply slopes and the errors at -40 and 85 C printed beside them.
+   * - K7
+     - The model's DNL was half the transistors'.
+     - moderate
+     - As K5. Each bit's plates, pin load and couplings are its own.
+     - The ``model`` bench prints both DNLs, their difference and the largest per-code delay difference at every corner. The target is 0.05 LSB at tt and ss_cold. It is a printed figure and not a row.
+   * - K8
+     - Fitted parameters ended on their bounds, and the effective unit ran from 90 to 124 fF over the codes.
+     - moderate
+     - The reset's width has its own range, because it is that of the inverter in front of it. The output slope, barrier lowering and mobility terms have no bound and stay positive. A light pull keeps the knee and width where the table is silent, and the gate's fit starts with the last two held small.
+     - The ``model`` bench fails when a fitted parameter ends on a bound or a drive fit misses its table by more than 10 percent (``tests/test_model.py``).
    * - K9
      - The documents said the channel steers about 12 degrees, where the skew table gave 22.1 degrees at tt and 16.4 to 30.1 degrees over the corners (before the redraw).
      - minor
