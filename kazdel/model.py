@@ -18,13 +18,11 @@ GATE_DRIVES = (1.0, 0.85, 0.7)
 OFF_SHARE = 0.01  # a gate device below this share of the other's largest current is taken as off
 
 # TRIGGER
-# Two edges 10 ns apart (100 MHz) with 2 ns high; the second is measured, so every plate starts from
-# where the first edge left it.
-PRIME = 0.5e-9
-PERIOD = 10e-9
-STOP = PRIME + PERIOD + 1.5e-9
-MEASURED = PRIME + PERIOD
-WINDOWS = [(0.0, MEASURED - PERIOD / 2), (MEASURED - PERIOD / 2, STOP)]
+# One rising edge from rest, 2 ns high. At 100 MHz the element is back at rest long before the next
+# edge, so this is its delay at that rate: two edges only 4 ns apart differ by 0.002 ps at code 15 and tt.
+EDGE_AT = 0.5e-9
+STOP = EDGE_AT + 2e-9
+WINDOW = (0.0, STOP)
 
 # SUPPLY AND TEMPERATURE COMPARISONS
 # The nominal fit is run beside the transistors at these points, at codes 0 and 15.
@@ -34,7 +32,7 @@ ENDS = (0, 15)
 
 CHANNEL_BENCH = """\
 vdd vdd 0 {{vdd}}
-xtrig trig_src 0 smooth_train level={{vdd}} start={prime:g} high=2n period={period:g} edge=150p count=2
+xtrig trig_src 0 smooth_train level={{vdd}} start={start:g} high=2n period=10n edge=150p count=1
 rtrig trig_src trig 50
 {codes}
 xdut trig out b0 b1 b2 b3 vdd 0 {channel}
@@ -91,7 +89,7 @@ def code_sources(code, vdd):
 
 def channel_circuit(header, cells, channel, name, code, vdd, extra=""):
     sources = Path("benches/sources.spice").resolve()
-    bench = CHANNEL_BENCH.format(prime=PRIME, period=PERIOD, codes=code_sources(code, vdd), channel=name)
+    bench = CHANNEL_BENCH.format(start=EDGE_AT, codes=code_sources(code, vdd), channel=name)
     return f".include {header}\n{cells}\n{extra}\n{channel}\n.include {sources}\n{bench}"
 
 
@@ -420,26 +418,25 @@ def simulate(folder, name, circuit, plate):
 
 
 def plate_gap(wave, vdd, plate):
-    """b0's plate less the line where dly crosses mid-supply on the measured edge, and the line there."""
+    """b0's plate less the line where dly crosses mid-supply, and the line there."""
     time, line, dly = (column(wave, name) for name in ("time", "v(xdut.line)", "v(xdut.dly)"))
-    after = time > MEASURED - PERIOD / 2
-    found = crossings(time[after], dly[after], vdd / 2, rising=True)
+    found = crossings(time, dly, vdd / 2, rising=True)
     if found.size == 0:
-        raise MeasurementError("dly never rises through mid-supply on the measured edge")
+        raise MeasurementError("dly never rises through mid-supply")
     crossing = float(np.interp(found[0], time, line))
     return float(np.interp(found[0], time, column(wave, f"v({plate})"))) - crossing, crossing
 
 
 def edge_delay(wave, code, vdd, what):
-    """The delay of the second edge, after checking one impulse on each edge and a rest at vdd."""
+    """The delay of the trigger edge, after checking a rest at vdd and exactly one impulse."""
     line = column(wave, "v(xdut.line)")[0]
     if abs(line - vdd) > 0.01 * vdd:
         raise MeasurementError(f"{what} at code {code} rests with the line at {line:.3f} V, not vdd")
     delays, counts = delay.code_delays(column(wave, "time"), column(wave, "v(trig_src)"), column(wave, "v(out)"),
-                                       WINDOWS, vdd, IMPULSE_FLOOR * vdd)
-    if list(counts) != [1, 1]:
-        raise MeasurementError(f"{what} at code {code}: the two edges give {list(counts)} impulses, not one each")
-    return float(delays[1])
+                                       [WINDOW], vdd, IMPULSE_FLOOR * vdd)
+    if counts[0] != 1:
+        raise MeasurementError(f"{what} at code {code}: the edge gives {counts[0]} impulses, not one")
+    return float(delays[0])
 
 
 def run_codes(folder, header, cells, channel, vdd, codes, suffix=""):

@@ -181,7 +181,7 @@ The project needs ngspice, OpenVAF (which compiles the Verilog-A model), KLayout
 | former_block | the path from trigger to antenna feed at codes 0 and 15 | width_ps, peak_v, stray_v |
 | driver_block | receiver, former and driver into the antenna feed | peak_v, width_ps, rout_ohm |
 | timing | whole channel at 100 MHz, 20 and 84 percent duty, codes changing between edges | good_edges, stray_mv, low_mv, shift_lsb |
-| model | builds the Verilog-A model from the element at the corner, then runs the channel at every code with the element and with the model, two edges 10 ns apart (command bench) | full_scale_ps, transistor_full_scale_ps, full_scale_error_pct, transistor_dnl_lsb, model_dnl_lsb, code_error_ps, plate_gap_v, model_plate_gap_v |
+| model | builds the Verilog-A model from the element at the corner, then runs the channel at every code with the element and with the model, one trigger edge from rest (command bench) | full_scale_ps, transistor_full_scale_ps, full_scale_error_pct, transistor_dnl_lsb, model_dnl_lsb, code_error_ps, plate_gap_v, model_plate_gap_v |
 | model_conditions | builds the model at tt, then runs codes 0 and 15 with the element and the model at 1.08 V, 1.32 V, -40 C and 85 C (command bench, tt only) | full_scale_error_1v08_pct, full_scale_error_1v32_pct, the errors at -40 and 85 C, both supply slopes |
 | logic_bench | the serial code register's RTL with four model channels in Icarus, both trigger runs (command bench, no corner) | failures, checks |
 | logic_reset | the register's RTL from unknown inputs through reset in Icarus (command bench, no corner) | unknown_outputs, failures, checks |
