@@ -15,6 +15,7 @@ BIASES = 13  # bias points of each capacitance sweep
 FREQUENCY = 1e6  # low enough that every plate follows the line through its gate
 # Gate drives of the switch tables, as shares of vdd, so that the gate and source voltages are told apart
 GATE_DRIVES = (1.0, 0.85, 0.7)
+SMALLEST = 1e-18  # F, the least capacitance taken as there
 OFF_SHARE = 0.01  # a gate device below this share of the other's largest current is taken as off
 
 # TRIGGER
@@ -369,8 +370,9 @@ def capacitances(biases, found, vdd):
     for bit in BITS:
         plate = found["line", 1 << bit]["own"] - line["own"] - gained[bit] + values[f"clp{bit}"]
         values[f"cp{bit}"] = float(np.mean(plate))
+    # A capacitance left as a difference of sums keeps a rounding residue, so positive means above a floor.
     for name, value in values.items():
-        if not value > 0 and name not in ("cl1", "cl2", "vil", "vbl"):
+        if not value > SMALLEST and name not in ("cl1", "cl2", "vil", "vbl"):
             raise MeasurementError(f"the fitted capacitance {name} is {value:g} F, not positive")
     return values, errors
 

@@ -477,9 +477,7 @@ def test_negative_capacitance_fails():
         model.capacitances(biases, found, VDD)
 
 
-@pytest.mark.parametrize("plate", [pytest.param(0.0, marks=pytest.mark.xfail(
-    strict=True, reason="the plate is a difference of sums that leaves 2.6e-29 F of rounding, which the check for a "
-                        "positive value passes")), -2e-15], ids=["zero", "negative"])
+@pytest.mark.parametrize("plate", [0.0, -2e-15], ids=["zero", "negative"])
 def test_plate_of_no_capacitance_fails(plate):
     biases, found = synthetic_sweeps(per_bit=dict(PER_BIT, cp=(118e-15, plate, 466e-15, 951e-15)))
     with pytest.raises(MeasurementError, match="cp1"):
@@ -657,35 +655,33 @@ def test_channel_without_one_delay_element_fails(change):
 
 
 # EDGE DELAY
-def channel_wave(first=580e-12, second=640e-12, line=VDD, peak=0.6):
-    """Two trigger edges with an impulse after each, at the delay given (None for no impulse)."""
+def channel_wave(delay_s=640e-12, line=VDD, peak=0.6, extra=None):
+    """One trigger edge with an impulse at the delay given (None for none), and another impulse at extra."""
     time = np.arange(0, model.STOP + 0.5e-12, 1e-12)
     out = np.zeros_like(time)
-    for rise, edge_delay in ((model.PRIME, first), (model.MEASURED, second)):
-        if edge_delay is not None:
-            out = np.maximum(out, impulse(time, rise + EDGE / 2 + edge_delay, peak, 140e-12))
-    return {"time": time, "v(trig_src)": trigger(time, [model.PRIME, model.MEASURED], 2e-9, VDD), "v(out)": out,
+    for at in (delay_s, extra):
+        if at is not None:
+            out = np.maximum(out, impulse(time, model.EDGE_AT + EDGE / 2 + at, peak, 140e-12))
+    return {"time": time, "v(trig_src)": trigger(time, [model.EDGE_AT], 2e-9, VDD), "v(out)": out,
             "v(xdut.line)": np.full_like(time, line)}
 
 
-def test_delay_is_taken_from_the_second_edge():
-    assert model.edge_delay(channel_wave(), 15, VDD, "element") == pytest.approx(640e-12, abs=1e-15)
-    assert model.edge_delay(channel_wave(first=700e-12, second=520e-12), 3, VDD, "model") == pytest.approx(520e-12, abs=1e-15)
+@pytest.mark.parametrize("delay_s", [640e-12, 520e-12])
+def test_delay_is_that_of_the_edge(delay_s):
+    assert model.edge_delay(channel_wave(delay_s), 15, VDD, "element") == pytest.approx(delay_s, abs=1e-15)
 
 
 def test_line_just_inside_its_rest_is_accepted():
     assert model.edge_delay(channel_wave(line=0.995 * VDD), 15, VDD, "element") == pytest.approx(640e-12, abs=1e-15)
 
 
-@pytest.mark.parametrize("edge", [model.PRIME, model.MEASURED])
-def test_two_impulses_on_one_edge_fail(edge):
-    wave = channel_wave()
-    wave["v(out)"] = np.maximum(wave["v(out)"], impulse(wave["time"], edge + 1.2e-9, 0.6, 140e-12))
+@pytest.mark.parametrize("extra", [300e-12, 1.2e-9])
+def test_two_impulses_on_the_edge_fail(extra):
     with pytest.raises(MeasurementError, match="impulses"):
-        model.edge_delay(wave, 15, VDD, "element")
+        model.edge_delay(channel_wave(extra=extra), 15, VDD, "element")
 
 
-@pytest.mark.parametrize("changes", [{"second": None}, {"first": None}, {"peak": 0.1}])
+@pytest.mark.parametrize("changes", [{"delay_s": None}, {"peak": 0.1}])
 def test_edge_without_an_impulse_fails(changes):
     with pytest.raises(MeasurementError, match="impulses"):
         model.edge_delay(channel_wave(**changes), 15, VDD, "element")
@@ -970,3 +966,24 @@ def test_model_currents_follow_the_fit_equations(operating_points, name):
     for vector in ("i(vin)", *(f"i(vb{bit})" for bit in model.BITS)):
         assert found[vector] == 0, vector
 
+
+
+# PLATE GAP
+def plate_wave(gap=0.18, crossing_at=400e-12, rising=True):
+    """A line falling 1 V/ns from vdd, its plate the gap above it, and dly crossing mid-supply at crossing_at."""
+    time = np.arange(0, 1e-9, 1e-12)
+    line = np.clip(VDD - 1e9 * np.maximum(time - 100e-12, 0), 0, VDD)
+    dly = VDD / 2 + 5e9 * (time - crossing_at) * (1 if rising else -1)
+    return {"time": time, "v(xdut.line)": line, "v(xdut.dly)": np.clip(dly, 0, VDD), "v(plate)": line + gap}
+
+
+@pytest.mark.parametrize("gap, crossing_at", [(0.18, 400e-12), (0.05, 600e-12)])
+def test_plate_gap_at_dly_crossing(gap, crossing_at):
+    found, line = model.plate_gap(plate_wave(gap, crossing_at), VDD, "plate")
+    assert found == pytest.approx(gap, abs=1e-6)
+    assert line == pytest.approx(VDD - 1e9 * (crossing_at - 100e-12), abs=2e-3)
+
+
+def test_plate_gap_without_a_rising_dly_fails():
+    with pytest.raises(MeasurementError, match="dly"):
+        model.plate_gap(plate_wave(rising=False), VDD, "plate")
