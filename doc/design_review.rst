@@ -281,7 +281,7 @@ Each break is one line changed in a scratch copy of the measurement package, wit
    * - Best impulse peak instead of the worst
      - ``tests/test_post.py`` impulse tests, both orders
    * - Model error halved, in the error and in the printed line
-     - ``tests/test_model.py`` error tests, model above and below
+     - ``tests/test_model.py`` ``test_full_scale_error_is_a_magnitude`` and ``test_report_prints_the_error_either_side``, model above and below
    * - Stray from the last timing run instead of the worst
      - ``tests/test_timing.py`` worst-run tests (``test_post_prints_the_worst_of_the_three_runs``, ``test_post_takes_the_worst_run_in_any_order``)
    * - First stage gain instead of the smallest
@@ -297,7 +297,7 @@ Each break is one line changed in a scratch copy of the measurement package, wit
    * - Upstream noise added, stage jitter summed as the largest, last edge or last sign change taken
      - ``tests/test_noise.py``, ``tests/test_jitter.py``
    * - Charge swing sign, plate gap sign, input capacitance over a short swing
-     - ``tests/test_model.py`` synthetic RC line
+     - Caught then by the synthetic RC line tests. That code went when the model was built from the element's devices (K5).
 
 Review of the redrawn element
 -----------------------------
@@ -388,34 +388,34 @@ The breaks below were planted again, one at a time, each as one line replaced in
      - ``test_chain_prints_every_figure_in_fs`` and ten stage tests in ``tests/test_jitter.py``
    * - The element analysed from time 0, so on its priming edge
      - ``kazdel/model.py``
-     - ``tests/test_model.py`` ``test_bench_prints_every_figure``
+     - Caught then by ``test_bench_prints_every_figure`` and the synthetic RC line tests. That code went when the model was built from the element's devices (K5), and the breaks of the new bench are in the table after this one.
    * - The element's delay from the priming edge's window
      - ``kazdel/model.py``
-     - ``test_bench_prints_every_figure`` and the four synthetic RC line tests
+     - Caught then by ``test_bench_prints_every_figure`` and the synthetic RC line tests. That code went when the model was built from the element's devices (K5), and the breaks of the new bench are in the table after this one.
    * - The model's delay from its priming edge
      - ``kazdel/model.py``
-     - ``test_bench_prints_every_figure``
+     - Caught then by ``test_bench_prints_every_figure`` and the synthetic RC line tests. That code went when the model was built from the element's devices (K5), and the breaks of the new bench are in the table after this one.
    * - The line's charge taken up to the input's top and not to dly's crossing
      - ``kazdel/model.py``
-     - ``test_bench_prints_every_figure``
+     - Caught then by ``test_bench_prints_every_figure`` and the synthetic RC line tests. That code went when the model was built from the element's devices (K5), and the breaks of the new bench are in the table after this one.
    * - The line's charge over the input's swing
      - ``kazdel/model.py``
-     - ``test_bench_prints_every_figure``, ``test_rc_line_gives_its_capacitances_and_delay``, ``test_rc_line_without_a_plate``
+     - Caught then by ``test_bench_prints_every_figure`` and the synthetic RC line tests. That code went when the model was built from the element's devices (K5), and the breaks of the new bench are in the table after this one.
    * - The input capacitance as the mean of the output capacitances
      - ``kazdel/model.py``
-     - ``test_bench_prints_every_figure``
+     - Caught then by ``test_bench_prints_every_figure`` and the synthetic RC line tests. That code went when the model was built from the element's devices (K5), and the breaks of the new bench are in the table after this one.
    * - The input capacitance from the output probe's current
      - ``kazdel/model.py``
-     - ``test_bench_prints_every_figure``, ``test_rc_line_gives_its_capacitances_and_delay``
+     - Caught then by ``test_bench_prints_every_figure`` and the synthetic RC line tests. That code went when the model was built from the element's devices (K5), and the breaks of the new bench are in the table after this one.
    * - The output capacitance as the mean of the input capacitances
      - ``kazdel/model.py``
-     - ``test_bench_prints_every_figure``
+     - Caught then by ``test_bench_prints_every_figure`` and the synthetic RC line tests. That code went when the model was built from the element's devices (K5), and the breaks of the new bench are in the table after this one.
    * - The model's DNL from the transistor delays
      - ``kazdel/model.py``
-     - ``test_bench_prints_every_figure``
+     - Caught then by ``test_bench_prints_every_figure`` and the synthetic RC line tests. That code went when the model was built from the element's devices (K5), and the breaks of the new bench are in the table after this one.
    * - b0's plate probed at code 0 and not at code 15
      - ``kazdel/model.py``
-     - ``test_bench_prints_every_figure`` (the report finds no plate gap)
+     - Caught then by ``test_bench_prints_every_figure`` and the synthetic RC line tests. That code went when the model was built from the element's devices (K5), and the breaks of the new bench are in the table after this one.
    * - The angle per LSB as the angle over the code step
      - ``kazdel/skew.py``
      - ``tests/test_skew.py`` ``test_table_from_known_delays``
@@ -440,3 +440,20 @@ The breaks below were planted again, one at a time, each as one line replaced in
    * - The low taken outside the stray's wide spans, which hide the dip ahead of an impulse
      - ``kazdel/post.py``
      - ``test_post_prints_every_timing_figure``, ``test_post_takes_the_worst_run_in_any_order``
+
+Planted breaks in the model built from the devices
+--------------------------------------------------
+
+When the model was built from the element's devices (K5 to K8), one-line breaks were planted again, one at a time, in scratch copies of ``models/kazdel_delay.va`` and ``kazdel/model.py`` outside the project, and ``tests/test_model.py`` was run against each. The first group was planted on commit 9a23d69 and the second on commit 19fe4b5, as the code then stood.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Break
+     - Caught by
+   * - In the ``.va``: one bit's gate or keeper counted with the wrong number of slices, two bits' counts swapped, a gate's current sign, the keeper's gate drive taken from the pin and not from vdd, a body term on the wrong side or dropped, the complement's or the reset's polarity, barrier lowering's sign, the mobility term dropped, ``bit_width`` not reaching the pins' step, the PMOS's barrier and mobility arguments swapped, a parameter renamed
+     - ``test_model_currents_follow_the_fit_equations`` (the compiled model's DC currents and plate voltages at seven bias points) and ``test_agreement_sets_every_parameter_of_the_module``
+   * - In ``kazdel/model.py``: the code error as a magnitude, the own capacitance's sign, the reset held to the devices' bounds, a plate read from another bit, a supply slope's sign, the real parts of the AC currents, a stale AC file left in place, the rest check removed
+     - ``test_code_error_keeps_its_sign``, ``test_capacitances_are_given_back``, ``test_reset_width_has_its_own_bounds``, ``test_swapped_supplies_flip_the_slopes``, ``test_ac_points_give_their_imaginary_parts``, ``test_capacitance_sweeps_give_back_a_netlist_of_capacitors``, ``test_line_that_does_not_rest_at_vdd_fails``
+   * - In the ``.va``: b1's pin-to-plate coupling at one slice, ``clp1`` on plate0
+     - Not caught by the DC agreement test, which does not see a capacitor.
