@@ -124,6 +124,16 @@ def _unpack(names, vector, bounds=BOUNDS):
     return values
 
 
+def _largest(current, what):
+    """The largest magnitude of a current table, which must be finite and not all zero."""
+    if not np.all(np.isfinite(current)):
+        raise MeasurementError(f"the {what}'s current table holds a value that is not finite")
+    scale = float(np.max(np.abs(current)))
+    if scale <= 0:
+        raise MeasurementError(f"the {what}'s current table is all zero")
+    return scale
+
+
 def fit_inverter(vin, vout, current, vdd):
     """Pull-up and pull-down drive parameters from an inverter's DC output current over (vin, vout).
 
@@ -131,13 +141,9 @@ def fit_inverter(vin, vout, current, vdd):
     parameter sets and the largest error as a share of the largest current.
     """
     vin, vout, current = (np.asarray(x, dtype=float).ravel() for x in (vin, vout, current))
-    if not (vin.size == vout.size == current.size) or vin.size < 2 * len(DRIVE):
-        raise MeasurementError("an inverter fit needs equal columns of at least 16 points")
-    if not np.all(np.isfinite(current)):
-        raise MeasurementError("the inverter's current table holds a value that is not finite")
-    scale = float(np.max(np.abs(current)))
-    if scale <= 0:
-        raise MeasurementError("the inverter's current table is all zero")
+    if not (vin.size == vout.size == current.size) or vin.size < 4 * len(DRIVE):
+        raise MeasurementError(f"an inverter fit needs equal columns of at least {4 * len(DRIVE)} points")
+    scale = _largest(current, "inverter")
     # Mid-supply, an inverter's current must follow its input more than its output (gain above one).
     # A table with its input and output swapped fails here, since its rail corners look the same.
     middle = (np.abs(vin - vdd / 2) <= 0.15 * vdd) & (np.abs(vout - vdd / 2) <= 0.15 * vdd)
@@ -232,12 +238,8 @@ def fit_device(vg, vd, current, vsb=None):
     names = DRIVE if vsb is None else BODY
     lift = np.zeros_like(vg) if vsb is None else np.asarray(vsb, dtype=float).ravel()
     if not (vg.size == vd.size == current.size == lift.size) or vg.size < 2 * len(names):
-        raise MeasurementError("a device fit needs equal columns of at least 18 points")
-    if not np.all(np.isfinite(current)):
-        raise MeasurementError("the device's current table holds a value that is not finite")
-    scale = float(np.max(np.abs(current)))
-    if scale <= 0:
-        raise MeasurementError("the device's current table is all zero")
+        raise MeasurementError(f"a device fit needs equal columns of at least {2 * len(names)} points")
+    scale = _largest(current, "device")
     # A device conducts along its drain voltage, so the current's sign must follow vd where it is on.
     on = (vg - lift > 0.8 * vg.max()) & (np.abs(vd) > 0.2 * np.abs(vd).max())
     if not np.any(on) or np.mean(np.sign(current[on]) == np.sign(vd[on])) < 0.9:

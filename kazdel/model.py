@@ -294,7 +294,8 @@ def fit_model(axis, table, biases, capacitance, vdd):
     line, plate = outer, inner
     low, high = np.minimum(line, plate), np.maximum(line, plate)
     drives = [share * vdd for share in GATE_DRIVES]
-    nmos, errors["gate_nmos"] = fit.fit_device(np.concatenate([drive - low for drive in drives]), np.concatenate([line - plate] * len(drives)),
+    across = np.concatenate([line - plate] * len(drives))
+    nmos, errors["gate_nmos"] = fit.fit_device(np.concatenate([drive - low for drive in drives]), across,
                                                np.concatenate([table[f"nmos_{index}"] for index in range(len(drives))]),
                                                vsb=np.concatenate([low] * len(drives)))
     # The PMOS alone: the whole gate less its NMOS at full drive. A PMOS that carries next to nothing
@@ -303,9 +304,8 @@ def fit_model(axis, table, biases, capacitance, vdd):
     if np.max(np.abs(through_pmos)) < OFF_SHARE * np.max(np.abs(table["nmos_0"])):
         pmos, errors["gate_pmos"] = dict(nmos, k=0.0), 0.0
     else:
-        pmos, errors["gate_pmos"] = fit.fit_device(np.concatenate([high - (vdd - drive) for drive in drives]),
-                                                   np.concatenate([line - plate] * len(drives)), through_pmos,
-                                                   vsb=np.concatenate([vdd - high] * len(drives)))
+        pmos, errors["gate_pmos"] = fit.fit_device(np.concatenate([high - (vdd - drive) for drive in drives]), across,
+                                                   through_pmos, vsb=np.concatenate([vdd - high] * len(drives)))
     parameters.update(prefixed("gn", nmos), **prefixed("gp", pmos))
     both = fit.gate(line, plate, vdd, 0.0, vdd, nmos, pmos)
     errors["gate"] = float(np.max(np.abs(both - table["gate_0"])) / np.max(np.abs(table["gate_0"])))
