@@ -967,6 +967,178 @@ def test_model_currents_follow_the_fit_equations(operating_points, name):
         assert found[vector] == 0, vector
 
 
+# VERILOG-A AGAINST THE CAPACITANCE EQUATIONS
+# DC sees no capacitor, so each source is driven in turn at 1 MHz and every source's current is read. These
+# capacitances replace the agreement set's, so that no two capacitors are equal, also once multiplied by their
+# slice counts, and a capacitor on the wrong bit or node shows.
+AC_CAPACITANCES = {"cbo3": 7.9e-15, "clp0": 4.7e-15, "clp1": 8.9e-15, "clp2": 18.3e-15, "clp3": 35.6e-15}
+AC_CODES = (0, 0b0101, 0b1010, 15)
+AC_LINES = (0.3, 0.6, 1.0)
+AC_NODES = {"vin": "in", "vline": "line", "vout": "out", **{f"vb{bit}": f"b{bit}" for bit in model.BITS}}
+AC_READ = (*AC_NODES, "vdd")
+AC_TOLERANCE = 1e-6  # relative
+AC_FLOOR = 1e-24  # F, far below the keepers' leak couplings (0.1 zF) and far above rounding
+OMEGA = 2 * np.pi * model.FREQUENCY
+
+
+def ac_parameters():
+    return dict(agreement_parameters(), **AC_CAPACITANCES)
+
+
+def slice_capacitors(parameters):
+    """Every capacitance of the module (not the line's slopes), those of one slice times each bit's slice count."""
+    found = {name: value for name, value in parameters.items() if name[0] == "c" and name not in ("cl1", "cl2", "cbp", "cbs", "cbr")}
+    for name in ("cbp", "cbs", "cbr"):
+        found.update({f"{name}{bit}": slices * parameters[name] for bit, slices in zip(model.BITS, SLICES)})
+    return found
+
+
+def test_ac_capacitors_are_all_different():
+    parameters = ac_parameters()
+    assert len(slice_capacitors(parameters)) == 34
+    values = np.sort(list(slice_capacitors(parameters).values()))
+    assert np.min(np.diff(np.log(values))) > 0.02
+    defaults = module_parameters()
+    assert [name for name in AC_CAPACITANCES if np.isclose(parameters[name], defaults[name], rtol=1e-9, atol=0)] == []
+
+
+def plate_hold(line, pin, bit, parameters):
+    """Conductance that holds a plate at DC, from the line and vdd together, and the plate's capacitance."""
+    slices = SLICES[bit]
+
+    def into_plate(plate):
+        return slices * (fit.gate(line, plate, pin, complement(pin), VDD, DEVICES["gn"], DEVICES["gp"]) + keeper_current(pin, plate))
+
+    plate, step = plate_voltage(line, pin), 1e-6
+    conductance = (into_plate(plate - step) - into_plate(plate + step)) / (2 * step)
+    return conductance, parameters[f"cp{bit}"] + parameters[f"clp{bit}"] + slices * parameters["cbp"]
+
+
+@pytest.mark.parametrize("pin", [0.0, VDD], ids=["off", "on"])
+def test_plates_follow_their_holders_at_the_ac_frequency(pin):
+    # Far below the plate's corner frequency, a bit that is on puts its plate's capacitors on the line and one
+    # that is off puts them on vdd, so a capacitor moved to another plate changes a reading by most of its value.
+    parameters = ac_parameters()
+    for line in AC_LINES:
+        for bit in model.BITS:
+            conductance, capacitance = plate_hold(line, pin, bit, parameters)
+            assert OMEGA * capacitance < 0.01 * conductance, (line, bit)
+
+
+def held_capacitors(parameters, code, line):
+    """Small-signal capacitors between nodes that the sources hold, as (node, node, F)."""
+    p = parameters
+    found = [("line", "0", p["cl0"] + p["cl1"] * line + p["cl2"] * line ** 2),
+             ("in", "line", fit.step(VDD - line, p["cil0"], p["cil1"], p["vil"], p["wil"])),
+             ("in", "0", p["cin"]), ("line", "out", p["clo"]), ("out", "0", p["cout"])]
+    for bit, slices in zip(model.BITS, SLICES):
+        pin = VDD if code >> bit & 1 else 0.0
+        coupling = p[f"cbo{bit}"] + slices * on(pin) * fit.step(pin - line, p["cbs"], p["cbr"], p["vbl"], p["wbl"])
+        found += [(f"b{bit}", "0", p[f"cpin{bit}"]), (f"b{bit}", "line", coupling)]
+    return found
+
+
+def slope(function, point, index, step=1e-6):
+    low, high = list(point), list(point)
+    low[index] -= step
+    high[index] += step
+    return (function(*high) - function(*low)) / (2 * step)
+
+
+def plate_currents(parameters, bit, pin, line, voltages):
+    """Small-signal currents from one bit's plate into the line, its pin and vdd, the plate settled between them.
+
+    The gate and keeper enter as conductances from the fit's equations at the plate's DC voltage. A plate simply
+    taken as following the line (bit on) or as held at vdd (bit off) misses by up to 2e-3, mostly through the
+    off gate's leak.
+    """
+    slices = SLICES[bit]
+    omega = 1j * OMEGA
+    cp, clp, cbp = parameters[f"cp{bit}"], parameters[f"clp{bit}"], slices * parameters["cbp"]
+
+    def gate(line, plate, pin):
+        return slices * fit.gate(line, plate, pin, complement(pin), VDD, DEVICES["gn"], DEVICES["gp"])
+
+    def keeper(plate, pin):
+        return slices * keeper_current(pin, plate)
+
+    plate = plate_voltage(line, pin)
+    by_line, by_plate, by_pin = (slope(gate, (line, plate, pin), index) for index in range(3))
+    keeper_by_plate, keeper_by_pin = (slope(keeper, (plate, pin), index) for index in range(2))
+    vline, vpin = voltages["line"], voltages[f"b{bit}"]
+    drive = by_line * vline + (by_pin + keeper_by_pin) * vpin + omega * (clp * vline + cbp * vpin)
+    vplate = drive / (omega * (cp + clp + cbp) - by_plate - keeper_by_plate)
+    return {"line": -(by_line * vline + by_plate * vplate + by_pin * vpin) + omega * clp * (vplate - vline),
+            f"b{bit}": omega * cbp * (vplate - vpin), "vdd": -(keeper_by_plate * vplate + keeper_by_pin * vpin)}
+
+
+def expected_ac(parameters, code, line, driven):
+    """Capacitance that each source sees with driven at 1 V: the driven one's own load and the others' couplings."""
+    node = {**AC_NODES, "vdd": "vdd"}
+    voltages = {name: 1.0 if name == node[driven] else 0.0 for name in [*node.values(), "0"]}
+    # Current that the element delivers into each node
+    into = dict.fromkeys(voltages, 0j)
+    for first, second, capacitance in held_capacitors(parameters, code, line):
+        current = 1j * OMEGA * capacitance * (voltages[first] - voltages[second])
+        into[second] += current
+        into[first] -= current
+    for bit in model.BITS:
+        pin = VDD if code >> bit & 1 else 0.0
+        for name, current in plate_currents(parameters, bit, pin, line, voltages).items():
+            into[name] += current
+    return {source: (-1 if source == driven else 1) * into[node[source]].imag / OMEGA for source in AC_READ}
+
+
+@pytest.fixture(scope="module")
+def small_signal(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("small_signal")
+    osdi = compile_model(folder)
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the PATH, so the Verilog-A model cannot be run")
+    sources = [f"vdd vdd 0 dc {VDD:g} ac 0", *(f"{source} {node} 0 dc 0 ac 0" for source, node in AC_NODES.items()),
+               "xdut in out line b0 b1 b2 b3 vdd 0 kazdel_delay_model"]
+    circuit = model.model_text(ac_parameters()) + "\n".join(sources) + "\n.option reltol=1e-6 abstol=1e-15 vntol=1e-9"
+    control = [f"pre_osdi {osdi.name}", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+               "set appendwrite", f"alter vin dc = {VDD:g}"]
+    currents = " ".join(f"i({source})" for source in AC_READ)
+    for code in AC_CODES:
+        control += [f"alter vb{bit} dc = {VDD if code >> bit & 1 else 0:g}" for bit in model.BITS]
+        for driven in AC_NODES:
+            control += [f"alter {source} acmag = {1 if source == driven else 0}" for source in AC_NODES]
+            for line in AC_LINES:
+                control += [f"alter vline dc = {line:g}", f"ac lin 1 {model.FREQUENCY:g} {model.FREQUENCY:g}",
+                            f"wrdata ac_{code:02d}_{driven}.txt {currents}"]
+    spice.run(folder, "small_signal", "kazdel_delay_va small-signal", circuit, "\n".join(control))
+    found = {}
+    for code in AC_CODES:
+        for driven in AC_NODES:
+            rows = model.read_ac(folder / f"ac_{code:02d}_{driven}.txt", len(AC_READ))
+            assert rows.shape[0] == len(AC_LINES), f"code {code}, {driven}"
+            # A source's own load draws current out of it, so its sign is turned.
+            signs = np.array([-1 if source == driven else 1 for source in AC_READ])
+            found[code, driven] = rows * signs / OMEGA
+    return found
+
+
+def ac_mismatches(found, code):
+    """Readings off the equations, as (driven, line, read, found, expected)."""
+    parameters = ac_parameters()
+    missed = []
+    for driven in AC_NODES:
+        for row, line in zip(found[code, driven], AC_LINES):
+            expected = expected_ac(parameters, code, line, driven)
+            for value, source in zip(row, AC_READ):
+                if abs(value - expected[source]) > AC_TOLERANCE * abs(expected[source]) + AC_FLOOR:
+                    missed.append((driven, line, source, value, expected[source]))
+    return missed
+
+
+@pytest.mark.parametrize("code", AC_CODES, ids=[f"code{code:02d}" for code in AC_CODES])
+def test_model_capacitances_follow_the_fit_equations(small_signal, code):
+    missed = ac_mismatches(small_signal, code)
+    assert missed == [], "\n".join(f"{driven} at line {line:g} V: {read} {value:.6e} F, expected {expected:.6e} F"
+                                   for driven, line, read, value, expected in missed)
+
 
 # PLATE GAP
 def plate_wave(gap=0.18, crossing_at=400e-12, rising=True):
