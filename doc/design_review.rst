@@ -192,7 +192,7 @@ The review read the layout, the extracted netlists, the model and the tests, and
      - The model took each code's capacitance from that code's own transient, so its row held by construction.
      - serious
      - The model is built from the element's devices. Each bit's plates are a node behind 2^k copies of one slice's gate, a DC table in both directions, with the keeper. Drive currents are DC tables on each device's own gate and drain voltages, and every capacitance is small-signal charge at fixed bias. No parameter comes from a transient delay (datasheet, Behavioural model).
-     - ``model_full_scale`` at every corner, now a prediction. ``tests/test_model.py`` compiles the ``.va`` and checks its DC currents and plate voltages against the build's equations at seven bias points, and ``tests/test_openvaf.py`` checks an OpenVAF RC against R C ln 2.
+     - ``model_full_scale`` at every corner, now a prediction. ``tests/test_model.py`` compiles the ``.va`` and checks its DC currents and plate voltages against the build's equations at seven bias points and its small-signal capacitances at three line biases and four codes, and ``tests/test_openvaf.py`` checks an OpenVAF RC against R C ln 2.
    * - K6
      - Built at 1.2 V and 27 C, the model was 7.3 percent long at 1.08 V and 7.2 percent short at 1.32 V.
      - serious
@@ -455,5 +455,5 @@ When the model was built from the element's devices (K5 to K8), one-line breaks 
      - ``test_model_currents_follow_the_fit_equations`` (the compiled model's DC currents and plate voltages at seven bias points) and ``test_agreement_sets_every_parameter_of_the_module``
    * - In ``kazdel/model.py``: the code error as a magnitude, the own capacitance's sign, the reset held to the devices' bounds, a plate read from another bit, a supply slope's sign, the real parts of the AC currents, a stale AC file left in place, the rest check removed
      - ``test_code_error_keeps_its_sign``, ``test_capacitances_are_given_back``, ``test_reset_width_has_its_own_bounds``, ``test_swapped_supplies_flip_the_slopes``, ``test_ac_points_give_their_imaginary_parts``, ``test_capacitance_sweeps_give_back_a_netlist_of_capacitors``, ``test_line_that_does_not_rest_at_vdd_fails``
-   * - In the ``.va``: b1's pin-to-plate coupling at one slice, ``clp1`` on plate0
-     - Not caught by the DC agreement test, which does not see a capacitor.
+   * - In the ``.va``: b1's pin-to-plate coupling at one slice, ``clp1`` on plate0, ``cp2`` and ``cp3`` swapped, the in-line step's sign, ``clo`` dropped
+     - Not caught by the DC agreement test, which does not see a capacitor. Caught by ``test_model_capacitances_follow_the_fit_equations``, the small-signal check added for them (planted on commit 96bf26e).

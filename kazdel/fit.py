@@ -331,37 +331,3 @@ def on_bounds(parameters, bounds=BOUNDS, share=1e-3):
             if min(value - low, high - value) <= share * (high - low):
                 ended.append(name)
     return ended
-
-
-# CHARGE OVER A SWING
-def charge_capacitance(time, current, voltage, start, stop):
-    """Charge that current carries between two times, over the voltage change between them."""
-    time, current, voltage = (np.asarray(x, dtype=float) for x in (time, current, voltage))
-    if not (time.shape == current.shape == voltage.shape) or time.size < 3:
-        raise MeasurementError("a charge needs equal waveforms of at least three points")
-    if not np.all(np.isfinite(current)) or not np.all(np.isfinite(voltage)):
-        raise MeasurementError("a charge waveform holds a value that is not finite")
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasurementError(f"the swing {start:g} to {stop:g} s lies outside the waveform")
-    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
-    flow = np.interp(grid, time, current)
-    charge = float(np.sum((flow[1:] + flow[:-1]) / 2 * np.diff(grid)))
-    swing = float(np.interp(stop, time, voltage) - np.interp(start, time, voltage))
-    if abs(swing) <= 0:
-        raise MeasurementError("the voltage does not change over the swing")
-    return charge / swing
-
-
-def bilinear(table_x, table_y, table, x, y):
-    """Table lookup on a regular grid, table[index_y, index_x], with x and y clipped to it."""
-    table_x, table_y, table = (np.asarray(a, dtype=float) for a in (table_x, table_y, table))
-    if table.shape != (table_y.size, table_x.size):
-        raise MeasurementError(f"a table of shape {table.shape} does not match its axes ({table_y.size}, {table_x.size})")
-    x = np.clip(np.asarray(x, dtype=float), table_x[0], table_x[-1])
-    y = np.clip(np.asarray(y, dtype=float), table_y[0], table_y[-1])
-    i = np.clip(np.searchsorted(table_x, x) - 1, 0, table_x.size - 2)
-    j = np.clip(np.searchsorted(table_y, y) - 1, 0, table_y.size - 2)
-    fx = (x - table_x[i]) / (table_x[i + 1] - table_x[i])
-    fy = (y - table_y[j]) / (table_y[j + 1] - table_y[j])
-    return ((1 - fx) * (1 - fy) * table[j, i] + fx * (1 - fy) * table[j, i + 1]
-            + (1 - fx) * fy * table[j + 1, i] + fx * fy * table[j + 1, i + 1])

@@ -30,42 +30,7 @@ def grid(points=25):
     return np.meshgrid(axis, axis, indexing="ij")
 
 
-# CHARGE OVER A SWING
-def test_linear_capacitor_charged_by_known_current():
-    capacitance, current = 150e-15, -2e-3
-    time = np.linspace(0, 100e-12, 401)
-    voltage = VDD + current * time / capacitance
-    found = fit.charge_capacitance(time, np.full_like(time, current), voltage, 10e-12, 60e-12)
-    assert found == pytest.approx(capacitance, rel=1e-9, abs=0)
-
-
-def test_linear_capacitor_with_a_varying_current():
-    capacitance = 400e-15
-    time = np.linspace(0, 300e-12, 3001)
-    current = -3e-3 * np.sin(np.pi * time / 300e-12)
-    voltage = VDD + np.concatenate([[0], np.cumsum((current[1:] + current[:-1]) / 2 * np.diff(time))]) / capacitance
-    assert fit.charge_capacitance(time, current, voltage, 20e-12, 250e-12) == pytest.approx(capacitance, rel=1e-6, abs=0)
-
-
-def test_swing_outside_the_waveform_fails():
-    time = np.linspace(0, 1e-9, 11)
-    with pytest.raises(MeasurementError):
-        fit.charge_capacitance(time, np.ones(11), time, 0.5e-9, 2e-9)
-
-
-def test_flat_voltage_fails():
-    time = np.linspace(0, 1e-9, 11)
-    with pytest.raises(MeasurementError):
-        fit.charge_capacitance(time, np.ones(11), np.ones(11), 0.1e-9, 0.9e-9)
-
-
-def test_bilinear_is_exact_on_a_plane():
-    x, y = np.linspace(0, 1, 5), np.linspace(0, 2, 7)
-    table = 3 * x[None, :] - 2 * y[:, None] + 1
-    assert fit.bilinear(x, y, table, np.array([0.33, 0.9]), np.array([1.7, 0.2])) == pytest.approx([0.99 - 3.4 + 1, 2.7 - 0.4 + 1])
-
-
-# INVERTER AND RESET FITS
+# INVERTER FITS
 def test_inverter_fit_gives_back_its_own_table():
     vin, vout = grid()
     current = fit.inverter(vin, vout, VDD, UP, DOWN)
