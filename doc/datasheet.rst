@@ -429,7 +429,7 @@ The inter-channel skew table of four model channels at codes 0000, 0101, 1010 an
 Steering
 --------
 
-``make skew`` on commit e9d56ad, with the element extracted without nofill, gives these angles for four channels at codes 0, 5, 10 and 15. The angle per LSB is that of the same least-squares line for one code step from element to element.
+``make skew`` on commit cd66598, with the model built from the element's devices, gives these angles for four channels at codes 0, 5, 10 and 15. The angle per LSB is that of the same least-squares line for one code step from element to element.
 
 .. list-table::
    :header-rows: 1
@@ -440,24 +440,24 @@ Steering
      - Per LSB (deg)
    * - tt
      - transistors, extracted element
-     - 22.19
-     - 4.33
+     - 22.21
+     - 4.34
    * - tt
      - model
-     - 21.85
-     - 4.27
+     - 21.91
+     - 4.28
    * - ss_hot
      - model
-     - 28.91
-     - 5.55
+     - 29.01
+     - 5.57
    * - ss_cold
      - model
-     - 30.05
-     - 5.75
+     - 30.15
+     - 5.77
    * - ff_cold
      - model
-     - 16.46
-     - 3.25
+     - 16.29
+     - 3.22
 
 The angle of one code spreads 1.8 to 1 over the corners, as the full scale does. This is a gain error of the whole array, which a skew calibration does not remove, because it takes out each channel's offset only.
 

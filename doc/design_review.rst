@@ -152,7 +152,7 @@ The landed netlists and waveforms were read against the plan, and a few cases we
      - The three element-to-element delays at codes 0, 5, 10 and 15 differ because of the INL bow, so the steering angle was not defined.
      - minor
      - The angle comes from a least-squares line of delay against element position, and each residual is given as that element's pointing error.
-     - ``make skew`` and ``doc/skew.rst``: the least-squares angle, each element's residual as its pointing error, and the three pair angles, for the model at every corner and the transistors at tt. At tt the transistors give 22.19 degrees with pair angles of 20.75, 22.42 and 23.32, and the model 21.85 degrees (``make skew`` on commit e9d56ad, element extracted without nofill). Known-answer tests of the fit in ``tests/test_steering.py``.
+     - ``make skew`` and ``doc/skew.rst``: the least-squares angle, each element's residual as its phase error at 4 GHz, and the three pair angles, for the model at every corner and the transistors at tt. At tt the transistors give 22.21 degrees with pair angles of 20.77, 22.45 and 23.34, and the model built from the element's devices 21.91 degrees (``make skew`` on commit cd66598). The run on commit e9d56ad had given 22.19 and 21.85 degrees. Known-answer tests of the fit in ``tests/test_steering.py``.
 
 Review of the drawn element and the model
 -----------------------------------------
@@ -217,7 +217,7 @@ The review read the layout, the extracted netlists, the model and the tests, and
      - The documents said the channel steers about 12 degrees, where the skew table gave 22.1 degrees at tt and 16.4 to 30.1 degrees over the corners (before the redraw).
      - minor
      - README and datasheet give the angle and the angle per LSB by corner and view, and call the spread a gain error that a skew calibration does not remove.
-     - ``make skew`` with its angle per LSB column, run on commit e9d56ad (the element extracted without nofill): 22.19 degrees at tt on transistors, 16.46 (ff_cold) to 30.05 (ss_cold) degrees on the model.
+     - ``make skew`` with its angle per LSB column, run on commit cd66598: 22.21 degrees at tt on transistors, 16.29 (ff_cold) to 30.15 (ss_cold) degrees on the model built from the element's devices.
    * - K10, K11
      - One-line breaks in the measurement package (a halved slew, an inverted edge, the best peak, a halved model error, the last timing run, the first stage gain, the power sign) passed every test.
      - serious

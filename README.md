@@ -115,15 +115,15 @@ The channel has no feedback amplifier and no self-biased block, so no stability 
 
 ## Steering
 
-`make skew` runs four model channels on one trigger at codes 0000, 0101, 1010 and 1111 and writes the steering angle to `doc/skew.rst`. Its last run was on commit e9d56ad, with the element extracted without nofill.
+`make skew` runs four model channels on one trigger at codes 0000, 0101, 1010 and 1111 and writes the steering angle to `doc/skew.rst`. Its last run was on commit cd66598, with the model built from the element's devices.
 
 | Corner | View | Angle (deg) | Per LSB of element step (deg) |
 |---|---|---|---|
-| tt | transistors (extracted element) | 22.19 | 4.33 |
-| tt | model | 21.85 | 4.27 |
-| ss_hot | model | 28.91 | 5.55 |
-| ss_cold | model | 30.05 | 5.75 |
-| ff_cold | model | 16.46 | 3.25 |
+| tt | transistors (extracted element) | 22.21 | 4.34 |
+| tt | model | 21.91 | 4.28 |
+| ss_hot | model | 29.01 | 5.57 |
+| ss_cold | model | 30.15 | 5.77 |
+| ff_cold | model | 16.29 | 3.22 |
 
 The angle for one code spreads 1.8 to 1 over the corners, because the full scale does. This is a gain error of the whole array. A skew calibration, which removes each channel's offset, does not remove it; it would need a time reference.
 
