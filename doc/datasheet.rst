@@ -412,7 +412,7 @@ The ``model`` bench builds the model at each corner from the extracted element, 
 
 The bench fails when a fitted parameter ends on a bound, when a drive fit misses its table by more than a tenth of its largest current, when the model does not rest with the line at vdd, or when either edge gives other than one impulse. The output slope, barrier lowering and mobility terms are kept positive, because a negative one turns a current over far outside the supply and gave a false rest with the line at -30 V (design notes, Behavioural model from the devices).
 
-The channel is then run at every code with the element and with the model in its place, each with one trigger edge from rest. At 100 MHz the element is back at rest long before the next edge, so this is its delay at that rate. Two edges only 4 ns apart differ by 0.002 ps at code 15 and tt (CI run on commit 22a6b13). Three rows hold the model. ``model_full_scale`` (locked) holds its full scale within 5 percent of the extracted element's at every corner, with the model built at that corner. ``model_full_scale_range`` holds the model's own full scale to 80 to 240 ps, and the planted NMOS-only switch fault fails it, because the gate's DC table then has no PMOS current. ``model_full_scale_low_supply`` and ``model_full_scale_high_supply`` hold the model built at tt, 1.2 V and 27 C within 5 percent of the element at 1.08 V and at 1.32 V (``model_conditions`` bench). These are comparisons that the build never saw. From the model benches of the whole run:
+The channel is then run at every code with the element and with the model in its place, each with one trigger edge from rest. At 100 MHz the element is back at rest long before the next edge, so this is its delay at that rate. The two edges 4 ns apart of the earlier bench differ by 0.002 ps at code 15 and tt (its element run in the CI run on commit 22a6b13, read again). Three rows hold the model. ``model_full_scale`` (locked) holds its full scale within 5 percent of the extracted element's at every corner, with the model built at that corner. ``model_full_scale_range`` holds the model's own full scale to 80 to 240 ps, and the planted NMOS-only switch fault fails it, because the gate's DC table then has no PMOS current. ``model_full_scale_low_supply`` and ``model_full_scale_high_supply`` hold the model built at tt, 1.2 V and 27 C within 5 percent of the element at 1.08 V and at 1.32 V (``model_conditions`` bench). These are comparisons that the build never saw. From the model benches of the whole run:
 
 .. include:: datasheet_results.rst
    :start-after: .. begin model

@@ -212,7 +212,7 @@ The review read the layout, the extracted netlists, the model and the tests, and
      - The model and skew benches put their two rising edges 4 ns apart (250 MHz), above the stated 100 MHz, where the row text said 2 ns.
      - minor
      - The model benches run one trigger edge from rest, and the row text and datasheet say so. At 100 MHz the element is back at rest before the next edge. The skew bench's two edges are 10 ns apart.
-     - Row text of ``model_full_scale_range``. At code 15 and tt the second of two edges 4 ns apart came within 0.002 ps of the first (model bench of the CI run on commit 22a6b13).
+     - Row text of ``model_full_scale_range``. At code 15 and tt the second of two edges 4 ns apart came within 0.002 ps of the first (the element run of the model bench in the CI run on commit 22a6b13, read again).
    * - K9
      - The documents said the channel steers about 12 degrees, where the skew table gave 22.1 degrees at tt and 16.4 to 30.1 degrees over the corners (before the redraw).
      - minor
