@@ -16,6 +16,7 @@ FREQUENCY = 1e6  # low enough that every plate follows the line through its gate
 # Gate drives of the switch tables, as shares of vdd, so that the gate and source voltages are told apart
 GATE_DRIVES = (1.0, 0.85, 0.7)
 SMALLEST = 1e-18  # F, the least capacitance taken as there
+STEPPED = ("cil0", "cil1", "vil", "wil", "cbs", "cbr", "vbl", "wbl", "cl1", "cl2")  # step and square terms
 OFF_SHARE = 0.01  # a gate device below this share of the other's largest current is taken as off
 
 # TRIGGER
@@ -371,9 +372,12 @@ def capacitances(biases, found, vdd):
         plate = found["line", 1 << bit]["own"] - line["own"] - gained[bit] + values[f"clp{bit}"]
         values[f"cp{bit}"] = float(np.mean(plate))
     # A capacitance left as a difference of sums keeps a rounding residue, so positive means above a floor.
+    # The steps' levels and rises are fitted as logs and may come out near zero, so they are left out.
+    # With the gate's PMOS held off (the NMOS-only fault) a plate stops following the line above about
+    # 0.8 V, the pin's gain less its plate coupling goes negative there, and the step's level runs to zero.
     for name, value in values.items():
-        if not value > SMALLEST and name not in ("cl1", "cl2", "vil", "vbl"):
-            raise MeasurementError(f"the fitted capacitance {name} is {value:g} F, not positive")
+        if not value > SMALLEST and name not in STEPPED:
+            raise MeasurementError(f"the capacitance {name} is {value:g} F, not positive")
     return values, errors
 
 
