@@ -1594,6 +1594,7 @@ Failures and fixes on the way:
 - INV2's pull-up was 10 to 17 percent weak at ff_cold where out starts to rise (line 0.66 to 0.83 V), because a power law with a knee could not follow both its onset and its strong inversion. The drive now has barrier lowering (the gate drive grows with the drain voltage) and a mobility term, and INV2's fit error fell from 1.1 to 0.5 percent.
 - With the output slope and barrier lowering free to go negative, the current turned over at drain voltages far outside the supply, and the operating point found a false rest with the line at -30 V (tt) and -81 V (ff_cold). Those terms are now fitted as logs and stay positive, as the output slope alone had been since the false rest at 4.8 V of the first model.
 - At ss_cold the gate's NMOS fit stopped with its width on the 15 mV bound and a 4.8 percent error, the mobility and barrier terms trading against the threshold. Each start is now fitted with those two held small and then with everything free, and a share of relative error lets the subthreshold tail set the width. The gate's fit error is then 1.1 percent and no parameter is on a bound.
+- The first whole run (CI on commit 6b8c418) failed on the NMOS-only fault. With the gate's PMOS held off, a plate stops following the line above about 0.8 V, so the pin's gained coupling less its plate coupling is -3.5 fF a slice there, the step fitted through it ran its level to zero, and the floor of 1 aF that a capacitance must clear, added for a plate lost to rounding, refused the build. The bench crashed instead of failing the row on a figure. The step terms are fitted as logs and are now left out of that check. At ss_cold the fault then gives a model full scale of 7.77 ps (``signoff sim`` on a patched copy of commit e63afde).
 - The gate tables at three gate drives were first stacked with their voltages in another order than their currents, so every fit with more than one drive failed at 68 to 90 percent. It was a slip in the bench and not in the element. The tests now build known tables with unequal drives.
 
 Figures at the last step, all 16 codes (scratch runs as above):
