@@ -899,12 +899,18 @@ def compile_model(folder):
     return target
 
 
-@pytest.fixture(scope="module")
-def operating_points(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("agreement")
+def compiled(tmp_path_factory, name):
+    """A fresh folder with the model compiled into it, and ngspice on the PATH to run it."""
+    folder = tmp_path_factory.mktemp(name)
     osdi = compile_model(folder)
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the PATH, so the Verilog-A model cannot be run")
+    return folder, osdi
+
+
+@pytest.fixture(scope="module")
+def operating_points(tmp_path_factory):
+    folder, osdi = compiled(tmp_path_factory, "agreement")
     parameters = agreement_parameters()
     sources = [f"vdd vdd 0 {VDD:g}", "vin in 0 0", "vline line 0 0", "vout out 0 0", *(f"vb{bit} b{bit} 0 0" for bit in model.BITS),
                "xdut in out line b0 b1 b2 b3 vdd 0 kazdel_delay_model"]
@@ -1056,10 +1062,7 @@ def expected_ac(parameters, code, line, driven):
 
 @pytest.fixture(scope="module")
 def small_signal(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("small_signal")
-    osdi = compile_model(folder)
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH, so the Verilog-A model cannot be run")
+    folder, osdi = compiled(tmp_path_factory, "small_signal")
     sources = [f"vdd vdd 0 dc {VDD:g} ac 0", *(f"{source} {node} 0 dc 0 ac 0" for source, node in AC_NODES.items()),
                "xdut in out line b0 b1 b2 b3 vdd 0 kazdel_delay_model"]
     circuit = model.model_text(ac_parameters()) + "\n".join(sources) + "\n.option reltol=1e-6 abstol=1e-15 vntol=1e-9"
