@@ -52,8 +52,8 @@ def write_control(vectors, name):
 
 
 # CHANNEL VARIANTS
-def rewired(channel, name, element=None, ports=None, around=()):
-    """The channel as subcircuit name, with xdelay's subcircuit or first two ports replaced and lines added beside it."""
+def rewired(channel, name, element=None):
+    """The channel as subcircuit name, with xdelay's subcircuit replaced by element if one is given."""
     out, found = [], 0
     for line in netlist.logical_lines(channel):
         words = line.split()
@@ -63,8 +63,6 @@ def rewired(channel, name, element=None, ports=None, around=()):
             if words[-1].lower() != "kazdel_delay":
                 raise MeasurementError(f"xdelay is a {words[-1]}, not a kazdel_delay")
             words[-1] = element or words[-1]
-            words[1:3] = ports or words[1:3]
-            out += around
             found += 1
         out.append(" ".join(words))
     if found != 1:
