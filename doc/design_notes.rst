@@ -1630,5 +1630,5 @@ Figures at the last step, all 16 codes (scratch runs as above):
 
 The model's steps grow with the code from 0.82 to 1.10 LSB at tt where the element's grow from 0.87 to 1.06, so the DNL misses the 0.05 LSB target at ss_cold (0.062). The plate gap at INV2's crossing at code 15 and tt is 0.191 V on the model against 0.183 V on the element, and the line crosses at 0.506 against 0.511 V. The model's kick at the input edge is 10 to 15 mV lower than the element's at every corner, because the step in v(in, line) is fitted mostly where the line falls. Built at tt and run at 1.08 and 1.32 V, the full scale is 1.5 and 1.1 percent short, and its supply slope is -0.095 ps/mV against -0.099 on the element. At -40 C and 85 C the nominal build is 5.5 and 3.4 percent off, which the build at each corner covers.
 
-With the gate PMOS held off (the planted fault, ``signoff sim`` at tt on a patched copy of commit c6efb63 with the handling of a gate device that does not conduct, which commit 42a75ca added), the gate's PMOS table carries under 1 percent of the NMOS's, the bench takes it as off, and the model's codes step by about 0.2 ps, as the element's do by 0.3 ps.
+With the gate PMOS held off (the planted fault, ``signoff sim`` at tt on a patched copy of commit c6efb63 with the handling of a gate device that does not conduct, which commit 42a75ca added), the gate's PMOS table carries under 1 percent of the NMOS's, the bench takes it as off, and the model's codes step by about 0.2 ps, as the element's do by 0.3 ps. In the fault run of the CI on commit 5061a94 the model's full scale is 3.97, 7.70, 7.77 and 1.98 ps at tt, ss_hot, ss_cold and ff_cold, against 5.33, 9.43, 9.01 and 3.18 ps on the element.
 
