@@ -1,6 +1,5 @@
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +8,7 @@ import pytest
 from kazdel import fit, model, spice
 from kazdel.waveform import MeasurementError, read_table
 from synthetic import EDGE, impulse, trigger
+from verilog_a import compile_module
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.2
@@ -887,16 +887,7 @@ def expected_point(vin, line, out, pins):
 
 
 def compile_model(folder):
-    if shutil.which("openvaf") is None:
-        pytest.fail("openvaf is not on the PATH, so the Verilog-A model cannot be compiled")
-    source = ROOT / "models" / "kazdel_delay.va"
-    target = folder / "kazdel_delay.osdi"
-    # OpenVAF can exit 0 with an error printed and no library written, so both are checked.
-    result = subprocess.run(["openvaf", str(source), "-o", str(target)], capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    if result.returncode != 0 or not target.is_file() or re.search(r"\berror\b", output, re.I):
-        pytest.fail(f"openvaf failed on {source.name} (exit {result.returncode}): {output}")
-    return target
+    return compile_module(ROOT / "models" / "kazdel_delay.va", folder)
 
 
 def compiled(tmp_path_factory, name):

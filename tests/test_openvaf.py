@@ -1,7 +1,5 @@
 import math
-import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -9,25 +7,11 @@ import pytest
 
 from kazdel import spice
 from kazdel.waveform import MeasurementError, column, crossings, read_table
+from verilog_a import compile_module
 
 MODULE = Path(__file__).parent / "cases" / "rc_delay.va"
 LEVEL = 1.0
 START = 0.2e-9
-
-
-def compile_module(source, folder):
-    """OpenVAF's .osdi of source in folder, or an error carrying its diagnostics."""
-    if shutil.which("openvaf") is None:
-        pytest.fail("openvaf is not on the PATH, so the Verilog-A path cannot be tested")
-    target = folder / f"{source.stem}.osdi"
-    # An older .osdi is removed first and any printed error fails the compile, because OpenVAF exits 0 and
-    # leaves the old file in place when it cannot find a linker.
-    target.unlink(missing_ok=True)
-    result = subprocess.run(["openvaf", str(source), "-o", str(target)], capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    if result.returncode != 0 or not target.is_file() or re.search(r"\berror\b", output, re.I):
-        raise MeasurementError(f"openvaf failed on {source.name} (exit {result.returncode}): {output}")
-    return target
 
 
 def step_response(folder, osdi, resistance, capacitance):
