@@ -422,7 +422,7 @@ The channel is then run at every code with the element and with the model in its
    :start-after: .. begin model conditions
    :end-before: .. end model conditions
 
-The model's tables carry no temperature, so temperature is covered by building the model at each corner. The nominal build does not predict -40 C or 85 C, and its errors there are printed only to show it. The plate gap at INV2's crossing and the DNL, which the build never saw either, are in the table beside the transistors'. The two DNLs differ by 0.043 LSB at tt and by 0.062 LSB at ss_cold, against a target of 0.05 LSB, so the target is missed at ss_cold and stands in the pending list. The model's steps grow with the code a little faster than the element's. The model has not been compared with the transistors on the ``timing_history`` row or on the line's recovery after an edge, so history figures come from the transistors.
+The model's tables carry no temperature, so temperature is covered by building the model at each corner. The nominal build does not predict -40 C or 85 C, and its errors there are printed only to show it. The plate gap at INV2's crossing and the DNL, which the build never saw either, are in the table beside the transistors'. In the same run the two DNLs differ by 0.043 LSB at tt and by 0.062 LSB at ss_cold, against a target of 0.05 LSB, so the target is missed at ss_cold and stands in the pending list. The model's steps grow with the code a little faster than the element's. The model has not been compared with the transistors on the ``timing_history`` row or on the line's recovery after an edge, so history figures come from the transistors.
 
 The inter-channel skew table of four model channels at codes 0000, 0101, 1010 and 1111, with the steering angle it gives, is in ``doc/skew.rst``.
 

@@ -192,4 +192,4 @@ The trigger comes from a 0 V to vdd source with 150 ps edges (10 to 90 percent) 
 
 ## Open items
 
-`signoff/pending` lists every row not met yet and every part not built yet. The metal fill exclusion is drawn only in a placement view that signoff does not check, because the kit's Magic technology reads the metal nofill layers as obstructions that shield the wiring's capacitance. On the kit's high-resistance extraction style the element's full scale is 6.0 percent over the capacitance-only figure at ss_cold, against a 5 percent target (`make rc`). The model's DNL stands 0.062 LSB from the element's at ss_cold, against a 0.05 LSB target that is printed and not a row. The serial code register has its bench, its reset test, its flow and a planted fault. The four-channel macro that uses it and the start-up skew calibration are pending, so the register's trims stay at mid-scale. The datasheet (`doc/datasheet.rst`) gives the ports, operating conditions, trigger timing, every row at every corner, the budgets as simulated and the changes from the 0.18 um original. The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix, and the review table (`doc/design_review.rst`) names the test or run that covers each review finding.
+`signoff/pending` lists every row not met yet and every part not built yet. The metal fill exclusion is drawn only in a placement view that signoff does not check, because the kit's Magic technology reads the metal nofill layers as obstructions that shield the wiring's capacitance. On the kit's high-resistance extraction style the element's full scale is 6.0 percent over the capacitance-only figure at ss_cold, against a 5 percent target (`make rc` on commit a6fbb63). The model's DNL stands 0.062 LSB from the element's at ss_cold, against a 0.05 LSB target that is printed and not a row (model bench of the whole run named under Results). The serial code register has its bench, its reset test, its flow and a planted fault. The four-channel macro that uses it and the start-up skew calibration are pending, so the register's trims stay at mid-scale. The datasheet (`doc/datasheet.rst`) gives the ports, operating conditions, trigger timing, every row at every corner, the budgets as simulated and the changes from the 0.18 um original. The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix, and the review table (`doc/design_review.rst`) names the test or run that covers each review finding.
