@@ -252,13 +252,13 @@ Every figure in this section is from the extracted element with its neighbours a
 Jitter by stage
 ~~~~~~~~~~~~~~~
 
-The jitter figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. Each leading-edge stage is biased at its switching threshold through its block's input, its output noise from 1 MHz to 20 GHz is taken from .noise less the devices upstream of it, and that is divided by the stage's slew in a code-15 transient. The stages are summed in rms. Figures in fs, from the ``jitter`` bench.
+The jitter figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. Each leading-edge stage is biased through its block's input so that its output sits at the next stage's switching threshold, where the next stage's output equals its input (the driver's last two stages so that the output is at half the impulse peak), and its slew is taken at that level. The estimate depends on this choice of bias point. The stage's output noise from 1 MHz to 20 GHz is taken from .noise less the devices upstream of it, and that is divided by its slew at that level in a code-15 transient. The stages are summed in rms. Figures in fs, from the ``jitter`` bench.
 
 .. include:: datasheet_results.rst
    :start-after: .. begin jitter
    :end-before: .. end jitter
 
-Against the plan's budgets at ss_hot, the worst corner, in the same run:
+Against the plan's budgets at ss_hot, the worst corner, from the table above (the ``jitter`` bench in the whole run on commit 4f43a71). The other stages are the rms of their ten rows.
 
 .. list-table::
    :header-rows: 1
@@ -268,18 +268,18 @@ Against the plan's budgets at ss_hot, the worst corner, in the same run:
      - ss_hot
    * - Line stage (INV1, its resistors and the bank)
      - 100 fs
-     - 95.1 fs
+     - 100 fs
    * - INV2
      - 60 fs
-     - 84.9 fs
+     - 90.59 fs
    * - All other stages, rms
      - 100 fs
-     - 142.0 fs
+     - 142.3 fs
    * - Channel
      - 250 fs (specification)
-     - 190.9 fs
+     - 196.1 fs
 
-The line stage meets its budget, which is also a project row (``jitter_line_stage``). INV2 and the other stages are over the plan's budgets at ss_hot, and the channel still meets its row. The receiver's first stage (90.6 fs), the NOR (56.5 fs) and the driver's first stage (56.0 fs) are the largest of the other stages.
+The line stage sits at its 100 fs budget with no margin. That budget is also a project row (``jitter_line_stage``). INV2 and the other stages are over the plan's budgets at ss_hot, and the channel meets its row with 53.9 fs to spare. The receiver's first stage (90.56 fs), the NOR (56.55 fs) and the driver's first stage (56.02 fs) are the largest of the other stages.
 
 Power by block
 ~~~~~~~~~~~~~~

@@ -285,7 +285,7 @@ Channel jitter
 
 Written on commit 7b7fc06.
 
-The jitter bench biases every leading-edge stage at its switching threshold through its own block's input, with b held low in the former (see the review table). With the blocks as first designed the channel gave 265.5 fs at ss_hot against the 250 fs limit, and 171 to 180 fs at the other corners. The largest shares at ss_hot were the line stage (151 fs), the driver's first stage (115 fs), INV2 (98 fs), the NOR (89 fs) and the receiver's first stage (86 fs). The attempts, all at ss_hot on the schematic:
+The jitter bench biases every leading-edge stage through its own block's input, at the point that the datasheet's Jitter by stage gives, with b held low in the former (see the review table). With the blocks as first designed the channel gave 265.5 fs at ss_hot against the 250 fs limit, and 171 to 180 fs at the other corners. The largest shares at ss_hot were the line stage (151 fs), the driver's first stage (115 fs), INV2 (98 fs), the NOR (89 fs) and the receiver's first stage (86 fs). The attempts, all at ss_hot on the schematic:
 
 .. list-table::
    :header-rows: 1

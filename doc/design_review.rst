@@ -81,7 +81,7 @@ Second review
    * - S1
      - Biased at its switching threshold, INV1's saturated NMOS isolates the resistor from the line, so the line noise is gamma A0 kT/C and not kT/C. With gamma A0 of 10 the line stage alone reaches about 260 fs at ss_hot.
      - serious
-     - The case held. INV1's gamma A0 at threshold measured about 30 at ss_hot (mostly its PMOS, flicker included), and the line stage gave 314 fs at the plan's scale. The line was scaled by four (55 fF units, about 135 ohm of rppd, INV1 and the gates with them), which gave 154 fs at ss_hot. With the element drawn, it was scaled by 2.2 more (121 fF units, about 63 ohm of rppd, INV1, the gates and the receiver's later stages with them), which gives 95.1 fs at ss_hot on the extracted element, so the line stage's own 100 fs budget is met at every corner.
+     - The case held. INV1's gamma A0 at threshold measured about 30 at ss_hot (mostly its PMOS, flicker included), and the line stage gave 314 fs at the plan's scale. The line was scaled by four (55 fF units, about 135 ohm of rppd, INV1 and the gates with them), which gave 154 fs at ss_hot. With the element drawn, it was scaled by 2.2 more (121 fF units, about 63 ohm of rppd, INV1, the gates and the receiver's later stages with them), which gave 95.1 fs at ss_hot on the extracted element then (design notes, Line scaled for its jitter). The line stage now meets its 100 fs budget at every corner, at ss_hot with no margin (datasheet, Jitter by stage).
      - ``jitter`` at every corner, project row ``jitter_line_stage`` (design notes, Line scaled for its jitter).
    * - S2
      - At DC the NOR sees a and its complement, so its output stays low at every level of the former's input and .noise reports almost nothing for it.
@@ -457,3 +457,21 @@ When the model was built from the element's devices (K5 to K8), one-line breaks 
      - ``test_code_error_keeps_its_sign``, ``test_capacitances_are_given_back``, ``test_reset_width_has_its_own_bounds``, ``test_swapped_supplies_flip_the_slopes``, ``test_ac_points_give_their_imaginary_parts``, ``test_capacitance_sweeps_give_back_a_netlist_of_capacitors``, ``test_line_that_does_not_rest_at_vdd_fails``
    * - In the ``.va``: b1's pin-to-plate coupling at one slice, ``clp1`` on plate0, ``cp2`` and ``cp3`` swapped, the in-line step's sign, ``clo`` dropped
      - Not caught by the DC agreement test, which does not see a capacitor. Caught by ``test_model_capacitances_follow_the_fit_equations``, the small-signal check added for them (planted on commit 96bf26e).
+
+Review of the jitter method's words
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The documents said each stage sits at its own switching threshold. The bench puts its output at the next stage's, and the estimate depends on that choice.
+     - minor
+     - Both documents state the bench's bias point.
+     - ``jitter`` at every corner.

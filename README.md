@@ -111,7 +111,7 @@ The delay element is drawn in 106.1 um by 99.2 um (10,528 um^2 with its guard ri
 
 The Verilog-A model (`models/kazdel_delay.va`) is built by the `model` bench at each corner from DC tables of the extracted element's devices and small-signal charge at fixed bias, with each bit's plates as a node behind the gate's DC conductance. No parameter comes from a transient delay. Its full scale is held to the element's within 5 percent at every corner and to 80 to 240 ps of its own, and the `model_conditions` bench holds the model built at tt, 1.2 V and 27 C within 5 percent of the element at 1.08 V and at 1.32 V. The datasheet says what each parameter comes from and what the model does not predict. Four planted faults are caught in the same runs: an even-length former delay fails the impulse width, the gate PMOS held off in every slice (schematic and layout) collapses the model's own full scale, one unit on the wrong bit in the layout fails LVS, and a flag synchroniser with one flop left out fails the register's bench.
 
-The jitter figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. Each stage is biased at its switching threshold through its block's input, its output noise from 1 MHz to 20 GHz is taken from .noise less the devices upstream of it, and that is divided by the stage's slew in a code-15 transient. The stages are summed in rms.
+The jitter figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. Each stage is biased through its block's input so that its output sits at the next stage's switching threshold, where the next stage's output equals its input (the driver's last two stages so that the output is at half the impulse peak), and its slew is taken at that level. The estimate depends on this choice of bias point. The stage's output noise from 1 MHz to 20 GHz is taken from .noise less the devices upstream of it, and that is divided by its slew at that level in a code-15 transient. The stages are summed in rms.
 
 The channel has no feedback amplifier and no self-biased block, so no stability or start-up row applies.
 
