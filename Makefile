@@ -8,22 +8,29 @@ KLAYOUT ?= klayout
 OPENVAF ?= openvaf
 FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all build element ctrl channel test unit signoff mismatch crossings skew sensitivity plots tables rc clean
+.PHONY: all build layout element ctrl channel test unit signoff mismatch crossings skew sensitivity plots tables rc clean
 
 all: build channel
 
-# LAYOUT AND MODEL
+# LAYOUT, ITS EXTRACTION AND THE MODEL
 # Always redrawn and recompiled, because a planted fault patches its sources in a copy whose outputs may look newer.
 # The kit's KLayout library writes fixed-name files in the temporary folder, so each build has its own.
+# layout draws the element and its extraction source, the element without its metal nofill, and removes the
+# netlist extracted from an earlier drawing. element then has signoff extract the netlist that both
+# configurations simulate (layout/extraction.toml), which fails when it does not match the schematic.
 # OpenVAF exits with 0 when it cannot link and leaves an older output in place, so the output goes first
 # and its log is searched for errors.
 build: element
 	$(MAKE) ctrl
 
-element:
+layout:
+	@rm -f build/extraction/kazdel_delay.spice
 	@scratch=$$(mktemp -d) || exit 1; \
 	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$$scratch $(KLAYOUT) -zz -r layout/kazdel_delay.py; \
 	  status=$$?; rm -rf $$scratch; exit $$status
+
+element: layout
+	$(SIGNOFF) extract layout/extraction.toml kazdel_delay --to build/extraction
 	@mkdir -p build/osdi; rm -f build/osdi/kazdel_delay.osdi
 	@$(OPENVAF) models/kazdel_delay.va -o build/osdi/kazdel_delay.osdi > build/osdi/openvaf.log 2>&1; status=$$?; \
 	  cat build/osdi/openvaf.log; \

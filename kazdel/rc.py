@@ -10,6 +10,7 @@ CONFIG = Path("signoff/kazdel_delay.toml")
 SCRATCH = Path("build/rc")
 RC_CONFIG = SCRATCH / "kazdel_delay.toml"
 CELL = "kazdel_delay"
+SOURCE = "build/extraction/{cell}.gds"  # the element without its metal nofill, drawn by make layout
 KIT = "ihp-sg13g2"
 HIGH_STYLE = "ngspice(hrhc)"
 FIGURES = ["full_scale_ps", "code0_delay_ps", "dnl_lsb"]
@@ -26,11 +27,21 @@ VIEWS = {
 
 
 def rc_config(text):
-    """The configuration with its one parasitics key set to resistance and capacitance."""
-    found = re.findall(r'^parasitics = "c"$', text, re.M)
+    """The configuration extracting resistance and capacitance itself from the element's extraction source.
+
+    The signed configuration simulates make element's capacitance-only netlist, extracted from the element
+    without its metal nofill, so the copy drops that netlist and reads the same source.
+    """
+    text = _once(text, r'^parasitics = "c"$', 'parasitics = "rc"')
+    text = _once(text, r'^layout = "build/gds/\{cell\}\.gds"$', f'layout = "{SOURCE}"')
+    return _once(text, r'^(?:#.*\n)?extracted = ".*"\n', "")
+
+
+def _once(text, pattern, replacement):
+    found = re.findall(pattern, text, re.M)
     if len(found) != 1:
-        raise ValueError(f'expected one line parasitics = "c", found {len(found)}')
-    return re.sub(r'^parasitics = "c"$', 'parasitics = "rc"', text, flags=re.M)
+        raise ValueError(f"expected one line {pattern}, found {len(found)}")
+    return re.sub(pattern, replacement, text, flags=re.M)
 
 
 def style_kit(kit_root, target, style):

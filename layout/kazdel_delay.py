@@ -44,7 +44,7 @@ ARRAY = ["2332",
          "2332"]
 
 GDS = "build/gds/kazdel_delay.gds"
-FILL_GDS = "build/gds/kazdel_delay_nofill.gds"
+EXTRACTION_GDS = "build/extraction/kazdel_delay.gds"
 
 # PITCHES AND WIDTHS
 SLICE_PITCH = 6.65      # slice rows; two of them make one array row
@@ -547,16 +547,13 @@ d.nofill(top, sheet.left, sheet.bottom, sheet.right, sheet.top, layers=FRONT_NOF
 d.nofill(top, xr1.frame.left, 0, sheet.left, row_top, layers=FRONT_NOFILL, active_holes=holes)
 
 # SIZE AND GDS
+# The extraction source is the element without its metal nofill: the kit's Magic technology reads each
+# metal nofill layer as obstruction tiles on that metal's plane, which shield every capacitance across
+# them (the line's extracted wiring fell from 293 to 19 fF). make element extracts the element from it.
+# The element itself carries every nofill layer.
+d.write(EXTRACTION_GDS)
+d.nofill(top, sheet.left, sheet.bottom, sheet.right, sheet.top, layers=METAL_NOFILL)
+d.nofill(top, xr1.frame.left, 0, sheet.left, row_top, layers=METAL_NOFILL)
 frame = top.dbbox()
 print(f"kazdel_delay {frame.width():.1f} x {frame.height():.1f} um, {frame.width() * frame.height():.0f} um^2")
 d.write(GDS)
-
-# METAL FILL EXCLUSION
-# The kit's Magic technology reads each metal nofill layer as obstruction tiles on that metal's plane,
-# and they shield every capacitance across them (the line's extracted wiring fell from 293 to 19 fF).
-# The signed element leaves them out, and this placement view adds them over the same areas.
-placed = d.layout.create_cell("kazdel_delay_nofill")
-placed.insert(db.DCellInstArray(top.cell_index(), db.DTrans()))
-d.nofill(placed, sheet.left, sheet.bottom, sheet.right, sheet.top, layers=METAL_NOFILL)
-d.nofill(placed, xr1.frame.left, 0, sheet.left, row_top, layers=METAL_NOFILL)
-d.write(FILL_GDS)

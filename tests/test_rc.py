@@ -4,7 +4,8 @@ import pytest
 
 from kazdel import rc
 
-CONFIG = '[library]\ncells = ["kazdel_delay"]\nparasitics = "c"\n\n[spice]\noptions = "x"\n'
+CONFIG = ('[library]\ncells = ["kazdel_delay"]\nlayout = "build/gds/{cell}.gds"\nparasitics = "c"\n'
+          'extracted = "build/extraction/kazdel_delay.spice"\n\n[spice]\noptions = "x"\n')
 LOG = "code0_delay_ps = 405.471\nfull_scale_ps = 354.084\nfirst_step_ps = 23.31\ndnl_lsb = 0.165996\n"
 NETLIST_C = """* kazdel_delay, extracted by Magic
 .subckt kazdel_delay in out line b0 b1 b2 b3 vdd vss
@@ -23,15 +24,17 @@ HIGH_LOG = EXTRACT_LOG.replace("Reading", 'Extraction style is now "ngspice(hrhc
 
 
 # CONFIGURATION AND FIGURES
-def test_config_takes_resistance():
-    assert rc.rc_config(CONFIG) == CONFIG.replace('"c"', '"rc"')
+def test_config_takes_resistance_from_the_extraction_source():
+    assert rc.rc_config(CONFIG) == ('[library]\ncells = ["kazdel_delay"]\nlayout = "build/extraction/{cell}.gds"\n'
+                                    'parasitics = "rc"\n\n[spice]\noptions = "x"\n')
 
 
-def test_config_needs_exactly_one_key():
-    with pytest.raises(ValueError):
-        rc.rc_config(CONFIG + 'parasitics = "c"\n')
-    with pytest.raises(ValueError):
-        rc.rc_config(CONFIG.replace('"c"', '"rc"'))
+def test_config_needs_exactly_one_of_each_key():
+    for wrong in (CONFIG + 'parasitics = "c"\n', CONFIG.replace('"c"', '"rc"'),
+                  CONFIG + 'layout = "build/gds/{cell}.gds"\n', CONFIG.replace("build/gds", "build/other"),
+                  CONFIG.replace("extracted", "# extracted"), CONFIG + 'extracted = "x"\n'):
+        with pytest.raises(ValueError):
+            rc.rc_config(wrong)
 
 
 def test_figures_from_log():
