@@ -381,7 +381,7 @@ Layout
 
    The delay element as drawn by ``layout/kazdel_delay.py`` (``make build``), plotted by ``doc/plot_layout.py``.
 
-The element is 106.1 um by 99.2 um, 10,528 um^2 with its guard ring. INV1 stands as one stack of its two rppd resistors and its two devices at the lower left, with the reset inverter beside it and vdd and vss on Metal5 rails whose pins are at INV1's end. The 15 slices stand in two columns of eight rows either side of a wide line trunk, and INV2 with the reset NMOS sits at the trunk's top. The 16 cmim units (8.93 um square) form a 4 x 4 common-centroid core inside a ring of 20 dummy units, with both dummy plates on vss, and each top plate reaches its slice on its own Metal4 route. The bit inverters are under the array. Every path of INV1's, the pull-up's and the slices' current has via and contact arrays, while INV2's NMOS stack and the reset inverter keep single cuts, which are small against their own resistance. On an RC extraction the full scale is within 3.4 percent of the capacitance-only figure with the kit's typical style and 6.0 percent with its high-resistance style (``make rc`` on commit a6fbb63, design notes, Wiring resistance). The kit's Activ nofill (with holes over the poly) and GatPoly nofill cover the array, INV1, the slices and the line. The metal nofill layers are in a placement view (``build/gds/kazdel_delay_nofill.gds``, written by ``make build``) over the same areas, because the kit's Magic technology turns them into obstruction tiles that shield the wiring's capacitance.
+The element is 106.1 um by 99.2 um, 10,528 um^2 with its guard ring. INV1 stands as one stack of its two rppd resistors and its two devices at the lower left, with the reset inverter beside it and vdd and vss on Metal5 rails whose pins are at INV1's end. The 15 slices stand in two columns of eight rows either side of a wide line trunk, and INV2 with the reset NMOS sits at the trunk's top. The 16 cmim units (8.93 um square) form a 4 x 4 common-centroid core inside a ring of 20 dummy units, with both dummy plates on vss, and each top plate reaches its slice on its own Metal4 route. The bit inverters are under the array. Every path of INV1's, the pull-up's and the slices' current has via and contact arrays, while INV2's NMOS stack and the reset inverter keep single cuts, which are small against their own resistance. On an RC extraction the full scale is within 3.4 percent of the capacitance-only figure with the kit's typical style and 6.0 percent with its high-resistance style (``make rc`` on commit a6fbb63, design notes, Wiring resistance). The kit's nofill layers cover the array, INV1, the slices and the line: Activ (with holes over the poly), GatPoly and every metal. DRC and LVS judge the element with them. The kit's Magic technology turns a metal nofill layer into obstruction tiles that shield the wiring's capacitance, so every figure of this datasheet is simulated on Magic's extraction of the same element without its metal nofill, which ``make element`` writes (design notes, Fill exclusion in the signed element).
 
 Behavioural model
 -----------------

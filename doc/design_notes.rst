@@ -25,7 +25,7 @@ The element is drawn by ``layout/kazdel_delay.py`` on the shared drawing steps o
 - vdd and vss are Metal5 rails with their pins at INV1's end.
 - The slices stand in two columns of eight rows either side of a 3 um Metal2 and Metal3 line trunk. INV2 and the reset NMOS sit at the trunk's top, the reset inverter beside INV1 and the bit inverters under the array.
 - The 4 x 4 core of units keeps its common-centroid assignment inside a ring of 20 dummy units with both plates on vss. Each top plate reaches its slice on a 1 um Metal4 route with via arrays, and no two routes cross.
-- The kit's Activ nofill (with holes over the poly) and GatPoly nofill are drawn over the array, INV1, the slices, the line up to INV2 and the plate routes. They cost 3 fF on the line. The metal nofill layers are not in the signed element, because the kit's Magic technology reads each as obstruction tiles on that metal's plane, and such tiles shield every capacitance that crosses them. ``make build`` writes a placement view, ``build/gds/kazdel_delay_nofill.gds``, that adds every metal nofill layer over the same areas. ``tests/test_fill_view.py`` holds that view to the signed element plus the metal nofill alone. signoff does not check it, which is listed in the pending list.
+- The kit's nofill layers are drawn over the array, INV1, the slices, the line up to INV2 and the plate routes: Activ (with holes over the poly), GatPoly and Metal1 to TopMetal2. signoff's DRC and LVS judge the element with all of them. The kit's Magic technology reads each metal nofill layer as obstruction tiles on that metal's plane, and such tiles shield every capacitance that crosses them, so ``make layout`` also writes the element without its metal nofill (``build/extraction/kazdel_delay.gds``), and ``make element`` has ``signoff extract`` write that view's netlist, which both configurations simulate as the element's extracted netlist. ``tests/test_fill_view.py`` holds the view to the signed element less the metal nofill alone. The Activ and GatPoly nofill cost 3 fF on the line.
 - Extraction gives 1,255 fF of wiring capacitance in all and 296 fF on the line (capacitance only, ``make rc`` on commit a6fbb63). 93 fF of the line's is to INV1's source and pull-up nodes beside it, and about 10 fF to each plate route of the left column.
 - b0's single unit cannot sit at the centre of a 4 x 4 core, and its centroid is 8.48 um from the array centre. Every other bit is centred. Under a linear capacitance gradient g, b0 alone is off by g x 8.48 um, which moves the worst DNL by about 1.07 times that. The kit gives no gradient. At an assumed 1 percent per mm it is about 0.00009 LSB, which is nothing against the 0.5 LSB limit.
 
@@ -1632,3 +1632,11 @@ The model's steps grow with the code from 0.82 to 1.10 LSB at tt where the eleme
 
 With the gate PMOS held off (the planted fault, ``signoff sim`` at tt on a patched copy of commit c6efb63 with the handling of a gate device that does not conduct, which commit 42a75ca added), the gate's PMOS table carries under 1 percent of the NMOS's, the bench takes it as off, and the model's codes step by about 0.2 ps, as the element's do by 0.3 ps. In the fault run of the CI on commit 5061a94 the model's full scale is 3.97, 7.70, 7.77 and 1.98 ps at tt, ss_hot, ss_cold and ff_cold, against 5.33, 9.43, 9.01 and 3.18 ps on the element.
 
+Fill exclusion in the signed element
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Written on commit 0c478a0.
+
+- Failure: the metal nofill was drawn only in a placement view beside the element, which signoff's DRC and LVS never read, and the pending list held it open with its cause put on the kit's Magic technology. The element signed was not the element to be placed.
+- Cause: Magic does read each metal nofill layer as obstruction tiles that shield the capacitance across them. ``signoff extract`` on commit 0c478a0 gives 18.8 fF on the line and 387.6 fF of wiring in all with the metal nofill drawn, against 293.2 and 1,246.5 fF without it. But that bears only on which netlist is simulated, not on which layout is signed.
+- Fix: the signed element carries every nofill layer, and DRC and LVS pass on it (``signoff run signoff/kazdel_delay.toml`` on the working tree of commit 0c478a0, with its layout fault caught). ``make layout`` writes the same element without its metal nofill beside it, ``make element`` has ``signoff extract layout/extraction.toml`` write that view's netlist, and both configurations give it as the element's ``extracted`` netlist, which signoff holds to the schematic. The netlist is the same, byte for byte, as the one the CI run on commit c4e1240 simulated, and the delay element's own full-scale row gives 100.532 ps in both runs. The wrong-bit layout fault now only redraws, because the extraction stops at the mismatch that LVS must report. ``make rc`` extracts resistance from the same view. The pending row is removed.

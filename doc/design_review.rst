@@ -186,8 +186,8 @@ The review read the layout, the extracted netlists, the model and the tests, and
    * - K4
      - No dummy units round the array and no fill exclusion.
      - minor
-     - A ring of 20 dummy units, and the kit's nofill layers over the array, the line and INV1. The Activ nofill has holes over the rppd bodies, and with the GatPoly nofill it is drawn in the signed element (P2). The metal nofill is drawn only in a placement view, because Magic's extraction reads it as obstructions that shield the wiring capacitance.
-     - DRC and LVS of ``signoff/kazdel_delay.toml``, and ``tests/test_fill_view.py`` for the placement view. The metal nofill missing from the signed element is in the pending list (``fill_exclusion``). b0's centroid offset is in the design notes.
+     - A ring of 20 dummy units, and the kit's nofill layers over the array, the line and INV1. The Activ nofill has holes over the rppd bodies, and every nofill layer is drawn in the signed element (P2).
+     - DRC and LVS of ``signoff/kazdel_delay.toml``, and ``tests/test_fill_view.py``. b0's centroid offset is in the design notes.
    * - K5
      - The model took each code's capacitance from that code's own transient, so its row held by construction.
      - serious
@@ -321,8 +321,8 @@ The review read the redrawn layout and its extraction, ran timing cases on the e
    * - P2
      - The pending row that called the front-end fill exclusion a tool fault was not true for DRC and LVS, and the metal nofill left a gap where the plate routes cross.
      - moderate
-     - The fill exclusion was drawn with holes over the poly and the gap closed, and DRC and LVS passed. Its extraction then showed that the kit's Magic technology reads the metal nofill as obstruction tiles, which shield every capacitance across them, so the line's extracted wiring fell from 296 to 19 fF with the metal nofill drawn. The signed element carries the Activ nofill with holes and the GatPoly nofill, which cost 3 fF on the line, and a placement view written by ``make build`` adds the metal nofill.
-     - ``tests/test_fill_view.py``: the signed GDS holds the Activ and GatPoly nofill and no metal nofill, the placement view adds only the metal nofill to the same element, and every nofill layer covers the array and the rppd bodies (Activ with holes). signoff's DRC and LVS of the element. The pending row ``fill_exclusion`` is narrowed to the metal nofill, is no longer called a tool fault, and says that signoff does not check the placement view.
+     - The fill exclusion was drawn with holes over the poly and the gap closed, and DRC and LVS passed. Its extraction then showed that the kit's Magic technology reads the metal nofill as obstruction tiles, which shield every capacitance across them, so the line's extracted wiring fell from 296 to 19 fF with the metal nofill drawn. The signed element now carries every nofill layer, and the rows simulate Magic's extraction of the same element without its metal nofill, which ``make element`` writes with ``signoff extract`` (design notes, Fill exclusion in the signed element).
+     - ``tests/test_fill_view.py``: the signed GDS holds every nofill layer, the extraction source is the same element less the metal nofill alone, and every nofill layer covers the array and the rppd bodies (Activ with holes). signoff's DRC and LVS of the element with every nofill layer. The pending row ``fill_exclusion`` is removed.
    * - P3
      - With the kit's high-resistance extraction style the element's full scale at ss_cold was 8.5 percent over the capacitance-only one and its DNL doubled, through one row of cuts at the line trunk's layer change.
      - moderate

@@ -107,7 +107,7 @@ The project's own rows, from the same run:
 | Model built at tt, 1.2 V, 27 C, run at 1.32 V beside the extracted element, full-scale difference (`model_full_scale_high_supply`) | at most 5 % | 1.05 | - | - | - | 1.05 | tt | 3.95 % (79 percent) |
 <!-- end project -->
 
-The delay element is drawn in 106.1 um by 99.2 um (10,528 um^2 with its guard ring, printed by `make build`). Every path that carries INV1's, the slices' or the pull-up's current has via and contact arrays. INV2's NMOS stack and the reset inverter keep single cuts, which are nothing against their own resistance. vdd and vss are Metal5 rails with their pins at INV1's end, and the 4 x 4 array of units sits inside a ring of 20 dummy units. Its wiring resistance is checked by `make rc`: on an RC extraction the element's full scale is 138.5 ps at tt and 190.2 ps at ss_cold, 3.0 and 3.4 percent above the capacitance-only 134.5 and 183.9 ps, and 195.0 ps (6.0 percent above) at ss_cold on the kit's high-resistance style (commit a6fbb63, design notes). The element carries the kit's Activ and GatPoly nofill over the array and the front end. Its metal nofill is in a placement view that `make build` writes beside it, because Magic's obstruction tiles for those layers would hide the wiring capacitance. The design notes give its wiring capacitance.
+The delay element is drawn in 106.1 um by 99.2 um (10,528 um^2 with its guard ring, printed by `make build`). Every path that carries INV1's, the slices' or the pull-up's current has via and contact arrays. INV2's NMOS stack and the reset inverter keep single cuts, which are nothing against their own resistance. vdd and vss are Metal5 rails with their pins at INV1's end, and the 4 x 4 array of units sits inside a ring of 20 dummy units. Its wiring resistance is checked by `make rc`: on an RC extraction the element's full scale is 138.5 ps at tt and 190.2 ps at ss_cold, 3.0 and 3.4 percent above the capacitance-only 134.5 and 183.9 ps, and 195.0 ps (6.0 percent above) at ss_cold on the kit's high-resistance style (commit a6fbb63, design notes). The element carries the kit's nofill layers over the array, INV1, the slices and the line: Activ with holes over the poly, GatPoly and every metal. signoff's DRC and LVS judge it with them. The kit's Magic technology reads a metal nofill layer as obstruction tiles that shield every capacitance across them, so every row simulates the netlist that `make element` has `signoff extract` take from the same element without its metal nofill (design notes, Fill exclusion in the signed element). The design notes give its wiring capacitance.
 
 The Verilog-A model (`models/kazdel_delay.va`) is built by the `model` bench at each corner from DC tables of the extracted element's devices and small-signal charge at fixed bias, with each bit's plates as a node behind the gate's DC conductance. No parameter comes from a transient delay. Its full scale is held to the element's within 5 percent at every corner and to 80 to 240 ps of its own, and the `model_conditions` bench holds the model built at tt, 1.2 V and 27 C within 5 percent of the element at 1.08 V and at 1.32 V. The datasheet says what each parameter comes from and what the model does not predict. Four planted faults are caught in the same runs: an even-length former delay fails the impulse width, the gate PMOS held off in every slice (schematic and layout) collapses the model's own full scale, one unit on the wrong bit in the layout fails LVS, and a flag synchroniser with one flop left out fails the register's bench.
 
@@ -145,7 +145,7 @@ The register's bench runs the RTL in Icarus with a behavioural model of the four
 
 The project needs ngspice, OpenVAF (which compiles the Verilog-A model), KLayout, Magic and netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with numpy and pytest, and `signoff`, the project's sign-off command, which runs the benches at every corner and judges each figure against the limits in `signoff/kazdel.limits.toml`. The last line of a `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, which is printed by CI.
 
-- `make build` runs `make element`, which draws the delay element from `layout/kazdel_delay.py` into `build/gds/kazdel_delay.gds` and compiles its Verilog-A model, `models/kazdel_delay.va`, into `build/osdi/kazdel_delay.osdi`, and then `make ctrl`. Every row of `signoff/kazdel.toml` simulates the element as extracted from it, and `signoff/kazdel_delay.toml` adds its DRC, LVS and its own full-scale row.
+- `make build` runs `make element` and then `make ctrl`. `make element` runs `make layout`, which draws the delay element from `layout/kazdel_delay.py` into `build/gds/kazdel_delay.gds` and the same element without its metal nofill into `build/extraction/kazdel_delay.gds`. It then has `signoff extract layout/extraction.toml` write the second one's netlist, `build/extraction/kazdel_delay.spice`, and compiles the Verilog-A model, `models/kazdel_delay.va`, into `build/osdi/kazdel_delay.osdi`. Every row of `signoff/kazdel.toml` simulates that netlist, and `signoff/kazdel_delay.toml` adds DRC and LVS of the drawn element and its own full-scale row.
 - `make ctrl` (part of `make build`) runs the serial code register, `rtl/kazdel_ctrl.sv`, through the stock OpenROAD flow (`flow/config.mk`, `flow/kazdel_ctrl.sdc`) to a routed database and GDS under `build/ctrl/`, and `signoff/kazdel_ctrl.toml` signs it off as a block.
 - `make` draws the layout, runs the whole channel at tt and prints the delay at each code.
 - `make test` runs what CI runs: the measurement tests (pytest), then `signoff run` on each configuration in `signoff/`. On a clean clone of commit 4f43a71 with 8 cores, `.ci/run` took 1,685 s, under the 30 minute budget:
@@ -192,4 +192,4 @@ The trigger comes from a 0 V to vdd source with 150 ps edges (10 to 90 percent) 
 
 ## Open items
 
-`signoff/pending` lists every row not met yet and every part not built yet. The metal fill exclusion is drawn only in a placement view that signoff does not check, because the kit's Magic technology reads the metal nofill layers as obstructions that shield the wiring's capacitance. On the kit's high-resistance extraction style the element's full scale is 6.0 percent over the capacitance-only figure at ss_cold, against a 5 percent target (`make rc` on commit a6fbb63). The model's DNL stands 0.062 LSB from the element's at ss_cold, against a 0.05 LSB target that is printed and not a row (model bench of the whole run named under Results). The serial code register has its bench, its reset test, its flow and a planted fault. The four-channel macro that uses it and the start-up skew calibration are pending, so the register's trims stay at mid-scale. The datasheet (`doc/datasheet.rst`) gives the ports, operating conditions, trigger timing, every row at every corner, the budgets as simulated and the changes from the 0.18 um original. The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix, and the review table (`doc/design_review.rst`) names the test or run that covers each review finding.
+`signoff/pending` lists every row not met yet and every part not built yet. On the kit's high-resistance extraction style the element's full scale is 6.0 percent over the capacitance-only figure at ss_cold, against a 5 percent target (`make rc` on commit a6fbb63). The model's DNL stands 0.062 LSB from the element's at ss_cold, against a 0.05 LSB target that is printed and not a row (model bench of the whole run named under Results). The serial code register has its bench, its reset test, its flow and a planted fault. The four-channel macro that uses it and the start-up skew calibration are pending, so the register's trims stay at mid-scale. The datasheet (`doc/datasheet.rst`) gives the ports, operating conditions, trigger timing, every row at every corner, the budgets as simulated and the changes from the 0.18 um original. The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix, and the review table (`doc/design_review.rst`) names the test or run that covers each review finding.
