@@ -542,9 +542,11 @@ for bit in range(4):
 # Activ and GatPoly nofill over the array, INV1, the slices, the line up to INV2 and the plate routes.
 # Magic reads Activ nofill as an obstruction that takes the place of any poly outside Activ (gate straps,
 # rppd bodies), so that layer has holes over the poly.
+# The metal nofill covers the same areas, below.
 holes = d.poly_areas(top)
-d.nofill(top, sheet.left, sheet.bottom, sheet.right, sheet.top, layers=FRONT_NOFILL, active_holes=holes)
-d.nofill(top, xr1.frame.left, 0, sheet.left, row_top, layers=FRONT_NOFILL, active_holes=holes)
+fill_areas = [(sheet.left, sheet.bottom, sheet.right, sheet.top), (xr1.frame.left, 0, sheet.left, row_top)]
+for area in fill_areas:
+    d.nofill(top, *area, layers=FRONT_NOFILL, active_holes=holes)
 
 # SIZE AND GDS
 # The extraction source is the element without its metal nofill: the kit's Magic technology reads each
@@ -552,8 +554,8 @@ d.nofill(top, xr1.frame.left, 0, sheet.left, row_top, layers=FRONT_NOFILL, activ
 # them (the line's extracted wiring fell from 293 to 19 fF). make element extracts the element from it.
 # The element itself carries every nofill layer.
 d.write(EXTRACTION_GDS)
-d.nofill(top, sheet.left, sheet.bottom, sheet.right, sheet.top, layers=METAL_NOFILL)
-d.nofill(top, xr1.frame.left, 0, sheet.left, row_top, layers=METAL_NOFILL)
+for area in fill_areas:
+    d.nofill(top, *area, layers=METAL_NOFILL)
 frame = top.dbbox()
 print(f"kazdel_delay {frame.width():.1f} x {frame.height():.1f} um, {frame.width() * frame.height():.0f} um^2")
 d.write(GDS)
