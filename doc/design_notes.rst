@@ -1638,5 +1638,5 @@ Fill exclusion in the signed element
 Written on commit 0c478a0.
 
 - Failure: the metal nofill was drawn only in a placement view beside the element, which signoff's DRC and LVS never read, and the pending list held it open with its cause put on the kit's Magic technology. The element signed was not the element to be placed.
-- Cause: Magic does read each metal nofill layer as obstruction tiles that shield the capacitance across them. ``signoff extract`` on commit 0c478a0 gives 18.8 fF on the line and 387.6 fF of wiring in all with the metal nofill drawn, against 293.2 and 1,246.5 fF without it. But that bears only on which netlist is simulated, not on which layout is signed.
+- Cause: the metal nofill had been taken out of the signed element because Magic reads each metal nofill layer as obstruction tiles that shield the capacitance across them. ``signoff extract`` on commit 0c478a0 gives 18.8 fF on the line and 387.6 fF of wiring in all with the metal nofill drawn, against 293.2 and 1,246.5 fF without it. That bears only on which netlist is simulated, not on which layout is signed.
 - Fix: the signed element carries every nofill layer, and DRC and LVS pass on it (``signoff run signoff/kazdel_delay.toml`` on the working tree of commit 0c478a0, with its layout fault caught). ``make layout`` writes the same element without its metal nofill beside it, ``make element`` has ``signoff extract layout/extraction.toml`` write that view's netlist, and both configurations give it as the element's ``extracted`` netlist, which signoff holds to the schematic. The netlist is the same, byte for byte, as the one the CI run on commit c4e1240 simulated, and the delay element's own full-scale row gives 100.532 ps in both runs. The wrong-bit layout fault now only redraws, because the extraction stops at the mismatch that LVS must report. ``make rc`` extracts resistance from the same view. The pending row is removed.
