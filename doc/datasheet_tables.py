@@ -19,7 +19,9 @@ CONFIGS = {"kazdel": Path("signoff/kazdel.toml"), "kazdel_delay": Path("signoff/
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 LOGS = ("run.log", "post.log", "command.log")
 MISSING = "not run"
-EXTRACTED_MARK = "kazdel_delay, extracted by Magic"
+# signoff heads the element with this line when it simulates the netlist that a configuration gives as
+# extracted, here Magic's extraction that make element writes with signoff extract.
+EXTRACTED_MARK = "kazdel_delay, extracted by the project"
 # Tracked files that can move a figure of either run, beside the inputs that the runs record. The register's
 # RTL and benches are in, because the channel configuration runs its logic benches.
 # The pending list only names what is open, so it moves no figure.
